@@ -1,0 +1,1 @@
+"""OVIS: branch-based standard cells for SKY130, drawn with gdstk."""
