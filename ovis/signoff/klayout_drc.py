@@ -1,0 +1,64 @@
+"""KLayout DRC with the kit's `_mr` deck, counted through klayout.rdb."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+import klayout.rdb as rdb
+
+from ovis.kit import kit
+from ovis.signoff.results import Box, DrcResult
+from ovis.signoff.tools import ToolFailed, run
+
+
+def _bbox(value: rdb.RdbItemValue) -> kdb.DBox | None:
+    # Values come back in um (D-types); edge pairs and edges have bboxes too.
+    for test, get in ((value.is_box, value.box), (value.is_polygon, value.polygon),
+                      (value.is_edge_pair, value.edge_pair), (value.is_edge, value.edge),
+                      (value.is_path, value.path)):
+        if test():
+            return get().bbox()
+    return None
+
+
+def _items(db: rdb.ReportDatabase) -> list[tuple[str, Box]]:
+    out = []
+    for item in db.each_item():
+        name = db.category_by_id(item.category_id()).name()
+        box = kdb.DBox()
+        for v in item.each_value():
+            b = _bbox(v)
+            if b is not None:
+                box += b
+        out.append((name, (round(box.left, 3), round(box.bottom, 3),
+                           round(box.right, 3), round(box.top, 3)) if not box.empty()
+                    else (0.0, 0.0, 0.0, 0.0)))
+    return out
+
+
+def drc(gds: Path, top: str, workdir: Path) -> DrcResult:
+    gds = Path(gds).resolve()
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not gds.is_file():
+        raise ToolFailed(f"klayout drc: cannot read {gds}")
+    # The deck runs on any top name without complaint: check it exists.
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(top):
+        raise ToolFailed(f"klayout drc: cell {top} is not in {gds}")
+    # Absolute path: a relative one is resolved against the GDS folder.
+    report = workdir / f"{top}.lyrdb"
+    report.unlink(missing_ok=True)
+    # feol/beol default off: without them the deck checks almost nothing.
+    run(["klayout", "-b", "-r", str(kit().klayout_drc),
+         "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
+         "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"],
+        workdir, "klayout_drc.log")
+    # A missing report still exits 0.
+    if not report.exists():
+        raise ToolFailed(f"klayout drc: no report written, see {workdir / 'klayout_drc.log'}")
+    db = rdb.ReportDatabase("")
+    db.load(str(report))
+    items = _items(db)
+    return DrcResult(db.num_items(), items, report)

@@ -1,0 +1,138 @@
+"""Netgen LVS of a Magic-extracted netlist against the reference netlist."""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+from ovis.kit import kit
+from ovis.signoff.results import LvsResult
+from ovis.signoff.tools import run
+
+MATCH = "Circuits match uniquely."
+_PR = "sky130_fd_pr__"
+# A kit CDL transistor line: M<name> d g s b <short model> params
+_CDL_MOS = re.compile(r"^M(\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+)((?:n|p)fet_\S+)", re.M | re.I)
+
+
+def cdl_to_spice(cdl: Path, out: Path) -> Path:
+    """Rewrite a kit CDL so netgen can compare it with Magic's netlist.
+
+    Trap: the kit CDL draws transistors as M-devices with short model names
+    (`nfet_01v8`); Magic writes X-instances of `sky130_fd_pr__nfet_01v8`.
+    netgen never pairs the two, even with the kit setup. Renaming to
+    X + full model name makes the kit CDL usable as an LVS reference.
+    """
+    text = Path(cdl).read_text()
+    Path(out).write_text(_CDL_MOS.sub(lambda m: f"XM{m.group(1)}{_PR}{m.group(2)}", text))
+    return Path(out)
+
+
+def _q(p: Path | str) -> str:
+    # Tcl braces keep paths with spaces or brackets literal.
+    return "{" + str(p) + "}"
+
+
+def _script(layout_spice: Path, layout_top: str, ref_spice: list[Path], ref_top: str,
+            ref_verilog: Path | None, report: Path) -> str:
+    lines = [f"set lay [readnet spice {_q(layout_spice)}]"]
+    if ref_verilog is not None:
+        # Routed block: the verilog holds the instances, the CDL files the
+        # cells; both must go into the same netlist (the id from readnet).
+        lines.append(f"set ref [readnet verilog {_q(ref_verilog)}]")
+        rest = ref_spice
+    else:
+        lines.append(f"set ref [readnet spice {_q(ref_spice[0])}]")
+        rest = ref_spice[1:]
+    lines += [f"readnet spice {_q(p)} $ref" for p in rest]
+    lines.append(f'lvs "$lay {{{layout_top}}}" "$ref {{{ref_top}}}" '
+                 f"{_q(kit().netgen_setup)} {_q(report)} -json")
+    return "\n".join(lines) + "\n"
+
+
+def _last_final(text: str) -> str | None:
+    # netgen prints a "Final result:" per sub-circuit, and "match uniquely"
+    # for sub-cells even when the top fails: only the last one judges.
+    lines = text.splitlines()
+    hits = [i for i, l in enumerate(lines) if l.startswith("Final result:")]
+    if not hits:
+        return None
+    i = hits[-1]
+    verdict = lines[i][len("Final result:"):].strip()
+    while not verdict and i + 1 < len(lines):
+        i += 1
+        verdict = lines[i].strip()
+    return verdict
+
+
+def _json_reasons(path: Path) -> list[str]:
+    if not path.exists():
+        return [f"netgen wrote no JSON report ({path.name})"]
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        return [f"netgen JSON report unreadable: {e}"]
+    if not data:
+        return ["netgen JSON report is empty"]
+    last = data[-1]
+    reasons = []
+    for key in ("badnets", "badelements", "properties"):
+        v = last.get(key)
+        if v:
+            reasons.append(f"{key}: {len(v)} group(s) in the top-level comparison")
+    pins = last.get("pins") or [[], []]
+    unmatched = [f"{a}<->{b}" for a, b in zip(*pins) if "(no matching pin)" in (a, b)] if len(pins) == 2 else []
+    if unmatched:
+        reasons.append("pins without partner: " + ", ".join(unmatched))
+    dev = last.get("devices")
+    if dev and len(dev) == 2 and sorted(map(tuple, dev[0])) != sorted(map(tuple, dev[1])):
+        reasons.append(f"device counts differ: layout {dev[0]} vs reference {dev[1]}")
+        short = {n for n, _ in dev[1]} & {n.removeprefix(_PR) for n, _ in dev[0] if n.startswith(_PR)}
+        if short:
+            reasons.append(f"reference uses the kit CDL's short model names ({', '.join(sorted(short))}): "
+                           "convert it with cdl_to_spice()")
+    nets = last.get("nets")
+    if nets and len(nets) == 2 and nets[0] != nets[1]:
+        reasons.append(f"net counts differ: layout {nets[0]} vs reference {nets[1]}")
+    return reasons
+
+
+def lvs(layout_spice: Path, layout_top: str, ref_spice: list[Path], ref_top: str,
+        workdir: Path, ref_verilog: Path | None = None) -> LvsResult:
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    inputs = [Path(layout_spice), *map(Path, ref_spice)] + ([Path(ref_verilog)] if ref_verilog else [])
+    report = workdir / f"{layout_top}.lvs.txt"
+    report_json = report.with_suffix(".json")
+    for old in (report, report_json):
+        old.unlink(missing_ok=True)
+    missing = [str(p) for p in inputs if not p.exists()]
+    if not ref_spice and ref_verilog is None:
+        return LvsResult(False, ["no reference netlist given"], report)
+    if missing:
+        return LvsResult(False, [f"missing input {m}" for m in missing], report)
+
+    script = workdir / "netgen_lvs.tcl"
+    script.write_text(_script(Path(layout_spice).resolve(), layout_top,
+                              [Path(p).resolve() for p in ref_spice], ref_top,
+                              Path(ref_verilog).resolve() if ref_verilog else None, report))
+    log = run(["netgen", "-batch", "source", str(script)], workdir, "netgen_lvs.log")
+
+    reasons: list[str] = []
+    text = report.read_text(errors="replace") if report.exists() else ""
+    if not text:
+        reasons.append(f"netgen wrote no report; log tail: {' | '.join(log.strip().splitlines()[-3:])}")
+    else:
+        verdict = _last_final(text)
+        if verdict is None:
+            reasons.append("no 'Final result:' line in the report")
+        elif verdict != MATCH:
+            reasons.append(f"final result: {verdict}")
+        if "Property errors were found." in text:
+            reasons.append("property errors were found (W/L or other parameters differ)")
+        if "(no matching pin)" in text:
+            reasons.append("a pin has no matching pin")
+        reasons += _json_reasons(report_json)
+    # Keep the reasons distinct but in order.
+    reasons = list(dict.fromkeys(reasons))
+    return LvsResult(not reasons, reasons, report)

@@ -1,0 +1,140 @@
+"""Magic: full-style DRC, LVS extraction and RC extraction of a GDS cell."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from ovis.kit import kit
+from ovis.signoff.results import DrcResult
+from ovis.signoff.tools import ToolFailed, run
+
+# Inputs go in through the environment: Magic's own options sit in $argv.
+# The prelude proves the top cell came from the GDS: `load` of an unknown
+# name silently creates an empty cell (or pulls a kit .mag of that name from
+# Magic's search path) and DRC then reports 0.
+_PRELUDE = r"""
+set gds $env(OVIS_GDS)
+set top $env(OVIS_TOP)
+if {![file readable $gds]} { puts "OVIS_ERROR: cannot read $gds"; quit -noprompt }
+gds read $gds
+if {[lsearch -exact [cellname list allcells] $top] < 0} {
+    puts "OVIS_ERROR: cell $top is not in $gds (cells: [cellname list allcells])"
+    quit -noprompt
+}
+load $top
+# Without a selection `drc check` and extraction see nothing.
+select top cell
+if {[box width] <= 0 || [box height] <= 0} {
+    puts "OVIS_ERROR: cell $top loaded empty"
+    quit -noprompt
+}
+"""
+
+_DRC = _PRELUDE + r"""
+# The default style is the fast subset; full is the sign-off set.
+drc style drc(full)
+drc euclidean on
+drc check
+drc catchup
+# `drc count total` only prints; `drc list count total` returns the number.
+set n [drc list count total]
+if {$n eq ""} { set n 0 }
+puts "OVIS_COUNT: $n"
+set um [cif scale out]
+foreach {why boxes} [drc listall why] {
+    foreach b $boxes {
+        set c {}
+        foreach v $b { lappend c [format %.3f [expr {$v * $um}]] }
+        puts "OVIS_ITEM\t$why\t[join $c { }]"
+    }
+}
+puts "OVIS_DONE"
+quit -noprompt
+"""
+
+_FLATTEN = r"""
+# Block LVS may run on a flat copy. `-nolabels` would drop the ports.
+flatten ovis_flat_tmp
+load ovis_flat_tmp
+cellname delete $top
+cellname rename ovis_flat_tmp $top
+load $top
+select top cell
+"""
+
+_LVS = r"""
+extract all
+ext2spice lvs
+ext2spice -o $env(OVIS_OUT)
+puts "OVIS_DONE"
+quit -noprompt
+"""
+
+_RC = r"""
+extract do capacitance
+extract do coupling
+extract do resistance
+extract do adjust
+extract all
+extresist tolerance 1
+extresist all
+ext2spice extresist on
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice -o $env(OVIS_OUT)
+puts "OVIS_DONE"
+quit -noprompt
+"""
+
+_ITEM = re.compile(r"^OVIS_ITEM\t(.*)\t(\S+) (\S+) (\S+) (\S+)$", re.M)
+
+
+def _magic(script: str, gds: Path, top: str, workdir: Path, name: str, out: str = "") -> str:
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    tcl = workdir / f"{name}.tcl"
+    tcl.write_text(script)
+    env = {"OVIS_GDS": str(Path(gds).resolve()), "OVIS_TOP": top, "OVIS_OUT": out}
+    # cwd is the output folder so .ext and spice land there (no `extract path`).
+    text = run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit().magicrc), tcl.name],
+               workdir, f"{name}.log", env=env)
+    err = re.search(r"^OVIS_ERROR: (.*)$", text, re.M)
+    if err:
+        raise ToolFailed(f"magic {name}: {err.group(1)}")
+    if "OVIS_DONE" not in text:
+        raise ToolFailed(f"magic {name}: script did not finish, see {workdir / (name + '.log')}")
+    return text
+
+
+def drc(gds: Path, top: str, workdir: Path) -> DrcResult:
+    text = _magic(_DRC, gds, top, workdir, "magic_drc")
+    count = int(re.search(r"^OVIS_COUNT: (\d+)", text, re.M).group(1))
+    items = [(m.group(1), tuple(float(m.group(i)) for i in range(2, 6)))
+             for m in _ITEM.finditer(text)]
+    # The total counts error regions, listall gives boxes; never let a
+    # non-empty list hide behind a 0.
+    if count == 0 and items:
+        count = len(items)
+    return DrcResult(count, items, Path(workdir).resolve() / "magic_drc.log")
+
+
+def extract_lvs(gds: Path, top: str, workdir: Path, flatten: bool = False) -> Path:
+    """Device netlist for LVS: subckt `top`, X-devices with full model names."""
+    out = Path(workdir).resolve() / f"{top}.lvs.spice"
+    out.unlink(missing_ok=True)
+    _magic(_PRELUDE + (_FLATTEN if flatten else "") + _LVS, gds, top, workdir,
+           "magic_extract_lvs", out.name)
+    if not out.exists():
+        raise ToolFailed(f"magic extract_lvs: {out} was not written")
+    return out
+
+
+def extract_rc(gds: Path, top: str, workdir: Path) -> Path:
+    """Netlist with extracted R and C (extresist) for simulation."""
+    out = Path(workdir).resolve() / f"{top}.rc.spice"
+    out.unlink(missing_ok=True)
+    _magic(_PRELUDE + _RC, gds, top, workdir, "magic_extract_rc", out.name)
+    if not out.exists():
+        raise ToolFailed(f"magic extract_rc: {out} was not written")
+    return out

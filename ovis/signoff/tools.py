@@ -1,0 +1,48 @@
+"""Running the external sign-off tools, one thread each."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class ToolMissing(RuntimeError):
+    pass
+
+
+class ToolFailed(RuntimeError):
+    """The tool could not do the job (input not loaded, no report written)."""
+
+
+# Threads are capped because checks run in parallel under pytest-xdist;
+# ngspice and OpenROAD are OpenMP builds that would take every core.
+ONE_THREAD = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
+
+
+def require(tool: str) -> str:
+    path = shutil.which(tool)
+    if path is None:
+        raise ToolMissing(f"{tool}: not found on PATH")
+    return path
+
+
+def run(cmd: list[str], cwd: Path, log_name: str, env: dict | None = None,
+        stdin: str | None = None, timeout: float | None = 3600) -> str:
+    """Run cmd in cwd; stdout+stderr go to cwd/log_name and are returned.
+
+    The exit code is not judged here: none of these tools uses it to report
+    violations, and Magic exits non-zero on harmless Tk noise.
+    """
+    require(cmd[0])
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    full_env = {**os.environ, **ONE_THREAD, **(env or {})}
+    proc = subprocess.run(
+        [str(c) for c in cmd], cwd=cwd, env=full_env, input=stdin,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+        errors="replace", timeout=timeout,
+        stdin=None if stdin is not None else subprocess.DEVNULL,
+    )
+    (cwd / log_name).write_text(proc.stdout)
+    return proc.stdout
