@@ -36,7 +36,7 @@ class Branch:
 @dataclass(frozen=True)
 class Cell:
     name: str
-    kind: str                      # "bbl" or "tap"
+    kind: str                      # "bbl", "tap" or "fill"
     doc: str
     inputs: tuple[str, ...] = ()
     output: str | None = None
@@ -45,6 +45,7 @@ class Cell:
     drives: tuple[int, ...] = (1,)
     pullup: tuple[Branch, ...] = ()
     pulldown: tuple[Branch, ...] = ()
+    width_sites: int | None = None  # fill cells only
     source: Path | None = field(default=None, compare=False)
 
     def lib_name(self, drive: int) -> str:
@@ -126,6 +127,11 @@ def parse(path: Path) -> Cell:
         raise DescriptionError(f"{path.name}: drives must be positive integers, got {drives}")
     if kind == "tap":
         return Cell(name=name, kind=kind, doc=head.get("doc", ""), drives=drives, source=path)
+    if kind == "fill":
+        sites = head.get("width_sites")
+        if not isinstance(sites, int) or sites < 1:
+            raise DescriptionError(f"{path.name}: a fill cell needs width_sites, a positive integer")
+        return Cell(name=name, kind=kind, doc=head.get("doc", ""), drives=drives, width_sites=sites, source=path)
     if kind != "bbl":
         raise DescriptionError(f"{path.name}: unknown cell kind {kind!r}")
     inputs = tuple(head.get("inputs", []))

@@ -42,22 +42,22 @@ class Built:
 
 
 # ------------------------------------------------------------------ common
-def _finish(cv: Canvas, width: float, pins: dict, bbl: bool):
+def _finish(cv: Canvas, width: float, pins: dict, bbl: bool, li1_rails: bool = True):
     """Rails, wells, implants and boundary: the same profile in every cell,
     so any two cells abut in either orientation."""
     r, pt = cv.rules, cv.rules.pitch
     h = r.height
     half_m1, half_li = pt["rail_width_um"] / 2, pt["li1_rail_width_um"] / 2
     for net, y in (("VGND", 0.0), ("VPWR", h)):
-        cv.rect("li1", 0, y - half_li, width, y + half_li)
         box = cv.rect("met1", 0, y - half_m1, width, y + half_m1)
+        if li1_rails:
+            cv.rect("li1", 0, y - half_li, width, y + half_li)
         x = pt["rail_mcon_pitch_um"] / 2
-        while x + r.mcon_size / 2 <= width:
+        while li1_rails and x + r.mcon_size / 2 <= width:
             cv.rect("mcon", x - r.mcon_size / 2, y - r.mcon_size / 2, x + r.mcon_size / 2, y + r.mcon_size / 2)
             x += pt["rail_mcon_pitch_um"]
-        pin = (0, max(y - half_m1, 0), width, min(y + half_m1, h))
-        cv.pin("met1", net, pin)
-        pins.setdefault(net, []).append(("met1", pin))
+        cv.pin("met1", net, box)
+        pins.setdefault(net, []).append(("met1", box))
     nw0, ov = pt["nwell_bottom_um"], pt["nwell_overhang_um"]
     cv.rect("nwell", 0, nw0, width, h + ov)
     ie, iov = pt["implant_edge_um"], pt["implant_overhang_um"]
@@ -245,13 +245,29 @@ def _tap(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
     return Built(cv.cell, name, width, h, pins, singles, r.report_minimum())
 
 
+# -------------------------------------------------------------------- fill
+def _fill(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
+    """Rails, nwell and the implant profile only: keeps wells and implants
+    continuous across gaps the placer leaves in a row."""
+    _check_plan(r)
+    width = round(cell.width_sites * r.site, 6)
+    cv = Canvas(cell.lib_name(drive), r)
+    pins: dict = {}
+    # no li1 rail: a one-site rail would hang on a single mcon, and the met1 rail carries the supply
+    _finish(cv, width, pins, bbl=False, li1_rails=False)
+    pt = r.pitch
+    cv.rect("nsdm", 0, -pt["implant_overhang_um"], width, pt["implant_edge_um"])
+    cv.rect("psdm", 0, pt["implant_edge_um"], width, r.height + pt["implant_overhang_um"])
+    return Built(cv.cell, cell.lib_name(drive), width, r.height, pins, [], r.report_minimum())
+
+
 # ------------------------------------------------------------------ driver
 @cache
 def build(name: str, drive: int = 1) -> Built:
     cell = load(name)
     if drive not in cell.drives:
         raise FitError(f"{name}: drive {drive} is not among the described drives {list(cell.drives)}")
-    draw = _tap if cell.kind == "tap" else _bbl
+    draw = {"tap": _tap, "fill": _fill, "bbl": _bbl}[cell.kind]
     r = Rules()
     try:
         return r.fit(f"{cell.lib_name(drive)}", lambda rr: draw(cell, drive, rr, True), LOWERABLE)

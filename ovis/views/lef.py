@@ -1,0 +1,147 @@
+"""LEF: the custom site and one MACRO per cell, written from the layout data.
+
+Pins are the shapes the generator marked as pins; every other li1 and met1
+shape goes into OBS, so the router keeps off the cell's own wiring.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..generator import Built
+from ..rules import Rules
+
+DIRECTION = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"),
+             "VPB": ("INOUT", "POWER"), "VNB": ("INOUT", "GROUND")}
+LEF_LAYER = {"li1": "li1", "met1": "met1", "nwell": "nwell", "pwell": "pwell"}
+CLASS = {"bbl": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+
+
+def _f(x: float) -> str:
+    return f"{x:.3f}"
+
+
+def _rect(box) -> str:
+    return "RECT " + " ".join(_f(v) for v in box) + " ;"
+
+
+def _region(b: Built, layer: str, r: Rules) -> kdb.Region:
+    lay, dt = r.layers[layer]
+    reg = kdb.Region()
+    for poly in b.cell.get_polygons(layer=lay, datatype=dt):
+        reg.insert(kdb.Polygon([kdb.Point(round(x * 1000), round(y * 1000)) for x, y in poly.points]))
+    return reg.merged()
+
+
+def _rects(reg: kdb.Region):
+    out = []
+    for poly in reg.each_merged():
+        for t in poly.decompose_trapezoids(kdb.Polygon.TD_simple):
+            bb = t.bbox()
+            out.append((bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000))
+    return sorted(out, key=lambda b: (b[1], b[0]))
+
+
+def macro(b: Built, kind: str, r: Rules, inputs=(), outputs=()) -> str:
+    lines = [f"MACRO {b.name}", f"  CLASS {CLASS[kind]} ;", f"  FOREIGN {b.name} ;",
+             "  ORIGIN 0.000 0.000 ;", f"  SIZE {_f(b.width)} BY {_f(b.height)} ;",
+             "  SYMMETRY X Y ;", f"  SITE {r.pitch['site_name']} ;"]
+    pin_boxes = {}
+    for net in sorted(b.pins):
+        if net in inputs:
+            d, use = "INPUT", "SIGNAL"
+        elif net in outputs:
+            d, use = "OUTPUT", "SIGNAL"
+        else:
+            d, use = DIRECTION[net]
+        lines += [f"  PIN {net}", f"    DIRECTION {d} ;", f"    USE {use} ;"]
+        if net in ("VPWR", "VGND"):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for layer, box in b.pins[net]:
+            lines += [f"      LAYER {LEF_LAYER[layer]} ;", f"        {_rect(box)}"]
+            pin_boxes.setdefault(layer, []).append(box)
+        lines += ["    END", f"  END {net}"]
+    obs = []
+    for layer in ("li1", "met1"):
+        reg = _region(b, layer, r)
+        for box in pin_boxes.get(layer, []):
+            reg -= kdb.Region(kdb.Box(*(round(v * 1000) for v in box)))
+        rects = _rects(reg)
+        if rects:
+            obs.append(f"    LAYER {layer} ;")
+            obs += [f"      {_rect(x)}" for x in rects]
+    if obs:
+        lines += ["  OBS"] + obs + ["  END"]
+    lines.append(f"END {b.name}")
+    return "\n".join(lines) + "\n"
+
+
+def library(cells: list[tuple[Built, str, tuple, tuple]], r: Rules) -> str:
+    pt = r.pitch
+    head = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+            f"SITE {pt['site_name']}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+            f"  SIZE {_f(pt['site_width_um'])} BY {_f(r.height)} ;", f"END {pt['site_name']}", ""]
+    body = [macro(b, kind, r, ins, outs) for b, kind, ins, outs in cells]
+    return "\n".join(head) + "\n".join(body) + "\nEND LIBRARY\n"
+
+
+# ------------------------------------------------------------------ check
+def read_pins(lef: Path) -> dict:
+    """{macro: {pin: [(layer, box)]}} from a LEF file."""
+    out, macro_, pin, layer = {}, None, None, None
+    for raw in lef.read_text().splitlines():
+        t = raw.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            macro_ = t[1]
+            out[macro_] = {}
+        elif t[0] == "PIN" and macro_:
+            pin = t[1]
+            out[macro_][pin] = []
+        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
+            pin = None
+        elif t[0] == "LAYER" and pin:
+            layer = t[1]
+        elif t[0] == "RECT" and pin:
+            out[macro_][pin].append((layer, tuple(float(v) for v in t[1:5])))
+    return out
+
+
+def check_pins(lef: Path, gds: Path, r: Rules) -> list[str]:
+    """Every LEF pin rectangle must lie on drawn layout of its own net: on the
+    drawn layer, inside a shape that carries the pin's label."""
+    problems = []
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    drawn = {"li1": "li1", "met1": "met1", "nwell": "nwell", "pwell": None}
+    label = {"li1": "li1_label", "met1": "met1_label", "nwell": "nwell_label", "pwell": "pwell_label"}
+    for macro_, pins in read_pins(lef).items():
+        if not ly.has_cell(macro_):
+            problems.append(f"{macro_}: in the LEF but not in {gds.name}")
+            continue
+        cell = ly.cell(macro_)
+        for pin, shapes in pins.items():
+            if not shapes:
+                problems.append(f"{macro_}/{pin}: no port shape")
+            for layer, box in shapes:
+                kbox = kdb.Box(*(round(v * 1000) for v in box))
+                lname = drawn[layer]
+                if lname is None:  # pwell is not drawn: the pin must lie inside the cell and outside nwell
+                    body = kdb.Region(cell.bbox()) - kdb.Region(cell.begin_shapes_rec(ly.layer(*r.layers["nwell"])))
+                    holders = body
+                else:
+                    holders = kdb.Region(cell.begin_shapes_rec(ly.layer(*r.layers[lname]))).merged()
+                # the iterator object is reused at each step: take the point while it is current
+                pts = [it.trans() * kdb.Point(it.shape().text.x, it.shape().text.y)
+                       for it in cell.begin_shapes_rec(ly.layer(*r.layers[label[layer]]))
+                       if it.shape().is_text() and it.shape().text_string == pin]
+                owner = [p for p in holders.each() if (kdb.Region(p) & kdb.Region(kbox)).area() == kbox.area()]
+                if not owner:
+                    problems.append(f"{macro_}/{pin}: {layer} rect {box} is not covered by drawn {layer}")
+                    continue
+                if not any(owner[0].inside(p) for p in pts):
+                    problems.append(f"{macro_}/{pin}: {layer} rect {box} lies on a shape without the label {pin}")
+    return problems
