@@ -204,7 +204,8 @@ def _bbl(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
             cv.pin(layer, net, box)
     _finish(cv, width, pins, bbl=True)
     return Built(cv.cell, name, width, r.height, pins, singles, r.report_minimum(),
-                 notes={"gates": list(pl.p.gates), "p_regions": list(pl.p.regions),
+                 notes={"gates": list(pl.p.gates), "gate_x": gx, "region_x": rx,
+                        "p_regions": list(pl.p.regions),
                         "n_regions": list(pl.n.regions), "fingers": pl.fingers})
 
 

@@ -1,0 +1,99 @@
+"""Block place and route with a plain OpenROAD script (pnr.tcl).
+
+OpenROAD does not signal router violations by its exit code: the pass is the
+LAST `DRT-0199 Number of violations = N` line with N == 0. The number of rows
+is read back from the DEF's ROW lines, the instance counts from its
+COMPONENTS, so a test checks what was written, not what was asked for.
+"""
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ovis.kit import kit
+from ovis.signoff.tools import ToolFailed, run
+
+SCRIPT = Path(__file__).with_name("pnr.tcl")
+_VIOL = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)")
+_STAGE = re.compile(r"^OVIS_STAGE (\S+) ([\d.]+)$", re.M)
+_ERROR = re.compile(r"^(OVIS_ERROR: .*|\[ERROR [A-Z]+-\d+\].*|Error: .*)$", re.M)
+
+
+@dataclass
+class PnrResult:
+    def_file: Path
+    pwr_verilog: Path          # write_verilog -include_pwr_gnd: LVS reference
+    rows: int                  # ROW lines in the DEF
+    cells: dict[str, int]      # master -> instance count (DEF COMPONENTS)
+    violations: int            # last DRT-0199
+    stages: dict[str, float] = field(default_factory=dict)  # seconds per stage
+    log: Path | None = None
+
+    def count(self, master: str) -> int:
+        return self.cells.get(master, 0)
+
+
+def def_rows(def_file: Path) -> int:
+    return sum(1 for l in Path(def_file).read_text().splitlines() if l.startswith("ROW "))
+
+
+def def_components(def_file: Path) -> dict[str, int]:
+    text = Path(def_file).read_text()
+    m = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S)
+    if not m:
+        raise ToolFailed(f"pnr: no COMPONENTS section in {def_file}")
+    counts: dict[str, int] = {}
+    for master in re.findall(r"^\s*-\s+\S+\s+(\S+)", m.group(1), re.M):
+        counts[master] = counts.get(master, 0) + 1
+    return counts
+
+
+def place_and_route(verilog: Path, top: str, lef: Path, workdir: Path, rows: int,
+                    threads: int = 1, util: float = 0.5, density: float = 0.55,
+                    tap: str = "ovis_tap_1", fill: str = "ovis_fill_1",
+                    site: str = "ovis_core") -> PnrResult:
+    if rows < 1 or rows % 2 == 0:
+        # An even count puts the same rail on top and bottom edges and hides
+        # well pins that stick out of the outline (see TOOLCHAIN.md).
+        raise ValueError(f"rows must be odd and positive, got {rows}")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    def_file = workdir / f"{top}.def"
+    pwr_v = workdir / f"{top}.pwr.v"
+    for old in (def_file, pwr_v):
+        old.unlink(missing_ok=True)
+    for need in (verilog, lef):
+        if not Path(need).is_file():
+            raise ToolFailed(f"pnr: cannot read {need}")
+    flow = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    env = {
+        "OVIS_TLEF": str(kit().hd_tlef), "OVIS_LEF": str(Path(lef).resolve()),
+        "OVIS_VERILOG": str(Path(verilog).resolve()), "OVIS_TOP": top,
+        "OVIS_ROWS": str(rows), "OVIS_UTIL": str(util), "OVIS_DENSITY": str(density),
+        "OVIS_THREADS": str(threads), "OVIS_SITE": site, "OVIS_TAP": tap, "OVIS_FILL": fill,
+        "OVIS_TRACKS": f"{flow}/platforms/sky130hd/make_tracks.tcl",
+        "OVIS_DEF": str(def_file), "OVIS_PWR_V": str(pwr_v),
+        # OpenROAD is an OpenMP build: cap it to the threads asked for.
+        "OMP_NUM_THREADS": str(threads),
+    }
+    text = run(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT)],
+               workdir, "openroad.log", env=env)
+    log = workdir / "openroad.log"
+    stages = {m.group(1): float(m.group(2)) for m in _STAGE.finditer(text)}
+    err = _ERROR.search(text)
+    if err:
+        raise ToolFailed(f"pnr: {err.group(1)} (see {log})")
+    if "OVIS_DONE" not in text or not def_file.exists() or not pwr_v.exists():
+        tail = " | ".join(text.strip().splitlines()[-3:])
+        raise ToolFailed(f"pnr: script did not finish ({tail}); see {log}")
+    viol = _VIOL.findall(text)
+    if not viol:
+        raise ToolFailed(f"pnr: no DRT-0199 line, detailed_route did not report; see {log}")
+    violations = int(viol[-1])
+    if violations:
+        raise ToolFailed(f"pnr: detailed_route left {violations} violations "
+                         f"(see {def_file.with_suffix('.drc.rpt')})")
+    return PnrResult(def_file, pwr_v, def_rows(def_file), def_components(def_file),
+                     violations, stages, log)

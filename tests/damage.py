@@ -1,0 +1,93 @@
+"""Damaged copies of a cell, each aimed at the check that must catch it.
+
+Each function edits the named cell of a GDS in place (klayout.db) and writes
+the result, with the cell placed between two taps under `top`.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ovis.rules import Rules
+
+R = Rules()
+
+
+def _um(v: float) -> int:
+    return round(v * 1000)
+
+
+def _open(gds: Path):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return ly
+
+
+def _layer(ly, name):
+    return ly.layer(*R.layers[name])
+
+
+def _save(ly, cell: str, tap: str, out: Path, top: str) -> Path:
+    c, t = ly.cell(cell), ly.cell(tap)
+    tc = ly.create_cell(top)
+    x = 0
+    for inst in (t, c, t):
+        tc.insert(kdb.CellInstArray(inst.cell_index(), kdb.Trans(x, 0)))
+        x += _um(cell_width(ly, inst.name))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def cell_width(ly, name) -> float:
+    bnd = kdb.Region(ly.cell(name).shapes(_layer(ly, "prboundary")))
+    return bnd.bbox().width() / 1000
+
+
+def li1_spacing_cut(gds, cell, tap, x_pad: float, pad_box, out, top):
+    """An li1 rectangle 0.10 um beside a gate pad: below li.3 (0.17)."""
+    ly = _open(gds)
+    x0 = pad_box[2] + 0.10
+    ly.cell(cell).shapes(_layer(ly, "li1")).insert(
+        kdb.Box(_um(x0), _um(pad_box[1]), _um(x0 + 0.17), _um(pad_box[3])))
+    return _save(ly, cell, tap, out, top)
+
+
+def remove_cuts(gds, cell, tap, x: float, y0: float, y1: float, out, top, keep: int = 0):
+    """Delete the licon1 cuts centred on column x between y0 and y1, keeping the first `keep`."""
+    ly = _open(gds)
+    shapes = ly.cell(cell).shapes(_layer(ly, "licon1"))
+    hits = sorted((s for s in shapes.each() if abs(s.bbox().center().x - _um(x)) < 5
+                   and _um(y0) <= s.bbox().center().y <= _um(y1)), key=lambda s: s.bbox().center().y)
+    if len(hits) <= keep:
+        raise AssertionError(f"damage: found {len(hits)} cuts at x={x}, cannot remove any")
+    for s in hits[keep:]:
+        shapes.erase(s)
+    return _save(ly, cell, tap, out, top), len(hits) - keep
+
+
+def swap_labels(gds, cell, tap, a: str, b: str, out, top):
+    ly = _open(gds)
+    n = 0
+    for li in ly.layer_indexes():
+        for s in ly.cell(cell).shapes(li).each():
+            if s.is_text() and s.text_string in (a, b):
+                s.text_string = b if s.text_string == a else a
+                n += 1
+    if n < 2:
+        raise AssertionError(f"damage: labels {a}/{b} not found")
+    return _save(ly, cell, tap, out, top)
+
+
+def cut_diff(gds, cell, tap, x: float, y0: float, y1: float, out, top, gap: float = 0.10):
+    """Cut the diffusion across [y0, y1] with a gap centred on x."""
+    ly = _open(gds)
+    shapes = ly.cell(cell).shapes(_layer(ly, "diff"))
+    reg = kdb.Region(shapes)
+    cut = kdb.Region(kdb.Box(_um(x - gap / 2), _um(y0), _um(x + gap / 2), _um(y1)))
+    if (reg & cut).is_empty():
+        raise AssertionError(f"damage: no diffusion to cut at x={x}")
+    shapes.clear()
+    shapes.insert(reg - cut)
+    return _save(ly, cell, tap, out, top)
