@@ -105,7 +105,11 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
 
     lines = [f"* OVIS characterization {cell.lib_name(drive)} at {c.name}", model_header(c.name),
              f'.include "{Path(netlist).resolve()}"',
-             ".option gmin=1e-15",
+             # gmin: see the module doc. chgtol: the default 1e-14 C exceeds a
+             # 0.5 fF load's whole charge, so the step control ignored the
+             # fast small-load edges; with trtol=3 and a 1 ps-step reference
+             # every delay and slew agreed within 2%, at half the steps of tmax=20p.
+             ".option gmin=1e-15 chgtol=1e-18 trtol=3",
              f"vhi vhi 0 {vdd:g}"]
     meas = []
     vin = lambda lv: f"{lv * vdd / 100:.6g}"  # noqa: E731
@@ -159,7 +163,7 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
         # The transient starts from the operating point: its t=0 value is the DC solution.
         meas.append(f".meas tran leak{m} find i(vl{m}) at=0")
 
-    lines += [f".tran 10p {stop:.6g}n 0 20p", *meas, ".end", ""]
+    lines += [f".tran 10p {stop:.6g}n 0 200p", *meas, ".end", ""]
     r = simulate("\n".join(lines), Path(workdir), f"char_{c.name}")
 
     out = Characterization(cell=cell.lib_name(drive), corner=c.name, vdd=vdd, temperature_c=c.temperature_c,
