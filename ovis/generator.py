@@ -107,7 +107,19 @@ def _lanes(r: Rules):
     li_half = hh - r.poly_enc_licon_end + r.li1_enc_licon_end
     if yc - li_half - r.li1_space < n_lane[1] - 1e-9 or yc + li_half + r.li1_space > p_lane[0] + 1e-9:
         raise FitError("gate pads and trunk lanes do not fit the channel")
-    return {"n": n_lane, "p": p_lane, "pad": (yc - hh, yc + hh), "pad_li": (yc - li_half, yc + li_half)}
+    # met1 lanes for input trunks: centred on the pads, then alternately
+    # below and above, as long as the li1 drop to the lane keeps li1 spacing
+    # from the trunk lanes
+    pitch = r.mcon_size + 2 * r.met1_enc_mcon + r.met1_space
+    lo = n_lane[1] + r.li1_space + r.mcon_size / 2
+    hi = p_lane[0] - r.li1_space - r.mcon_size / 2
+    met1 = [yc]
+    for k in range(1, 8):
+        for y in (yc - k * pitch, yc + k * pitch):
+            if lo - 1e-9 <= y <= hi + 1e-9:
+                met1.append(r.snap(y))
+    return {"n": n_lane, "p": p_lane, "pad": (yc - hh, yc + hh), "pad_li": (yc - li_half, yc + li_half),
+            "met1": met1}
 
 
 def _columns(r: Rules, pl: placement.Placement, rp: routing.RoutePlan):
@@ -137,7 +149,7 @@ def _bbl(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
     _check_plan(r)
     lanes = _lanes(r)
     pl = placement.place(cell, drive, r)
-    rp = routing.plan(pl)
+    rp = routing.plan(pl, len(lanes["met1"]))
     gx, rx = _columns(r, pl, rp)
     L = r.devices["gate_length_um"]
     hw, _ = devices.poly_head_extent(r)
@@ -181,10 +193,13 @@ def _bbl(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
     nspans, nconts = rows["n"]
     pins: dict = {}
     yc = pt["gate_pad_centre_um"]
+    pads = {}
     for i, g in enumerate(pl.p.gates):
         cv.rect("poly", gx[i] - L / 2, nspans[i][0] - r.poly_endcap, gx[i] + L / 2, pspans[i][1] + r.poly_endcap)
         head = devices.poly_head(cv, gx[i], yc, f"gate {g}", strict, singles)
-        pins.setdefault(g, []).append(("li1", head.li1))
+        pads[i] = head.li1
+        if len(rp.inputs[g]) == 1:
+            pins[g] = [("li1", head.li1)]
     # npc opens the poly licons; one band across the whole cell at a fixed height
     _, hh = devices.poly_head_extent(r)
     band = hh - r.poly_enc_licon_end + r.npc_enc_polylicon
@@ -196,9 +211,8 @@ def _bbl(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
             if net in ("VPWR", "VGND"):
                 c = conts[j].li1
                 cv.rect("li1", c[0], min(c[1], y), c[2], max(c[3], y))
-    outs = routing.draw(cv, rp, rx, pconts, nconts, lanes)
-    for net, box in outs.items():
-        pins.setdefault(net, []).append(("li1", box))
+    pins.update(routing.draw(cv, rp, rx, pconts, nconts, lanes))
+    pins.update(routing.draw_inputs(cv, rp, gx, pads, lanes["met1"]))
     for net in cell.inputs + (cell.output,):
         for layer, box in pins[net]:
             cv.pin(layer, net, box)
@@ -265,9 +279,12 @@ def _fill(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
 # ------------------------------------------------------------------ driver
 @cache
 def build(name: str, drive: int = 1) -> Built:
-    cell = load(name)
+    return generate(load(name), drive)
+
+
+def generate(cell: Cell, drive: int = 1) -> Built:
     if drive not in cell.drives:
-        raise FitError(f"{name}: drive {drive} is not among the described drives {list(cell.drives)}")
+        raise FitError(f"{cell.name}: drive {drive} is not among the described drives {list(cell.drives)}")
     draw = {"tap": _tap, "fill": _fill, "bbl": _bbl}[cell.kind]
     r = Rules()
     try:

@@ -1,10 +1,15 @@
 """The channel router: joins the branches on li1 (met1 carries the rails).
 
 The channel between the rows holds, from the bottom: the n-side trunk
-lane, the gate-pad lane, the p-side trunk lane. A net with contacts in
-both rows gets a trunk on each side and one vertical link through the pad
-lane at a chosen region; the placer widens the two gates around that
-region so the link clears the pads on either side.
+lane, the gate-pad lane, the p-side trunk lane, all on li1. A net with
+contacts in both rows gets a trunk on each side and one vertical link
+through the pad lane at a chosen region; the placer widens the two gates
+around that region so the link clears the pads on either side.
+
+An input that drives several gate columns (fingers) is joined on met1:
+one horizontal met1 trunk per input in a met1 lane across the pad lane,
+dropped onto each pad by an mcon. met1 crosses every li1 route freely;
+trunks share a lane only where their spans do not overlap.
 
 Planning works on region indices, before any x is known, because the link
 position changes the column widths.
@@ -30,6 +35,7 @@ class NetPlan:
 class RoutePlan:
     nets: tuple[NetPlan, ...]
     inputs: dict              # input net -> gate column indices
+    input_lanes: dict         # input net on several columns -> met1 lane index
 
     def link_regions(self) -> set[int]:
         return {n.link for n in self.nets if n.link is not None}
@@ -39,7 +45,7 @@ def _span(idx) -> int:
     return max(idx) - min(idx) if idx else 0
 
 
-def plan(placement: Placement, rails=("VPWR", "VGND")) -> RoutePlan:
+def plan(placement: Placement, met1_lanes: int, rails=("VPWR", "VGND")) -> RoutePlan:
     p, n = placement.p, placement.n
     signal = sorted({r for r in p.regions + n.regions if r and r not in rails})
     nets = []
@@ -65,11 +71,21 @@ def plan(placement: Placement, rails=("VPWR", "VGND")) -> RoutePlan:
     inputs = {}
     for i, g in enumerate(p.gates):
         inputs.setdefault(g, []).append(i)
-    for g, cols in inputs.items():
-        if len(cols) > 1:
-            raise FitError(f"router: input {g} drives {len(cols)} gate columns; "
-                           "joining gate columns is not supported yet")
-    return RoutePlan(tuple(nets), {g: tuple(c) for g, c in inputs.items()})
+    # left-edge lane assignment of the met1 input trunks
+    lane_end: list[int] = []
+    lanes = {}
+    for g, cols in sorted(((g, c) for g, c in inputs.items() if len(c) > 1), key=lambda t: (t[1][0], t[0])):
+        for k, end in enumerate(lane_end):
+            if end < cols[0]:
+                lane_end[k] = cols[-1]
+                lanes[g] = k
+                break
+        else:
+            if len(lane_end) == met1_lanes:
+                raise FitError(f"router: input {g} finds no free met1 lane ({met1_lanes} lanes)")
+            lanes[g] = len(lane_end)
+            lane_end.append(cols[-1])
+    return RoutePlan(tuple(nets), {g: tuple(c) for g, c in inputs.items()}, lanes)
 
 
 def draw(cv: Canvas, rp: RoutePlan, xs: list[float], pcont: dict, ncont: dict, lanes: dict) -> dict:
@@ -97,5 +113,25 @@ def draw(cv: Canvas, rp: RoutePlan, xs: list[float], pcont: dict, ncont: dict, l
         if not boxes:
             cont = pcont if np_.p_terms else ncont
             boxes.append(cont[(np_.p_terms or np_.n_terms)[0]].li1)
-        pins[np_.net] = max(boxes, key=lambda b: (b[3] - b[1]) * (b[2] - b[0]))
+        pins[np_.net] = [("li1", max(boxes, key=lambda b: (b[3] - b[1]) * (b[2] - b[0])))]
+    return pins
+
+
+def draw_inputs(cv: Canvas, rp: RoutePlan, gx: list[float], pads: dict, lane_y: list[float]) -> dict:
+    """met1 trunks joining the pads of inputs on several gate columns; return
+    each such input's met1 trunk as an extra pin shape."""
+    r = cv.rules
+    half = r.mcon_size / 2
+    pins = {}
+    for g, k in rp.input_lanes.items():
+        y = lane_y[k]
+        cols = rp.inputs[g]
+        for i in cols:
+            pad = pads[i]
+            cv.rect("li1", pad[0], min(pad[1], y - half), pad[2], max(pad[3], y + half))
+            cv.rect("mcon", gx[i] - half, y - half, gx[i] + half, y + half)
+        ext = half + r.met1_enc_mcon_end
+        box = cv.rect("met1", gx[cols[0]] - ext, y - half - r.met1_enc_mcon,
+                      gx[cols[-1]] + ext, y + half + r.met1_enc_mcon)
+        pins[g] = [("met1", box)]
     return pins

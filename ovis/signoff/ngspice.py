@@ -59,7 +59,9 @@ def model_header(name: str) -> str:
     lines = [f"* corner {c.name}: {c.process} {c.temperature_c:g} C {c.vdd:g} V",
              ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     lines += [f'.include "{lib / f}"' for f in files]
-    lines += [f".temp {c.temperature_c:g}", f".option tnom={c.temperature_c:g}"]
+    # Only .temp: tnom is the models' extraction temperature, setting it to
+    # the corner would cancel all temperature scaling.
+    lines += [f".temp {c.temperature_c:g}"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,36 @@
+"""LEF: the committed view is what the generator writes now, and every pin
+lies on its own drawn shape."""
+from __future__ import annotations
+
+import difflib
+
+from ovis.library import VIEWS, LEF_NAME
+from ovis.rules import Rules
+from ovis.views.lef import check_pins, read_pins
+
+
+def test_committed_lef_equals_regenerated(library):
+    fresh = library["lef"].read_text().splitlines()
+    committed = (VIEWS / LEF_NAME).read_text().splitlines()
+    diff = list(difflib.unified_diff(committed, fresh, "committed", "fresh", lineterm="", n=0))
+    assert not diff, f"{len(diff)} diff lines; first: {diff[:8]}"
+
+
+def test_lef_pins_on_their_shapes(library):
+    pins = read_pins(library["lef"])
+    assert pins["ovis_csc0_1"].keys() == {"C0", "C1", "CIN", "Y", "VPWR", "VGND", "VPB", "VNB"}
+    assert check_pins(library["lef"], library["gds"], Rules()) == []
+
+
+def test_moved_pin_is_caught(library, run_dir):
+    text = library["lef"].read_text()
+    pin = read_pins(library["lef"])["ovis_csc0_1"]["CIN"][0][1]
+    old = "RECT " + " ".join(f"{v:.3f}" for v in pin) + " ;"
+    moved = (pin[0] + 0.5, pin[1], pin[2] + 0.5, pin[3])
+    new = "RECT " + " ".join(f"{v:.3f}" for v in moved) + " ;"
+    assert text.count(old) == 1, old
+    bad = run_dir / "dmg" / "moved_pin.lef"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(text.replace(old, new))
+    problems = check_pins(bad, library["gds"], Rules())
+    assert len(problems) == 1 and "ovis_csc0_1/CIN" in problems[0], problems

@@ -1,0 +1,55 @@
+"""Drive is a parameter: CS-C0 at x2 and x4 (fingered branches, met1 input
+trunks) comes out clean in both DRCs and in LVS against hand CDL."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from ovis import arrays, generator
+from ovis.description import parse
+from ovis.signoff import klayout_drc, lvs, magic
+from ovis.signoff.audit import audit
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def drives(run_dir):
+    cell = parse(CASES / "csc0_drives.toml")
+    tap = generator.build("tap", 1)
+    out = {}
+    for d in (2, 4):
+        b = generator.generate(cell, d)
+        gds = run_dir / "drives" / f"csc0_{d}.gds"
+        generator.write_gds([b, tap], gds, extra=[arrays.abutment_array(f"ovis_t_arr{d}", [[tap, b, b, tap]] * 3)])
+        out[d] = (b, gds)
+    return out
+
+
+@pytest.mark.parametrize("d", [2, 4])
+def test_drive_drc(drives, run_dir, d):
+    b, gds = drives[d]
+    m = magic.drc(gds, f"ovis_t_arr{d}", run_dir / "drives" / f"magic{d}")
+    k = klayout_drc.drc(gds, f"ovis_t_arr{d}", run_dir / "drives" / f"klayout{d}")
+    assert m.count == 0, m.summary()
+    assert k.count == 0, k.summary()
+
+
+@pytest.mark.parametrize("d", [2, 4])
+def test_drive_lvs(drives, run_dir, d):
+    b, gds = drives[d]
+    net = magic.extract_lvs(gds, b.name, run_dir / "drives" / f"ext{d}")
+    res = lvs.lvs(net, b.name, [CASES / f"{b.name}.cdl"], b.name, run_dir / "drives" / f"lvs{d}")
+    assert res.match, res.summary()
+
+
+@pytest.mark.parametrize("d", [2, 4])
+def test_drive_contacts(drives, d):
+    """Diffusion and poly nodes keep two licons; the met1 input drops, one
+    mcon each, are listed as single contacts."""
+    b, gds = drives[d]
+    a = audit(gds, b.name)
+    assert not a.errors, a.summary()
+    assert a.singles and all(s.startswith("mcon junction") for s in a.singles), a.summary()
+    assert b.width > generator.build("csc0", 1).width
