@@ -1,0 +1,51 @@
+"""Gate 1, second half: a block of CS-C0 and taps placed and routed on an odd
+number of rows, then DRC and LVS of the merged GDS."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from ovis.library import cdl_files
+from ovis.signoff import klayout_drc, lvs, magic
+from ovis.signoff.merge import merge
+from ovis.signoff.pnr import place_and_route
+
+CASES = Path(__file__).parent / "cases"
+TOP = "csc0_chain"
+ROWS = 3
+
+
+@pytest.fixture(scope="module")
+def block(library, run_dir):
+    work = run_dir / "block"
+    pnr = place_and_route(CASES / f"{TOP}.v", TOP, library["lef"], work, ROWS, threads=1)
+    merged = merge(pnr.def_file, TOP, library["lef"], library["gds"], work)
+    return pnr, merged, work
+
+
+def test_routed_without_violations(block):
+    pnr, _, _ = block
+    assert pnr.violations == 0, f"{pnr.violations} router violations, see {pnr.log}"
+    assert pnr.rows == ROWS and pnr.rows % 2 == 1, pnr.rows
+    assert pnr.count("ovis_csc0_1") >= 20, pnr.cells
+    assert pnr.count("ovis_tap_1") >= ROWS, pnr.cells
+
+
+def test_block_magic_drc(block):
+    _, merged, work = block
+    res = magic.drc(merged.gds, TOP, work / "magic_drc")
+    assert res.count == 0, res.summary()
+
+
+def test_block_klayout_drc(block):
+    _, merged, work = block
+    res = klayout_drc.drc(merged.drc_gds, TOP, work / "klayout_drc")
+    assert res.count == 0, res.summary()
+
+
+def test_block_lvs(block):
+    pnr, merged, work = block
+    net = magic.extract_lvs(merged.gds, TOP, work / "lvs", flatten=True)
+    res = lvs.lvs(net, TOP, cdl_files(), TOP, work / "lvs", ref_verilog=pnr.pwr_verilog)
+    assert res.match, res.summary()
