@@ -31,3 +31,15 @@ def abutment_array(name: str, rows: list[list[Built]]) -> gdstk.Cell:
     for k, cells in enumerate(rows):
         row_of(top, cells, k * h, k % 2 == 1, h)
     return top
+
+
+def with_top_pins(top: gdstk.Cell, placed: Built, x: float, nets: list[str], rules) -> gdstk.Cell:
+    """Copy the pins of the cell placed at x (unflipped) to the top level, so
+    a flat extraction of `top` has those nets as ports."""
+    for net in nets:
+        for layer, box in placed.pins[net][:1]:
+            lay, dt = rules.layers[f"{layer}_pin"]
+            top.add(gdstk.rectangle((box[0] + x, box[1]), (box[2] + x, box[3]), layer=lay, datatype=dt))
+            lay, dt = rules.layers[f"{layer}_label"]
+            top.add(gdstk.Label(net, ((box[0] + box[2]) / 2 + x, (box[1] + box[3]) / 2), layer=lay, texttype=dt))
+    return top

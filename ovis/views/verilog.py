@@ -1,0 +1,113 @@
+"""Verilog view: functional models with specify delays, for gate-level simulation.
+
+Each model drives X while one of the cell's `never` conditions holds: both
+networks conduct then, and the real output is a ratio fight, not a logic
+value. Path delays are the Liberty tables' values at ONE point, the middle
+input slew and the middle output load (index [n//2][m//2]; for the 7x7 hd
+grid 0.1224740 ns and 0.0063473 pF), from one stated corner.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from ovis.description import Cell
+
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def _expr(function: str) -> str:
+    # The descriptions use ! & | ^ and parentheses: already Verilog on 1-bit nets.
+    if re.search(r"[^A-Za-z0-9_!&|^()\s]", function):
+        raise ValueError(f"function {function!r} uses operators the Verilog view does not translate")
+    return function
+
+
+def _num(x: float) -> str:
+    return f"{x:.10f}"
+
+
+def delay_point(table: dict) -> tuple[int, int]:
+    return len(table["index_1"]) // 2, len(table["index_2"]) // 2
+
+
+def write_verilog(folder: Path, cells: list[Cell], liberty: dict, taps: list[Cell] = ()) -> Path:
+    """Write `ovis.v` in folder. `liberty` is read_liberty() of the corner
+    whose delays the models carry (its name is written in the file)."""
+    L = ["// OVIS cell models. Generated; do not edit.",
+         f"// Path delays: {liberty['library']}, middle table point (middle input slew, middle load).",
+         "`timescale 1ns / 1ps", ""]
+    for cell in cells:
+        for drive in cell.drives:
+            L += _model(cell, drive, liberty)
+    for tap in taps:
+        for drive in tap.drives:
+            name = tap.lib_name(drive)
+            L += [f"module {name} (", "`ifdef USE_POWER_PINS", "    VPWR, VGND", "`endif", ");",
+                  "`ifdef USE_POWER_PINS", "    inout VPWR;", "    inout VGND;", "`endif",
+                  "endmodule", ""]
+    path = Path(folder) / "ovis.v"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L))
+    return path
+
+
+def _model(cell: Cell, drive: int, liberty: dict) -> list[str]:
+    name = cell.lib_name(drive)
+    if name not in liberty["cells"]:
+        raise ValueError(f"{name} is not in {liberty['library']}")
+    lc = liberty["cells"][name]
+    y = cell.output
+    ports = [y, *cell.inputs]
+    L = [f"module {name} ({', '.join(ports)}", "`ifdef USE_POWER_PINS",
+         f"    , {', '.join(SUPPLIES)}", "`endif", ");",
+         f"    output {y};"]
+    L += [f"    input {p};" for p in cell.inputs]
+    L += ["`ifdef USE_POWER_PINS", *[f"    inout {s};" for s in SUPPLIES], "`endif"]
+    never = " | ".join(f"({_expr(n)})" for n in cell.never)
+    logic = _expr(cell.function)
+    L.append(f"    wire {y}_int;")
+    if never:
+        L.append(f"    // never: {', '.join(cell.never)} -> X (both networks conduct)")
+        L.append(f"    assign {y}_int = ({never}) ? 1'bx : ({logic});")
+    else:
+        L.append(f"    assign {y}_int = {logic};")
+    # A primitive drives the port so the specify paths have a driver to delay.
+    L.append(f"    buf ({y}, {y}_int);")
+    L.append("    specify")
+    for pin in cell.inputs:
+        arcs = [v for k, v in lc["timing"].items() if k.split(" ")[0] == f"{y}<-{pin}"]
+        if not arcs:
+            continue
+        # A non-unate pin has one arc per sense: the path takes the slower.
+        i, j = delay_point(arcs[0]["cell_rise"])
+        rise = max(a["cell_rise"]["values"][i][j] for a in arcs)
+        fall = max(a["cell_fall"]["values"][i][j] for a in arcs)
+        L.append(f"        ({pin} => {y}) = ({_num(rise)}, {_num(fall)});")
+    L += ["    endspecify", "endmodule", ""]
+    return L
+
+
+_MODULE = re.compile(r"^module\s+(\w+)(.*?)^endmodule", re.M | re.S)
+_PATH = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-0-9.eE+]+)\s*,\s*([-0-9.eE+]+)\s*\)")
+
+
+def read_specify(path: Path) -> dict[str, dict[str, tuple[float, float]]]:
+    """cell -> {"Y<-A": (rise, fall)} from the specify blocks of a Verilog file."""
+    out = {}
+    for m in _MODULE.finditer(Path(path).read_text()):
+        out[m.group(1)] = {f"{p.group(2)}<-{p.group(1)}": (float(p.group(3)), float(p.group(4)))
+                           for p in _PATH.finditer(m.group(2))}
+    return out
+
+
+def liberty_delays(liberty: dict, cell: str) -> dict[str, tuple[float, float]]:
+    """The values write_verilog takes from Liberty for `cell`: for tests."""
+    out = {}
+    for key, arc in liberty["cells"][cell]["timing"].items():
+        base = key.split(" ")[0]
+        i, j = delay_point(arc["cell_rise"])
+        r, f = arc["cell_rise"]["values"][i][j], arc["cell_fall"]["values"][i][j]
+        pr, pf = out.get(base, (r, f))
+        out[base] = (max(r, pr), max(f, pf))
+    return out
