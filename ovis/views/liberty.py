@@ -326,7 +326,11 @@ def read_liberty(path: Path) -> dict:
                 cell["pins"][pin] = p
                 for t in g["groups"]:
                     if t["name"] == "timing":
-                        arc = {"timing_sense": t["attrs"].get("timing_sense")}
+                        arc = {"timing_sense": t["attrs"].get("timing_sense"), "when": t["attrs"].get("when")}
+                        for com in t["comments"]:
+                            m = re.match(r"sensitized by (\S+)", com)
+                            if m and arc["when"] is None:
+                                arc["when"] = m.group(1)
                         arc.update({s["name"]: _table_back(s) for s in t["groups"] if s["name"] in TABLES})
                         cell["timing"][_arc_key(pin, t)] = arc
                     elif t["name"] == "internal_power" and "related_pin" in t["attrs"]:
