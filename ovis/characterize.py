@@ -20,6 +20,7 @@ adds pA-level currents as large as the leakage itself.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -75,13 +76,25 @@ class Characterization:
         return sum(p for _, p in self.leakage) / len(self.leakage)
 
 
-def _port_map(netlist: Path, cell: Cell) -> tuple[str, list[str]]:
-    name, ports = subckt_ports(netlist)
+def dut(netlist: Path, cell: Cell, drive: int) -> tuple[str, list[str]]:
+    """The subckt to simulate and its ports in Magic's order, named as the
+    description names them. The subckt is the cell's Liberty name, or the
+    file's only subckt (a stand-in netlist under another name)."""
+    netlist = Path(netlist)
+    try:
+        name, ports = subckt_ports(netlist, cell.lib_name(drive))
+    except SimulationError:
+        names = re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I)
+        if len(names) != 1:
+            raise
+        name, ports = subckt_ports(netlist, names[0])
     need = {p.upper(): p for p in (*cell.inputs, cell.output, *SUPPLIES)}
     got = [p.upper() for p in ports]
     missing = sorted(set(need) - set(got))
-    if missing:
-        raise SimulationError(f"{netlist}: subckt {name} lacks ports {missing} (has {ports})")
+    extra = sorted(set(got) - set(need))
+    if missing or extra:
+        raise SimulationError(f"{netlist}: subckt {name} ports {ports} do not match the cell "
+                              f"(missing {missing}, unknown {extra})")
     return name, [need[p] for p in got]
 
 
@@ -97,7 +110,7 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
                  slews: tuple[float, ...] = SLEWS, loads: tuple[float, ...] = LOADS) -> Characterization:
     c = corner(corner_name)
     vdd = c.vdd
-    sub, order = _port_map(Path(netlist), cell)
+    sub, order = dut(netlist, cell, drive)
     ramp_max = max(slews) / (SLEW_HIGH_PCT - SLEW_LOW_PCT) * 100.0
     half = ramp_max + SETTLE_NS
     t_rise, t_fall = START_NS, START_NS + half

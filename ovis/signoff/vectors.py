@@ -11,9 +11,9 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ovis.characterize import LOADS, SLEWS, SLEW_HIGH_PCT, SLEW_LOW_PCT, SUPPLIES
+from ovis.characterize import LOADS, SLEWS, SLEW_HIGH_PCT, SLEW_LOW_PCT, dut
 from ovis.description import Cell
-from ovis.signoff.ngspice import SimulationError, corner, model_header, simulate, subckt_ports
+from ovis.signoff.ngspice import corner, model_header, simulate
 from ovis.signoff.tools import ToolFailed, run
 
 # A realistic environment: the hd tables' middle slew and middle load.
@@ -51,20 +51,17 @@ def _level(v: float, vdd: float) -> str:
     return "1" if v > 0.8 * vdd else "0" if v < 0.2 * vdd else "X"
 
 
-def spice_outputs(cell: Cell, netlist: Path, seq: list[dict[str, int]], corner_name: str, workdir: Path,
+def spice_outputs(cell: Cell, drive: int, netlist: Path, seq: list[dict[str, int]], corner_name: str, workdir: Path,
                   load_pf: float = LOAD_PF, slew_ns: float = SLEW_NS, period_ns: float = PERIOD_NS) -> list[str]:
     """Y sampled near the end of each period of one transient of `netlist`."""
     c = corner(corner_name)
-    sub, ports = subckt_ports(netlist)
-    need = {p.upper(): p for p in (*cell.inputs, cell.output, *SUPPLIES)}
-    if set(need) - {p.upper() for p in ports}:
-        raise SimulationError(f"{netlist}: subckt {sub} lacks ports {sorted(set(need) - {p.upper() for p in ports})}")
+    sub, ports = dut(netlist, cell, drive)
     nets = {p: p.lower() for p in (*cell.inputs, cell.output)}
     nets.update({"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"})
     ramp = slew_ns / (SLEW_HIGH_PCT - SLEW_LOW_PCT) * 100.0
     lines = [f"* OVIS vector test {cell.name} at {c.name}", model_header(c.name),
              f'.include "{Path(netlist).resolve()}"', f"vpwr vpwr 0 {c.vdd:g}",
-             "xdut " + " ".join(nets[need[p.upper()]] for p in ports) + f" {sub}",
+             "xdut " + " ".join(nets[p] for p in ports) + f" {sub}",
              f"cload {nets[cell.output]} 0 {load_pf:g}p"]
     for pin in cell.inputs:
         pts = [f"0 {seq[0][pin] * c.vdd:g}"]
@@ -115,7 +112,7 @@ def vector_test(cell: Cell, drive: int, netlist: Path, verilog: Path, corner_nam
     where SPICE, Verilog and the function disagree. Returns vectors checked."""
     seq = euler_sequence(cell)
     workdir = Path(workdir)
-    spice = spice_outputs(cell, netlist, seq, corner_name, workdir / f"spice_{corner_name}", load_pf)
+    spice = spice_outputs(cell, drive, netlist, seq, corner_name, workdir / f"spice_{corner_name}", load_pf)
     vlog = verilog_outputs(cell, drive, verilog, seq, workdir / "verilog")
     for k, v in enumerate(seq):
         want = str(cell.evaluate(v))
