@@ -1,18 +1,26 @@
 """Build the library: cells, views and reports, from the descriptions.
 
-GDS and everything the sign-off tools write go under the build folder;
-the small views (LEF, Liberty, Verilog) and short reports are written into
-the repository, where tests compare them with a fresh build.
+Everything is made under the build folder first; only when every step has
+succeeded are the small views (LEF, Liberty, Verilog) and short reports
+copied into the repository, so a failing build leaves nothing half-written.
 """
 from __future__ import annotations
 
+import os
+import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .characterize import characterize
 from .description import Cell, all_cells
 from .generator import Built, build, write_gds
 from .rules import Rules
+from .signoff import magic
 from .signoff.audit import audit
+from .signoff.ngspice import corners
 from .views import lef
+from .views.liberty import read_liberty, write_liberty
+from .views.verilog import write_verilog
 
 REPO = Path(__file__).resolve().parents[1]
 VIEWS = REPO / "views"
@@ -20,6 +28,7 @@ REPORTS = REPO / "reports"
 CDL = REPO / "cdl"
 LIB_GDS = "ovis.gds"
 LEF_NAME = "ovis.lef"
+VERILOG_CORNER = "tt_025C_1v80"   # the corner whose delays the Verilog specify blocks carry
 
 
 def cells() -> list[tuple[Cell, int, Built]]:
@@ -28,13 +37,6 @@ def cells() -> list[tuple[Cell, int, Built]]:
 
 def logic_cells() -> list[tuple[Cell, int, Built]]:
     return [t for t in cells() if t[0].kind == "bbl"]
-
-
-def by_kind(kind: str) -> Built:
-    for c, _, b in cells():
-        if c.kind == kind:
-            return b
-    raise KeyError(f"no {kind} cell in the library")
 
 
 def cdl_files() -> list[Path]:
@@ -67,12 +69,56 @@ def contact_report(gds: Path) -> str:
     return "\n".join(lines)
 
 
-def build_all(out: Path, views: Path = VIEWS, reports: Path = REPORTS) -> dict:
-    """Everything that does not need a simulator: GDS, LEF, contact report."""
+def jobs() -> int:
+    """Parallel simulator runs: never more than the cores, one thread each."""
+    return max(1, min(len(os.sched_getaffinity(0)), int(os.environ.get("OVIS_JOBS", "2"))))
+
+
+def extract_rc_all(gds: Path, out: Path) -> dict[str, Path]:
+    return {b.name: magic.extract_rc(gds, b.name, out / "pex" / b.name) for _, _, b in logic_cells()}
+
+
+def characterize_all(gds: Path, out: Path) -> dict[str, Path]:
+    """Liberty per corner from ngspice on the R+C extraction; returns corner -> .lib path."""
+    nets = extract_rc_all(gds, out)
+    areas = {b.name: round(b.width * b.height, 4) for _, _, b in logic_cells()}
+    others = {b.name: round(b.width * b.height, 4) for c, _, b in cells() if c.kind != "bbl"}
+
+    def one(corner: str) -> Path:
+        chars = [characterize(c, d, nets[b.name], corner, out / "char" / corner / b.name)
+                 for c, d, b in logic_cells()]
+        return write_liberty(out / "views", corner, chars, areas, taps=others)
+
+    with ThreadPoolExecutor(jobs()) as pool:
+        libs = dict(zip(corners(), pool.map(one, corners())))
+    return libs
+
+
+def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
+              with_liberty: bool = True) -> dict:
+    from . import reports as rep
+    views = views or VIEWS
+    reports = reports or REPORTS
     out.mkdir(parents=True, exist_ok=True)
+    stage_views, stage_reports = out / "views", out / "reports"
+    for d in (stage_views, stage_reports):
+        d.mkdir(parents=True, exist_ok=True)
     gds = write_cells_gds(out)
+    (stage_views / LEF_NAME).write_text(lef_text())
+    (stage_reports / "contacts.md").write_text(contact_report(gds))
+    made = {"gds": gds, "lef": views / LEF_NAME}
+    if with_liberty:
+        libs = characterize_all(gds, out)
+        tt = read_liberty(libs[VERILOG_CORNER])
+        write_verilog(stage_views, [c for c, _, _ in logic_cells()], tt,
+                      taps=[c for c in all_cells() if c.kind != "bbl"])
+        (stage_reports / "datasheet_csc0.md").write_text(rep.datasheet("csc0", libs))
+        (stage_reports / "compare_o21ai.md").write_text(rep.compare_o21ai("csc0", libs))
+        made.update({f"lib_{k}": views / v.name for k, v in libs.items()})
+        made["verilog"] = views / "ovis.v"
     views.mkdir(parents=True, exist_ok=True)
     reports.mkdir(parents=True, exist_ok=True)
-    (views / LEF_NAME).write_text(lef_text())
-    (reports / "contacts.md").write_text(contact_report(gds))
-    return {"gds": gds, "lef": views / LEF_NAME}
+    for src, dst in ((stage_views, views), (stage_reports, reports)):
+        for f in sorted(src.iterdir()):
+            shutil.copyfile(f, dst / f.name)
+    return made

@@ -58,5 +58,5 @@ def library(run_dir):
     out = run_dir / "build"
     views = run_dir / "views"
     reports = run_dir / "reports"
-    made = lib.build_all(out, views=views, reports=reports)
+    made = lib.build_all(out, views=views, reports=reports, with_liberty=False)
     return {"out": out, "views": views, "reports": reports, **made}

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import difflib
 
-from ovis.library import VIEWS, LEF_NAME
+from ovis.library import LEF_NAME, REPORTS, VIEWS
 from ovis.rules import Rules
 from ovis.views.lef import check_pins, read_pins
 
@@ -34,3 +34,28 @@ def test_moved_pin_is_caught(library, run_dir):
     bad.write_text(text.replace(old, new))
     problems = check_pins(bad, library["gds"], Rules())
     assert len(problems) == 1 and "ovis_csc0_1/CIN" in problems[0], problems
+
+
+def test_committed_contact_report_is_current(library):
+    fresh = (library["reports"] / "contacts.md").read_text()
+    assert fresh == (REPORTS / "contacts.md").read_text()
+    assert "single contacts: none" in fresh.split("## ovis_csc0_1")[1].split("##")[0]
+
+
+def test_committed_reports_follow_the_liberty():
+    from ovis.reports import compare_o21ai, datasheet
+    from ovis.signoff.ngspice import corners
+    libs = {c: VIEWS / f"ovis__{c}.lib" for c in corners()}
+    assert datasheet("csc0", libs) == (REPORTS / "datasheet_csc0.md").read_text()
+    assert compare_o21ai("csc0", libs) == (REPORTS / "compare_o21ai.md").read_text()
+    assert "C0 & !C1" in (REPORTS / "datasheet_csc0.md").read_text()
+
+
+def test_figures_not_met_list_is_one_table():
+    from ovis.library import REPO
+    head = "| figure | target | measured | where |"
+    lists = [p for p in REPO.rglob("*.md") if not {".venv", "build"} & set(p.parts) and head in p.read_text()]
+    assert [p.name for p in lists] == ["FIGURES_NOT_MET.md"], lists
+    rows = [l for l in lists[0].read_text().splitlines() if l.startswith("|")]
+    assert rows[0].startswith("| figure | target | measured | where |"), rows[:1]
+    assert all(l.count("|") == 5 for l in rows), rows
