@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ovis.kit import kit
+from ovis.rules import Rules
 from ovis.signoff.tools import ToolFailed, run
 
 SCRIPT = Path(__file__).with_name("pnr.tcl")
@@ -75,6 +76,9 @@ def place_and_route(verilog: Path, top: str, lef: Path, workdir: Path, rows: int
         "OVIS_THREADS": str(threads), "OVIS_SITE": site, "OVIS_TAP": tap, "OVIS_FILL": fill,
         "OVIS_TRACKS": f"{flow}/platforms/sky130hd/make_tracks.tcl",
         "OVIS_DEF": str(def_file), "OVIS_PWR_V": str(pwr_v),
+        # tap distance and rail width come from the rule table, like the cells'
+        "OVIS_TAP_DISTANCE": str(Rules().pitch["tap_distance_um"]),
+        "OVIS_RAIL_WIDTH": str(Rules().pitch["rail_width_um"]),
         # OpenROAD is an OpenMP build: cap it to the threads asked for.
         "OMP_NUM_THREADS": str(threads),
     }

@@ -52,10 +52,10 @@ foreach inst [$block getInsts] {
     set area [expr {$area + double([$m getWidth]) * [$m getHeight]}]
     if {[$m getWidth] > $widest} { set widest [$m getWidth] }
 }
-# Row length (dbu) for the requested utilisation, plus one tap per 14 um
+# Row length (dbu) for the requested utilisation, plus one tap per tap distance
 # of row, rounded up to whole sites; never narrower than 4 widest cells.
 set row_len [expr {$area / ($util * $rows * $site_h)}]
-set row_len [expr {$row_len * (1.0 + double([$tap_m getWidth]) / (14.0 * $dbu))}]
+set row_len [expr {$row_len * (1.0 + double([$tap_m getWidth]) / ($::env(OVIS_TAP_DISTANCE) * $dbu))}]
 set row_len [expr {max($row_len, 4.0 * $widest + 2 * [$tap_m getWidth])}]
 set nsites  [expr {int(ceil($row_len / $site_w))}]
 # Margins: 10 sites left/right, one row height below/above (room for pins
@@ -75,7 +75,7 @@ if {$made != $rows} { puts "OVIS_ERROR: asked for $rows rows, floorplan made $ma
 source [env_or OVIS_TRACKS $::env(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl]
 stage floorplan
 
-tapcell -distance 14 -tapcell_master $tap
+tapcell -distance $::env(OVIS_TAP_DISTANCE) -tapcell_master $tap
 stage tapcell
 
 # ---- power ------------------------------------------------------------
@@ -86,10 +86,10 @@ add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VNB$}
 global_connect
 set_voltage_domain -name CORE -power VPWR -ground VGND
 define_pdn_grid -name grid -voltage_domains CORE -pins {met4}
-# Follow-pin rails match the cells' met1 rails (0.48 wide, centred on row edges).
-add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
+# Follow-pin rails match the cells' met1 rails (width from the rule table, centred on row edges).
+add_pdn_stripe -grid grid -layer met1 -width $::env(OVIS_RAIL_WIDTH) -followpins
 # met4 straps tie the rows together: at least two per net across the core.
-set strap_pitch [expr {min(27.14, floor($core_w * $um / 2.0 / 0.46) * 0.46)}]
+set strap_pitch [expr {min(27.14, floor($core_w / 2.0 / $site_w) * $site_w * $um)}]
 add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch $strap_pitch \
     -offset [expr {$strap_pitch / 4.0}]
 add_pdn_connect -grid grid -layers {met1 met4}

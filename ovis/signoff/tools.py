@@ -28,7 +28,7 @@ def require(tool: str) -> str:
 
 
 def run(cmd: list[str], cwd: Path, log_name: str, env: dict | None = None,
-        stdin: str | None = None, timeout: float | None = 3600) -> str:
+        stdin: str | None = None, timeout: float | None = None) -> str:
     """Run cmd in cwd; stdout+stderr go to cwd/log_name and are returned.
 
     The exit code is not judged here: none of these tools uses it to report
