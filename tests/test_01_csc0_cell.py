@@ -86,7 +86,7 @@ def test_contact_audit_clean(layouts, csc0, tap):
 
 
 def test_no_kit_cell_is_equal(layouts, csc0, tap):
-    for b in (csc0, tap):
+    for b in (csc0, tap, build("fill", 1)):
         same = equal_kit_cells(layouts, b.name)
         assert same == [], f"{b.name} equals kit cells {same}"
 
