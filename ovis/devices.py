@@ -22,6 +22,14 @@ class Contact:
     li1: tuple[float, float, float, float]
 
 
+def _li1_over(cv: Canvas, x: float, ys: list[float]) -> Contact:
+    """li1 over a column of licons, enclosing the end cuts along the column (li.5)."""
+    r = cv.rules
+    half = r.licon_size / 2
+    li = cv.rect("li1", x - half, ys[0] - half - r.li1_enc_licon_end, x + half, ys[-1] + half + r.li1_enc_licon_end)
+    return Contact(x, len(ys), li)
+
+
 def cut_count(span: float, size: float, space: float) -> int:
     return max(0, math.floor((span + space) / (size + space) + 1e-9))
 
@@ -52,9 +60,7 @@ def diff_contact(cv: Canvas, x: float, y0: float, y1: float, node: str, strict: 
             raise FitError(f"diffusion node {node} takes only one licon")
         singles.append(f"diffusion {node} at x={x:.3f}")
     ys = cut_column(cv, "licon1", x, lo, hi, r.licon_size, r.licon_space)
-    half = r.licon_size / 2
-    li = cv.rect("li1", x - half, ys[0] - half - r.li1_enc_licon_end, x + half, ys[-1] + half + r.li1_enc_licon_end)
-    return Contact(x, len(ys), li)
+    return _li1_over(cv, x, ys)
 
 
 def poly_head(cv: Canvas, x: float, yc: float, node: str, strict: bool, singles: list[str], cuts: int = 2) -> Contact:
@@ -64,14 +70,11 @@ def poly_head(cv: Canvas, x: float, yc: float, node: str, strict: bool, singles:
         if strict:
             raise FitError(f"poly node {node} takes only one licon")
         singles.append(f"poly {node} at x={x:.3f}")
-    span = cuts * r.licon_size + (cuts - 1) * r.licon_space
-    lo, hi = yc - span / 2, yc + span / 2
-    hw = r.licon_size / 2 + r.poly_enc_licon
-    cv.rect("poly", x - hw, lo - r.poly_enc_licon_end, x + hw, hi + r.poly_enc_licon_end)
+    hw, hh = poly_head_extent(r, cuts)
+    cv.rect("poly", x - hw, yc - hh, x + hw, yc + hh)
+    lo, hi = yc - hh + r.poly_enc_licon_end, yc + hh - r.poly_enc_licon_end
     ys = cut_column(cv, "licon1", x, lo, hi, r.licon_size, r.licon_space)
-    half = r.licon_size / 2
-    li = cv.rect("li1", x - half, ys[0] - half - r.li1_enc_licon_end, x + half, ys[-1] + half + r.li1_enc_licon_end)
-    return Contact(x, len(ys), li)
+    return _li1_over(cv, x, ys)
 
 
 def poly_head_extent(r: Rules, cuts: int = 2) -> tuple[float, float]:
@@ -91,6 +94,4 @@ def tap(cv: Canvas, x0: float, x1: float, y0: float, y1: float, node: str, singl
     ys = cut_column(cv, "licon1", x, lo, hi, r.licon_size, r.licon_space)
     if not ys:
         raise FitError(f"tap {node} is too short for one licon")
-    half = r.licon_size / 2
-    li = cv.rect("li1", x - half, ys[0] - half - r.li1_enc_licon_end, x + half, ys[-1] + half + r.li1_enc_licon_end)
-    return Contact(x, len(ys), li)
+    return _li1_over(cv, x, ys)

@@ -103,7 +103,7 @@ def _lanes(r: Rules):
     n_lane = (n_top + r.li1_space, n_top + r.li1_space + r.li1_width)
     p_lane = (p_bot - r.li1_space - r.li1_width, p_bot - r.li1_space)
     yc = pt["gate_pad_centre_um"]
-    hw, hh = devices.poly_head_extent(r)
+    _, hh = devices.poly_head_extent(r)
     li_half = hh - r.poly_enc_licon_end + r.li1_enc_licon_end
     if yc - li_half - r.li1_space < n_lane[1] - 1e-9 or yc + li_half + r.li1_space > p_lane[0] + 1e-9:
         raise FitError("gate pads and trunk lanes do not fit the channel")

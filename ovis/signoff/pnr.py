@@ -69,6 +69,7 @@ def place_and_route(verilog: Path, top: str, lef: Path, workdir: Path, rows: int
         if not Path(need).is_file():
             raise ToolFailed(f"pnr: cannot read {need}")
     flow = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    pitch = Rules().pitch
     env = {
         "OVIS_TLEF": str(kit().hd_tlef), "OVIS_LEF": str(Path(lef).resolve()),
         "OVIS_VERILOG": str(Path(verilog).resolve()), "OVIS_TOP": top,
@@ -77,8 +78,8 @@ def place_and_route(verilog: Path, top: str, lef: Path, workdir: Path, rows: int
         "OVIS_TRACKS": f"{flow}/platforms/sky130hd/make_tracks.tcl",
         "OVIS_DEF": str(def_file), "OVIS_PWR_V": str(pwr_v),
         # tap distance and rail width come from the rule table, like the cells'
-        "OVIS_TAP_DISTANCE": str(Rules().pitch["tap_distance_um"]),
-        "OVIS_RAIL_WIDTH": str(Rules().pitch["rail_width_um"]),
+        "OVIS_TAP_DISTANCE": str(pitch["tap_distance_um"]),
+        "OVIS_RAIL_WIDTH": str(pitch["rail_width_um"]),
         # OpenROAD is an OpenMP build: cap it to the threads asked for.
         "OMP_NUM_THREADS": str(threads),
     }

@@ -220,6 +220,15 @@ def _parse(text: str):
             toks.append(("word", m.group(4)))
     pos = 0
 
+    def args_from(at):
+        """Words and strings of a parenthesised list starting at `at`; returns them and the index after ')'."""
+        items = []
+        while toks[at] != ("p", ")"):
+            if toks[at][0] in ("str", "word"):
+                items.append(toks[at][1])
+            at += 1
+        return items, at + 1
+
     def group(name, args):
         nonlocal pos
         g = {"name": name, "args": args, "attrs": {}, "complex": {}, "groups": [], "comments": []}
@@ -242,13 +251,7 @@ def _parse(text: str):
                 if toks[pos] == ("p", ";"):
                     pos += 1
             elif (kind, val) == ("p", "("):
-                pos += 1
-                items = []
-                while toks[pos] != ("p", ")"):
-                    if toks[pos][0] in ("str", "word"):
-                        items.append(toks[pos][1])
-                    pos += 1
-                pos += 1
+                items, pos = args_from(pos + 1)
                 if toks[pos] == ("p", "{"):
                     pos += 1
                     g["groups"].append(group(key, items))
@@ -264,13 +267,8 @@ def _parse(text: str):
     while toks[pos][0] == "comment":
         pos += 1
     key = toks[pos][1]
-    pos += 2
-    args = []
-    while toks[pos] != ("p", ")"):
-        if toks[pos][0] in ("str", "word"):
-            args.append(toks[pos][1])
-        pos += 1
-    pos += 2
+    args, pos = args_from(pos + 2)
+    pos += 1
     return group(key, args)
 
 
