@@ -18,7 +18,7 @@ from .rules import Rules
 from .signoff import magic
 from .signoff.audit import audit
 from .signoff.ngspice import corners
-from .views import lef
+from .views import lef, lef_check
 from .views.liberty import read_liberty, write_liberty
 from .views.verilog import write_verilog
 
@@ -49,9 +49,9 @@ def write_cells_gds(out: Path) -> Path:
     return path
 
 
-def lef_text() -> str:
+def lef_text(database_microns: int | None = None) -> str:
     entries = [(b, c.kind, c.inputs, (c.output,) if c.output else ()) for c, _, b in cells()]
-    return lef.library(entries, Rules())
+    return lef.library(entries, Rules(), database_microns)
 
 
 def contact_report(gds: Path) -> str:
@@ -105,6 +105,7 @@ def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
         d.mkdir(parents=True, exist_ok=True)
     gds = write_cells_gds(out)
     (stage_views / LEF_NAME).write_text(lef_text())
+    lef_check.require(stage_views / LEF_NAME, gds)
     (stage_reports / "contacts.md").write_text(contact_report(gds))
     made = {"gds": gds, "lef": views / LEF_NAME}
     if with_liberty:

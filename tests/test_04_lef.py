@@ -5,8 +5,8 @@ from __future__ import annotations
 import difflib
 
 from ovis.library import LEF_NAME, REPORTS, VIEWS
-from ovis.rules import Rules
-from ovis.views.lef import check_pins, read_pins
+from ovis.views.lef_check import check_lef
+from ovis.views.lef_read import read_lef
 
 
 def test_committed_lef_equals_regenerated(library):
@@ -17,14 +17,15 @@ def test_committed_lef_equals_regenerated(library):
 
 
 def test_lef_pins_on_their_shapes(library):
-    pins = read_pins(library["lef"])
-    assert pins["ovis_csc0_1"].keys() == {"C0", "C1", "CIN", "Y", "VPWR", "VGND", "VPB", "VNB"}
-    assert check_pins(library["lef"], library["gds"], Rules()) == []
+    pins = read_lef(library["lef"]).macros["ovis_csc0_1"].pins
+    assert pins.keys() == {"C0", "C1", "CIN", "Y", "VPWR", "VGND", "VPB", "VNB"}
+    assert check_lef(library["lef"], library["gds"]) == []
 
 
 def test_moved_pin_is_caught(library, run_dir):
     text = library["lef"].read_text()
-    pin = read_pins(library["lef"])["ovis_csc0_1"]["CIN"][0][1]
+    (x0, y0), (x1, y1) = read_lef(library["lef"]).macros["ovis_csc0_1"].pins["CIN"].shapes[0].points
+    pin = (x0, y0, x1, y1)
     old = "RECT " + " ".join(f"{v:.3f}" for v in pin) + " ;"
     moved = (pin[0] + 0.5, pin[1], pin[2] + 0.5, pin[3])
     new = "RECT " + " ".join(f"{v:.3f}" for v in moved) + " ;"
@@ -32,8 +33,9 @@ def test_moved_pin_is_caught(library, run_dir):
     bad = run_dir / "dmg" / "moved_pin.lef"
     bad.parent.mkdir(parents=True, exist_ok=True)
     bad.write_text(text.replace(old, new))
-    problems = check_pins(bad, library["gds"], Rules())
-    assert len(problems) == 1 and "ovis_csc0_1/CIN" in problems[0], problems
+    problems = check_lef(bad, library["gds"])
+    # off its drawn shape, and the GDS pin shape it left is uncovered
+    assert len(problems) == 2 and all(p.startswith("ovis_csc0_1 pin CIN li1") for p in problems), problems
 
 
 def test_committed_contact_report_is_current(library):

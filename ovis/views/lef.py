@@ -2,6 +2,8 @@
 
 Pins are the shapes the generator marked as pins; every other li1 and met1
 shape goes into OBS, so the router keeps off the cell's own wiring.
+lef_read reads a LEF back and lef_check compares it with the GDS and the
+descriptions.
 """
 from __future__ import annotations
 
@@ -78,70 +80,15 @@ def macro(b: Built, kind: str, r: Rules, inputs=(), outputs=()) -> str:
     return "\n".join(lines) + "\n"
 
 
-def library(cells: list[tuple[Built, str, tuple, tuple]], r: Rules) -> str:
+def library(cells: list[tuple[Built, str, tuple, tuple]], r: Rules,
+            database_microns: int | None = None) -> str:
+    """The whole LEF. Without `database_microns` there is no UNITS block and
+    readers take the technology LEF's (the kit's: 1000)."""
     pt = r.pitch
-    head = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-            f"SITE {pt['site_name']}", "  CLASS CORE ;", "  SYMMETRY Y ;",
-            f"  SIZE {_f(pt['site_width_um'])} BY {_f(r.height)} ;", f"END {pt['site_name']}", ""]
+    head = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    if database_microns:
+        head += ["UNITS", f"  DATABASE MICRONS {database_microns} ;", "END UNITS", ""]
+    head += [f"SITE {pt['site_name']}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+             f"  SIZE {_f(pt['site_width_um'])} BY {_f(r.height)} ;", f"END {pt['site_name']}", ""]
     body = [macro(b, kind, r, ins, outs) for b, kind, ins, outs in cells]
     return "\n".join(head) + "\n".join(body) + "\nEND LIBRARY\n"
-
-
-# ------------------------------------------------------------------ check
-def read_pins(lef: Path) -> dict:
-    """{macro: {pin: [(layer, box)]}} from a LEF file."""
-    out, macro_, pin, layer = {}, None, None, None
-    for raw in lef.read_text().splitlines():
-        t = raw.split()
-        if not t:
-            continue
-        if t[0] == "MACRO":
-            macro_ = t[1]
-            out[macro_] = {}
-        elif t[0] == "PIN" and macro_:
-            pin = t[1]
-            out[macro_][pin] = []
-        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
-            pin = None
-        elif t[0] == "LAYER" and pin:
-            layer = t[1]
-        elif t[0] == "RECT" and pin:
-            out[macro_][pin].append((layer, tuple(float(v) for v in t[1:5])))
-    return out
-
-
-def check_pins(lef: Path, gds: Path, r: Rules) -> list[str]:
-    """Every LEF pin rectangle must lie on drawn layout of its own net: on the
-    drawn layer, inside a shape that carries the pin's label."""
-    problems = []
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    drawn = {"li1": "li1", "met1": "met1", "nwell": "nwell", "pwell": None}
-    label = {"li1": "li1_label", "met1": "met1_label", "nwell": "nwell_label", "pwell": "pwell_label"}
-    for macro_, pins in read_pins(lef).items():
-        if not ly.has_cell(macro_):
-            problems.append(f"{macro_}: in the LEF but not in {gds.name}")
-            continue
-        cell = ly.cell(macro_)
-        for pin, shapes in pins.items():
-            if not shapes:
-                problems.append(f"{macro_}/{pin}: no port shape")
-            for layer, box in shapes:
-                kbox = kdb.Box(*(round(v * 1000) for v in box))
-                lname = drawn[layer]
-                if lname is None:  # pwell is not drawn: the pin must lie inside the cell and outside nwell
-                    body = kdb.Region(cell.bbox()) - kdb.Region(cell.begin_shapes_rec(ly.layer(*r.layers["nwell"])))
-                    holders = body
-                else:
-                    holders = kdb.Region(cell.begin_shapes_rec(ly.layer(*r.layers[lname]))).merged()
-                # the iterator object is reused at each step: take the point while it is current
-                pts = [it.trans() * kdb.Point(it.shape().text.x, it.shape().text.y)
-                       for it in cell.begin_shapes_rec(ly.layer(*r.layers[label[layer]]))
-                       if it.shape().is_text() and it.shape().text_string == pin]
-                owner = [p for p in holders.each() if (kdb.Region(p) & kdb.Region(kbox)).area() == kbox.area()]
-                if not owner:
-                    problems.append(f"{macro_}/{pin}: {layer} rect {box} is not covered by drawn {layer}")
-                    continue
-                if not any(owner[0].inside(p) for p in pts):
-                    problems.append(f"{macro_}/{pin}: {layer} rect {box} lies on a shape without the label {pin}")
-    return problems
