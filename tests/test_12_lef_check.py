@@ -204,11 +204,17 @@ def _move(lef: Path, pin: str, new) -> str:
     return _edit(lef.read_text(), f"  PIN {pin}", _rect(old), _rect(new))
 
 
-def test_pin_grown_past_its_shape(lef, damage):
-    x0, y0, x1, y1 = _pin_box(lef, CSC0, "CIN")
-    _one(damage("grown", _move(lef, "CIN", (x0, y0, x1 + STEP, y1))),
+@pytest.mark.parametrize("side", range(4))
+def test_pin_grown_past_its_shape(lef, damage, side):
+    """The input pad is exactly the pin: one grid step more on any side is off the drawn li1."""
+    box = list(_pin_box(lef, CSC0, "CIN"))
+    strip = list(box)
+    box[side] += -STEP if side < 2 else STEP
+    strip[side], strip[(side + 2) % 4] = box[side], strip[side]
+    strip = [min(strip[0], strip[2]), min(strip[1], strip[3]), max(strip[0], strip[2]), max(strip[1], strip[3])]
+    _one(damage(f"grown_{side}", _move(lef, "CIN", box)),
          f"{CSC0} pin CIN li1 shape: expected inside drawn li1 of net CIN",
-         f"outside it, in ({x1:.3f} {y0:.3f} {x1 + STEP:.3f} {y1:.3f})")
+         "outside it, in (" + " ".join(f"{v:.3f}" for v in strip) + ")")
 
 
 def test_pin_moved_off_its_shape(lef, damage):

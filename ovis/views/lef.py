@@ -7,8 +7,6 @@ descriptions.
 """
 from __future__ import annotations
 
-from pathlib import Path
-
 import klayout.db as kdb
 
 from ..generator import Built
