@@ -279,7 +279,8 @@ def test_obs_rect_past_the_metal(lef, damage, side):
 
 
 def test_obs_where_no_metal_is(lef, damage):
-    bad = _edit(lef.read_text(), f"MACRO {TAP}", "  OBS\n", "  OBS\n    LAYER met1 ;\n      RECT 0.100 2.000 0.300 2.500 ;\n")
+    obs = "  OBS\n    LAYER met1 ;\n      RECT 0.100 2.000 0.300 2.500 ;\n"
+    bad = _edit(lef.read_text(), f"MACRO {TAP}", "  OBS\n", obs)
     _one(damage("obs_met1", bad), f"{TAP} OBS met1: expected only on drawn met1", "at (0.100 2.000 0.300 2.500)")
 
 
@@ -364,5 +365,30 @@ def test_build_refuses_a_wrong_lef(library, lef, run_dir):
     require(lef, library["gds"])
     bad = run_dir / "lef_dmg" / "require.lef"
     bad.write_text(_edit(lef.read_text(), f"MACRO {TAP}", "CLASS CORE WELLTAP ;", "CLASS CORE ;"))
-    with pytest.raises(LefCheckFailed, match=r"require\.lef: 1 problem\(s\) against ovis\.gds; first: ovis_tap_1 CLASS"):
+    one_line = r"require\.lef: 1 problem\(s\) against ovis\.gds; first: ovis_tap_1 CLASS"
+    with pytest.raises(LefCheckFailed, match=one_line):
         require(bad, library["gds"])
+
+
+def test_site_block_missing(lef, damage):
+    text = lef.read_text()
+    i = text.index("SITE ovis_core\n")
+    j = text.index("END ovis_core\n") + len("END ovis_core\n")
+    _one(damage("no_site", text[:i] + text[j:]), "SITE ovis_core definition: expected a SITE block, found SITE none")
+
+
+def test_reader_reads_the_kit_lef():
+    """The reader on a LEF we did not write: the kit's hd library."""
+    from ovis.kit import kit
+    kit_lef = read_lef(kit().hd / "lef" / "sky130_fd_sc_hd.lef")
+    assert len(kit_lef.macros) == 437
+    m = kit_lef.macros["sky130_fd_sc_hd__a21oi_1"]
+    assert (m.cls, m.size, m.symmetry, m.site) == (("CORE",), (1.84, 2.72), ("X", "Y", "R90"), "unithd")
+    assert {p.name: (p.direction, p.use) for p in m.pins.values()} == {
+        "A1": (("INPUT",), "SIGNAL"), "A2": (("INPUT",), "SIGNAL"), "B1": (("INPUT",), "SIGNAL"),
+        "Y": (("OUTPUT",), "SIGNAL"), "VPWR": (("INOUT",), "POWER"), "VPB": (("INOUT",), "POWER"),
+        "VGND": (("INOUT",), "GROUND"), "VNB": (("INOUT",), "GROUND")}
+    assert kit_lef.macros["sky130_fd_sc_hd__tapvpwrvgnd_1"].cls == ("CORE", "WELLTAP")
+    assert kit_lef.macros["sky130_fd_sc_hd__fill_1"].cls == ("CORE", "SPACER")
+    with pytest.raises(LefError, match="LAYER is a technology LEF block"):
+        read_lef(kit().hd_tlef)

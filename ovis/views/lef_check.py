@@ -63,6 +63,13 @@ def _f(v: float) -> str:
     return f"{v:.3f}" if abs(v - round(v, 3)) < 1e-9 else f"{v:.4f}"
 
 
+def _at_origin(xy: tuple[str, ...]) -> bool:
+    try:
+        return all(float(v) == 0 for v in xy)
+    except ValueError:
+        return False
+
+
 class _Check:
     def __init__(self, lef: Lef, ly: kdb.Layout, r: Rules):
         self.lef, self.ly, self.r = lef, ly, r
@@ -164,14 +171,14 @@ class _Check:
         site = self.r.pitch["site_name"]
         if m.site != site:
             self.add(m.name, "SITE", site, m.site or "none", line=m.lines.get("SITE", m.line))
-        if m.foreign[:1] != (m.name,) or m.foreign[1:] not in ((), ("0", "0"), ("0.000", "0.000")):
+        if m.foreign[:1] != (m.name,) or not _at_origin(m.foreign[1:3]):
             self.add(m.name, "FOREIGN", f"{m.name} at the origin", " ".join(m.foreign) or "none",
                      line=m.lines.get("FOREIGN", m.line))
         self.grid(m)
         want = expected_pins(cell)
         for p in sorted(set(want) - set(m.pins)):
-            self.add(m.name, f"pin {p}", f"{' '.join(want[p])} ({'description' if p not in SUPPLY else cell.kind + ' cell supply'})",
-                     "no such PIN", line=m.line)
+            why = f"{cell.kind} cell supply" if p in SUPPLY else "description"
+            self.add(m.name, f"pin {p}", f"{' '.join(want[p])} ({why})", "no such PIN", line=m.line)
         for p in sorted(set(m.pins) - set(want)):
             self.add(m.name, f"pin {p}", f"pins {' '.join(sorted(want))} (description)", f"extra PIN {p}",
                      line=m.pins[p].line)
@@ -261,7 +268,8 @@ class _Check:
                 continue   # reported once as a missing PIN
             lef = self.region([s for s in m.pins[net].shapes if s.layer == layer])
             for poly in (reg - lef).merged().each():
-                self.add(m.name, f"pin {net} {layer}", f"LEF shapes covering the GDS pin shape {self.box_text(reg.bbox())}",
+                self.add(m.name, f"pin {net} {layer}",
+                         f"LEF shapes covering the GDS pin shape {self.box_text(reg.bbox())}",
                          f"{_f(self.um(poly.bbox().width()))} x {_f(self.um(poly.bbox().height()))} um uncovered",
                          self.box_text(poly.bbox()), m.pins[net].line)
 

@@ -16,6 +16,9 @@ class LefError(ValueError):
     pass
 
 
+TECH_BLOCKS = ("LAYER", "VIA", "VIARULE", "NONDEFAULTRULE", "SPACING", "ARRAY", "BEGINEXT")
+
+
 @dataclass
 class Shape:
     layer: str
@@ -266,10 +269,10 @@ def read_lef(path: Path) -> Lef:
                 tk.statement()
             tk.next()
             _end(tk, "PROPERTYDEFINITIONS", "PROPERTYDEFINITIONS")
-        elif t in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE", "MANUFACTURINGGRID"):
+        elif t in TECH_BLOCKS:
+            raise tk.error(n, f"{t} is a technology LEF block; this reader reads cell LEFs")
+        else:   # VERSION, BUSBITCHARS, DIVIDERCHAR, NOWIREEXTENSIONATPIN, ...: one statement each
             args = tk.statement()
             if t == "VERSION":
                 lef.version = args[0] if args else None
-        else:
-            raise tk.error(n, f"unexpected {t} at the top level of a cell LEF")
     return lef
