@@ -60,3 +60,21 @@ def library(run_dir):
     reports = run_dir / "reports"
     made = lib.build_all(out, views=views, reports=reports, with_liberty=False)
     return {"out": out, "views": views, "reports": reports, **made}
+
+
+BLOCK_ROWS = 3   # odd: see TOOLCHAIN.md (well pins sticking out of the outline)
+
+
+@pytest.fixture(scope="session")
+def block(library, run_dir):
+    """The sign-off spec's block (a CS-C0 chain with taps) placed and routed on
+    BLOCK_ROWS rows and merged to GDS, once per worker: (pnr, merged, folder)."""
+    from ovis.signoff.merge import merge
+    from ovis.signoff.pnr import place_and_route
+    from ovis.signoff.spec import Spec
+    top = Spec.load().top
+    work = run_dir / "block"
+    pnr = place_and_route(Path(__file__).parent / "cases" / f"{top}.v", top, library["lef"], work,
+                          BLOCK_ROWS, threads=1)
+    merged = merge(pnr.def_file, top, library["lef"], library["gds"], work)
+    return pnr, merged, work

@@ -79,8 +79,9 @@ def test_verilog_specify_equals_liberty(run_dir):
 
 
 def test_sta_times_the_block(run_dir):
+    # constraints from the sign-off spec; no parasitics here (tests/test_15 adds them)
     res = time_block(lib.VIEWS / "ovis__tt_025C_1v80.lib", CASES / "csc0_chain.v", "csc0_chain",
-                     run_dir / "sta", sdc_period_ns=10.0)
+                     run_dir / "sta", corner="tt_025C_1v80")
     cells = [c for _, c in res.path_cells]
     assert cells.count(CELL) >= 20, res.path_cells
     assert res.arrival_ns > 0, res.report
