@@ -16,9 +16,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ovis.kit import kit
+from ovis.library import VIEWS
 
 SPEC = Path(__file__).resolve().parents[1] / "tech" / "signoff.toml"
-VIEWS = Path(__file__).resolve().parents[2] / "views"
 
 CLOCK_KEYS = ("clock.period_ns", "clock.setup_uncertainty_ns", "clock.hold_uncertainty_ns")
 IO_KEYS = ("io.input_delay_max_ns", "io.input_delay_min_ns", "io.output_delay_max_ns",

@@ -177,7 +177,7 @@ def _limits(text: str) -> tuple[dict[str, list], dict[str, float]]:
 
 
 def time_block(liberty: Path | None, verilog: Path, top: str | None, workdir: Path,
-               corner: str = "tt_025C_1v80", spec: Spec | None = None, spef: Path | None = None,
+               corner: str, spec: Spec | None = None, spef: Path | None = None,
                sdc_text: str | None = None) -> StaResult:
     """Time `top` at one spec corner. liberty/top default to the spec's; sdc_text
     replaces the SDC written from the spec (to time a set-up that is not it)."""
