@@ -45,10 +45,10 @@ def cell_width(ly, name) -> float:
     return bnd.bbox().width() / 1000
 
 
-def li1_spacing_cut(gds, cell, tap, x_pad: float, pad_box, out, top):
-    """An li1 rectangle 0.10 um beside a gate pad: below li.3 (0.17)."""
+def li1_spacing_cut(gds, cell, tap, x_pad: float, pad_box, out, top, gap: float = 0.10):
+    """An li1 rectangle `gap` um beside a gate pad (li.3 asks 0.17)."""
     ly = _open(gds)
-    x0 = pad_box[2] + 0.10
+    x0 = pad_box[2] + gap
     ly.cell(cell).shapes(_layer(ly, "li1")).insert(
         kdb.Box(_um(x0), _um(pad_box[1]), _um(x0 + 0.17), _um(pad_box[3])))
     return _save(ly, cell, tap, out, top)
@@ -91,3 +91,39 @@ def cut_diff(gds, cell, tap, x: float, y0: float, y1: float, out, top, gap: floa
     shapes.clear()
     shapes.insert(reg - cut)
     return _save(ly, cell, tap, out, top)
+
+
+def _box(b) -> kdb.Box:
+    return kdb.Box(_um(b[0]), _um(b[1]), _um(b[2]), _um(b[3]))
+
+
+def edit(gds, cell, tap, out, top, add=(), cut=()):
+    """Cut boxes out of and add boxes to layers of the cell; each entry is
+    (layer name, (x0, y0, x1, y1) in um)."""
+    ly = _open(gds)
+    c = ly.cell(cell)
+    for name, box in cut:
+        shapes = c.shapes(_layer(ly, name))
+        reg, hole = kdb.Region(shapes), kdb.Region(_box(box))
+        if (reg & hole).is_empty():
+            raise AssertionError(f"damage: no {name} to cut at {box}")
+        shapes.clear()
+        shapes.insert(reg - hole)
+    for name, box in add:
+        c.shapes(_layer(ly, name)).insert(_box(box))
+    return _save(ly, cell, tap, out, top)
+
+
+def remove_shapes(gds, cell, tap, layer: str, window, out, top, keep: int = 0):
+    """Delete the `layer` shapes centred inside window (um), keeping the
+    first `keep` of them (ordered by x, then y)."""
+    ly = _open(gds)
+    shapes = ly.cell(cell).shapes(_layer(ly, layer))
+    win = _box(window)
+    hits = sorted((s for s in shapes.each() if win.contains(s.bbox().center())),
+                  key=lambda s: (s.bbox().center().x, s.bbox().center().y))
+    if len(hits) <= keep:
+        raise AssertionError(f"damage: found {len(hits)} {layer} shapes in {window}, cannot remove any")
+    for s in hits[keep:]:
+        shapes.erase(s)
+    return _save(ly, cell, tap, out, top), len(hits) - keep

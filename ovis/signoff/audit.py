@@ -3,11 +3,21 @@
 Nodes, from the layout alone:
 - diffusion node: a piece of diff or tap left when the gates are cut out;
 - poly node: a connected piece of poly;
-- li1/met1 and met1/met2 junctions: each overlap of two conductors joined
-  by at least one cut.
+- li1/met1 and met1/met2 junctions: each pair of touching conductors
+  joined by at least one cut, or meeting at a landing.
 A node with exactly one cut is a single contact. A diffusion node with no
 cut is legal only inside a series stack (between two gates, no li1 above
 it); a poly node with no cut is a floating gate. Both are errors.
+
+Two metals may overlap without a cut only where they cross: met1 input
+trunks pass over li1 routes (ovis/routing.py). A piece of the overlap is a
+pure crossing when it is a rectangle and each shape passes through the
+other: one runs on beyond both of the piece's opposite sides, the other
+beyond the other two. Every other piece (T, L, end-on, one rail over
+another) is a landing and must hold a cut; a landing with none is an error.
+A piece narrower than the cut in x or y cannot hold one, so it is an
+incidental overlap (a gate pad's end under a trunk of another net), not a
+landing that lost its cut.
 """
 from __future__ import annotations
 
@@ -23,6 +33,8 @@ from ..rules import Rules
 class Audit:
     singles: list[str] = field(default_factory=list)
     errors: list[str] = field(default_factory=list)
+    # overlaps of two metals too small to hold a cut: not landings
+    incidental: list[str] = field(default_factory=list)
     nodes: int = 0
 
     def summary(self) -> str:
@@ -73,14 +85,63 @@ def audit(gds: Path, top: str, rules: Rules | None = None) -> Audit:
             out.singles.append(f"poly node at {_where(node)}: 1 licon")
         elif n == 0:
             out.errors.append(f"poly node at {_where(node)}: no licon (floating gate)")
-    for lower, upper, cuts, cname in ((li1, met1, mcon, "mcon"), (met1, met2, via, "via")):
+    # A shape passes through only if it runs on beyond the piece by at least
+    # its own minimum width: a shorter stub is an end cap, i.e. a landing
+    # (a met1 trunk ends 0.06 past the pad it drops onto).
+    for lower, upper, cuts, cname, size, beyond in (
+            (li1, met1, mcon, "mcon", r.mcon_size, (r.rule("li1_width").min, r.rule("met1_width").min)),
+            (met1, met2, via, "via", r.via_size, (r.rule("met1_width").min, r.rule("met2_width").min))):
+        # A square of the cut's size fits where the piece survives shrinking
+        # by just under half the cut.
+        half = round(size * 1000) // 2 - 1
         for a in lower.each_merged():
-            for b in upper.interacting(kdb.Region(a)).each_merged():
-                both = kdb.Region(a) & kdb.Region(b)
-                n = (cuts & both).merged().count()
-                if n == 0:
+            ra = kdb.Region(a)
+            for b in upper.interacting(ra).each_merged():
+                rb = kdb.Region(b)
+                both = (ra & rb).merged()
+                n, bare = 0, []
+                for piece in both.each():
+                    k = (cuts & kdb.Region(piece)).merged().count()
+                    n += k
+                    if k or _crossing(piece, ra, rb, *(round(d * 1000) for d in beyond)):
+                        continue
+                    if kdb.Region(piece).sized(-half).is_empty():
+                        out.incidental.append(f"{lower_name(cname)} under {upper_name(cname)} at {_where(piece)}")
+                    else:
+                        bare.append(piece)
+                if n == 0 and not bare:
                     continue
                 out.nodes += 1
+                held = (cuts & both).merged()
+                where = f"{cname} junction at {_where(kdb.Polygon((held if n else both).bbox()))}"
+                for piece in bare:
+                    out.errors.append(f"{cname} landing at {_where(piece)}: no {cname} "
+                                      f"({piece.bbox().width() / 1000:.3f} x {piece.bbox().height() / 1000:.3f} um)")
                 if n == 1:
-                    out.singles.append(f"{cname} junction at {_where(kdb.Polygon(both.bbox()))}: 1 {cname}")
+                    out.singles.append(f"{where}: 1 {cname}")
     return out
+
+
+def lower_name(cut: str) -> str:
+    return {"mcon": "li1", "via": "met1"}[cut]
+
+
+def upper_name(cut: str) -> str:
+    return {"mcon": "met1", "via": "met2"}[cut]
+
+
+def _crossing(piece: kdb.Polygon, a: kdb.Region, b: kdb.Region, da: int, db: int) -> bool:
+    """Each shape passes through the other: one covers the strips beyond
+    two opposite sides of the rectangular piece (da deep for a, db for b),
+    the other the strips beyond the other two."""
+    if not piece.is_box():
+        return False
+    box = piece.bbox()
+    l, btm, r, top = box.left, box.bottom, box.right, box.top
+
+    def covers(reg, t, sides):
+        strips = {"n": kdb.Box(l, top, r, top + t), "s": kdb.Box(l, btm - t, r, btm),
+                  "e": kdb.Box(r, btm, r + t, top), "w": kdb.Box(l - t, btm, l, top)}
+        return all((kdb.Region(strips[s]) - reg).is_empty() for s in sides)
+
+    return ((covers(a, da, "ns") and covers(b, db, "ew")) or (covers(a, da, "ew") and covers(b, db, "ns")))

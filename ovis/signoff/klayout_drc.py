@@ -1,6 +1,7 @@
 """KLayout DRC with the kit's `_mr` deck, counted through klayout.rdb."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -8,7 +9,7 @@ import klayout.rdb as rdb
 
 from ovis.kit import kit
 from ovis.signoff.results import Box, DrcResult
-from ovis.signoff.tools import ToolFailed, run
+from ovis.signoff.tools import ToolFailed, run, thread_budget
 
 
 def _bbox(value: rdb.RdbItemValue) -> kdb.DBox | None:
@@ -36,6 +37,14 @@ def _items(db: rdb.ReportDatabase) -> list[tuple[str, Box]]:
     return out
 
 
+# The kit deck as it is, then the thread count its engine ran with, so the
+# log shows what the deck used. The deck runs threads(4) unless given thr.
+_WRAPPER = """# OVIS: the kit deck, then its engine's thread count.
+# %include {deck}
+log("OVIS_THREADS: #{{threads}}")
+"""
+
+
 def drc(gds: Path, top: str, workdir: Path) -> DrcResult:
     gds = Path(gds).resolve()
     workdir = Path(workdir).resolve()
@@ -50,11 +59,18 @@ def drc(gds: Path, top: str, workdir: Path) -> DrcResult:
     # Absolute path: a relative one is resolved against the GDS folder.
     report = workdir / f"{top}.lyrdb"
     report.unlink(missing_ok=True)
+    deck = workdir / "kit_drc.drc"
+    deck.write_text(_WRAPPER.format(deck=Path(kit().klayout_drc).resolve()))
+    threads = thread_budget()
     # feol/beol default off: without them the deck checks almost nothing.
-    run(["klayout", "-b", "-r", str(kit().klayout_drc),
-         "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
-         "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"],
-        workdir, "klayout_drc.log")
+    log = run(["klayout", "-b", "-r", str(deck),
+               "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
+               "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"],
+              workdir, "klayout_drc.log")
+    used = re.findall(r"^OVIS_THREADS: (\d+)$", log, re.M)
+    if used != [str(threads)]:
+        raise ToolFailed(f"klayout drc: deck ran with threads {used or 'unknown'}, asked {threads}, "
+                         f"see {workdir / 'klayout_drc.log'}")
     # A missing report still exits 0.
     if not report.exists():
         raise ToolFailed(f"klayout drc: no report written, see {workdir / 'klayout_drc.log'}")

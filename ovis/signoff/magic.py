@@ -88,6 +88,22 @@ quit -noprompt
 """
 
 _ITEM = re.compile(r"^OVIS_ITEM\t(.*)\t(\S+) (\S+) (\S+) (\S+)$", re.M)
+# Magic moves off-grid input onto its grid and only says so in the log
+# ("CIF file read warning: Input off lambda grid by 2/5; snapped to grid.",
+# or "...; grid redefined."): DRC and extraction then see other geometry
+# than was drawn.
+_OFF_GRID = re.compile(r"^.*(off lambda grid|snapped to grid|grid redefined).*$", re.M | re.I)
+_READING = re.compile(r'^Reading "([^"]+)"\.$', re.M)
+
+
+def off_grid(text: str) -> str | None:
+    """The first log line where Magic snapped input, with the cell it was reading."""
+    hit = _OFF_GRID.search(text)
+    if hit is None:
+        return None
+    cells = _READING.findall(text, 0, hit.start())
+    cell = cells[-1] if cells else "?"
+    return f"cell {cell}: {hit.group(0).strip()}"
 
 
 def _magic(script: str, gds: Path, top: str, workdir: Path, name: str, out: str = "") -> str:
@@ -102,6 +118,9 @@ def _magic(script: str, gds: Path, top: str, workdir: Path, name: str, out: str 
     err = re.search(r"^OVIS_ERROR: (.*)$", text, re.M)
     if err:
         raise ToolFailed(f"magic {name}: {err.group(1)}")
+    snapped = off_grid(text)
+    if snapped:
+        raise ToolFailed(f"magic {name}: off-grid input in {gds}, {snapped}")
     if "OVIS_DONE" not in text:
         raise ToolFailed(f"magic {name}: script did not finish, see {workdir / (name + '.log')}")
     return text

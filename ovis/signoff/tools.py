@@ -20,6 +20,18 @@ class ToolFailed(RuntimeError):
 ONE_THREAD = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
 
 
+def thread_budget() -> int:
+    """Threads one multi-threaded tool run may take: OVIS_THREADS if set,
+    else 1, never more than the cores this process may run on."""
+    cores = len(os.sched_getaffinity(0))
+    raw = os.environ.get("OVIS_THREADS", "").strip()
+    if not raw:
+        return 1
+    if not raw.isdigit() or int(raw) < 1:
+        raise ValueError(f"OVIS_THREADS={raw!r}: not a whole number of threads >= 1")
+    return min(int(raw), cores)
+
+
 def require(tool: str) -> str:
     path = shutil.which(tool)
     if path is None:
