@@ -3,6 +3,7 @@ input it snapped to its grid (DRC and both extractions); the KLayout deck
 runs with the thread count of the run's budget, read back from its log."""
 from __future__ import annotations
 
+import os
 import re
 
 import pytest
@@ -59,7 +60,7 @@ def test_magic_takes_on_grid_input(base, run_dir, step):
 
 
 def test_thread_budget(monkeypatch):
-    cores = len(__import__("os").sched_getaffinity(0))
+    cores = len(os.sched_getaffinity(0))
     monkeypatch.delenv("OVIS_THREADS", raising=False)
     assert thread_budget() == 1
     monkeypatch.setenv("OVIS_THREADS", "2")
@@ -87,4 +88,4 @@ def test_klayout_deck_uses_the_budget(base, run_dir, monkeypatch, given):
     klayout_drc.drc(base, TAP, work)
     log = (work / "klayout_drc.log").read_text()
     assert re.findall(r"^OVIS_THREADS: (\d+)$", log, re.M) == [str(want)], log[-500:]
-    assert want == (1 if given is None else min(2, len(__import__("os").sched_getaffinity(0))))
+    assert want == (1 if given is None else min(2, len(os.sched_getaffinity(0))))

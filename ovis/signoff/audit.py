@@ -88,12 +88,13 @@ def audit(gds: Path, top: str, rules: Rules | None = None) -> Audit:
     # A shape passes through only if it runs on beyond the piece by at least
     # its own minimum width: a shorter stub is an end cap, i.e. a landing
     # (a met1 trunk ends 0.06 past the pad it drops onto).
-    for lower, upper, cuts, cname, size, beyond in (
-            (li1, met1, mcon, "mcon", r.mcon_size, (r.rule("li1_width").min, r.rule("met1_width").min)),
-            (met1, met2, via, "via", r.via_size, (r.rule("met1_width").min, r.rule("met2_width").min))):
+    layers = {"li1": li1, "met1": met1, "met2": met2, "mcon": mcon, "via": via}
+    for lo, up, cut in (("li1", "met1", "mcon"), ("met1", "met2", "via")):
+        lower, upper, cuts = layers[lo], layers[up], layers[cut]
+        beyond = [round(r.rule(f"{m}_width").min * 1000) for m in (lo, up)]
         # A square of the cut's size fits where the piece survives shrinking
         # by just under half the cut.
-        half = round(size * 1000) // 2 - 1
+        half = round(getattr(r, f"{cut}_size") * 1000) // 2 - 1
         for a in lower.each_merged():
             ra = kdb.Region(a)
             for b in upper.interacting(ra).each_merged():
@@ -103,31 +104,22 @@ def audit(gds: Path, top: str, rules: Rules | None = None) -> Audit:
                 for piece in both.each():
                     k = (cuts & kdb.Region(piece)).merged().count()
                     n += k
-                    if k or _crossing(piece, ra, rb, *(round(d * 1000) for d in beyond)):
+                    if k or _crossing(piece, ra, rb, *beyond):
                         continue
                     if kdb.Region(piece).sized(-half).is_empty():
-                        out.incidental.append(f"{lower_name(cname)} under {upper_name(cname)} at {_where(piece)}")
+                        out.incidental.append(f"{lo} under {up} at {_where(piece)}")
                     else:
                         bare.append(piece)
                 if n == 0 and not bare:
                     continue
                 out.nodes += 1
-                held = (cuts & both).merged()
-                where = f"{cname} junction at {_where(kdb.Polygon((held if n else both).bbox()))}"
                 for piece in bare:
-                    out.errors.append(f"{cname} landing at {_where(piece)}: no {cname} "
+                    out.errors.append(f"{cut} landing at {_where(piece)}: no {cut} "
                                       f"({piece.bbox().width() / 1000:.3f} x {piece.bbox().height() / 1000:.3f} um)")
                 if n == 1:
-                    out.singles.append(f"{where}: 1 {cname}")
+                    held = (cuts & both).merged()
+                    out.singles.append(f"{cut} junction at {_where(kdb.Polygon(held.bbox()))}: 1 {cut}")
     return out
-
-
-def lower_name(cut: str) -> str:
-    return {"mcon": "li1", "via": "met1"}[cut]
-
-
-def upper_name(cut: str) -> str:
-    return {"mcon": "met1", "via": "met2"}[cut]
 
 
 def _crossing(piece: kdb.Polygon, a: kdb.Region, b: kdb.Region, da: int, db: int) -> bool:
