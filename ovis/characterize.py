@@ -14,12 +14,38 @@ switching energy (C V^2 / 2 per toggle) itself; over a full cycle the two
 edges then sum to exactly what VPWR delivered. With this convention falling
 edges into large loads are negative, as in the kit.
 
+Every table holds, entry by entry, the WORST (largest) value over all the
+side-input states that sensitize the arc and edge: one timing and one
+internal_power group per (pin, timing sense), whose comment lists the states.
+
+Input-pin internal power (pJ, 1-D over input slew, output load loads[CAP_POINT[1]])
+is the energy drawn from VPWR (and VPB) over the window of an input edge that
+leaves every output still, entry-wise max over every legal side state in
+which the pin toggles between two legal vectors and the output does not
+change. Nothing is subtracted: no load switches. "rise_power" is the
+input's rising edge.
+
+The window of every edge, output arc or input-only, is the same: it opens
+when the input ramp starts (START_NS for the rising edge, START_NS + half
+for the falling one) and lasts half = max(slews) / 0.6 + SETTLE_NS, whatever
+the edge's own slew. Ramps start at 0 V (rising) or VDD (falling) at the
+window's start and are linear over slew / 0.6.
+
+Pin capacitance (rise / fall, pF) is the magnitude of the charge the input
+source delivers over the rising / falling edge's window, divided by VDD, at input slew
+slews[CAP_POINT[0]] and output load loads[CAP_POINT[1]], in the FIRST
+sensitizing state of Cell.sensitizations(pin) (side inputs in binary order of
+the other inputs, first input most significant); a pin with none uses the
+first output-still state instead. The Liberty states the slew, load and state
+in a comment.
+
 Leakage (nW) is VDD * I(VPWR) at the DC operating point of each legal input
 state, with gmin lowered: ngspice's default 1e-12 S across every junction
 adds pA-level currents as large as the leakage itself.
 """
 from __future__ import annotations
 
+import itertools
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -46,13 +72,23 @@ SETTLE_NS = 20.0      # after a ramp ends, long enough for the slowest output to
 class Arc:
     pin: str
     sense: str                      # "negative_unate" or "positive_unate"
-    when: dict[str, int]            # side inputs of the simulated sensitization
+    states: list[dict[str, int]]    # side inputs of every sensitization; tables hold their max
     cell_rise: list[list[float]]    # [slew][load], ns; "rise" is the output edge
     cell_fall: list[list[float]]
     rise_transition: list[list[float]]
     fall_transition: list[list[float]]
     rise_power: list[list[float]]   # pJ per output rise, convention in the module doc
     fall_power: list[list[float]]
+
+
+@dataclass
+class InputPower:
+    """Energy of an input edge that leaves the output still (pJ per slew)."""
+    pin: str
+    states: list[dict[str, int]]    # side inputs of every output-still toggle; values hold their max
+    load: float                     # pF on the output meanwhile
+    rise_power: list[float]         # input rising edge
+    fall_power: list[float]
 
 
 @dataclass
@@ -69,6 +105,8 @@ class Characterization:
     never: tuple[str, ...]
     arcs: list[Arc] = field(default_factory=list)
     capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)  # pin: (rise, fall) pF
+    capacitance_at: dict[str, tuple[float, float, dict[str, int]]] = field(default_factory=dict)  # slew, load, side
+    input_power: dict[str, InputPower] = field(default_factory=dict)
     leakage: list[tuple[dict[str, int], float]] = field(default_factory=list)  # (state, nW)
 
     @property
@@ -106,6 +144,23 @@ def _side(value: int) -> str:
     return "vhi" if value else "0"
 
 
+def still_states(cell: Cell, pin: str) -> list[dict[str, int]]:
+    """Side-input values under which `pin` toggles between two legal
+    vectors and the output stays where it is (input-pin power)."""
+    found = []
+    others = [p for p in cell.inputs if p != pin]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        lo, hi = {**side, pin: 0}, {**side, pin: 1}
+        if cell.legal(lo) and cell.legal(hi) and cell.evaluate(lo) == cell.evaluate(hi):
+            found.append(side)
+    return found
+
+
+def _max_grid(grids: list[list[list[float]]]) -> list[list[float]]:
+    return [[max(g[i][j] for g in grids) for j in range(len(grids[0][0]))] for i in range(len(grids[0]))]
+
+
 def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdir: Path,
                  slews: tuple[float, ...] = SLEWS, loads: tuple[float, ...] = LOADS) -> Characterization:
     c = corner(corner_name)
@@ -115,6 +170,8 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
     half = ramp_max + SETTLE_NS
     t_rise, t_fall = START_NS, START_NS + half
     stop = START_NS + 2 * half
+    ci, cj = CAP_POINT
+    cap_load = loads[cj]
 
     lines = [f"* OVIS characterization {cell.lib_name(drive)} at {c.name}", model_header(c.name),
              f'.include "{Path(netlist).resolve()}"',
@@ -127,18 +184,40 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
     meas = []
     vin = lambda lv: f"{lv * vdd / 100:.6g}"  # noqa: E731
 
-    # Every sensitization of every pin is simulated; the table keeps the
-    # slowest per timing sense (one arc per pin and sense).
+    # Every sensitization of every pin is simulated; each table entry keeps
+    # the worst state (one arc per pin and sense).
     plans = []
     for pin in cell.inputs:
-        for k, side in enumerate(cell.sensitizations(pin)):
+        for side in cell.sensitizations(pin):
             lo, hi = cell.evaluate({**side, pin: 0}), cell.evaluate({**side, pin: 1})
             sense = "positive_unate" if hi > lo else "negative_unate"
-            plans.append((pin, k, side, sense))
+            plans.append((pin, side, sense))
     if not plans:
         raise SimulationError(f"{cell.name}: no input can toggle the output legally")
+    # Input edges that leave the output still, one load, every slew.
+    stills = [(pin, side) for pin in cell.inputs for side in still_states(cell, pin)]
+    # Where the pin capacitance is measured: first sensitizing state, else first still one.
+    cap_side = {}
+    for pin in cell.inputs:
+        sens = cell.sensitizations(pin)
+        cap_side[pin] = ("a", sens[0]) if sens else ("s", still_states(cell, pin)[0])
 
-    for a, (pin, k, side, sense) in enumerate(plans):
+    def bench(t: str, pin: str, side: dict, ramp: float, cl: float) -> None:
+        nets = {p: _side(v) for p, v in side.items()}
+        nets.update({pin: f"in{t}", cell.output: f"y{t}", "VPWR": f"vp{t}", "VPB": f"vp{t}",
+                     "VGND": "0", "VNB": "0"})
+        lines.extend([
+            f"vp{t} vp{t} 0 {vdd:g}",
+            f"vin{t} in{t} 0 pwl(0 0 {t_rise:.6g}n 0 {t_rise + ramp:.6g}n {vdd:g} "
+            f"{t_fall:.6g}n {vdd:g} {t_fall + ramp:.6g}n 0)",
+            _instance(t, sub, order, nets),
+            f"cl{t} y{t} 0 {cl:.6g}p",
+        ])
+
+    def window(key: str, what: str, t: str, t0: float) -> str:
+        return f".meas tran {key}{t} integ i({what}{t}) from={t0:.6g}n to={t0 + half:.6g}n"
+
+    for a, (pin, side, sense) in enumerate(plans):
         # Input rising edge first: the output's edge follows the sense.
         out_first = "rise" if sense == "positive_unate" else "fall"
         out_second = "fall" if out_first == "rise" else "rise"
@@ -146,27 +225,26 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
             ramp = s / (SLEW_HIGH_PCT - SLEW_LOW_PCT) * 100.0
             for j, cl in enumerate(loads):
                 t = f"{a}_{i}_{j}"
-                nets = {p: _side(v) for p, v in side.items()}
-                nets.update({pin: f"in{t}", cell.output: f"y{t}", "VPWR": f"vp{t}", "VPB": f"vp{t}",
-                             "VGND": "0", "VNB": "0"})
-                lines += [
-                    f"vp{t} vp{t} 0 {vdd:g}",
-                    f"vin{t} in{t} 0 pwl(0 0 {t_rise:.6g}n 0 {t_rise + ramp:.6g}n {vdd:g} "
-                    f"{t_fall:.6g}n {vdd:g} {t_fall + ramp:.6g}n 0)",
-                    _instance(t, sub, order, nets),
-                    f"cl{t} y{t} 0 {cl:.6g}p",
-                ]
+                bench(t, pin, side, ramp, cl)
                 mid = vin(DELAY_PCT)
-                for n, (iedge, oedge, t0) in enumerate((("rise", out_first, t_rise), ("fall", out_second, t_fall))):
+                for iedge, oedge, t0 in (("rise", out_first, t_rise), ("fall", out_second, t_fall)):
                     o_from, o_to = (SLEW_LOW_PCT, SLEW_HIGH_PCT) if oedge == "rise" else (SLEW_HIGH_PCT, SLEW_LOW_PCT)
                     meas += [
                         f".meas tran d{oedge}{t} trig v(in{t}) val={mid} {iedge}=1 targ v(y{t}) val={mid} {oedge}=1",
                         f".meas tran s{oedge}{t} trig v(y{t}) val={vin(o_from)} {oedge}=1 "
                         f"targ v(y{t}) val={vin(o_to)} {oedge}=1",
-                        f".meas tran q{oedge}{t} integ i(vp{t}) from={t0:.6g}n to={t0 + half:.6g}n",
+                        window(f"q{oedge}", "vp", t, t0),
                     ]
-                    if (i, j) == CAP_POINT:
-                        meas.append(f".meas tran c{iedge}{t} integ i(vin{t}) from={t0:.6g}n to={t0 + half:.6g}n")
+                    if (i, j) == CAP_POINT and cap_side[pin] == ("a", side):
+                        meas.append(window(f"c{iedge}", "vin", t, t0))
+    for b, (pin, side) in enumerate(stills):
+        for i, s in enumerate(slews):
+            t = f"s{b}_{i}"
+            bench(t, pin, side, s / (SLEW_HIGH_PCT - SLEW_LOW_PCT) * 100.0, cap_load)
+            for iedge, t0 in (("rise", t_rise), ("fall", t_fall)):
+                meas.append(window(f"q{iedge}", "vp", t, t0))
+                if i == ci and cap_side[pin] == ("s", side):
+                    meas.append(window(f"c{iedge}", "vin", t, t0))
 
     states = cell.vectors()
     for m, v in enumerate(states):
@@ -184,28 +262,43 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
                            output=cell.output, inputs=cell.inputs, never=cell.never)
     grid = lambda f: [[f(i, j) for j in range(len(loads))] for i in range(len(slews))]  # noqa: E731
     ns, pj = 1e9, 1e12
-    best: dict[tuple[str, str], tuple[float, Arc]] = {}
-    for a, (pin, k, side, sense) in enumerate(plans):
+    # i(v) is the current into the source's + node: a supply delivering is negative.
+    energy = lambda q: -vdd * q * pj  # noqa: E731
+    groups: dict[tuple[str, str], list[Arc]] = {}
+    for a, (pin, side, sense) in enumerate(plans):
         g = lambda key, i, j, a=a: r[f"{key}{a}_{i}_{j}"]  # noqa: E731
         half_cv2 = lambda j: 0.5 * loads[j] * vdd * vdd  # noqa: E731
-        arc = Arc(
-            pin=pin, sense=sense, when=dict(side),
+        groups.setdefault((pin, sense), []).append(Arc(
+            pin=pin, sense=sense, states=[dict(side)],
             cell_rise=grid(lambda i, j: g("drise", i, j) * ns),
             cell_fall=grid(lambda i, j: g("dfall", i, j) * ns),
             rise_transition=grid(lambda i, j: g("srise", i, j) * ns),
             fall_transition=grid(lambda i, j: g("sfall", i, j) * ns),
-            # i(v) is the current into the source's + node: a supply delivering is negative.
-            rise_power=grid(lambda i, j: -vdd * g("qrise", i, j) * pj - half_cv2(j)),
-            fall_power=grid(lambda i, j: -vdd * g("qfall", i, j) * pj - half_cv2(j)),
-        )
-        worst = sum(map(sum, arc.cell_rise)) + sum(map(sum, arc.cell_fall))
-        if (pin, sense) not in best or worst > best[(pin, sense)][0]:
-            best[(pin, sense)] = (worst, arc)
-        ci, cj = CAP_POINT
-        if cell.sensitizations(pin)[0] == side:
+            rise_power=grid(lambda i, j: energy(g("qrise", i, j)) - half_cv2(j)),
+            fall_power=grid(lambda i, j: energy(g("qfall", i, j)) - half_cv2(j)),
+        ))
+        if cap_side[pin] == ("a", side):
             # Charge the ramp pushes into the pin over each edge, per volt.
             out.capacitance[pin] = (abs(r[f"crise{a}_{ci}_{cj}"]) / vdd * pj,
                                     abs(r[f"cfall{a}_{ci}_{cj}"]) / vdd * pj)
-    out.arcs = [best[key][1] for key in sorted(best, key=lambda x: (cell.inputs.index(x[0]), x[1]))]
+    tables = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    for key in sorted(groups, key=lambda x: (cell.inputs.index(x[0]), x[1])):
+        arcs = groups[key]
+        out.arcs.append(Arc(pin=key[0], sense=key[1], states=[s for x in arcs for s in x.states],
+                            **{t: _max_grid([getattr(x, t) for x in arcs]) for t in tables}))
+    for b, (pin, side) in enumerate(stills):
+        rise = [energy(r[f"qrises{b}_{i}"]) for i in range(len(slews))]
+        fall = [energy(r[f"qfalls{b}_{i}"]) for i in range(len(slews))]
+        if pin in out.input_power:
+            ip = out.input_power[pin]
+            ip.states.append(dict(side))
+            ip.rise_power = [max(x, y) for x, y in zip(ip.rise_power, rise)]
+            ip.fall_power = [max(x, y) for x, y in zip(ip.fall_power, fall)]
+        else:
+            out.input_power[pin] = InputPower(pin, [dict(side)], cap_load, rise, fall)
+        if cap_side[pin] == ("s", side):
+            out.capacitance[pin] = (abs(r[f"crises{b}_{ci}"]) / vdd * pj, abs(r[f"cfalls{b}_{ci}"]) / vdd * pj)
+    for pin in cell.inputs:
+        out.capacitance_at[pin] = (slews[ci], cap_load, dict(cap_side[pin][1]))
     out.leakage = [(v, -vdd * r[f"leak{m}"] * 1e9) for m, v in enumerate(states)]
     return out

@@ -51,6 +51,10 @@ library ("ovis__ss_100C_1v60") {
         index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
         index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
     }
+    power_lut_template ("energy_in_7") {
+        variable_1 : "input_transition_time";
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+    }
     cell ("ovis_csc0_1") {
         /* ovis never : "C0 & !C1" */
         area : 15.0144000000;
@@ -101,260 +105,303 @@ library ("ovis__ss_100C_1v60") {
         }
         pin ("C0") {
             direction : "input";
-            capacitance : 0.0030109000;
-            rise_capacitance : 0.0030129625;
-            fall_capacitance : 0.0030088375;
+            /* capacitance: input charge / VDD over the edge, slew 0.1224740000 ns, load 0.0063473000 pF, side C1&!CIN */
+            capacitance : 0.0030079156;
+            rise_capacitance : 0.0030129500;
+            fall_capacitance : 0.0030028812;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            internal_power () {
+                /* output still: C1&CIN */
+                /* output load: 0.0063473000 pF */
+                rise_power ("energy_in_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("-0.0023168800, -0.0024822240, -0.0026596640, -0.0027954880, -0.0028841600, -0.0029433920, -0.0029849280");
+                }
+                fall_power ("energy_in_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("0.0032158400, 0.0032718560, 0.0032973600, 0.0033092960, 0.0033153440, 0.0033186720, 0.0033203840");
+                }
+            }
         }
         pin ("C1") {
             direction : "input";
-            capacitance : 0.0029484563;
+            /* capacitance: input charge / VDD over the edge, slew 0.1224740000 ns, load 0.0063473000 pF, side !C0&CIN */
+            capacitance : 0.0029455563;
             rise_capacitance : 0.0029608000;
-            fall_capacitance : 0.0029361125;
+            fall_capacitance : 0.0029303125;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            internal_power () {
+                /* output still: !C0&!CIN */
+                /* output load: 0.0063473000 pF */
+                rise_power ("energy_in_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("-0.0032047040, -0.0032114880, -0.0032144640, -0.0032157920, -0.0032163360, -0.0032165920, -0.0032167360");
+                }
+                fall_power ("energy_in_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("0.0032411360, 0.0032268000, 0.0032192160, 0.0032178560, 0.0032176160, 0.0032173600, 0.0032170560");
+                }
+            }
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0032857781;
-            rise_capacitance : 0.0032880000;
-            fall_capacitance : 0.0032835562;
+            /* capacitance: input charge / VDD over the edge, slew 0.1224740000 ns, load 0.0063473000 pF, side !C0&C1 */
+            capacitance : 0.0032826281;
+            rise_capacitance : 0.0032879937;
+            fall_capacitance : 0.0032772625;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            internal_power () {
+                /* output still: !C0&!C1 | C0&C1 */
+                /* output load: 0.0063473000 pF */
+                rise_power ("energy_in_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("-0.0014764528, -0.0014826816, -0.0014853872, -0.0014865808, -0.0014870464, -0.0014872272, -0.0014872448");
+                }
+                fall_power ("energy_in_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("0.0037371040, 0.0037783200, 0.0037962720, 0.0038040320, 0.0038074400, 0.0038089760, 0.0038098880");
+                }
+            }
         }
         pin ("Y") {
             direction : "output";
             function : "!(C0 | (C1 & CIN))";
             max_capacitance : 0.0805764000;
+            max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
-                related_pin : "C0";
-                timing_sense : "negative_unate";
-                timing_type : "combinational";
                 /* sensitized by C1&!CIN */
+                related_pin : "C0";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0940199900, 0.1052250000, 0.1309273000, 0.1900040000, 0.3266763000, 0.6445816000, 1.3854910000", \
-                        "0.0980658600, 0.1093515000, 0.1352682000, 0.1946809000, 0.3317275000, 0.6498172000, 1.3908590000", \
-                        "0.1081384000, 0.1194213000, 0.1454127000, 0.2051487000, 0.3426327000, 0.6611837000, 1.4024310000", \
-                        "0.1299628000, 0.1411271000, 0.1669653000, 0.2265560000, 0.3643433000, 0.6833811000, 1.4251430000", \
-                        "0.1676462000, 0.1817742000, 0.2121377000, 0.2741520000, 0.4118902000, 0.7312457000, 1.4736150000", \
-                        "0.2161835000, 0.2366093000, 0.2790325000, 0.3622617000, 0.5204284000, 0.8414759000, 1.5843060000", \
-                        "0.2758133000, 0.3058353000, 0.3683572000, 0.4887322000, 0.7048723000, 1.0900310000, 1.8411990000");
+                    values("0.0940085100, 0.1052201000, 0.1309127000, 0.1900036000, 0.3266806000, 0.6445503000, 1.3854660000", \
+                        "0.0980373500, 0.1093315000, 0.1352622000, 0.1946724000, 0.3317204000, 0.6498275000, 1.3908700000", \
+                        "0.1081222000, 0.1194287000, 0.1454147000, 0.2051265000, 0.3426165000, 0.6611290000, 1.4024540000", \
+                        "0.1299907000, 0.1411649000, 0.1669468000, 0.2265648000, 0.3643549000, 0.6834177000, 1.4251520000", \
+                        "0.1676009000, 0.1817251000, 0.2121271000, 0.2741516000, 0.4118683000, 0.7312422000, 1.4736220000", \
+                        "0.2162439000, 0.2366228000, 0.2790792000, 0.3622571000, 0.5204334000, 0.8414507000, 1.5843170000", \
+                        "0.2758839000, 0.3058436000, 0.3683899000, 0.4887207000, 0.7048696000, 1.0900290000, 1.8411880000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0375316600, 0.0414790100, 0.0503773400, 0.0703290700, 0.1154397000, 0.2190315000, 0.4593236000", \
-                        "0.0427030300, 0.0466656300, 0.0555927200, 0.0755747200, 0.1207151000, 0.2243268000, 0.4646295000", \
-                        "0.0551413400, 0.0590791300, 0.0680000400, 0.0880412900, 0.1332546000, 0.2369158000, 0.4772482000", \
-                        "0.0826174900, 0.0875359900, 0.0973974800, 0.1174140000, 0.1626303000, 0.2663604000, 0.5067249000", \
-                        "0.1250272000, 0.1324077000, 0.1481237000, 0.1781365000, 0.2311919000, 0.3347611000, 0.5750562000", \
-                        "0.1856712000, 0.1977424000, 0.2221343000, 0.2696697000, 0.3535337000, 0.4909011000, 0.7333745000", \
-                        "0.2705117000, 0.2892634000, 0.3274589000, 0.4017919000, 0.5340341000, 0.7513494000, 1.0890530000");
+                    values("0.0375334600, 0.0414806500, 0.0503787000, 0.0703307000, 0.1154414000, 0.2190331000, 0.4593254000", \
+                        "0.0427037600, 0.0466662000, 0.0555941000, 0.0755755100, 0.1207157000, 0.2243277000, 0.4646301000", \
+                        "0.0551435700, 0.0590757800, 0.0679987100, 0.0880434300, 0.1332559000, 0.2369172000, 0.4772478000", \
+                        "0.0825430000, 0.0875464400, 0.0973967900, 0.1174159000, 0.1626301000, 0.2663614000, 0.5067244000", \
+                        "0.1249440000, 0.1324040000, 0.1479668000, 0.1781277000, 0.2311958000, 0.3347617000, 0.5750544000", \
+                        "0.1860678000, 0.1973209000, 0.2219181000, 0.2696690000, 0.3535108000, 0.4909048000, 0.7333700000", \
+                        "0.2701385000, 0.2889668000, 0.3268677000, 0.4017813000, 0.5340631000, 0.7513771000, 1.0890220000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0866755900, 0.1020074000, 0.1377254000, 0.2211301000, 0.4156393000, 0.8691410000, 1.9270450000", \
-                        "0.0866837000, 0.1019808000, 0.1377426000, 0.2211441000, 0.4156402000, 0.8691744000, 1.9269680000", \
-                        "0.0866619200, 0.1019714000, 0.1377378000, 0.2213175000, 0.4157133000, 0.8692709000, 1.9269910000", \
-                        "0.0893543600, 0.1035330000, 0.1383392000, 0.2211658000, 0.4159211000, 0.8691496000, 1.9270880000", \
-                        "0.1147048000, 0.1265988000, 0.1558824000, 0.2303141000, 0.4162258000, 0.8695846000, 1.9273480000", \
-                        "0.1718951000, 0.1863544000, 0.2183027000, 0.2886800000, 0.4510388000, 0.8743197000, 1.9279130000", \
-                        "0.2735159000, 0.2921481000, 0.3330539000, 0.4192684000, 0.5929813000, 0.9669900000, 1.9449980000");
+                    values("0.0867015300, 0.1019915000, 0.1377347000, 0.2211394000, 0.4156497000, 0.8691859000, 1.9270380000", \
+                        "0.0867558200, 0.1019940000, 0.1377609000, 0.2211845000, 0.4156427000, 0.8691844000, 1.9269650000", \
+                        "0.0866609300, 0.1020087000, 0.1378234000, 0.2212794000, 0.4157146000, 0.8692460000, 1.9269770000", \
+                        "0.0893899200, 0.1035100000, 0.1383417000, 0.2212081000, 0.4156882000, 0.8693256000, 1.9270210000", \
+                        "0.1146920000, 0.1265277000, 0.1558790000, 0.2303771000, 0.4161355000, 0.8695753000, 1.9273630000", \
+                        "0.1716854000, 0.1865862000, 0.2185819000, 0.2887798000, 0.4508461000, 0.8743194000, 1.9273470000", \
+                        "0.2730342000, 0.2920648000, 0.3334766000, 0.4188100000, 0.5930894000, 0.9664160000, 1.9467220000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0336939800, 0.0382614100, 0.0490327300, 0.0742725700, 0.1333996000, 0.2716532000, 0.5945074000", \
-                        "0.0333689000, 0.0380553600, 0.0489507500, 0.0742664100, 0.1333336000, 0.2717084000, 0.5944990000", \
-                        "0.0334097100, 0.0378466400, 0.0485541900, 0.0741058900, 0.1333733000, 0.2716787000, 0.5944912000", \
-                        "0.0445942100, 0.0477746800, 0.0560416500, 0.0775227000, 0.1333801000, 0.2716683000, 0.5945464000", \
-                        "0.0722735900, 0.0773143000, 0.0876147900, 0.1079778000, 0.1514911000, 0.2741546000, 0.5945213000", \
-                        "0.1210891000, 0.1285709000, 0.1442889000, 0.1750411000, 0.2295291000, 0.3280574000, 0.6042933000", \
-                        "0.2080085000, 0.2204964000, 0.2453747000, 0.2929128000, 0.3750998000, 0.5102098000, 0.7404831000");
+                    values("0.0336656000, 0.0382416300, 0.0490288200, 0.0743235700, 0.1334048000, 0.2716604000, 0.5945697000", \
+                        "0.0333641200, 0.0380522000, 0.0489501400, 0.0742608000, 0.1333430000, 0.2716505000, 0.5945510000", \
+                        "0.0334032200, 0.0380235600, 0.0485809500, 0.0741231800, 0.1333856000, 0.2716571000, 0.5945197000", \
+                        "0.0446026300, 0.0477632000, 0.0560344200, 0.0775183200, 0.1334684000, 0.2716349000, 0.5945356000", \
+                        "0.0719982900, 0.0770830600, 0.0874334300, 0.1079481000, 0.1513685000, 0.2741942000, 0.5945313000", \
+                        "0.1209185000, 0.1287510000, 0.1444081000, 0.1749757000, 0.2295270000, 0.3279695000, 0.6041031000", \
+                        "0.2082358000, 0.2197088000, 0.2451053000, 0.2932772000, 0.3754885000, 0.5105006000, 0.7401262000");
                 }
             }
             timing () {
+                /* sensitized by !C0&CIN */
                 related_pin : "C1";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                /* sensitized by !C0&CIN */
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0494546700, 0.0550484600, 0.0678386600, 0.0970204900, 0.1641207000, 0.3196224000, 0.6815867000", \
-                        "0.0541786100, 0.0598163400, 0.0726631600, 0.1019327000, 0.1691017000, 0.3246598000, 0.6866771000", \
-                        "0.0657483100, 0.0713936100, 0.0842910600, 0.1136628000, 0.1809509000, 0.3366260000, 0.6986442000", \
-                        "0.0930377600, 0.0992328100, 0.1121022000, 0.1413398000, 0.2086628000, 0.3644065000, 0.7265028000", \
-                        "0.1345610000, 0.1441414000, 0.1648180000, 0.2035932000, 0.2736381000, 0.4290640000, 0.7910569000", \
-                        "0.1856129000, 0.2014144000, 0.2336313000, 0.2961084000, 0.4048699000, 0.5799986000, 0.9410217000", \
-                        "0.2421622000, 0.2649854000, 0.3143427000, 0.4108439000, 0.5833966000, 0.8633426000, 1.2899050000");
+                    values("0.0494617200, 0.0550601500, 0.0678462800, 0.0970308300, 0.1641330000, 0.3196356000, 0.6816298000", \
+                        "0.0541785500, 0.0598117200, 0.0726631800, 0.1019330000, 0.1691083000, 0.3246625000, 0.6866414000", \
+                        "0.0657442800, 0.0713923200, 0.0842923500, 0.1136663000, 0.1809588000, 0.3366317000, 0.6986807000", \
+                        "0.0930290800, 0.0992036300, 0.1121102000, 0.1413497000, 0.2086635000, 0.3644079000, 0.7265143000", \
+                        "0.1343063000, 0.1441989000, 0.1647670000, 0.2036050000, 0.2736415000, 0.4291245000, 0.7910621000", \
+                        "0.1856881000, 0.2009880000, 0.2336866000, 0.2961455000, 0.4048760000, 0.5799802000, 0.9408941000", \
+                        "0.2422053000, 0.2655997000, 0.3141876000, 0.4107063000, 0.5833845000, 0.8633429000, 1.2899120000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0557087600, 0.0621516500, 0.0769772900, 0.1110951000, 0.1900654000, 0.3738127000, 0.8021740000", \
-                        "0.0605823300, 0.0671423000, 0.0821408600, 0.1164466000, 0.1955816000, 0.3794381000, 0.8078419000", \
-                        "0.0709078500, 0.0775433200, 0.0927201700, 0.1273178000, 0.2067487000, 0.3908026000, 0.8193212000", \
-                        "0.0927236900, 0.0999190200, 0.1154440000, 0.1503054000, 0.2301368000, 0.4145432000, 0.8432935000", \
-                        "0.1303388000, 0.1399014000, 0.1600526000, 0.2008679000, 0.2831395000, 0.4681478000, 0.8973342000", \
-                        "0.1870524000, 0.2019129000, 0.2320565000, 0.2897097000, 0.3945184000, 0.5914671000, 1.0217040000", \
-                        "0.2661379000, 0.2899306000, 0.3374535000, 0.4272911000, 0.5820473000, 0.8415185000, 1.3076850000");
+                    values("0.0557002400, 0.0621515100, 0.0769785400, 0.1110923000, 0.1900667000, 0.3738213000, 0.8021736000", \
+                        "0.0605809500, 0.0671410400, 0.0821397100, 0.1164460000, 0.1955812000, 0.3794322000, 0.8078408000", \
+                        "0.0708920400, 0.0775626900, 0.0927234400, 0.1273184000, 0.2067501000, 0.3908039000, 0.8193214000", \
+                        "0.0927294600, 0.0999235300, 0.1154486000, 0.1503093000, 0.2301315000, 0.4145453000, 0.8432948000", \
+                        "0.1303893000, 0.1399223000, 0.1600206000, 0.2008610000, 0.2831334000, 0.4681526000, 0.8973301000", \
+                        "0.1870633000, 0.2017240000, 0.2320274000, 0.2896986000, 0.3945159000, 0.5914612000, 1.0217200000", \
+                        "0.2665818000, 0.2895617000, 0.3375917000, 0.4272747000, 0.5820327000, 0.8415301000, 1.3076840000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0499695100, 0.0576268200, 0.0757327500, 0.1179357000, 0.2170190000, 0.4483580000, 0.9883105000", \
-                        "0.0498704100, 0.0576017600, 0.0756890400, 0.1179502000, 0.2169650000, 0.4483504000, 0.9882794000", \
-                        "0.0496091800, 0.0572164400, 0.0755267000, 0.1179198000, 0.2171248000, 0.4484209000, 0.9883282000", \
-                        "0.0608388900, 0.0668116300, 0.0817808100, 0.1196216000, 0.2171399000, 0.4484853000, 0.9882492000", \
-                        "0.0977696400, 0.1051826000, 0.1202578000, 0.1497627000, 0.2297313000, 0.4484755000, 0.9882931000", \
-                        "0.1599736000, 0.1712435000, 0.1955805000, 0.2398360000, 0.3156179000, 0.4899917000, 0.9889812000", \
-                        "0.2576846000, 0.2768604000, 0.3166848000, 0.3899369000, 0.5110038000, 0.7020794000, 1.0975080000");
+                    values("0.0499571300, 0.0576252500, 0.0756934200, 0.1180024000, 0.2170786000, 0.4483744000, 0.9883279000", \
+                        "0.0498609800, 0.0576022200, 0.0756447700, 0.1179640000, 0.2169672000, 0.4483965000, 0.9882060000", \
+                        "0.0496114400, 0.0572455800, 0.0756221700, 0.1179226000, 0.2170895000, 0.4484499000, 0.9881731000", \
+                        "0.0608483200, 0.0667593700, 0.0816645500, 0.1196422000, 0.2170800000, 0.4485850000, 0.9883129000", \
+                        "0.0979360600, 0.1052038000, 0.1202580000, 0.1497824000, 0.2294651000, 0.4485048000, 0.9883601000", \
+                        "0.1602249000, 0.1719006000, 0.1956068000, 0.2396025000, 0.3156085000, 0.4899948000, 0.9890363000", \
+                        "0.2575578000, 0.2763059000, 0.3166030000, 0.3891537000, 0.5112436000, 0.7018980000, 1.0960270000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0445540400, 0.0529109500, 0.0724872800, 0.1180407000, 0.2240092000, 0.4713431000, 1.0482300000", \
-                        "0.0446178200, 0.0529379700, 0.0724405400, 0.1180039000, 0.2240742000, 0.4713931000, 1.0483690000", \
-                        "0.0446574300, 0.0529686300, 0.0725469100, 0.1180112000, 0.2241030000, 0.4714410000, 1.0483730000", \
-                        "0.0494416900, 0.0569551700, 0.0748787400, 0.1184477000, 0.2240884000, 0.4714936000, 1.0485290000", \
-                        "0.0692670500, 0.0765289900, 0.0937275300, 0.1320883000, 0.2288134000, 0.4714815000, 1.0482410000", \
-                        "0.1117417000, 0.1203897000, 0.1399164000, 0.1821550000, 0.2714886000, 0.4883763000, 1.0484300000", \
-                        "0.1968986000, 0.2091898000, 0.2341773000, 0.2863414000, 0.3875862000, 0.5968465000, 1.0938320000");
+                    values("0.0445515500, 0.0529115200, 0.0724624000, 0.1180780000, 0.2240142000, 0.4713448000, 1.0483420000", \
+                        "0.0445954000, 0.0529771600, 0.0724393400, 0.1180060000, 0.2240599000, 0.4713729000, 1.0482420000", \
+                        "0.0446734200, 0.0529777100, 0.0725444100, 0.1180360000, 0.2240162000, 0.4713768000, 1.0483040000", \
+                        "0.0494070800, 0.0569567500, 0.0749411700, 0.1184580000, 0.2240834000, 0.4714522000, 1.0485630000", \
+                        "0.0687356500, 0.0765923200, 0.0937942700, 0.1321313000, 0.2288285000, 0.4714692000, 1.0482460000", \
+                        "0.1115345000, 0.1209738000, 0.1401509000, 0.1820990000, 0.2714623000, 0.4882659000, 1.0483140000", \
+                        "0.1977772000, 0.2088474000, 0.2335226000, 0.2862451000, 0.3871645000, 0.5969326000, 1.0941870000");
                 }
             }
             timing () {
+                /* sensitized by !C0&C1 */
                 related_pin : "CIN";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                /* sensitized by !C0&C1 */
                 cell_rise ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0756706200, 0.0870300500, 0.1129626000, 0.1722341000, 0.3090317000, 0.6269788000, 1.3679530000", \
-                        "0.0780599600, 0.0896385100, 0.1159521000, 0.1757523000, 0.3130083000, 0.6312587000, 1.3723600000", \
-                        "0.0858542100, 0.0973928600, 0.1239044000, 0.1842050000, 0.3221730000, 0.6409444000, 1.3823710000", \
-                        "0.1085066000, 0.1194910000, 0.1454705000, 0.2055488000, 0.3439332000, 0.6633940000, 1.4053450000", \
-                        "0.1494980000, 0.1653157000, 0.1977649000, 0.2597796000, 0.3969612000, 0.7163057000, 1.4587050000", \
-                        "0.1992833000, 0.2228334000, 0.2715341000, 0.3641979000, 0.5261492000, 0.8427261000, 1.5835670000", \
-                        "0.2566499000, 0.2899941000, 0.3598325000, 0.4962061000, 0.7394353000, 1.1408060000, 1.8792800000");
+                    values("0.0756463900, 0.0870116400, 0.1129462000, 0.1722257000, 0.3090258000, 0.6269570000, 1.3679530000", \
+                        "0.0780547000, 0.0896302200, 0.1159441000, 0.1757503000, 0.3130046000, 0.6312319000, 1.3723310000", \
+                        "0.0858472800, 0.0973947100, 0.1239133000, 0.1842007000, 0.3221853000, 0.6409482000, 1.3823490000", \
+                        "0.1085205000, 0.1195079000, 0.1454490000, 0.2055624000, 0.3439311000, 0.6634208000, 1.4053480000", \
+                        "0.1494545000, 0.1653105000, 0.1977761000, 0.2597700000, 0.3969281000, 0.7163088000, 1.4587000000", \
+                        "0.1991175000, 0.2227437000, 0.2715005000, 0.3642409000, 0.5261489000, 0.8426912000, 1.5835750000", \
+                        "0.2566064000, 0.2898724000, 0.3598057000, 0.4961904000, 0.7394438000, 1.1407950000, 1.8791280000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0484504400, 0.0550149900, 0.0699531600, 0.1042037000, 0.1832828000, 0.3670968000, 0.7954802000", \
-                        "0.0529661100, 0.0596425800, 0.0748181700, 0.1093255000, 0.1886171000, 0.3725667000, 0.8010202000", \
-                        "0.0636346100, 0.0704115900, 0.0858070700, 0.1206770000, 0.2003425000, 0.3845428000, 0.8131366000", \
-                        "0.0886375000, 0.0962494600, 0.1118079000, 0.1468488000, 0.2269508000, 0.4115465000, 0.8403924000", \
-                        "0.1266945000, 0.1383984000, 0.1622408000, 0.2070218000, 0.2889560000, 0.4738359000, 0.9029614000", \
-                        "0.1805087000, 0.1982468000, 0.2344487000, 0.3029881000, 0.4213207000, 0.6190646000, 1.0478400000", \
-                        "0.2551773000, 0.2824369000, 0.3367015000, 0.4403868000, 0.6207043000, 0.9148275000, 1.3852050000");
+                    values("0.0484515200, 0.0550100700, 0.0699543000, 0.1042053000, 0.1832847000, 0.3670907000, 0.7954857000", \
+                        "0.0529652200, 0.0596426000, 0.0748186500, 0.1093304000, 0.1886173000, 0.3725695000, 0.8010192000", \
+                        "0.0636351500, 0.0704000900, 0.0858154400, 0.1206778000, 0.2003443000, 0.3845410000, 0.8131378000", \
+                        "0.0886372600, 0.0962505900, 0.1118068000, 0.1468512000, 0.2269500000, 0.4115440000, 0.8403918000", \
+                        "0.1267302000, 0.1384211000, 0.1622430000, 0.2070031000, 0.2889583000, 0.4738230000, 0.9029590000", \
+                        "0.1804263000, 0.1980788000, 0.2345269000, 0.3029715000, 0.4213258000, 0.6190632000, 1.0478080000", \
+                        "0.2557074000, 0.2818670000, 0.3368800000, 0.4403773000, 0.6206538000, 0.9148439000, 1.3852010000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0865852000, 0.1019189000, 0.1377195000, 0.2211555000, 0.4156538000, 0.8691500000, 1.9270880000", \
-                        "0.0865538500, 0.1019206000, 0.1377146000, 0.2211453000, 0.4156482000, 0.8691723000, 1.9270640000", \
-                        "0.0861481200, 0.1017019000, 0.1377209000, 0.2211758000, 0.4156637000, 0.8692731000, 1.9269710000", \
-                        "0.0922114400, 0.1055241000, 0.1383946000, 0.2212016000, 0.4158271000, 0.8693127000, 1.9269970000", \
-                        "0.1297004000, 0.1427682000, 0.1682622000, 0.2354676000, 0.4162092000, 0.8691607000, 1.9269870000", \
-                        "0.1906402000, 0.2097081000, 0.2475176000, 0.3207876000, 0.4686910000, 0.8746245000, 1.9279170000", \
-                        "0.2915414000, 0.3178776000, 0.3735781000, 0.4806083000, 0.6682894000, 1.0132630000, 1.9453010000");
+                    values("0.0865897600, 0.1019723000, 0.1377249000, 0.2211509000, 0.4156690000, 0.8691497000, 1.9270700000", \
+                        "0.0865364200, 0.1019871000, 0.1377100000, 0.2211346000, 0.4156350000, 0.8691818000, 1.9270560000", \
+                        "0.0861872700, 0.1017080000, 0.1376899000, 0.2211830000, 0.4156310000, 0.8692263000, 1.9269670000", \
+                        "0.0923940300, 0.1056814000, 0.1383597000, 0.2211738000, 0.4158725000, 0.8693128000, 1.9269750000", \
+                        "0.1296462000, 0.1427397000, 0.1682696000, 0.2354954000, 0.4161968000, 0.8695128000, 1.9273320000", \
+                        "0.1908427000, 0.2093360000, 0.2473102000, 0.3209745000, 0.4684302000, 0.8746329000, 1.9273240000", \
+                        "0.2915133000, 0.3187207000, 0.3736361000, 0.4800720000, 0.6683206000, 1.0135250000, 1.9484860000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0444203600, 0.0528173700, 0.0724551500, 0.1179894000, 0.2240017000, 0.4713413000, 1.0482840000", \
-                        "0.0443717700, 0.0528378200, 0.0723906100, 0.1179951000, 0.2240685000, 0.4713517000, 1.0483620000", \
-                        "0.0440564300, 0.0525771600, 0.0722986000, 0.1179872000, 0.2240859000, 0.4714427000, 1.0484060000", \
-                        "0.0533536500, 0.0597740400, 0.0762079300, 0.1182691000, 0.2240713000, 0.4714647000, 1.0485690000", \
-                        "0.0827527200, 0.0902057100, 0.1072384000, 0.1411773000, 0.2305630000, 0.4714852000, 1.0482700000", \
-                        "0.1348229000, 0.1457130000, 0.1685481000, 0.2138851000, 0.2972400000, 0.4953838000, 1.0484410000", \
-                        "0.2295905000, 0.2458979000, 0.2796068000, 0.3441351000, 0.4588854000, 0.6615387000, 1.1138600000");
+                    values("0.0444157000, 0.0528139600, 0.0724345900, 0.1179816000, 0.2240043000, 0.4713388000, 1.0483080000", \
+                        "0.0443775800, 0.0528260500, 0.0724093800, 0.1179995000, 0.2240059000, 0.4713643000, 1.0482760000", \
+                        "0.0440451600, 0.0525802900, 0.0723147300, 0.1179852000, 0.2241053000, 0.4714425000, 1.0482030000", \
+                        "0.0533607900, 0.0597587400, 0.0762033900, 0.1182655000, 0.2241049000, 0.4715074000, 1.0485350000", \
+                        "0.0823445500, 0.0902298700, 0.1070112000, 0.1410586000, 0.2305423000, 0.4714947000, 1.0482450000", \
+                        "0.1346495000, 0.1459212000, 0.1689283000, 0.2138692000, 0.2973310000, 0.4955020000, 1.0484140000", \
+                        "0.2295297000, 0.2458997000, 0.2793533000, 0.3440029000, 0.4589940000, 0.6609333000, 1.1143380000");
                 }
             }
             internal_power () {
+                /* sensitized by C1&!CIN */
                 related_pin : "C0";
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0116633600, 0.0125438048, 0.0145730624, 0.0192556160, 0.0301135360, 0.0553892800, 0.1142878080", \
-                        "0.0115650080, 0.0124543968, 0.0145029824, 0.0192151360, 0.0301020160, 0.0553974400, 0.1143054080", \
-                        "0.0114254720, 0.0123140608, 0.0143698624, 0.0191084160, 0.0300364160, 0.0553676800, 0.1142974080", \
-                        "0.0113001760, 0.0121795488, 0.0142220224, 0.0189564160, 0.0299117760, 0.0552907200, 0.1142574080", \
-                        "0.0112074560, 0.0120791168, 0.0141058624, 0.0188148160, 0.0297533760, 0.0551577600, 0.1141678080", \
-                        "0.0113288320, 0.0121772608, 0.0141639424, 0.0188148160, 0.0296829760, 0.0550318400, 0.1140286080", \
-                        "0.0125671520, 0.0133445088, 0.0151985024, 0.0196404160, 0.0302408960, 0.0552924800, 0.1140526080");
+                    values("0.0116073120, 0.0124886848, 0.0145193024, 0.0192031360, 0.0300620160, 0.0553385600, 0.1142398080", \
+                        "0.0115399040, 0.0124296608, 0.0144788224, 0.0191914560, 0.0300788160, 0.0553744000, 0.1142862080", \
+                        "0.0114146560, 0.0123034048, 0.0143593024, 0.0190980160, 0.0300263360, 0.0553576000, 0.1142894080", \
+                        "0.0112956000, 0.0121750688, 0.0142177024, 0.0189520960, 0.0299074560, 0.0552865600, 0.1142558080", \
+                        "0.0112053280, 0.0120769888, 0.0141039424, 0.0188128960, 0.0297514560, 0.0551560000, 0.1141694080", \
+                        "0.0113277120, 0.0121760768, 0.0141628224, 0.0188138560, 0.0296821760, 0.0550315200, 0.1140334080", \
+                        "0.0125668800, 0.0133442208, 0.0151981824, 0.0196400960, 0.0302405760, 0.0552964800, 0.1140542080");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0017759680, 0.0009250208, -0.0010617376, -0.0057002560, -0.0165262080, -0.0417854080, -0.1007122880", \
-                        "0.0016598400, 0.0008136928, -0.0011654336, -0.0057949760, -0.0166134560, -0.0418680480, -0.1007925600", \
-                        "0.0015017760, 0.0006647648, -0.0012979936, -0.0059051520, -0.0167022080, -0.0419422080, -0.1008588320", \
-                        "0.0013145440, 0.0004847168, -0.0014620896, -0.0060397760, -0.0168000000, -0.0420097120, -0.1009081280", \
-                        "0.0012106240, 0.0003721088, -0.0015850656, -0.0061634720, -0.0169022400, -0.0420785440, -0.1009508320", \
-                        "0.0015088640, 0.0006376768, -0.0013812096, -0.0060503040, -0.0168724320, -0.0420857280, -0.1009618240", \
-                        "0.0029449440, 0.0020154208, -0.0001243616, -0.0050142080, -0.0161504480, -0.0416670080, -0.1007391840");
+                    values("0.0017760480, 0.0009251008, -0.0010616416, -0.0057001600, -0.0165261120, -0.0417853280, -0.1007122080", \
+                        "0.0016598720, 0.0008137088, -0.0011654016, -0.0057949440, -0.0166134400, -0.0418680320, -0.1007925440", \
+                        "0.0015020000, 0.0006649728, -0.0012978496, -0.0059050240, -0.0167021280, -0.0419421440, -0.1008587680", \
+                        "0.0013142880, 0.0004843968, -0.0014622656, -0.0060398720, -0.0168000480, -0.0420097440, -0.1009081440", \
+                        "0.0012103840, 0.0003719168, -0.0015850976, -0.0061634560, -0.0169022400, -0.0420785440, -0.1009508320", \
+                        "0.0015088160, 0.0006375808, -0.0013812576, -0.0060503520, -0.0168725600, -0.0420858400, -0.1009618880", \
+                        "0.0029442400, 0.0020148928, -0.0001250976, -0.0050147200, -0.0161508160, -0.0416673440, -0.1007396000");
                 }
             }
             internal_power () {
+                /* sensitized by !C0&CIN */
                 related_pin : "C1";
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0123474880, 0.0132089248, 0.0152108224, 0.0198650560, 0.0307021760, 0.0559659200, 0.1148878080", \
-                        "0.0122719200, 0.0131405728, 0.0151551424, 0.0198256960, 0.0306772160, 0.0559502400, 0.1148782080", \
-                        "0.0121568480, 0.0130309248, 0.0150581824, 0.0197514560, 0.0306292160, 0.0559224000, 0.1148606080", \
-                        "0.0120759520, 0.0129433568, 0.0149639424, 0.0196607360, 0.0305594560, 0.0558793600, 0.1148366080", \
-                        "0.0122124480, 0.0130569248, 0.0150359424, 0.0196765760, 0.0305325760, 0.0558444800, 0.1148110080", \
-                        "0.0129385440, 0.0137471648, 0.0156535424, 0.0201639360, 0.0308405760, 0.0559918400, 0.1148622080", \
-                        "0.0151111200, 0.0158703808, 0.0176700224, 0.0219703360, 0.0322933760, 0.0569774400, 0.1153310080");
+                    values("0.0123062720, 0.0131682848, 0.0151709824, 0.0198260160, 0.0306636160, 0.0559278400, 0.1148510080", \
+                        "0.0122534400, 0.0131223168, 0.0151372224, 0.0198080960, 0.0306597760, 0.0559329600, 0.1148606080", \
+                        "0.0121488800, 0.0130230528, 0.0150505024, 0.0197437760, 0.0306216960, 0.0559148800, 0.1148542080", \
+                        "0.0120725600, 0.0129399968, 0.0149605824, 0.0196573760, 0.0305560960, 0.0558761600, 0.1148350080", \
+                        "0.0122112000, 0.0130557248, 0.0150345024, 0.0196752960, 0.0305311360, 0.0558432000, 0.1148110080", \
+                        "0.0129370240, 0.0137463648, 0.0156527424, 0.0201631360, 0.0308400960, 0.0559912000, 0.1148638080", \
+                        "0.0151111360, 0.0158707008, 0.0176700224, 0.0219703360, 0.0322933760, 0.0569777600, 0.1153454080");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("-0.0005251475, -0.0013593522, -0.0033233418, -0.0079400144, -0.0187511312, -0.0440027456, -0.1029270256", \
-                        "-0.0006513254, -0.0014706624, -0.0034100923, -0.0079975613, -0.0187849040, -0.0440222272, -0.1029393280", \
-                        "-0.0008388352, -0.0016456320, -0.0035580336, -0.0081029843, -0.0188471672, -0.0440547880, -0.1029558992", \
-                        "-0.0010412400, -0.0018511520, -0.0037583520, -0.0082729030, -0.0189623720, -0.0441186584, -0.1029875171", \
-                        "-0.0011541360, -0.0019823552, -0.0039185088, -0.0084565456, -0.0191287488, -0.0442303870, -0.1030479352", \
-                        "-0.0009630736, -0.0018289712, -0.0038309360, -0.0084614336, -0.0192199536, -0.0443449504, -0.1031299210", \
-                        "0.0003862128, -0.0005853104, -0.0027817072, -0.0076989552, -0.0187734544, -0.0441593946, -0.1030835640");
+                    values("-0.0005250720, -0.0013592779, -0.0033232837, -0.0079399888, -0.0187511328, -0.0440027568, -0.1029270416", \
+                        "-0.0006513069, -0.0014706472, -0.0034100811, -0.0079975584, -0.0187849072, -0.0440222368, -0.1029393376", \
+                        "-0.0008387104, -0.0016455245, -0.0035579427, -0.0081029194, -0.0188471213, -0.0440547518, -0.1029558672", \
+                        "-0.0010411424, -0.0018510784, -0.0037583088, -0.0082728877, -0.0189623721, -0.0441186611, -0.1029875168", \
+                        "-0.0011541392, -0.0019823520, -0.0039185056, -0.0084565456, -0.0191287440, -0.0442303834, -0.1030479307", \
+                        "-0.0009630880, -0.0018289344, -0.0038309504, -0.0084615200, -0.0192200928, -0.0443450138, -0.1031299426", \
+                        "0.0003851408, -0.0005861136, -0.0027823408, -0.0076994592, -0.0187738256, -0.0441597997, -0.1030839512");
                 }
             }
             internal_power () {
+                /* sensitized by !C0&C1 */
                 related_pin : "CIN";
                 rise_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("0.0100615840, 0.0109561568, 0.0130023424, 0.0176981760, 0.0285639360, 0.0538435200, 0.1127454080", \
-                        "0.0099245600, 0.0108363648, 0.0129164224, 0.0176576960, 0.0285623360, 0.0538665600, 0.1127790080", \
-                        "0.0097267200, 0.0106397728, 0.0127373824, 0.0175260160, 0.0284912960, 0.0538411200, 0.1127790080", \
-                        "0.0095924800, 0.0104816128, 0.0125497024, 0.0173338560, 0.0283452160, 0.0537593600, 0.1127406080", \
-                        "0.0097054880, 0.0105576128, 0.0125561024, 0.0172452160, 0.0281978560, 0.0536326400, 0.1126606080", \
-                        "0.0103670400, 0.0111769888, 0.0130903424, 0.0176245760, 0.0283621760, 0.0536268800, 0.1125854080", \
-                        "0.0123089760, 0.0130578688, 0.0148524224, 0.0191751360, 0.0295664960, 0.0543438400, 0.1128782080");
+                    values("0.0100158240, 0.0109118528, 0.0129599424, 0.0176578560, 0.0285250560, 0.0538054400, 0.1127102080", \
+                        "0.0099052800, 0.0108176288, 0.0128985024, 0.0176404160, 0.0285456960, 0.0538502400, 0.1127662080", \
+                        "0.0097186880, 0.0106319328, 0.0127297024, 0.0175186560, 0.0284840960, 0.0538340800, 0.1127758080", \
+                        "0.0095889760, 0.0104782048, 0.0125465024, 0.0173306560, 0.0283420160, 0.0537563200, 0.1127406080", \
+                        "0.0097041920, 0.0105562048, 0.0125546624, 0.0172437760, 0.0281965760, 0.0536315200, 0.1126622080", \
+                        "0.0103664640, 0.0111765088, 0.0130897024, 0.0176237760, 0.0283615360, 0.0536267200, 0.1125902080", \
+                        "0.0123091840, 0.0130579808, 0.0148524224, 0.0191751360, 0.0295666560, 0.0543484800, 0.1128798080");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011663900, 0.0027209200, 0.0063473000, 0.0148068000, 0.0345410000, 0.0805764000");
-                    values("-0.0004178208, -0.0012417328, -0.0031920400, -0.0077946960, -0.0185957104, -0.0438417104, -0.1027632928", \
-                        "-0.0005159605, -0.0013193904, -0.0032359408, -0.0078001888, -0.0185691888, -0.0437957664, -0.1027075744", \
-                        "-0.0007032107, -0.0014896133, -0.0033687786, -0.0078756480, -0.0185906816, -0.0437799328, -0.1026716272", \
-                        "-0.0009380688, -0.0017272240, -0.0035955336, -0.0080560070, -0.0186970336, -0.0438240208, -0.1026774928", \
-                        "-0.0010460928, -0.0018685040, -0.0037844672, -0.0082745645, -0.0188821752, -0.0439358432, -0.1027294752", \
-                        "-0.0006696875, -0.0015571301, -0.0035902733, -0.0082424336, -0.0189804675, -0.0440561638, -0.1028075568", \
-                        "0.0010018880, 0.0000039360, -0.0022450256, -0.0072452768, -0.0184062784, -0.0438269472, -0.1027397328");
+                    values("-0.0004178896, -0.0012417824, -0.0031920816, -0.0077947424, -0.0185957888, -0.0438418240, -0.1027634208", \
+                        "-0.0005159762, -0.0013193984, -0.0032359440, -0.0078001968, -0.0185692032, -0.0437957888, -0.1027075968", \
+                        "-0.0007029891, -0.0014894403, -0.0033686595, -0.0078755888, -0.0185906560, -0.0437799248, -0.1026716272", \
+                        "-0.0009382688, -0.0017274016, -0.0035956670, -0.0080560843, -0.0186970640, -0.0438240288, -0.1026774848", \
+                        "-0.0010460736, -0.0018684816, -0.0037844480, -0.0082745490, -0.0188821630, -0.0439358336, -0.1027294704", \
+                        "-0.0006697507, -0.0015571918, -0.0035903027, -0.0082424614, -0.0189805581, -0.0440562339, -0.1028075856", \
+                        "0.0010014080, 0.0000034144, -0.0022456112, -0.0072458288, -0.0184066912, -0.0438273552, -0.1027401280");
                 }
             }
         }

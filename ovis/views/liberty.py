@@ -50,9 +50,20 @@ def _table(kind: str, template: str, slews, loads, values, pad: str) -> list[str
             f"{pad}}}"]
 
 
-def _templates(c: Characterization) -> tuple[str, str]:
+def _templates(c: Characterization) -> tuple[str, str, str]:
     n, m = len(c.slews), len(c.loads)
-    return f"delay_{n}x{m}", f"energy_{n}x{m}"
+    return f"delay_{n}x{m}", f"energy_{n}x{m}", f"energy_in_{n}"
+
+
+def _states(states: list[dict[str, int]], order) -> str:
+    return " | ".join(_when(s, order) for s in states)
+
+
+def _table_1d(kind: str, template: str, slews, values, pad: str) -> list[str]:
+    return [f'{pad}{kind} ("{template}") {{',
+            f"{pad}    index_1({_row(slews)});",
+            f"{pad}    values({_row(values)});",
+            f"{pad}}}"]
 
 
 def write_liberty(folder: Path, corner: str, cells: list[Characterization], areas: dict[str, float],
@@ -107,7 +118,7 @@ def write_liberty(folder: Path, corner: str, cells: list[Characterization], area
         L.append(f'    voltage_map ("{net}", {_num(0.0 if net in ("VGND", "VNB") else vdd)});')
     seen = set()
     for c in cells:
-        d, e = _templates(c)
+        d, e, ei = _templates(c)
         if d in seen:
             continue
         seen.add(d)
@@ -122,6 +133,10 @@ def write_liberty(folder: Path, corner: str, cells: list[Characterization], area
               '        variable_2 : "total_output_net_capacitance";',
               f'        index_1({_row(c.slews)});',
               f'        index_2({_row(c.loads)});',
+              '    }',
+              f'    power_lut_template ("{ei}") {{',
+              '        variable_1 : "input_transition_time";',
+              f'        index_1({_row(c.slews)});',
               '    }']
     for c in cells:
         L += _cell(c, areas[c.cell])
@@ -144,8 +159,9 @@ def write_liberty(folder: Path, corner: str, cells: list[Characterization], area
 
 
 def _cell(c: Characterization, area: float) -> list[str]:
-    d, e = _templates(c)
+    d, e, ei = _templates(c)
     P = "        "
+    Q = P + "    "
     L = [f'    cell ("{c.cell}") {{']
     for expr in c.never:
         # The input pair never happens in use; both networks would conduct.
@@ -166,37 +182,51 @@ def _cell(c: Characterization, area: float) -> list[str]:
         L.append(f'{P}}}')
     for pin in c.inputs:
         rise, fall = c.capacitance[pin]
+        slew, load, side = c.capacitance_at[pin]
         L += [f'{P}pin ("{pin}") {{', f'{P}    direction : "input";',
+              # How the figures below were measured, for an independent bench (ovis.characterize).
+              f'{P}    /* capacitance: input charge / VDD over the edge, slew {_num(slew)} ns, '
+              f'load {_num(load)} pF, side {_when(side, c.inputs)} */',
               f'{P}    capacitance : {_num((rise + fall) / 2)};',
               f'{P}    rise_capacitance : {_num(rise)};',
               f'{P}    fall_capacitance : {_num(fall)};',
               f'{P}    max_transition : {_num(max(c.slews))};',
-              f'{P}    related_power_pin : "VPWR";', f'{P}    related_ground_pin : "VGND";', f'{P}}}']
+              f'{P}    related_power_pin : "VPWR";', f'{P}    related_ground_pin : "VGND";']
+        ip = c.input_power.get(pin)
+        if ip:
+            L += [f'{P}    internal_power () {{',
+                  f'{Q}    /* output still: {_states(ip.states, c.inputs)} */',
+                  f'{Q}    /* output load: {_num(ip.load)} pF */',
+                  *_table_1d("rise_power", ei, c.slews, ip.rise_power, Q + "    "),
+                  *_table_1d("fall_power", ei, c.slews, ip.fall_power, Q + "    "),
+                  f'{P}    }}']
+        L.append(f'{P}}}')
     L += [f'{P}pin ("{c.output}") {{', f'{P}    direction : "output";',
           f'{P}    function : "{c.function}";',
+          # Every load and every driven slew stays inside the tables.
           f'{P}    max_capacitance : {_num(max(c.loads))};',
+          f'{P}    max_transition : {_num(max(c.slews))};',
           f'{P}    related_power_pin : "VPWR";', f'{P}    related_ground_pin : "VGND";']
     senses = {}
     for a in c.arcs:
         senses.setdefault(a.pin, set()).add(a.sense)
-    Q = P + "    "
-    for a in c.arcs:
-        # One arc per pin unless the pin is non-unate; only then is the
-        # sensitization a `when`, else it is a comment (the worst one kept).
-        when = _when(a.when, c.inputs)
-        cond = [f'{Q}    when : "{when}";'] if len(senses[a.pin]) > 1 else [f'{Q}    /* sensitized by {when} */']
-        L += [f'{Q}timing () {{', f'{Q}    related_pin : "{a.pin}";',
-              f'{Q}    timing_sense : "{a.sense}";', f'{Q}    timing_type : "combinational";', *cond]
-        for t in TABLES:
-            L += _table(t, d, c.slews, c.loads, getattr(a, t), Q + "    ")
-        L.append(f'{Q}}}')
-    for a in c.arcs:
-        when = _when(a.when, c.inputs)
-        cond = [f'{Q}    when : "{when}";'] if len(senses[a.pin]) > 1 else []
-        L += [f'{Q}internal_power () {{', f'{Q}    related_pin : "{a.pin}";', *cond]
-        for t in POWER:
-            L += _table(t, e, c.slews, c.loads, getattr(a, t), Q + "    ")
-        L.append(f'{Q}}}')
+    for group in ("timing", "internal_power"):
+        for a in c.arcs:
+            # One arc per pin and sense; only a non-unate pin's arcs carry a
+            # `when` (the OR of their states). The tables are the worst of
+            # the states listed in the comment.
+            states = _states(a.states, c.inputs)
+            cond = [f'{Q}    when : "{states.replace(" ", "")}";'] if len(senses[a.pin]) > 1 else []
+            L += [f'{Q}{group} () {{', f'{Q}    /* sensitized by {states} */', f'{Q}    related_pin : "{a.pin}";']
+            if group == "timing":
+                L += [f'{Q}    timing_sense : "{a.sense}";', f'{Q}    timing_type : "combinational";', *cond]
+                for t in TABLES:
+                    L += _table(t, d, c.slews, c.loads, getattr(a, t), Q + "    ")
+            else:
+                L += cond
+                for t in POWER:
+                    L += _table(t, e, c.slews, c.loads, getattr(a, t), Q + "    ")
+            L.append(f'{Q}}}')
     L += [f'{P}}}', '    }']
     return L
 
@@ -291,18 +321,76 @@ def _arc_key(out: str, g) -> str:
     return key
 
 
+# Pin attributes read as numbers; every other simple pin attribute is kept as text.
+PIN_NUMBERS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance",
+               "min_capacitance", "min_transition", "max_fanout", "fanout_load")
+
+
+def _comment_states(comments: list[str], head: str) -> list[str]:
+    for com in comments:
+        m = re.match(rf"{head}\s*:?\s*(.*)$", com, re.S)
+        if m:
+            return [s.strip() for s in m.group(1).split("|") if s.strip()]
+    return []
+
+
+def _header(lib) -> dict[str, str]:
+    """Library-level data flattened to `what -> text`: simple and complex
+    attributes, operating conditions, templates (compared as a whole)."""
+    h = {k: v for k, v in lib["attrs"].items()}
+    for k, rows in lib["complex"].items():
+        if k == "voltage_map":
+            h.update({f"voltage_map {r[0]}": r[1] for r in rows})
+        else:
+            h[k] = " | ".join(", ".join(r) for r in rows)
+    for g in lib["groups"]:
+        if g["name"] == "cell":
+            continue
+        what = f"{g['name']} {' '.join(g['args'])}"
+        h.update({f"{what} {k}": v for k, v in g["attrs"].items()})
+        h.update({f"{what} {k}": " | ".join(", ".join(r) for r in rows) for k, rows in g["complex"].items()})
+    return h
+
+
+def _pin_back(g) -> dict:
+    p = {k: float(v) if k in PIN_NUMBERS else v for k, v in g["attrs"].items()}
+    p.setdefault("direction", None)
+    for com in g["comments"]:
+        m = re.match(r"capacitance: .*slew (\S+) ns, load (\S+) pF, side (\S*)", com)
+        if m:
+            p["capacitance_at"] = {"slew": float(m.group(1)), "load": float(m.group(2)), "when": m.group(3)}
+    for t in g["groups"]:
+        if t["name"] == "internal_power" and "related_pin" not in t["attrs"] and "internal_power" not in p:
+            ip = {s["name"]: _table_back(s) for s in t["groups"] if s["name"] in POWER}
+            ip["states"] = _comment_states(t["comments"], "output still")
+            for com in t["comments"]:
+                m = re.match(r"output load: (\S+) pF", com)
+                if m:
+                    ip["load"] = float(m.group(1))
+            p["internal_power"] = ip
+    return p
+
+
 def read_liberty(path: Path) -> dict:
     """Every number of a Liberty file written by write_liberty (and the kit's
-    own, for comparison): cells -> area, leakage, pins, timing, power."""
+    own, for comparison): library header, cells -> area, leakage, pg_pins,
+    pins, timing, power."""
     lib = _parse(Path(path).read_text())
-    out = {"library": lib["args"][0], "attrs": dict(lib["attrs"]), "cells": {}}
+    out = {"library": lib["args"][0], "attrs": dict(lib["attrs"]), "header": _header(lib),
+           "voltage_map": {r[0]: float(r[1]) for r in lib["complex"].get("voltage_map", [])},
+           "templates": {}, "cells": {}}
     for g in lib["groups"]:
         if g["name"] == "operating_conditions":
             out["operating_conditions"] = {k: float(v) for k, v in g["attrs"].items() if k != "tree_type"}
+            out["operating_conditions_name"] = g["args"][0]
+        elif g["name"] in ("lu_table_template", "power_lut_template"):
+            out["templates"][g["args"][0]] = {
+                "kind": g["name"], **g["attrs"],
+                **{k: _floats(rows[0][0]) for k, rows in g["complex"].items() if k.startswith("index_")}}
     for cg in (g for g in lib["groups"] if g["name"] == "cell"):
         cell = {"area": float(cg["attrs"]["area"]), "never": [], "leakage": {},
                 "cell_leakage_power": float(cg["attrs"].get("cell_leakage_power", 0.0)),
-                "pg_pins": [], "pins": {}, "timing": {}, "power": {}}
+                "pg_pins": [], "pg_pin_attrs": {}, "pins": {}, "timing": {}, "power": {}}
         for com in cg["comments"]:
             m = re.match(r'ovis never\s*:\s*"(.*)"', com)
             if m:
@@ -312,28 +400,22 @@ def read_liberty(path: Path) -> dict:
                 cell["leakage"][g["attrs"].get("when", "")] = float(g["attrs"]["value"])
             elif g["name"] == "pg_pin":
                 cell["pg_pins"].append(g["args"][0])
+                cell["pg_pin_attrs"][g["args"][0]] = dict(g["attrs"])
             elif g["name"] == "pin":
                 pin = g["args"][0]
-                p = {"direction": g["attrs"].get("direction")}
-                for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
-                          "max_capacitance"):
-                    if k in g["attrs"]:
-                        p[k] = float(g["attrs"][k])
-                if "function" in g["attrs"]:
-                    p["function"] = g["attrs"]["function"]
-                cell["pins"][pin] = p
+                cell["pins"][pin] = _pin_back(g)
                 for t in g["groups"]:
+                    if "related_pin" not in t["attrs"]:
+                        continue
+                    states = _comment_states(t["comments"], "sensitized by")
                     if t["name"] == "timing":
-                        arc = {"timing_sense": t["attrs"].get("timing_sense"), "when": t["attrs"].get("when")}
-                        for com in t["comments"]:
-                            m = re.match(r"sensitized by (\S+)", com)
-                            if m and arc["when"] is None:
-                                arc["when"] = m.group(1)
+                        arc = {"timing_sense": t["attrs"].get("timing_sense"),
+                               "when": t["attrs"].get("when") or ("|".join(states) or None), "states": states}
                         arc.update({s["name"]: _table_back(s) for s in t["groups"] if s["name"] in TABLES})
                         cell["timing"][_arc_key(pin, t)] = arc
-                    elif t["name"] == "internal_power" and "related_pin" in t["attrs"]:
+                    elif t["name"] == "internal_power":
                         cell["power"][_arc_key(pin, t)] = {
-                            s["name"]: _table_back(s) for s in t["groups"] if s["name"] in POWER}
+                            "states": states, **{s["name"]: _table_back(s) for s in t["groups"] if s["name"] in POWER}}
         out["cells"][cg["args"][0]] = cell
     return out
 
@@ -344,13 +426,40 @@ def _close(a: float, b: float, rel: float, absolute: float) -> bool:
     return abs(a - b) <= max(rel * max(abs(a), abs(b)), absolute)
 
 
+def _as_float(s):
+    try:
+        return float(s)
+    except (TypeError, ValueError):
+        return None
+
+
 def compare(committed: dict, fresh: dict, rel: float = 0.01, abs_ns: float = 0.0005,
             abs_pf: float = 1e-5, abs_pj: float = 1e-4, abs_nw: float = 1e-5) -> list[str]:
     """Every figure of `fresh` that differs from `committed` beyond `rel` and
     beyond the absolute floor of its kind (0.5 ps for times; the other floors
     keep values that are themselves near zero, like a falling edge's
-    internal energy, from failing on noise). One message per figure."""
+    internal energy, from failing on noise). One message per figure.
+
+    Measured figures (tables, capacitances, leakage, area) get that
+    tolerance; declared data (library header: units, thresholds, nominal and
+    operating conditions, voltage_map, templates, defaults; pg_pins; pin
+    direction, function, related pins; table indices; the states a table
+    was made from) must be equal."""
     msgs = []
+
+    def same_text(what, x, y):
+        fx, fy = _as_float(x), _as_float(y)
+        equal = _close(fx, fy, 1e-9, 0) if fx is not None and fy is not None else x == y
+        if not equal:
+            msgs.append(f"{what}: committed {x!r}, fresh {y!r}")
+
+    ha, hb = committed.get("header", {}), fresh.get("header", {})
+    for k in sorted(set(ha) | set(hb)):
+        if k not in ha or k not in hb:
+            msgs.append(f"library {k}: only in {'committed' if k in ha else 'fresh'} library")
+        else:
+            same_text(f"library {k}", ha[k], hb[k])
+
     cc, fc = committed["cells"], fresh["cells"]
     for name in sorted(set(cc) | set(fc)):
         if name not in fc or name not in cc:
@@ -362,6 +471,33 @@ def compare(committed: dict, fresh: dict, rel: float = 0.01, abs_ns: float = 0.0
             if not _close(x, y, rel, floor):
                 msgs.append(f"{name} {what}: committed {x:.6g}, fresh {y:.6g}")
 
+        def table(what, x, y, floor):
+            for ix in ("index_1", "index_2"):
+                if len(x[ix]) != len(y[ix]) or not all(_close(p, q, 1e-6, 0) for p, q in zip(x[ix], y[ix])):
+                    msgs.append(f"{name} {what} {ix}: committed {x[ix]}, fresh {y[ix]}")
+            if [len(r) for r in x["values"]] != [len(r) for r in y["values"]]:
+                msgs.append(f"{name} {what} values: shape differs")
+                return
+            for i, (ra, rb) in enumerate(zip(x["values"], y["values"])):
+                for j, (p, q) in enumerate(zip(ra, rb)):
+                    if not _close(p, q, rel, floor):
+                        if x["index_2"]:
+                            at = f"slew {x['index_1'][i]:g}, load {x['index_2'][j]:g}"
+                        else:   # a 1-D table: one row over index_1
+                            at = f"slew {x['index_1'][j]:g}" if x["index_1"] else "scalar"
+                        msgs.append(f"{name} {what}[{i}][{j}] ({at}): committed {p:.6g}, fresh {q:.6g}")
+
+        def entries(what, x, y, floor):
+            """Two dicts of tables and declared data, key by key."""
+            for k in sorted(set(x) | set(y)):
+                p, q = x.get(k), y.get(k)
+                if isinstance(p, dict) and isinstance(q, dict) and "values" in p and "values" in q:
+                    table(f"{what} {k}", p, q, floor)
+                elif isinstance(p, float) and isinstance(q, float):
+                    same_text(f"{name} {what} {k}", p, q)
+                elif p != q:
+                    msgs.append(f"{name} {what} {k}: committed {p!r}, fresh {q!r}")
+
         num("area", a["area"], b["area"], 1e-6)
         if a["never"] != b["never"]:
             msgs.append(f"{name} never: committed {a['never']}, fresh {b['never']}")
@@ -371,6 +507,13 @@ def compare(committed: dict, fresh: dict, rel: float = 0.01, abs_ns: float = 0.0
                 msgs.append(f"{name} leakage when {w}: missing on one side")
             else:
                 num(f"leakage when {w}", a["leakage"][w], b["leakage"][w], abs_nw)
+        if a["pg_pins"] != b["pg_pins"]:
+            msgs.append(f"{name} pg_pins: committed {a['pg_pins']}, fresh {b['pg_pins']}")
+        pa_, pb_ = a.get("pg_pin_attrs", {}), b.get("pg_pin_attrs", {})
+        for pg in sorted(set(pa_) & set(pb_)):
+            for k in sorted(set(pa_[pg]) | set(pb_[pg])):
+                if pa_[pg].get(k) != pb_[pg].get(k):
+                    msgs.append(f"{name} pg_pin {pg} {k}: committed {pa_[pg].get(k)!r}, fresh {pb_[pg].get(k)!r}")
         for pin in sorted(set(a["pins"]) | set(b["pins"])):
             if pin not in a["pins"] or pin not in b["pins"]:
                 msgs.append(f"{name} pin {pin}: missing on one side")
@@ -378,8 +521,12 @@ def compare(committed: dict, fresh: dict, rel: float = 0.01, abs_ns: float = 0.0
             pa, pb = a["pins"][pin], b["pins"][pin]
             for k in sorted(set(pa) | set(pb)):
                 x, y = pa.get(k), pb.get(k)
-                if isinstance(x, float) and isinstance(y, float):
+                if x is None or y is None:
+                    msgs.append(f"{name} pin {pin} {k}: only in {'fresh' if x is None else 'committed'} library")
+                elif isinstance(x, float) and isinstance(y, float):
                     num(f"pin {pin} {k}", x, y, abs_pf if "capacitance" in k else abs_ns)
+                elif isinstance(x, dict) and isinstance(y, dict):
+                    entries(f"pin {pin} {k}", x, y, abs_pj)
                 elif x != y:
                     msgs.append(f"{name} pin {pin} {k}: committed {x!r}, fresh {y!r}")
         for group, floor in (("timing", abs_ns), ("power", abs_pj)):
@@ -387,21 +534,5 @@ def compare(committed: dict, fresh: dict, rel: float = 0.01, abs_ns: float = 0.0
                 if arc not in a[group] or arc not in b[group]:
                     msgs.append(f"{name} {group} {arc}: missing on one side")
                     continue
-                ta, tb = a[group][arc], b[group][arc]
-                for t in sorted(set(ta) | set(tb)):
-                    x, y = ta.get(t), tb.get(t)
-                    if not isinstance(x, dict) or not isinstance(y, dict):
-                        if x != y:
-                            msgs.append(f"{name} {arc} {t}: committed {x!r}, fresh {y!r}")
-                        continue
-                    for ix in ("index_1", "index_2"):
-                        if len(x[ix]) != len(y[ix]) or not all(_close(p, q, 1e-6, 0) for p, q in zip(x[ix], y[ix])):
-                            msgs.append(f"{name} {arc} {t} {ix}: committed {x[ix]}, fresh {y[ix]}")
-                    if len(x["values"]) != len(y["values"]):
-                        continue
-                    for i, (ra, rb) in enumerate(zip(x["values"], y["values"])):
-                        for j, (p, q) in enumerate(zip(ra, rb)):
-                            if not _close(p, q, rel, floor):
-                                msgs.append(f"{name} {arc} {t}[{i}][{j}] (slew {x['index_1'][i]:g}, "
-                                            f"load {x['index_2'][j]:g}): committed {p:.6g}, fresh {q:.6g}")
+                entries(arc, a[group][arc], b[group][arc], floor)
     return msgs

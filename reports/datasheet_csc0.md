@@ -20,7 +20,7 @@ Area 15.0144 um^2, leakage (average of legal states) 0.3731 nW.
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | at slew 0.122474 ns, load 0.0063473 pF |
 | --- | --- | --- | --- | --- | --- |
 | Y<-C0 | 0.1789 | 0.0886 | 0.1691 | 0.0596 | |
-| Y<-C1 | 0.1198 | 0.1025 | 0.0988 | 0.0759 | |
+| Y<-C1 | 0.1198 | 0.1025 | 0.0987 | 0.0759 | |
 | Y<-CIN | 0.1643 | 0.1036 | 0.1691 | 0.0785 | |
 
 | pin | capacitance pF |
@@ -38,13 +38,13 @@ Area 15.0144 um^2, leakage (average of legal states) 2.21 nW.
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | at slew 0.122474 ns, load 0.0063473 pF |
 | --- | --- | --- | --- | --- | --- |
 | Y<-C0 | 0.2266 | 0.1174 | 0.2212 | 0.0775 | |
-| Y<-C1 | 0.1413 | 0.1503 | 0.1196 | 0.1184 | |
-| Y<-CIN | 0.2055 | 0.1468 | 0.2212 | 0.1183 | |
+| Y<-C1 | 0.1413 | 0.1503 | 0.1196 | 0.1185 | |
+| Y<-CIN | 0.2056 | 0.1469 | 0.2212 | 0.1183 | |
 
 | pin | capacitance pF |
 | --- | --- |
 | C0 | 0.00301 |
 | C1 | 0.00295 |
-| CIN | 0.00329 |
+| CIN | 0.00328 |
 
 Energy per output rise + fall at that point: 0.0292 pJ.
