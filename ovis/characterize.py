@@ -170,7 +170,8 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
     half = ramp_max + SETTLE_NS
     t_rise, t_fall = START_NS, START_NS + half
     stop = START_NS + 2 * half
-    ci, cj = CAP_POINT
+    # CAP_POINT, or the grid's last point on a smaller grid.
+    ci, cj = min(CAP_POINT[0], len(slews) - 1), min(CAP_POINT[1], len(loads) - 1)
     cap_load = loads[cj]
 
     lines = [f"* OVIS characterization {cell.lib_name(drive)} at {c.name}", model_header(c.name),
@@ -199,8 +200,10 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
     # Where the pin capacitance is measured: first sensitizing state, else first still one.
     cap_side = {}
     for pin in cell.inputs:
-        sens = cell.sensitizations(pin)
-        cap_side[pin] = ("a", sens[0]) if sens else ("s", still_states(cell, pin)[0])
+        sens, still = cell.sensitizations(pin), still_states(cell, pin)
+        if not sens and not still:
+            raise SimulationError(f"{cell.name}: input {pin} never toggles between two legal vectors")
+        cap_side[pin] = ("a", sens[0]) if sens else ("s", still[0])
 
     def bench(t: str, pin: str, side: dict, ramp: float, cl: float) -> None:
         nets = {p: _side(v) for p, v in side.items()}
@@ -235,7 +238,7 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
                         f"targ v(y{t}) val={vin(o_to)} {oedge}=1",
                         window(f"q{oedge}", "vp", t, t0),
                     ]
-                    if (i, j) == CAP_POINT and cap_side[pin] == ("a", side):
+                    if (i, j) == (ci, cj) and cap_side[pin] == ("a", side):
                         meas.append(window(f"c{iedge}", "vin", t, t0))
     for b, (pin, side) in enumerate(stills):
         for i, s in enumerate(slews):
