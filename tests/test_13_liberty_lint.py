@@ -137,6 +137,12 @@ DAMAGES = {
                         ["output_limits:", f"{CELL}/Y", "max_capacitance: 0.1 outside"]),
     "input power": (lambda t: _drop_group(t, "internal_power ()", t.index('pin ("C1")', t.index(IN_CELL))),
                     ["input_power:", f"{CELL}/C1", "missing"]),
+    "leakage missing": (lambda t: _drop_group(t, "leakage_power ()", t.index(IN_CELL)),
+                        ["leakage:", CELL, "when !C0&!C1&!CIN: 0 groups"]),
+    "leakage illegal": (lambda t: _replace(t, "        leakage_power () {\n", "        leakage_power () {\n"
+                                           '            value : 1.0;\n            when : "C0&!C1&!CIN";\n'
+                                           "        }\n        leakage_power () {\n"),
+                        ["leakage:", CELL, "'C0&!C1&!CIN': no legal state"]),
     "input power states": (lambda t: _replace(t, "output still: !C0&!C1 | C0&C1", "output still: !C0&!C1"),
                            ["input_power:", f"{CELL}/CIN", "states"]),
 }

@@ -25,6 +25,8 @@ Each finding is one line that names the rule, the cell and pin (or
   listed in the group's comment are exactly the sensitizing ones;
 - output_limits: max_transition and max_capacitance on each output, inside
   the index range of its tables;
+- leakage: one leakage_power group per legal input state, each `when`
+  selecting a legal state;
 - input_power: an input internal_power group (rise and fall) on every input
   that has a legal toggle leaving the output still, listing exactly those
   states; none on an input without.
@@ -228,6 +230,13 @@ def lint(path: Path, cells: dict[str, Cell] | None = None) -> list[str]:
     return found
 
 
+def _holds(expr: str, v: dict[str, int]) -> bool:
+    try:
+        return bool(evaluate(expr, v))
+    except ExpressionError:
+        return False
+
+
 def _float(s) -> float | None:
     try:
         return float(s)
@@ -334,6 +343,16 @@ def _cell(name: str, c: dict, cell: Cell) -> list[str]:
                    if isinstance(t, dict) and t.get(axis)), default=None)
         if y[k] <= 0 or (top is not None and y[k] > top + 1e-12):
             say(f"output_limits: {name}/{out} {k}: {y[k]:g} outside (0, {top:g}] of its tables")
+
+    # One leakage_power group per legal input state, none for a state that never happens.
+    whens = list(c["leakage"])
+    for v in cell.vectors():
+        hits = [w for w in whens if w and _holds(w, v)]
+        if len(hits) != 1:
+            say(f"leakage: {name} leakage_power when {_when(v, cell.inputs)}: {len(hits)} groups {hits}, expected 1")
+    for w in whens:
+        if not any(_holds(w, v) for v in cell.vectors()):
+            say(f"leakage: {name} leakage_power when {w!r}: no legal state")
 
     for p in cell.inputs:
         if p not in pins:
