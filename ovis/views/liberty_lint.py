@@ -39,7 +39,7 @@ from pathlib import Path
 
 from ovis.characterize import DELAY_PCT, SLEW_DERATE, SLEW_HIGH_PCT, SLEW_LOW_PCT, still_states
 from ovis.description import Cell, all_cells
-from ovis.views.liberty import read_liberty
+from ovis.views.liberty import _when, read_liberty
 
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1nW"}
 CAP_UNIT = (1.0, "pf")
@@ -159,10 +159,6 @@ def _pairs(cell: Cell, pin: str):
         lo, hi = {**side, pin: 0}, {**side, pin: 1}
         if cell.legal(lo) and cell.legal(hi):
             yield side, cell.evaluate(lo), cell.evaluate(hi)
-
-
-def _when(side: dict[str, int], order) -> str:
-    return "&".join(p if side[p] else f"!{p}" for p in order if p in side)
 
 
 def _senses(cell: Cell, pin: str, when: str | None) -> set[str]:
