@@ -244,7 +244,7 @@ def _tap(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
     ntap = devices.tap(cv, x0, x0 + tw, nwin[0], nwin[1], "VPWR", singles)
     cv.rect("li1", ptap.li1[0], 0, ptap.li1[2], ptap.li1[3])
     cv.rect("li1", ntap.li1[0], ntap.li1[1], ntap.li1[2], h)
-    enc, iov, ie = r.implant_enc_diff, pt["implant_overhang_um"], pt["implant_edge_um"]
+    enc, iov, ie = r.implant_enc_tap, pt["implant_overhang_um"], pt["implant_edge_um"]
     stripes = [("nsdm", -iov, pwin[0] - enc), ("psdm", pwin[0] - enc, pwin[1] + enc),
                ("nsdm", pwin[1] + enc, ie), ("psdm", ie, nwin[0] - enc),
                ("nsdm", nwin[0] - enc, nwin[1] + enc), ("psdm", nwin[1] + enc, h + iov)]

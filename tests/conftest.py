@@ -60,3 +60,53 @@ def library(run_dir):
     reports = run_dir / "reports"
     made = lib.build_all(out, views=views, reports=reports, with_liberty=False)
     return {"out": out, "views": views, "reports": reports, **made}
+
+
+# ---------------------------------------------------------------- shared layouts
+# Built once per worker and used by the files that check them (DRC, LVS and
+# our own rule checks).
+CASES = Path(__file__).parent / "cases"
+BLOCK_TOP = "csc0_chain"
+BLOCK_ROWS = 3
+
+
+@pytest.fixture(scope="session")
+def layouts(run_dir):
+    """CS-C0 between taps, and a 5 x 3 abutment array, rows alternately flipped,
+    with CS-C0 beside itself in both orientations."""
+    from ovis import arrays
+    from ovis.generator import build, write_gds
+    csc0, tap, fill = build("csc0", 1), build("tap", 1), build("fill", 1)
+    row = [tap, csc0, csc0, fill, csc0, tap]
+    tops = [arrays.between_taps("ovis_t_between", csc0, tap),
+            arrays.abutment_array("ovis_t_array", [row, row, row])]
+    gds = run_dir / "cell" / "layouts.gds"
+    write_gds([csc0, tap, fill], gds, extra=tops)
+    return gds
+
+
+@pytest.fixture(scope="session")
+def drives(run_dir):
+    """CS-C0 at x2 and x4, each in a 3-row abutment array between taps."""
+    from ovis import arrays, generator
+    from ovis.description import parse
+    cell = parse(CASES / "csc0_drives.toml")
+    tap = generator.build("tap", 1)
+    out = {}
+    for d in (2, 4):
+        b = generator.generate(cell, d)
+        gds = run_dir / "drives" / f"csc0_{d}.gds"
+        generator.write_gds([b, tap], gds, extra=[arrays.abutment_array(f"ovis_t_arr{d}", [[tap, b, b, tap]] * 3)])
+        out[d] = (b, gds)
+    return out
+
+
+@pytest.fixture(scope="session")
+def block(library, run_dir):
+    """A block of CS-C0 and taps placed and routed on an odd number of rows, merged to GDS."""
+    from ovis.signoff.merge import merge
+    from ovis.signoff.pnr import place_and_route
+    work = run_dir / "block"
+    pnr = place_and_route(CASES / f"{BLOCK_TOP}.v", BLOCK_TOP, library["lef"], work, BLOCK_ROWS, threads=1)
+    merged = merge(pnr.def_file, BLOCK_TOP, library["lef"], library["gds"], work)
+    return pnr, merged, work

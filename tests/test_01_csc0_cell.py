@@ -5,8 +5,7 @@ from __future__ import annotations
 import pytest
 
 import damage
-from ovis import arrays
-from ovis.generator import build, write_gds
+from ovis.generator import build
 from ovis.library import CDL
 from ovis.rules import Rules
 from ovis.signoff import klayout_drc, lvs, magic
@@ -24,19 +23,6 @@ def csc0():
 @pytest.fixture(scope="module")
 def tap():
     return build("tap", 1)
-
-
-@pytest.fixture(scope="module")
-def layouts(run_dir, csc0, tap):
-    """CS-C0 between taps, and a 5 x 3 abutment array, rows alternately flipped,
-    with CS-C0 beside itself in both orientations."""
-    fill = build("fill", 1)
-    row = [tap, csc0, csc0, fill, csc0, tap]
-    tops = [arrays.between_taps("ovis_t_between", csc0, tap),
-            arrays.abutment_array("ovis_t_array", [row, row, row])]
-    gds = run_dir / "cell" / "layouts.gds"
-    write_gds([csc0, tap, fill], gds, extra=tops)
-    return gds
 
 
 def test_pitch_is_whole_tracks(csc0, tap):

@@ -2,26 +2,9 @@
 number of rows, then DRC and LVS of the merged GDS."""
 from __future__ import annotations
 
-from pathlib import Path
-
-import pytest
-
+from conftest import BLOCK_ROWS as ROWS, BLOCK_TOP as TOP
 from ovis.library import cdl_files
 from ovis.signoff import klayout_drc, lvs, magic
-from ovis.signoff.merge import merge
-from ovis.signoff.pnr import place_and_route
-
-CASES = Path(__file__).parent / "cases"
-TOP = "csc0_chain"
-ROWS = 3
-
-
-@pytest.fixture(scope="module")
-def block(library, run_dir):
-    work = run_dir / "block"
-    pnr = place_and_route(CASES / f"{TOP}.v", TOP, library["lef"], work, ROWS, threads=1)
-    merged = merge(pnr.def_file, TOP, library["lef"], library["gds"], work)
-    return pnr, merged, work
 
 
 def test_routed_without_violations(block):

@@ -6,25 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from ovis import arrays, generator
-from ovis.description import parse
+from ovis import generator
 from ovis.signoff import klayout_drc, lvs, magic
 from ovis.signoff.audit import audit
 
 CASES = Path(__file__).parent / "cases"
-
-
-@pytest.fixture(scope="module")
-def drives(run_dir):
-    cell = parse(CASES / "csc0_drives.toml")
-    tap = generator.build("tap", 1)
-    out = {}
-    for d in (2, 4):
-        b = generator.generate(cell, d)
-        gds = run_dir / "drives" / f"csc0_{d}.gds"
-        generator.write_gds([b, tap], gds, extra=[arrays.abutment_array(f"ovis_t_arr{d}", [[tap, b, b, tap]] * 3)])
-        out[d] = (b, gds)
-    return out
 
 
 @pytest.mark.parametrize("d", [2, 4])
