@@ -2,11 +2,9 @@
 number of rows, then DRC and LVS of the merged GDS."""
 from __future__ import annotations
 
+from conftest import BLOCK_ROWS as ROWS, BLOCK_TOP as TOP
 from ovis.library import cdl_files
 from ovis.signoff import klayout_drc, lvs, magic
-
-TOP = "csc0_chain"
-ROWS = 3
 # The `block` fixture (tests/conftest.py) places and routes it once per worker.
 
 
