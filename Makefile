@@ -1,27 +1,51 @@
-# Two entry points: `make library` builds cells, views and reports into
-# build/ (views and reports are also written to views/ and reports/);
-# `make test` runs the sign-off suite. Both set themselves up.
+# `make library` builds cells, views and reports into build/ and nothing
+# else; `make views` refreshes the committed views/ and reports/ from that
+# build (a Liberty file whose figures move only within the 1% compare stays
+# as it is); `make test` runs the sign-off suite. Each checks the tools and
+# sets up its own virtual environment first.
 PYTHON ?= python3
 VENV   := .venv
 BUILD  := build
-JOBS   ?= 1
 
-.PHONY: setup library test clean
+# Sane defaults for a minimal environment (env -i, empty HOME).
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
+# Every tool run is one thread; parallelism comes from the test workers.
+export OMP_NUM_THREADS := 1
+
+# Test workers: the cores this process may use (affinity, as nproc reads it).
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
+.PHONY: setup tools figures library views test clean
 
 setup: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 	touch $@
 
-library: setup
+tools:
+	@bash .ci/tools.sh
+
+# The one list of figures not met, shown first on every test run
+# (.ci/run shows it itself before it installs anything).
+figures:
+	@[ -n "$(FIGURES_SHOWN)" ] || cat FIGURES_NOT_MET.md
+
+library: tools setup
 	$(VENV)/bin/python -m ovis build $(BUILD)
 
-test: setup
-	@cat FIGURES_NOT_MET.md
-	$(VENV)/bin/python -m pytest -x -ra tests
+views: library
+	$(VENV)/bin/python -m ovis refresh $(BUILD)
+
+# One worker per usable core, one tool run per worker (OVIS_JOBS=1).
+# pytest exits 5 when it collects nothing; that fails here like any error.
+test: figures tools setup
+	OVIS_JOBS=1 $(VENV)/bin/python -m pytest -x -ra -n $(JOBS) tests
 
 clean:
 	rm -rf $(BUILD)

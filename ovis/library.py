@@ -1,8 +1,8 @@
 """Build the library: cells, views and reports, from the descriptions.
 
-Everything is made under the build folder first; only when every step has
-succeeded are the small views (LEF, Liberty, Verilog) and short reports
-copied into the repository, so a failing build leaves nothing half-written.
+Everything is made under the build folder only. The committed views/ and
+reports/ are refreshed from a finished build by `ovis.publish.refresh`
+(`make views`), never by the build itself.
 """
 from __future__ import annotations
 
@@ -94,21 +94,42 @@ def characterize_all(gds: Path, out: Path) -> dict[str, Path]:
     return libs
 
 
-def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
-              with_liberty: bool = True) -> dict:
-    from . import reports as rep
-    views = views or VIEWS
-    reports = reports or REPORTS
-    out.mkdir(parents=True, exist_ok=True)
-    stage_views, stage_reports = out / "views", out / "reports"
-    for d in (stage_views, stage_reports):
+def _stage_dirs(out: Path, views: Path | None, reports: Path | None) -> tuple[Path, Path]:
+    """The folders the build writes its views and reports to (default
+    out/views, out/reports), emptied of an earlier build's files; never the
+    committed ones."""
+    stage = (Path(views or out / "views").resolve(), Path(reports or out / "reports").resolve())
+    for d in stage:
+        if d in ((REPO / "views").resolve(), (REPO / "reports").resolve()):
+            raise ValueError(f"the build writes into its build folder only, not {d} (refresh it with `make views`)")
         d.mkdir(parents=True, exist_ok=True)
+        for f in d.iterdir():
+            if f.is_file():
+                f.unlink()
+    return stage
+
+
+def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
+              with_liberty: bool = True, liberty: dict[str, Path] | None = None) -> dict:
+    """Build into `out` only (views and reports into out/views and
+    out/reports unless `views`/`reports` name other folders). With
+    `liberty` (corner -> .lib) those files are published instead of a new
+    characterization. A complete build ends by writing out/built.json, the
+    list `make views` publishes from."""
+    from . import reports as rep
+    from .publish import MANIFEST, write_manifest
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / MANIFEST).unlink(missing_ok=True)
+    stage_views, stage_reports = _stage_dirs(out, views, reports)
+    views, reports = stage_views, stage_reports
     gds = write_cells_gds(out)
     (stage_views / LEF_NAME).write_text(lef_text())
     (stage_reports / "contacts.md").write_text(contact_report(gds))
     made = {"gds": gds, "lef": views / LEF_NAME}
     if with_liberty:
-        libs = characterize_all(gds, out)
+        libs = liberty if liberty is not None else characterize_all(gds, out)
+        libs = {k: _staged(v, stage_views) for k, v in libs.items()}
         tt = read_liberty(libs[VERILOG_CORNER])
         write_verilog(stage_views, [c for c, _, _ in logic_cells()], tt,
                       taps=[c for c in all_cells() if c.kind != "bbl"])
@@ -116,9 +137,14 @@ def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
         (stage_reports / "compare_o21ai.md").write_text(rep.compare_o21ai("csc0", libs))
         made.update({f"lib_{k}": views / v.name for k, v in libs.items()})
         made["verilog"] = views / "ovis.v"
-    views.mkdir(parents=True, exist_ok=True)
-    reports.mkdir(parents=True, exist_ok=True)
-    for src, dst in ((stage_views, views), (stage_reports, reports)):
-        for f in sorted(src.iterdir()):
-            shutil.copyfile(f, dst / f.name)
+        write_manifest(out, {f.name: f for f in sorted(stage_views.iterdir()) if f.is_file()},
+                       {f.name: f for f in sorted(stage_reports.iterdir()) if f.is_file()}, libs)
     return made
+
+
+def _staged(lib: Path, folder: Path) -> Path:
+    """The Liberty file in the build's views folder (copied there if it is elsewhere)."""
+    dst = folder / Path(lib).name
+    if Path(lib).resolve() != dst.resolve():
+        shutil.copyfile(lib, dst)
+    return dst
