@@ -15,8 +15,10 @@ export PDK_ROOT PDK FLOW_HOME
 # Every tool run is one thread; parallelism comes from the test workers.
 export OMP_NUM_THREADS := 1
 
-# Test workers: the cores this process may use (affinity, as nproc reads it).
-JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+# Test workers: the cores this process may use (its affinity, as nproc reads
+# it; nproc would also honour OMP_NUM_THREADS, hence env -u). Set on the
+# command line only (`make test JOBS=1`), never taken from the environment.
+JOBS := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: setup tools figures library views test clean
 

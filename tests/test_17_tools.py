@@ -110,8 +110,9 @@ def test_two_problems_two_lines(tmp_path):
 
 
 def _make_dry_run(cores: list[int]) -> str:
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    env["OMP_NUM_THREADS"] = "1"   # nproc honours it; the Makefile must not
+    # a JOBS in the environment must not count either; nproc honours
+    # OMP_NUM_THREADS, the Makefile must not
+    env = {"PATH": os.environ["PATH"], "HOME": os.environ.get("HOME", "/"), "JOBS": "7", "OMP_NUM_THREADS": "1"}
     p = subprocess.run(["taskset", "-c", ",".join(map(str, cores)), "make", "-n", "test"],
                        capture_output=True, text=True, cwd=REPO, env=env)
     assert p.returncode == 0, p.stdout + p.stderr
