@@ -169,6 +169,12 @@ def refresh(out: Path, views: Path, reports: Path) -> list[Decision]:
         raise RefreshError("publish pass made other files than the build: "
                            f"{sorted(set(again['views']) ^ set(made['views']))}"
                            f"{sorted(set(again['reports']) ^ set(made['reports']))}")
+    # The publish pass makes everything but the Liberty from the sources as
+    # they are now: a build made from other sources must not be mixed in.
+    from .library import LEF_NAME
+    if again["views"][LEF_NAME].read_bytes() != made["views"][LEF_NAME].read_bytes():
+        raise RefreshError(f"the build in {out} is not from the current sources (its {LEF_NAME} differs):"
+                           " run `make library` again")
     lib_names = {p.name for p in libs.values()}
     decided = {d.name: d for d in lib_decisions}
     out_lines = []

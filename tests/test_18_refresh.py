@@ -157,3 +157,14 @@ def test_build_refuses_to_write_the_committed_views(tmp_path):
     with pytest.raises(ValueError, match="build folder only"):
         lib.build_all(tmp_path / "out", views=lib.REPO / "views", with_liberty=False)
     assert snapshot(lib.VIEWS, lib.REPORTS) == before
+
+
+def test_refresh_refuses_a_build_from_other_sources(tmp_path, committed):
+    views, reports = committed
+    before = snapshot(views, reports)
+    out = _build_with(tmp_path, 1.0)
+    lef = out / "views" / lib.LEF_NAME
+    lef.write_text(lef.read_text().replace("SIZE ", "SIZE  ", 1))
+    with pytest.raises(RefreshError, match="not from the current sources"):
+        refresh(out, views, reports)
+    assert snapshot(views, reports) == before
