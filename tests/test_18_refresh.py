@@ -19,8 +19,9 @@ from ovis.views.liberty import compare, read_liberty
 from ovis.views.verilog import liberty_delays, read_specify
 
 TT = "ovis__tt_025C_1v80.lib"
-# The measured figures of a cell: table values, pin capacitances, leakage.
-_FIGURE = re.compile(r'(values\s*\(.*?\)\s*;|\b(?:rise_|fall_)?capacitance\s*:\s*[^;]+;'
+# The measured figures of a cell: table values, pin capacitances, leakage (not the
+# numbers in comments, such as the point a capacitance was measured at).
+_FIGURE = re.compile(r'(values\s*\(.*?\)\s*;|\b(?:rise_|fall_)?capacitance\s*:\s*[-+\d.][^;]*;'
                      r'|\bvalue\s*:\s*[^;]+;|\bcell_leakage_power\s*:\s*[^;]+;)', re.S)
 _NUM = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
 
