@@ -143,7 +143,8 @@ def check(gds: Path, top: str, rules: Rules | None = None) -> RuleResult:
                       lay.d(r.rule("implant_enc_tap").min), butting)
     seen = {"poly licons": polylicon.count(), "gates": gates.count(), "diffusions": diff.count(),
             "taps": tap.count()}
-    return RuleResult(len(items), items, cell=top, seen=seen)
+    # sorted: region iteration order is not stable across database units
+    return RuleResult(len(items), sorted(items), cell=top, seen=seen)
 
 
 # ------------------------------------------------------------ vertical plan
@@ -257,7 +258,7 @@ def check_plan(gds: Path, cell_name: str, kind: str, rules: Rules | None = None)
         reach = lw // 2 + li_space
         if kind != "fill" or not (li & band(y - reach, y + reach)).is_empty():
             items += _rail(lay, li, y, lw, li_space, w, x_lo, x_hi, _plan("li1_rail_width_um"))
-    return RuleResult(len(items), items, cell=cell_name)
+    return RuleResult(len(items), sorted(items), cell=cell_name)
 
 
 def library_kinds() -> dict[str, str]:
