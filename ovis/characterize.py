@@ -34,8 +34,6 @@ LOADS = (0.0005, 0.00116639, 0.00272092, 0.0063473, 0.0148068, 0.034541, 0.08057
 DELAY_PCT = 50.0
 SLEW_LOW_PCT, SLEW_HIGH_PCT = 20.0, 80.0
 SLEW_DERATE = 1.0
-# Input capacitance comes from the input ramp's charge at this table point.
-CAP_POINT = (3, 3)
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 START_NS = 0.1        # first edge; the transient begins at the DC point
@@ -112,6 +110,9 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
     vdd = c.vdd
     sub, order = dut(netlist, cell, drive)
     ramp_max = max(slews) / (SLEW_HIGH_PCT - SLEW_LOW_PCT) * 100.0
+    # Input capacitance comes from the input ramp's charge at the grid's
+    # middle point: (3, 3) on the kit's 7x7 grid.
+    cap_point = (len(slews) // 2, len(loads) // 2)
     half = ramp_max + SETTLE_NS
     t_rise, t_fall = START_NS, START_NS + half
     stop = START_NS + 2 * half
@@ -165,7 +166,7 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
                         f"targ v(y{t}) val={vin(o_to)} {oedge}=1",
                         f".meas tran q{oedge}{t} integ i(vp{t}) from={t0:.6g}n to={t0 + half:.6g}n",
                     ]
-                    if (i, j) == CAP_POINT:
+                    if (i, j) == cap_point:
                         meas.append(f".meas tran c{iedge}{t} integ i(vin{t}) from={t0:.6g}n to={t0 + half:.6g}n")
 
     states = cell.vectors()
@@ -201,7 +202,7 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
         worst = sum(map(sum, arc.cell_rise)) + sum(map(sum, arc.cell_fall))
         if (pin, sense) not in best or worst > best[(pin, sense)][0]:
             best[(pin, sense)] = (worst, arc)
-        ci, cj = CAP_POINT
+        ci, cj = cap_point
         if cell.sensitizations(pin)[0] == side:
             # Charge the ramp pushes into the pin over each edge, per volt.
             out.capacitance[pin] = (abs(r[f"crise{a}_{ci}_{cj}"]) / vdd * pj,

@@ -1,18 +1,37 @@
 """Short committed reports: the cell datasheet and the comparison with the
-kit's closest cell. Figures are read from the Liberty files, never typed in."""
+kit's closest cells. Figures are read from the Liberty files or simulated by
+the bench (ovis.bench), never typed in."""
 from __future__ import annotations
 
+from bisect import bisect_right
+from dataclasses import dataclass
 from pathlib import Path
 
 from .description import load
 from .kit import kit
-from .signoff.arc import bilinear
 from .views.liberty import read_liberty
 
-KIT_CELL = "sky130_fd_sc_hd__o21ai_1"
+# The kit's cells of the same shape: a21oi is the same AOI21 as CS-C0's
+# !(C0 | (C1 & CIN)), o21ai its dual.
+KIT_CELLS = ("sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__o21ai_1")
 # comparison point: the middle of the kit's 7x7 grid
 SLEW_NS = 0.122474
 LOAD_PF = 0.0063473
+LIBERTY, BENCH = "Liberty", "bench"
+
+
+def bilinear(table: dict, x: float, y: float) -> float:
+    """Interpolate (or extrapolate from the edge cell) as STA tools do."""
+    xs, ys, v = table["index_1"], table["index_2"], table["values"]
+
+    def cell_of(axis, val):
+        return min(max(bisect_right(axis, val) - 1, 0), len(axis) - 2)
+
+    i, j = cell_of(xs, x), cell_of(ys, y)
+    tx = (x - xs[i]) / (xs[i + 1] - xs[i])
+    ty = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - tx) * (1 - ty) * v[i][j] + tx * (1 - ty) * v[i + 1][j]
+            + (1 - tx) * ty * v[i][j + 1] + tx * ty * v[i + 1][j + 1])
 
 
 def _at(arc: dict, table: str) -> float:
@@ -66,25 +85,93 @@ def datasheet(name: str, libs: dict[str, Path]) -> str:
     return "\n".join(lines)
 
 
-def compare_o21ai(name: str, libs: dict[str, Path]) -> str:
+@dataclass(frozen=True)
+class Row:
+    corner: str
+    cell: str
+    source: str          # LIBERTY or BENCH
+    rise: float          # worst cell_rise, ns
+    fall: float
+    energy: float        # pJ
+    leakage: float       # nW
+    area: float          # um^2
+
+
+def _fmt(r: Row) -> str:
+    return (f"| {r.corner} | {r.cell} | {r.source} | {r.rise:.4f} | {r.fall:.4f} | {r.energy:.4f} | "
+            f"{r.leakage:.4g} | {r.area:.4f} |")
+
+
+def read_rows(text: str) -> list[Row]:
+    """The comparison table of a compare_kit report, back as rows."""
+    out = []
+    for line in text.splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cols) == 8 and cols[2] in (LIBERTY, BENCH):
+            out.append(Row(cols[0], cols[1], cols[2], *map(float, cols[3:])))
+    return out
+
+
+def bench_rows(name: str, libs: dict[str, Path], gds: Path, nets: dict[str, Path], out: Path) -> list[Row]:
+    """Our cell and the kit cells simulated by the bench at the comparison
+    point, on their Magic R+C extractions (the kit's from the kit's GDS,
+    for comparison only)."""
+    from .bench.check import report_probes, simulate_cell
+    from .bench.figures import at_point, boundary_area, cell_from_liberty
+    from .signoff import magic
+    cell = load(name)
+    ours = cell.lib_name(1)
+    kit_nets = {k: magic.extract_rc(kit().hd_gds, k, Path(out) / "pex" / k) for k in KIT_CELLS}
+    rows = []
+    for corner, path in libs.items():
+        theirs = read_liberty(kit().hd_liberty(corner))
+        runs = [(ours, cell, nets[ours], read_liberty(path), gds)]
+        runs += [(k, cell_from_liberty(k, theirs["cells"][k]), kit_nets[k], theirs, kit().hd_gds) for k in KIT_CELLS]
+        for lib_name, c, net, liberty, layout in runs:
+            run = simulate_cell(c, lib_name, net, corner, liberty, Path(out) / corner / lib_name,
+                                extra=report_probes(c, SLEW_NS, LOAD_PF), entries=False)
+            f = at_point(c, run, SLEW_NS, LOAD_PF)
+            rows.append(Row(corner, lib_name, BENCH, f.worst_rise, f.worst_fall, f.energy, f.leakage,
+                            boundary_area(layout, lib_name)))
+    return rows
+
+
+def compare_kit(name: str, libs: dict[str, Path], bench: list[Row]) -> str:
+    """Our cell beside the kit's a21oi_1 and o21ai_1: each by its Liberty and
+    by the bench; `bench` holds the bench rows (from bench_rows)."""
     cell = load(name)
     ours_name = cell.lib_name(1)
-    lines = [f"# {ours_name} beside {KIT_CELL}", "",
-             f"Both at input slew {SLEW_NS} ns and load {LOAD_PF} pF, read from the Liberty files",
-             "(ours characterized by OVIS on the extracted netlist; the kit's as shipped).",
-             "o21ai computes !((A1|A2)&B1), the same shape of function. Reported, not passed or failed.", "",
-             "| corner | cell | worst rise ns | worst fall ns | energy rise+fall pJ | leakage nW | area um^2 |",
-             "| --- | --- | --- | --- | --- | --- | --- |"]
+    lines = [f"# {ours_name} beside {' and '.join(KIT_CELLS)}", "",
+             f"At input slew {SLEW_NS} ns and load {LOAD_PF} pF. Each cell twice, side by side:",
+             f"- **{LIBERTY}**: the figure its Liberty gives. Ours is characterized by OVIS with ngspice on the",
+             "  cell's Magic R+C extraction. The kit's are as shipped, and they are not SPICE on the kit's own",
+             "  layout with the kit's current models: on the same bench the kit cells simulate slower than",
+             "  their tt Liberty says, most on rising outputs.",
+             f"- **{BENCH}**: the independent bench (`ovis.bench`) simulating the cell's Magic R+C extraction",
+             "  (`ovis.signoff.magic.extract_rc`, one recipe for all). The kit cells are extracted from the kit's",
+             "  `sky130_fd_sc_hd.gds` for this comparison only; nothing of their layout is used in ours.",
+             "  Compare like with like: bench with bench.",
+             "",
+             "a21oi computes !((A1&A2)|B1), the same AOI21 shape as CS-C0; o21ai computes !((A1|A2)&B1), its dual.",
+             "Worst: the slowest arc and sensitizing state. Energy: internal energy of an output rise plus a fall",
+             "on the worst arc, plus the load's C*VDD^2. Leakage: average over the legal input states. Area: the",
+             "Liberty's, and the cell boundary in the GDS for the bench rows. Reported, not passed or failed.", "",
+             "| corner | cell | source | worst rise ns | worst fall ns | energy rise+fall pJ | leakage nW | area um^2 |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    sims = {(r.corner, r.cell): r for r in bench}
     for corner, path in libs.items():
         ours = read_liberty(path)
         vdd = ours["operating_conditions"]["voltage"]
         theirs = read_liberty(kit().hd_liberty(corner))
-        for label, c in ((ours_name, ours["cells"][ours_name]), (KIT_CELL, theirs["cells"][KIT_CELL])):
+        for label, c in ((ours_name, ours["cells"][ours_name]),
+                         *((k, theirs["cells"][k]) for k in KIT_CELLS)):
             r, f, _ = _worst(c)
-            lines.append(f"| {corner} | {label} | {r:.4f} | {f:.4f} | {_energy(c, vdd):.4f} | "
-                         f"{c['cell_leakage_power']:.4g} | {c['area']:.4f} |")
+            lines.append(_fmt(Row(corner, label, LIBERTY, r, f, _energy(c, vdd), c["cell_leakage_power"], c["area"])))
+            if (corner, label) not in sims:
+                raise KeyError(f"no bench figures for {label} at {corner}")
+            lines.append(_fmt(sims[(corner, label)]))
     lines += ["", "Notes: OVIS cells are 16 tracks (5.44 um) tall and use pfet_01v8, the kit's hd cells",
               "use pfet_01v8_hvt, which leaks far less. The kit's ss Liberty was made with older models than",
-              "the kit's SPICE models (its figures are about 1.5-2x slower and 1000x leakier than the same",
-              "models simulate today), so the ss rows compare across model versions.", ""]
+              "the kit's SPICE models (its leakage is hundreds of times what the bench gets from the same",
+              "layout with today's models), so its ss Liberty rows compare across model versions.", ""]
     return "\n".join(lines)

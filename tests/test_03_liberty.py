@@ -1,6 +1,6 @@
 """Gate 2: Liberty and Verilog from a fresh characterization of the
-extracted cell, the vector test at both corners, one arc re-simulated,
-OpenSTA over the block."""
+extracted cell, the vector test at both corners, OpenSTA over the block.
+The independent re-simulation of every entry is tests/test_14_bench.py."""
 from __future__ import annotations
 
 import copy
@@ -10,7 +10,6 @@ import pytest
 
 from ovis import library as lib
 from ovis.description import load
-from ovis.signoff.arc import check_arc
 from ovis.signoff.ngspice import corners
 from ovis.signoff.sta import time_block
 from ovis.signoff.vectors import vector_test
@@ -55,16 +54,6 @@ def test_vectors_match_verilog_model(fresh, run_dir, corner):
                     run_dir / "vectors" / corner)
     legal = len(load("csc0").vectors())
     assert n == legal * (legal - 1) + 1, n
-
-
-@pytest.mark.parametrize("pin", ["CIN"])
-def test_one_arc_resimulated(fresh, run_dir, pin):
-    liberty = read_liberty(lib.VIEWS / "ovis__tt_025C_1v80.lib")
-    checks = check_arc(load("csc0"), 1, fresh["nets"][CELL], "tt_025C_1v80", liberty, pin,
-                       run_dir / "arc" / pin)
-    assert len(checks) == 4, checks
-    bad = [c for c in checks if not c.ok]
-    assert not bad, bad
 
 
 def test_verilog_specify_equals_liberty(run_dir):

@@ -1,0 +1,380 @@
+"""Gate 2b: the independent bench (ovis.bench) re-simulates every Liberty
+entry type of every logic cell at every corner, its gates fail just past
+their limits and pass just inside, a table built from the fastest
+sensitizing state fails, and every number in the committed reports is
+re-derived."""
+from __future__ import annotations
+
+import ast
+import copy
+import dataclasses
+import re
+from pathlib import Path
+
+import pytest
+
+from ovis import library as lib
+from ovis.bench import logic
+from ovis.bench.check import (CAPACITANCE, ENERGY, LEAKAGE, TIME, TIMING, evaluate, judge, probes_for,
+                              report_probes, simulate_cell)
+from ovis.bench.figures import at_point, boundary_area, cell_from_liberty, from_liberty
+from ovis.bench.lookup import value_at
+from ovis.characterize import characterize
+from ovis.description import parse
+from ovis.generator import generate, write_gds
+from ovis.kit import kit
+from ovis.reports import BENCH, KIT_CELLS, LIBERTY, LOAD_PF, SLEW_NS, read_rows
+from ovis.signoff import magic
+from ovis.signoff.ngspice import corners
+from ovis.views.liberty import read_liberty, write_liberty
+
+CASES = Path(__file__).parent / "cases"
+BENCH_DIR = Path(lib.__file__).parent / "bench"
+# Keys of the Liberty contract that today's views lack; the merge with the
+# Liberty work adds them and these findings go away.
+CONTRACT_KEYS = {"states", "internal_power", "internal_power states", "capacitance_at"}
+TT = "tt_025C_1v80"
+
+
+def _strip(liberty: dict) -> dict:
+    """A copy without the contract's newer keys."""
+    bare = copy.deepcopy(liberty)
+    for c in bare["cells"].values():
+        for arc in c["timing"].values():
+            arc.pop("states", None)
+        for p in c["pins"].values():
+            p.pop("internal_power", None)
+            p.pop("capacitance_at", None)
+    return bare
+
+
+@pytest.fixture(scope="module")
+def nets(library, run_dir):
+    return {b.name: magic.extract_rc(library["gds"], b.name, run_dir / "bench" / "pex" / b.name)
+            for _, _, b in lib.logic_cells()}
+
+
+@pytest.fixture(scope="module")
+def runs(nets, run_dir):
+    """One bench session per logic cell and corner: the committed Liberty's
+    entries, those of its stripped copy, and the reports' point."""
+    out = {}
+    for cell, _, b in lib.logic_cells():
+        for corner in corners():
+            liberty = read_liberty(lib.VIEWS / f"ovis__{corner}.lib")
+            extra = probes_for(cell, b.name, corner, _strip(liberty)) + report_probes(cell, SLEW_NS, LOAD_PF)
+            run = simulate_cell(cell, b.name, nets[b.name], corner, liberty, run_dir / "bench" / corner / b.name,
+                                extra=extra)
+            out[(b.name, corner)] = (cell, liberty, run)
+    return out
+
+
+def _non_contract(findings):
+    return [f for f in findings if f.kind != "missing_key"]
+
+
+# ---- independence ------------------------------------------------------------
+
+def test_bench_imports_nothing_of_the_characterizer():
+    """Only the kit locator, the cell description and the tool runner."""
+    allowed = {"ovis.kit", "ovis.description", "ovis.signoff.tools"}
+    used = set()
+    for f in BENCH_DIR.glob("*.py"):
+        for node in ast.walk(ast.parse(f.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.level == 0 and node.module.startswith("ovis"):
+                used.add(node.module)
+            elif isinstance(node, ast.Import):
+                used |= {a.name for a in node.names if a.name.startswith("ovis")}
+    assert used <= allowed, used - allowed
+
+
+# ---- the library -------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", corners())
+def test_every_entry_of_every_cell(runs, corner):
+    for (name, c), (cell, liberty, run) in runs.items():
+        if c != corner:
+            continue
+        results, findings = evaluate(cell, name, corner, liberty, run)
+        assert _non_contract(findings) == [], "\n".join(map(str, _non_contract(findings)))
+        assert {f.table for f in findings} <= CONTRACT_KEYS, findings
+        # every arc: 6 tables at 3 points; every pin: rise and fall capacitance
+        timing = [r for r in results if r.table in TIMING + ("rise_power", "fall_power")]
+        assert len(timing) == 18 * len(liberty["cells"][name]["timing"]) >= 18 * len(cell.inputs), len(timing)
+        caps = [r for r in results if r.table.endswith("_capacitance")]
+        assert len(caps) == 2 * len(cell.inputs)
+        leaks = [r for r in results if r.table == "leakage_power"]
+        assert len(leaks) == len(logic.legal_vectors(cell))
+
+
+def test_missing_contract_keys_are_findings_of_their_own(runs):
+    """Each missing contract key is one missing_key finding naming it,
+    before and after the Liberty work adds the keys."""
+    for (name, corner), (cell, liberty, run) in runs.items():
+        found = judge(cell, name, corner, _strip(liberty), run)
+        assert _non_contract(found) == [], "\n".join(map(str, _non_contract(found)))
+        got = sorted((f.arc, f.table) for f in found)
+        lc = liberty["cells"][name]
+        want = sorted([(k, "states") for k in lc["timing"]]
+                      + [(f"pin {p}", "internal_power") for p in cell.inputs if logic.still(cell, p)]
+                      + [(f"pin {p}", "capacitance_at") for p in cell.inputs])
+        assert got == want, (got, want)
+
+
+def test_wrong_corner_and_sense_are_caught(runs):
+    cell, liberty, run = runs[("ovis_csc0_1", TT)]
+    bad = copy.deepcopy(liberty)
+    bad["operating_conditions"]["voltage"] = 1.7
+    found = [f for f in judge(cell, "ovis_csc0_1", TT, bad, run) if f.kind == "corner"]
+    assert len(found) == 1 and found[0].table == "voltage", found
+    bad = copy.deepcopy(liberty)
+    bad["cells"]["ovis_csc0_1"]["timing"]["Y<-C1"]["timing_sense"] = "positive_unate"
+    found = _non_contract(judge(cell, "ovis_csc0_1", TT, bad, run))
+    kinds = sorted({(f.kind, f.arc) for f in found})
+    assert kinds == [("coverage", "Y<-C1")], found
+
+
+# ---- tolerance gates ---------------------------------------------------------
+
+def _weights(axis: list[float], x: float) -> list[int]:
+    """Index values with a share in the lookup at x."""
+    if x in axis:
+        return [axis.index(x)]
+    k = max(i for i in range(len(axis) - 1) if axis[i] <= x)
+    return [k, k + 1]
+
+
+def _set(liberty: dict, name: str, r, target: float) -> dict:
+    """A copy whose entry `r` reads `target` at r's point, nothing else moved."""
+    bad = copy.deepcopy(liberty)
+    c = bad["cells"][name]
+    if r.table in ("leakage_power",):
+        c["leakage"][r.arc.removeprefix("leakage when ")] = target
+    elif r.table.endswith("_capacitance"):
+        c["pins"][r.arc.removeprefix("pin ")][r.table] = target
+    else:
+        group = "power" if r.table.endswith("_power") else "timing"
+        t = c[group][r.arc][r.table]
+        delta = target - value_at(t, *r.at)
+        for i in _weights(t["index_1"], r.at[0]):
+            for j in _weights(t["index_2"], r.at[1]):
+                t["values"][i][j] += delta
+        assert abs(value_at(t, *r.at) - target) < 1e-12
+    return bad
+
+
+def _value_findings(cell, name, corner, liberty, run):
+    return [f for f in judge(cell, name, corner, liberty, run) if f.kind != "missing_key"]
+
+
+def _pick(results, tables, relative: bool, tol):
+    """An entry where the relative limit governs (by a margin) or where the floor does."""
+    for r in results:
+        if r.table in tables and r.simulated is not None:
+            rel = tol.rel * abs(r.simulated)
+            if (relative and rel > 1.5 * tol.floor) or (not relative and rel < 0.7 * tol.floor):
+                return r
+    raise AssertionError(f"no entry of {tables} where the {'relative limit' if relative else 'floor'} governs")
+
+
+GATES = [
+    ("timing", TIMING, TIME),
+    ("energy", ("rise_power", "fall_power"), ENERGY),
+    ("capacitance", ("rise_capacitance", "fall_capacitance"), CAPACITANCE),
+    ("leakage", ("leakage_power",), LEAKAGE),
+]
+
+
+@pytest.mark.parametrize("kind,tables,tol", GATES, ids=[g[0] for g in GATES])
+def test_relative_limit_fails_just_past_and_passes_just_inside(runs, kind, tables, tol):
+    cell, liberty, run = runs[("ovis_csc0_1", TT)]
+    results, _ = evaluate(cell, "ovis_csc0_1", TT, liberty, run)
+    r = _pick(results, tables, True, tol)
+    s = r.simulated
+    past, inside = (1.06, 1.04) if tol is TIME else (1.11, 1.09)
+    for factor, fails in ((past, True), (2 - past, True), (inside, False), (2 - inside, False)):
+        found = _value_findings(cell, "ovis_csc0_1", TT, _set(liberty, "ovis_csc0_1", r, s * factor), run)
+        if fails:
+            assert len(found) == 1, (factor, found)
+            f = found[0]
+            assert (f.kind, f.arc, f.table, f.point) == ("value", r.arc, r.table, r.point), f
+            assert f.simulated == pytest.approx(s) and f.table_value == pytest.approx(s * factor)
+        else:
+            assert found == [], (factor, found)
+
+
+@pytest.mark.parametrize("kind,tables,tol", GATES, ids=[g[0] for g in GATES])
+def test_floor_fails_just_past_and_passes_just_inside(runs, kind, tables, tol):
+    cell, liberty, run = runs[("ovis_csc0_1", TT)]
+    if kind == "capacitance":
+        # no real pin is below 0.1 fF: make one, by scaling the charge the
+        # bench measured on one pin down to 0.002 fF (output untouched)
+        run = copy.deepcopy(run)
+        results, _ = evaluate(cell, "ovis_csc0_1", TT, liberty, run)
+        r = next(x for x in results if x.table == "rise_capacitance")
+        for p, edges in run.edges.items():
+            if p.pin == r.arc.removeprefix("pin ") and (p.slew, p.load) == r.at:
+                edges[0].charge *= 2e-6 / r.simulated
+        liberty = _set(liberty, "ovis_csc0_1", r, 2e-6)
+    results, _ = evaluate(cell, "ovis_csc0_1", TT, liberty, run)
+    r = _pick(results, tables, False, tol)
+    s = r.simulated
+    for shift, fails in ((1.2, True), (-1.2, True), (0.8, False), (-0.8, False)):
+        found = _value_findings(cell, "ovis_csc0_1", TT,
+                                _set(liberty, "ovis_csc0_1", r, s + shift * tol.floor), run)
+        if fails:
+            assert [(f.arc, f.table, f.point) for f in found] == [(r.arc, r.table, r.point)], (shift, found)
+        else:
+            assert found == [], (shift, found)
+    if kind == "timing":
+        assert tol.floor * 1.2 == pytest.approx(0.0024) and tol.floor * 0.8 == pytest.approx(0.0016)
+
+
+# ---- worst state, not the best -------------------------------------------------
+
+# A small grid keeps this short: four values so the interior point lies
+# between two interior ones.
+SMALL_SLEWS = (0.0230506, 0.0531329, 0.122474, 0.282311)
+SMALL_LOADS = (0.00116639, 0.00272092, 0.0063473, 0.0148068)
+
+
+@pytest.fixture(scope="module")
+def aoi21(run_dir):
+    cell = parse(CASES / "aoi21_case.toml")
+    built = generate(cell)
+    out = run_dir / "aoi21"
+    gds = out / "aoi21.gds"
+    write_gds([built], gds)
+    net = magic.extract_rc(gds, built.name, out / "pex")
+    ch = characterize(cell, 1, net, TT, out / "char", slews=SMALL_SLEWS, loads=SMALL_LOADS)
+    liberty = read_liberty(write_liberty(out / "views", TT, [ch], {built.name: round(built.width * built.height, 4)}))
+    run = simulate_cell(cell, built.name, net, TT, liberty, out / "bench",
+                        extra=probes_for(cell, built.name, TT, _strip(liberty)))
+    return {"cell": cell, "name": built.name, "net": net, "liberty": liberty, "run": run, "out": out}
+
+
+def test_aoi21_passes_the_bench(aoi21):
+    cell, name = aoi21["cell"], aoi21["name"]
+    results, found = evaluate(cell, name, TT, aoi21["liberty"], aoi21["run"])
+    assert _non_contract(found) == [], "\n".join(map(str, _non_contract(found)))
+    b1 = [r for r in results if r.arc == "Y<-B1"]
+    assert b1 and all(len(r.per_state) == 3 for r in b1), b1
+    # the states really differ: the fastest B1 rise is far from the slowest
+    rise = next(r for r in b1 if r.table == "cell_rise" and r.point.startswith("interior"))
+    assert min(rise.per_state.values()) < 0.8 * max(rise.per_state.values()), rise.per_state
+
+
+def test_table_of_the_fastest_state_fails(aoi21):
+    """B1 characterized under its fastest side state only (A1=A2=0, which is
+    also the first state found): the bench must reject that table."""
+    cell, name = aoi21["cell"], aoi21["name"]
+    fast = dataclasses.replace(cell, never=("A1 & !A2", "!A1 & A2"))
+    assert [s for ss in logic.sensitizing(fast, "B1").values() for s in ss] == [(("A1", 0), ("A2", 0))]
+    ch = characterize(fast, 1, aoi21["net"], TT, aoi21["out"] / "char_fast", slews=SMALL_SLEWS, loads=SMALL_LOADS)
+    arc = next(a for a in ch.arcs if a.pin == "B1")
+    bad = copy.deepcopy(aoi21["liberty"])
+    for t in TIMING:
+        bad["cells"][name]["timing"]["Y<-B1"][t]["values"] = getattr(arc, t)
+    for t in ("rise_power", "fall_power"):
+        bad["cells"][name]["power"]["Y<-B1"][t]["values"] = getattr(arc, t)
+    found = _non_contract(judge(cell, name, TT, bad, aoi21["run"]))
+    assert found and all(f.kind == "value" and f.arc == "Y<-B1" for f in found), found
+    failed = {(f.table, f.point.split()[0]) for f in found}
+    for point in ("interior", "corner"):
+        assert ("cell_rise", point) in failed and ("rise_transition", point) in failed, failed
+    # the table sits below the worst state, which the finding quotes
+    assert all(f.table_value < f.simulated for f in found if f.table in ("cell_rise", "rise_transition")), found
+
+
+# ---- the committed reports -------------------------------------------------------
+
+def _close(tol, simulated: float, printed: float, digits: float) -> bool:
+    # the printed figure is rounded: half its last digit is allowed on top
+    return abs(printed - simulated) <= max(tol.rel * abs(simulated), tol.floor) + digits / 2
+
+
+def _last_digit(text: str) -> float:
+    """The value of the last printed digit of a number as printed."""
+    mant = text.split("e")[0]
+    dec = len(mant.split(".")[1]) if "." in mant else 0
+    exp = int(text.split("e")[1]) if "e" in text else 0
+    return 10.0 ** (exp - dec)
+
+
+@pytest.fixture(scope="module")
+def kit_runs(run_dir):
+    """The kit cells extracted from the kit's GDS, simulated at the reports' point."""
+    out = {}
+    for k in KIT_CELLS:
+        net = magic.extract_rc(kit().hd_gds, k, run_dir / "bench" / "kitpex" / k)
+        for corner in corners():
+            theirs = read_liberty(kit().hd_liberty(corner))
+            c = cell_from_liberty(k, theirs["cells"][k])
+            run = simulate_cell(c, k, net, corner, theirs, run_dir / "bench" / corner / k,
+                                extra=report_probes(c, SLEW_NS, LOAD_PF), entries=False)
+            out[(k, corner)] = (theirs, at_point(c, run, SLEW_NS, LOAD_PF))
+    return out
+
+
+def test_reports_are_rederived_by_the_bench(runs, kit_runs, library):
+    checked = 0
+    bad = []
+
+    def check(what, tol, printed: str, value: float):
+        nonlocal checked
+        checked += 1
+        if not _close(tol, value, float(printed), _last_digit(printed)):
+            bad.append(f"{what}: report {printed}, bench {value:.6g}")
+
+    area_tol = dataclasses.replace(TIME, rel=0.0, floor=0.0)
+    # the comparison: every row, every column
+    rows = read_rows((lib.REPORTS / "compare_kit.md").read_text())
+    raw = {(m.group(1), m.group(2), m.group(3)): m.group(4).split("|")
+           for m in re.finditer(r"^\| (\S+) \| (\S+) \| (\S+) \|(.*)\|$",
+                                (lib.REPORTS / "compare_kit.md").read_text(), re.M)}
+    assert len(rows) == 2 * (1 + len(KIT_CELLS)) * len(corners()), rows
+    for r in rows:
+        cols = [c.strip() for c in raw[(r.corner, r.cell, r.source)]]
+        if r.cell in KIT_CELLS and r.source == LIBERTY:
+            theirs = kit_runs[(r.cell, r.corner)][0]
+            want = from_liberty(theirs["cells"][r.cell], theirs["operating_conditions"]["voltage"], SLEW_NS, LOAD_PF)
+            area = theirs["cells"][r.cell]["area"]
+        elif r.cell in KIT_CELLS:
+            want = kit_runs[(r.cell, r.corner)][1]
+            area = boundary_area(kit().hd_gds, r.cell)
+        else:
+            cell, _, run = runs[(r.cell, r.corner)]
+            want = at_point(cell, run, SLEW_NS, LOAD_PF)
+            area = boundary_area(library["gds"], r.cell)
+        tag = f"compare_kit {r.corner} {r.cell} {r.source}"
+        for col, tol, value in zip(cols, (TIME, TIME, ENERGY, LEAKAGE, area_tol),
+                                   (want.worst_rise, want.worst_fall, want.energy, want.leakage, area)):
+            check(tag, tol, col, value)
+    # the datasheet: area, leakage, every arc's four figures, every pin, energy
+    text = (lib.REPORTS / "datasheet_csc0.md").read_text()
+    sections = re.split(r"^## ", text, flags=re.M)[1:]
+    assert [s.split()[0] for s in sections] == corners()
+    for sec in sections:
+        corner = sec.split()[0]
+        name = "ovis_csc0_1"
+        cell, liberty, run = runs[(name, corner)]
+        fig = at_point(cell, run, SLEW_NS, LOAD_PF)
+        results, _ = evaluate(cell, name, corner, liberty, run)
+        m = re.search(r"Area (\S+) um\^2, leakage \(average of legal states\) (\S+) nW", sec)
+        check(f"datasheet {corner} area", area_tol, m.group(1), boundary_area(library["gds"], name))
+        check(f"datasheet {corner} leakage", LEAKAGE, m.group(2), fig.leakage)
+        arcs = re.findall(r"^\| (Y<-\S+) \| (\S+) \| (\S+) \| (\S+) \| (\S+) \| \|$", sec, re.M)
+        assert sorted(a[0] for a in arcs) == sorted(fig.arcs), (arcs, fig.arcs)
+        for key, *vals in arcs:
+            for t, v in zip(TIMING, vals):
+                check(f"datasheet {corner} {key} {t}", TIME, v, fig.arcs[key][t])
+        pins = re.findall(r"^\| (\w+) \| (\S+) \|$", sec, re.M)
+        assert sorted(p for p, _ in pins) == sorted(cell.inputs), pins
+        for pin, v in pins:
+            rise, fall = (next(r.simulated for r in results if r.arc == f"pin {pin}" and r.table == t)
+                          for t in ("rise_capacitance", "fall_capacitance"))
+            check(f"datasheet {corner} {pin} capacitance", CAPACITANCE, v, (rise + fall) / 2)
+        m = re.search(r"Energy per output rise \+ fall at that point: (\S+) pJ", sec)
+        check(f"datasheet {corner} energy", ENERGY, m.group(1), fig.energy)
+    assert not bad, "\n".join(bad)
+    assert checked == len(rows) * 5 + len(corners()) * (3 + 4 * 3 + 3), checked
