@@ -378,3 +378,33 @@ def test_reports_are_rederived_by_the_bench(runs, kit_runs, library):
         check(f"datasheet {corner} energy", ENERGY, m.group(1), fig.energy)
     assert not bad, "\n".join(bad)
     assert checked == len(rows) * 5 + len(corners()) * (3 + 4 * 3 + 3), checked
+
+
+# ---- thresholds and bad input ------------------------------------------------------
+
+def test_thresholds_come_from_the_liberty(runs, nets, run_dir):
+    """A Liberty that says 10%-90% slews is simulated and measured so: its
+    20%-80% tables then fail on transitions."""
+    cell, liberty, _ = runs[("ovis_csc0_1", TT)]
+    other = copy.deepcopy(liberty)
+    for e in ("rise", "fall"):
+        other["attrs"][f"slew_lower_threshold_pct_{e}"] = "10.0"
+        other["attrs"][f"slew_upper_threshold_pct_{e}"] = "90.0"
+    run = simulate_cell(cell, "ovis_csc0_1", nets["ovis_csc0_1"], TT, other, run_dir / "bench" / "thresholds")
+    found = _non_contract(judge(cell, "ovis_csc0_1", TT, other, run))
+    assert {f.table for f in found} >= {"rise_transition", "fall_transition"}, found
+    assert all(f.kind == "value" for f in found), found
+
+
+def test_bad_input_is_one_line(runs, nets, run_dir):
+    from ovis.bench.spice import BenchError
+    cell, liberty, _ = runs[("ovis_csc0_1", TT)]
+    bare = copy.deepcopy(liberty)
+    del bare["attrs"]["slew_derate_from_library"]
+    cases = [(bare, TT, nets["ovis_csc0_1"], "slew_derate_from_library"),
+             (liberty, "typical", nets["ovis_csc0_1"], "corner 'typical'"),
+             (liberty, TT, CASES / "ovis_csc0_2.cdl", "no .subckt ovis_csc0_1")]
+    for lib_, corner, net, words in cases:
+        with pytest.raises(BenchError) as err:
+            simulate_cell(cell, "ovis_csc0_1", net, corner, lib_, run_dir / "bench" / "bad")
+        assert words in str(err.value) and "\n" not in str(err.value), err.value
