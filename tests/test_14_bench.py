@@ -23,7 +23,7 @@ from ovis.characterize import characterize
 from ovis.description import parse
 from ovis.generator import generate, write_gds
 from ovis.kit import kit
-from ovis.reports import BENCH, KIT_CELLS, LIBERTY, LOAD_PF, SLEW_NS, read_rows
+from ovis.reports import KIT_CELLS, LIBERTY, LOAD_PF, SLEW_NS, read_rows
 from ovis.signoff import magic
 from ovis.signoff.ngspice import corners
 from ovis.views.liberty import read_liberty, write_liberty

@@ -20,7 +20,7 @@ characterizer, whose coarser steps and higher gmin are the larger error:
   the internal energy crosses zero and 10% of it means nothing; 0.2 fJ is a
   quarter of that load's C*VDD^2/2 at tt (0.81 fJ).
 - capacitance 0.01 fF (1e-5 pF, the Liberty compare's floor too): the two
-  benches differ by up to 0.0024 fF; pins are 2-4 fF, so 10% governs.
+  benches differ by up to 0.007 fF; pins are 2-7 fF, so 10% governs.
 - leakage 0.05 pW (5e-5 nW): the states move by up to 0.003 pW from gmin
   1e-16 to 1e-17 and the two benches differ by up to 0.01 pW (gmin 1e-15
   there); the smallest state of the kit's hvt cells is 0.06 pW.
