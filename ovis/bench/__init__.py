@@ -15,5 +15,9 @@ over legal vectors) and the table lookup (bilinear) are written here.
     logic    legal vectors, sensitizing and output-still states, `when` text
     probe    stimulus and measurement of input edges and DC states
     check    which entries to check where, tolerances, findings
+    figures  the figures the reports quote, simulated or looked up
+
+Supply energy is VPWR and VPB together (one source per probe, as a tap ties
+them): the convention of the Liberty writer's module doc.
 """
 from .check import Finding, check_cell, judge, simulate_cell  # noqa: F401
