@@ -135,7 +135,9 @@ def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
         write_verilog(stage_views, [c for c, _, _ in logic_cells()], tt,
                       taps=[c for c in all_cells() if c.kind != "bbl"])
         (stage_reports / "datasheet_csc0.md").write_text(rep.datasheet("csc0", libs))
-        nets = {b.name: out / "pex" / b.name / f"{b.name}.rc.spice" for _, _, b in logic_cells()}
+        # a fresh characterization has just extracted them; a publish pass has not
+        nets = (extract_rc_all(gds, out) if liberty is not None else
+                {b.name: out / "pex" / b.name / f"{b.name}.rc.spice" for _, _, b in logic_cells()})
         rows = rep.bench_rows("csc0", libs, gds, nets, out / "bench")
         (stage_reports / "compare_kit.md").write_text(rep.compare_kit("csc0", libs, rows))
         made.update({f"lib_{k}": views / v.name for k, v in libs.items()})

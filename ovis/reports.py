@@ -112,6 +112,26 @@ def read_rows(text: str) -> list[Row]:
     return out
 
 
+def kit_cell_gds(name: str, folder: Path) -> Path:
+    """The kit cell `name` (with its sub-cells) alone in a GDS of its own.
+
+    Magic reads every cell of a GDS and warns of off-grid input in any of
+    them (the kit's hd GDS has such cells, e.g. a2111oi_1); our wrapper fails
+    on that warning, so the cell under test is read alone and only its own
+    off-grid shapes can fail it."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(kit().hd_gds))
+    if not layout.has_cell(name):
+        raise ValueError(f"{name} is not in {kit().hd_gds}")
+    opts = kdb.SaveLayoutOptions()
+    opts.select_cell(layout.cell(name).cell_index())
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.gds"
+    layout.write(str(path), opts)
+    return path
+
+
 def bench_rows(name: str, libs: dict[str, Path], gds: Path, nets: dict[str, Path], out: Path) -> list[Row]:
     """Our cell and the kit cells simulated by the bench at the comparison
     point, on their Magic R+C extractions (the kit's from the kit's GDS,
@@ -121,7 +141,8 @@ def bench_rows(name: str, libs: dict[str, Path], gds: Path, nets: dict[str, Path
     from .signoff import magic
     cell = load(name)
     ours = cell.lib_name(1)
-    kit_nets = {k: magic.extract_rc(kit().hd_gds, k, Path(out) / "pex" / k) for k in KIT_CELLS}
+    kit_nets = {k: magic.extract_rc(kit_cell_gds(k, Path(out) / "pex" / k), k, Path(out) / "pex" / k)
+                for k in KIT_CELLS}
     rows = []
     for corner, path in libs.items():
         theirs = read_liberty(kit().hd_liberty(corner))

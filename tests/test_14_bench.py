@@ -23,7 +23,7 @@ from ovis.characterize import characterize
 from ovis.description import parse
 from ovis.generator import generate, write_gds
 from ovis.kit import kit
-from ovis.reports import KIT_CELLS, LIBERTY, LOAD_PF, SLEW_NS, read_rows
+from ovis.reports import KIT_CELLS, LIBERTY, LOAD_PF, SLEW_NS, kit_cell_gds, read_rows
 from ovis.signoff import magic
 from ovis.signoff.ngspice import corners
 from ovis.views.liberty import read_liberty, write_liberty
@@ -96,8 +96,11 @@ def test_every_entry_of_every_cell(runs, corner):
         if c != corner:
             continue
         results, findings = evaluate(cell, name, corner, liberty, run)
-        assert _non_contract(findings) == [], "\n".join(map(str, _non_contract(findings)))
-        assert {f.table for f in findings} <= CONTRACT_KEYS, findings
+        # the Liberty carries every contract key now: no finding of any kind
+        assert findings == [], "\n".join(map(str, findings))
+        # every input with an output-still toggle: rise and fall input power at 3 points
+        inputs = [r for r in results if r.table.startswith("internal_power ")]
+        assert len(inputs) == 6 * sum(1 for p in cell.inputs if logic.still(cell, p)) >= 6, len(inputs)
         # every arc: 6 tables at 3 points; every pin: rise and fall capacitance
         timing = [r for r in results if r.table in TIMING + ("rise_power", "fall_power")]
         assert len(timing) == 18 * len(liberty["cells"][name]["timing"]) >= 18 * len(cell.inputs), len(timing)
@@ -268,7 +271,8 @@ def test_table_of_the_fastest_state_fails(aoi21):
     """B1 characterized under its fastest side state only (A1=A2=0, which is
     also the first state found): the bench must reject that table."""
     cell, name = aoi21["cell"], aoi21["name"]
-    fast = dataclasses.replace(cell, never=("A1 & !A2", "!A1 & A2"))
+    # the other two B1 states made never-happening only with B1=1, so every pin still toggles
+    fast = dataclasses.replace(cell, never=("A1 & !A2 & B1", "!A1 & A2 & B1"))
     assert [s for ss in logic.sensitizing(fast, "B1").values() for s in ss] == [(("A1", 0), ("A2", 0))]
     ch = characterize(fast, 1, aoi21["net"], TT, aoi21["out"] / "char_fast", slews=SMALL_SLEWS, loads=SMALL_LOADS)
     arc = next(a for a in ch.arcs if a.pin == "B1")
@@ -306,7 +310,8 @@ def kit_runs(run_dir):
     """The kit cells extracted from the kit's GDS, simulated at the reports' point."""
     out = {}
     for k in KIT_CELLS:
-        net = magic.extract_rc(kit().hd_gds, k, run_dir / "bench" / "kitpex" / k)
+        folder = run_dir / "bench" / "kitpex" / k
+        net = magic.extract_rc(kit_cell_gds(k, folder), k, folder)
         for corner in corners():
             theirs = read_liberty(kit().hd_liberty(corner))
             c = cell_from_liberty(k, theirs["cells"][k])

@@ -60,7 +60,7 @@ text differs.
 | `ovis/publish.py` | `make views`: refresh of the committed views and reports |
 | `cdl/` | hand-written schematics, one per cell (never derived from layout) |
 | `views/` | committed LEF, Liberty and Verilog |
-| `reports/` | committed short reports (contacts, datasheet, comparison) |
+| `reports/` | committed short reports (contacts, datasheet, comparison with the kit) |
 | `tests/cases/` | inputs the project wrote for its tests |
 | `.ci/run`, `.ci/tools.sh` | CI entry: installs what is missing, checks tool versions, runs `make test` |
 | `FIGURES_NOT_MET.md` | the one list of figures not yet met; CI prints it |
@@ -149,6 +149,25 @@ the descriptions (units, voltage_map, thresholds, pg_pins, related pins,
 function on every legal vector, timing_sense from the function, every
 sensitizable arc and no other, limits, input power), and OpenSTA must read
 every library without a Warning or Error line.
+
+## Independent bench
+
+`ovis/bench/` re-simulates every figure we publish with nothing shared with
+the characterizer but the extracted netlist and the kit models: its own
+ngspice deck and runner, DUT wrapper, stimulus, measurement (waveforms
+written with `wrdata`, crossings and charge integrals computed in Python),
+thresholds read from the Liberty, table lookup, and its own search of the
+sensitizing side states over legal vectors. `tests/test_14_bench.py` checks
+every Liberty entry type of every logic cell at every corner — cell_rise,
+cell_fall, rise/fall_transition, rise/fall_power, input-pin power, rise/fall
+capacitance, leakage per state — at an interior (off-grid) point and two grid
+corners, against the WORST of the sensitizing states (timing within 5% or
+2 ps; energy, capacitance and leakage within 10% or the floors stated in
+`ovis/bench/check.py`), and re-derives every number in `reports/`.
+`reports/compare_kit.md` compares CS-C0 with the kit's a21oi_1 (the same AOI21
+shape) and o21ai_1, both by the kit's Liberty and by the bench on the kit
+cells extracted with the same Magic R+C recipe as ours (the kit's tt Liberty
+is about 18-20% faster on rising outputs than that bench says).
 
 ## Sign-off spec
 
