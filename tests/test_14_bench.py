@@ -83,6 +83,9 @@ def test_bench_imports_nothing_of_the_characterizer():
         for node in ast.walk(ast.parse(f.read_text())):
             if isinstance(node, ast.ImportFrom) and node.level == 0 and node.module.startswith("ovis"):
                 used.add(node.module)
+            elif isinstance(node, ast.ImportFrom) and node.level > 1:
+                # `from ..x import y` reaches out of the bench package
+                used.add("." * node.level + (node.module or ""))
             elif isinstance(node, ast.Import):
                 used |= {a.name for a in node.names if a.name.startswith("ovis")}
     assert used <= allowed, used - allowed
