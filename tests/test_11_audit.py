@@ -12,7 +12,6 @@ import pytest
 import damage
 from ovis import generator
 from ovis.description import parse
-from ovis.library import CDL
 from ovis.rules import Rules
 from ovis.signoff import lvs, magic
 from ovis.signoff.audit import audit
