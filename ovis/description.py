@@ -1,8 +1,31 @@
-"""Branch descriptions: the data a BBL cell is made from.
+"""Cell descriptions: the data a cell is made from.
 
-A cell is parallel branches of series devices. Pull-up branches run from
-VPWR to the output, pull-down branches from VGND to the output; devices in
-a branch are listed from the rail side. Widths are given for drive 1.
+A logic cell is an ordered list of stages. Each stage drives one node, its
+`output`, through a pull-up network from VPWR and a pull-down network from
+VGND. A network is a series-parallel tree of devices:
+
+    { gate = "C1", w = 1.00 }                       one device, W um at drive 1
+    { series = [ ... ] }                            members in series, rail side first
+    { parallel = [ ... ] }                          members joined at both ends
+
+A gate is a cell input or the output of an earlier stage. A stage may say
+`branch_based = true` (parallel branches of series devices, no node shared
+between branches: Neve et al.'s BBL) and the parser checks that it is. A
+stage with `clocked = true` may leave its node floating (it holds its
+charge); every other stage must be complementary: on every legal vector
+exactly one of its networks conducts.
+
+The older form, `[[pullup]]` and `[[pulldown]]` lists of branches with
+`devices` listed from the rail side, is read as one branch-based stage
+driving the cell's output.
+
+Combinational cells give `function` (one output) or a `[cell.function]`
+table (several outputs) in Liberty syntax; the parser evaluates the stages
+switch by switch on every legal vector and compares. A cell with clocked
+stages is a flop: it names its `clock` and gives `[cell.next_state]`, the
+value each output takes at the rising clock edge; the parser runs a clock
+cycle for every legal data vector, from an unknown state, and checks the
+outputs take it then hold while the clock is high and while it is low.
 """
 from __future__ import annotations
 
@@ -12,10 +35,12 @@ import tomllib
 from dataclasses import dataclass, field
 from functools import cache
 from pathlib import Path
+from typing import Union
 
 CELL_DIR = Path(__file__).parent / "cells"
 PREFIX = "ovis"
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+RAILS = ("VPWR", "VGND")
 
 
 class DescriptionError(ValueError):
@@ -29,22 +54,46 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Series:
+    parts: tuple          # rail side first
+
+
+@dataclass(frozen=True)
+class Parallel:
+    parts: tuple
+
+
+Network = Union[Device, Series, Parallel]
+
+
+@dataclass(frozen=True)
+class Stage:
+    output: str
+    pullup: Network
+    pulldown: Network
+    branch_based: bool = False
+    clocked: bool = False
+
+
+@dataclass(frozen=True)
 class Branch:
+    """One branch of a branch-based stage: series devices, rail side first."""
     devices: tuple[Device, ...]
 
 
 @dataclass(frozen=True)
 class Cell:
     name: str
-    kind: str                      # "bbl", "tap" or "fill"
+    kind: str                      # "logic", "tap" or "fill"
     doc: str
     inputs: tuple[str, ...] = ()
-    output: str | None = None
-    function: str | None = None
+    outputs: tuple[str, ...] = ()
+    functions: tuple[tuple[str, str], ...] = ()    # (output, expression)
     never: tuple[str, ...] = ()
     drives: tuple[int, ...] = (1,)
-    pullup: tuple[Branch, ...] = ()
-    pulldown: tuple[Branch, ...] = ()
+    stages: tuple[Stage, ...] = ()
+    clock: str | None = None
+    next_state: tuple[tuple[str, str], ...] = ()
     width_sites: int | None = None  # fill cells only
     source: Path | None = field(default=None, compare=False)
 
@@ -52,12 +101,29 @@ class Cell:
         return f"{PREFIX}_{self.name}_{drive}"
 
     @property
-    def supplies(self) -> tuple[str, ...]:
-        return ("VGND", "VNB", "VPB", "VPWR") if self.kind == "bbl" else ("VGND", "VPWR")
+    def output(self) -> str | None:
+        return self.outputs[0] if self.outputs else None
 
-    def evaluate(self, values: dict[str, int]) -> int:
-        """Value of `function` (Liberty syntax: ! & | ^ and parentheses)."""
-        return _eval(self.function, values)
+    @property
+    def function(self) -> str | None:
+        return dict(self.functions).get(self.output) if self.functions else None
+
+    @property
+    def sequential(self) -> bool:
+        return self.clock is not None
+
+    @property
+    def internal(self) -> tuple[str, ...]:
+        """Stage outputs that are not cell outputs."""
+        return tuple(s.output for s in self.stages if s.output not in self.outputs)
+
+    @property
+    def supplies(self) -> tuple[str, ...]:
+        return ("VGND", "VNB", "VPB", "VPWR") if self.kind == "logic" else ("VGND", "VPWR")
+
+    def evaluate(self, values: dict[str, int], output: str | None = None) -> int:
+        """Value of an output's function (Liberty syntax: ! & | ^ and parentheses)."""
+        return _eval(dict(self.functions)[output or self.output], values)
 
     def legal(self, values: dict[str, int]) -> bool:
         return not any(_eval(expr, values) for expr in self.never)
@@ -83,6 +149,64 @@ class Cell:
                 found.append(side)
         return found
 
+    def devices(self) -> list[tuple[str, str, Device]]:
+        """Every device as (stage output, "p" or "n", device), in description order."""
+        out = []
+        for s in self.stages:
+            for kind, net in (("p", s.pullup), ("n", s.pulldown)):
+                out += [(s.output, kind, d) for d in leaves(net)]
+        return out
+
+
+# ------------------------------------------------------------- networks
+def leaves(net: Network) -> list[Device]:
+    if isinstance(net, Device):
+        return [net]
+    return [d for p in net.parts for d in leaves(p)]
+
+
+def conducts(net: Network, values: dict, on: int):
+    """True, False, or None (unknown) for a network whose devices are on
+    when their gate is `on`; unknown gates give unknown devices."""
+    if isinstance(net, Device):
+        v = values.get(net.gate)
+        return None if v is None else v == on
+    results = [conducts(p, values, on) for p in net.parts]
+    if isinstance(net, Series):
+        if any(r is False for r in results):
+            return False
+        return None if any(r is None for r in results) else True
+    if any(r is True for r in results):
+        return True
+    return None if any(r is None for r in results) else False
+
+
+def branches(net: Network) -> tuple[Branch, ...] | None:
+    """The network as parallel branches of series devices with no shared
+    node, or None if it is not of that form."""
+    def chain(n):
+        if isinstance(n, Device):
+            return (n,)
+        if isinstance(n, Series) and all(isinstance(p, Device) for p in n.parts):
+            return tuple(n.parts)
+        return None
+    parts = net.parts if isinstance(net, Parallel) else (net,)
+    out = []
+    for p in parts:
+        c = chain(p)
+        if c is None:
+            return None
+        out.append(Branch(c))
+    return tuple(out)
+
+
+def show(net: Network) -> str:
+    """The network in the paper's notation: - for series, || for parallel."""
+    if isinstance(net, Device):
+        return f"{net.gate} {net.w:g}"
+    sep = " - " if isinstance(net, Series) else " || "
+    return "(" + sep.join(show(p) for p in net.parts) + ")"
+
 
 def _eval(expr: str, values: dict[str, int]) -> int:
     py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
@@ -93,21 +217,79 @@ def _eval(expr: str, values: dict[str, int]) -> int:
     return int(bool(eval(py, {"__builtins__": {}}, names)))  # noqa: S307 - names are checked above
 
 
-def _branches(data: dict, key: str, path: Path) -> tuple[Branch, ...]:
-    out = []
-    for i, b in enumerate(data.get(key, [])):
+# --------------------------------------------------------------- parsing
+def _network(node, where: str, path: Path) -> Network:
+    if isinstance(node, dict) and set(node) == {"gate", "w"}:
+        w = node["w"]
+        if not isinstance(w, (int, float)) or isinstance(w, bool) or w <= 0:
+            raise DescriptionError(f"{path.name}: {where}: device {node['gate']} has width {w!r}")
+        if not isinstance(node["gate"], str) or not NAME.match(node["gate"]):
+            raise DescriptionError(f"{path.name}: {where}: gate {node['gate']!r} is not a plain name")
+        return Device(node["gate"], float(w))
+    if isinstance(node, dict) and len(node) == 1 and next(iter(node)) in ("series", "parallel"):
+        key, parts = next(iter(node.items()))
+        if not isinstance(parts, list) or not parts:
+            raise DescriptionError(f"{path.name}: {where}: {key} needs a non-empty list")
+        made = tuple(_network(p, f"{where}.{key}[{i}]", path) for i, p in enumerate(parts))
+        if len(made) == 1:
+            return made[0]
+        return Series(made) if key == "series" else Parallel(made)
+    raise DescriptionError(f"{path.name}: {where}: {node!r} is neither a device {{gate, w}} "
+                           "nor a {series = [...]} or {parallel = [...]}")
+
+
+def _legacy(data: dict, key: str, path: Path) -> Network | None:
+    items = data.get(key, [])
+    if not items:
+        return None
+    parts = []
+    for i, b in enumerate(items):
         devs = b.get("devices")
         if not devs:
             raise DescriptionError(f"{path.name}: {key}[{i}] has no devices")
-        items = []
         for d in devs:
             if set(d) != {"gate", "w"}:
                 raise DescriptionError(f"{path.name}: {key}[{i}] device {d} must have exactly gate and w")
-            if not isinstance(d["w"], (int, float)) or d["w"] <= 0:
-                raise DescriptionError(f"{path.name}: {key}[{i}] device {d['gate']} has width {d['w']!r}")
-            items.append(Device(str(d["gate"]), float(d["w"])))
-        out.append(Branch(tuple(items)))
+        parts.append({"series": devs})
+    return _network({"parallel": parts}, key, path)
+
+
+def _stages(data: dict, outputs: tuple[str, ...], path: Path) -> tuple[Stage, ...]:
+    if "stage" in data and ("pullup" in data or "pulldown" in data):
+        raise DescriptionError(f"{path.name}: give either [[stage]] or [[pullup]]/[[pulldown]], not both")
+    if "stage" not in data:
+        up, down = _legacy(data, "pullup", path), _legacy(data, "pulldown", path)
+        if up is None or down is None:
+            raise DescriptionError(f"{path.name}: needs at least one pullup and one pulldown branch")
+        return (Stage(outputs[0] if outputs else "Y", up, down, branch_based=True),)
+    out = []
+    for i, s in enumerate(data["stage"]):
+        where = f"stage {i + 1}"
+        if not isinstance(s, dict) or not isinstance(s.get("output"), str):
+            raise DescriptionError(f"{path.name}: {where} needs an output node name")
+        extra = set(s) - {"output", "pullup", "pulldown", "branch_based", "clocked", "doc"}
+        if extra:
+            raise DescriptionError(f"{path.name}: {where} ({s['output']}) has unknown keys {sorted(extra)}")
+        where = f"stage {i + 1} ({s['output']})"
+        if "pullup" not in s or "pulldown" not in s:
+            raise DescriptionError(f"{path.name}: {where} needs a pullup and a pulldown network")
+        out.append(Stage(s["output"], _network(s["pullup"], f"{where} pullup", path),
+                         _network(s["pulldown"], f"{where} pulldown", path),
+                         bool(s.get("branch_based", False)), bool(s.get("clocked", False))))
     return tuple(out)
+
+
+def _expressions(head: dict, key: str, outputs: tuple[str, ...], path: Path) -> tuple[tuple[str, str], ...]:
+    value = head.get(key)
+    if value is None:
+        return ()
+    if isinstance(value, str):
+        if len(outputs) != 1:
+            raise DescriptionError(f"{path.name}: a cell with outputs {list(outputs)} gives {key} as a table")
+        return ((outputs[0], value),)
+    if not isinstance(value, dict) or set(value) != set(outputs):
+        raise DescriptionError(f"{path.name}: [cell.{key}] must give exactly the outputs {list(outputs)}")
+    return tuple((o, value[o]) for o in outputs)
 
 
 def parse(path: Path) -> Cell:
@@ -119,9 +301,10 @@ def parse(path: Path) -> Cell:
     if not isinstance(head, dict) or "name" not in head:
         raise DescriptionError(f"{path.name}: missing [cell] name")
     name = head["name"]
-    if not NAME.match(name):
+    if not isinstance(name, str) or not NAME.match(name):
         raise DescriptionError(f"{path.name}: cell name {name!r} is not a plain identifier")
-    kind = head.get("kind", "bbl")
+    kind = head.get("kind", "logic")
+    kind = "logic" if kind == "bbl" else kind
     drives = tuple(head.get("drives", [1]))
     if not drives or any(not isinstance(d, int) or d < 1 for d in drives):
         raise DescriptionError(f"{path.name}: drives must be positive integers, got {drives}")
@@ -132,43 +315,126 @@ def parse(path: Path) -> Cell:
         if not isinstance(sites, int) or sites < 1:
             raise DescriptionError(f"{path.name}: a fill cell needs width_sites, a positive integer")
         return Cell(name=name, kind=kind, doc=head.get("doc", ""), drives=drives, width_sites=sites, source=path)
-    if kind != "bbl":
+    if kind != "logic":
         raise DescriptionError(f"{path.name}: unknown cell kind {kind!r}")
     inputs = tuple(head.get("inputs", []))
-    output = head.get("output")
-    if not inputs or not output:
-        raise DescriptionError(f"{path.name}: a BBL cell needs inputs and output")
-    cell = Cell(
-        name=name, kind=kind, doc=head.get("doc", ""), inputs=inputs, output=output,
-        function=head.get("function"), never=tuple(head.get("never", [])), drives=drives,
-        pullup=_branches(data, "pullup", path), pulldown=_branches(data, "pulldown", path), source=path,
-    )
-    if not cell.pullup or not cell.pulldown:
-        raise DescriptionError(f"{path.name}: needs at least one pullup and one pulldown branch")
-    gates = {d.gate for b in cell.pullup + cell.pulldown for d in b.devices}
-    if gates - set(inputs):
-        raise DescriptionError(f"{path.name}: gates {sorted(gates - set(inputs))} are not inputs")
-    if set(inputs) - gates:
-        raise DescriptionError(f"{path.name}: inputs {sorted(set(inputs) - gates)} drive no gate")
-    if not cell.function:
-        raise DescriptionError(f"{path.name}: a BBL cell needs a function")
-    _check_networks(cell, path)
+    outputs = head.get("outputs", [head["output"]] if "output" in head else [])
+    outputs = tuple(outputs)
+    if not inputs or not outputs:
+        raise DescriptionError(f"{path.name}: a logic cell needs inputs and outputs")
+    for n in inputs + outputs:
+        if not isinstance(n, str) or not NAME.match(n) or n in RAILS:
+            raise DescriptionError(f"{path.name}: pin {n!r} is not a plain signal name")
+    if len(set(inputs + outputs)) != len(inputs + outputs):
+        raise DescriptionError(f"{path.name}: a pin is named twice in {list(inputs + outputs)}")
+    stages = _stages(data, outputs, path)
+    cell = Cell(name=name, kind=kind, doc=head.get("doc", ""), inputs=inputs, outputs=outputs,
+                functions=_expressions(head, "function", outputs, path), never=tuple(head.get("never", [])),
+                drives=drives, stages=stages, clock=head.get("clock"),
+                next_state=_expressions(head, "next_state", outputs, path), source=path)
+    _check_structure(cell, path)
+    if cell.sequential:
+        _check_flop(cell, path)
+    else:
+        if not cell.functions:
+            raise DescriptionError(f"{path.name}: a logic cell needs a function")
+        _check_function(cell, path)
     return cell
 
 
-def _conducts(branches: tuple[Branch, ...], values: dict[str, int], on: int) -> bool:
-    return any(all(values[d.gate] == on for d in b.devices) for b in branches)
+def _check_structure(cell: Cell, path: Path) -> None:
+    known = set(cell.inputs)
+    used: set[str] = set()
+    for i, s in enumerate(cell.stages):
+        where = f"stage {i + 1} ({s.output})"
+        if s.output in known or s.output in RAILS:
+            raise DescriptionError(f"{path.name}: {where} drives {s.output}, which is already an input or a stage output")
+        for kind, net in (("pullup", s.pullup), ("pulldown", s.pulldown)):
+            gates = {d.gate for d in leaves(net)}
+            if gates - known:
+                bad = sorted(gates - known)
+                if all(g in set(cell.inputs) | {t.output for t in cell.stages} for g in bad):
+                    raise DescriptionError(f"{path.name}: {where} {kind}: gates {bad} are outputs of this or a later stage")
+                raise DescriptionError(f"{path.name}: gates {bad} are not inputs")
+            used |= gates
+            if s.branch_based and branches(net) is None:
+                raise DescriptionError(f"{path.name}: {where} says branch_based but its {kind} {show(net)} "
+                                       "shares a node between branches")
+        known.add(s.output)
+    if set(cell.inputs) - used:
+        raise DescriptionError(f"{path.name}: inputs {sorted(set(cell.inputs) - used)} drive no gate")
+    missing = [o for o in cell.outputs if o not in {s.output for s in cell.stages}]
+    if missing:
+        raise DescriptionError(f"{path.name}: outputs {missing} are driven by no stage")
+    dangling = [s.output for s in cell.stages if s.output not in cell.outputs and s.output not in used]
+    if dangling:
+        raise DescriptionError(f"{path.name}: stage outputs {dangling} drive no gate and are not cell outputs")
+    if cell.clock is not None:
+        if cell.clock not in cell.inputs:
+            raise DescriptionError(f"{path.name}: clock {cell.clock!r} is not an input")
+        if not cell.next_state:
+            raise DescriptionError(f"{path.name}: a flop needs [cell.next_state]")
+    elif any(s.clocked for s in cell.stages):
+        raise DescriptionError(f"{path.name}: clocked stages need a clock input named in [cell] clock")
 
 
-def _check_networks(cell: Cell, path: Path) -> None:
-    """The branches must compute `function` on every legal vector."""
-    for v in cell.vectors():
-        up = _conducts(cell.pullup, v, 0)
-        down = _conducts(cell.pulldown, v, 1)
-        want = cell.evaluate(v)
-        if up == down or int(up) != want:
-            raise DescriptionError(
-                f"{path.name}: branches give {'X' if up == down else int(up)} but function gives {want} at {v}")
+def _settle(cell: Cell, values: dict, state: dict, path: Path, vector: dict) -> dict:
+    """One pass through the stages in order; a clocked stage with neither
+    network on keeps `state`. Returns the node values."""
+    v = dict(values)
+    for i, s in enumerate(cell.stages):
+        up, down = conducts(s.pullup, v, 0), conducts(s.pulldown, v, 1)
+        where = f"stage {i + 1} ({s.output})"
+        if up is True and down is True:
+            raise DescriptionError(f"{path.name}: {where}: both networks conduct at {vector}")
+        if up is True:
+            v[s.output] = 1
+        elif down is True:
+            v[s.output] = 0
+        elif up is False and down is False:
+            if not s.clocked:
+                raise DescriptionError(f"{path.name}: {where}: neither network conducts at {vector}")
+            v[s.output] = state.get(s.output)
+        else:
+            v[s.output] = None
+    return v
+
+
+def _check_function(cell: Cell, path: Path) -> None:
+    """The stages must compute each function on every legal vector."""
+    for vec in cell.vectors():
+        got = _settle(cell, vec, {}, path, vec)
+        for o, _ in cell.functions:
+            want = cell.evaluate(vec, o)
+            if got[o] != want:
+                raise DescriptionError(
+                    f"{path.name}: stages give {o}={'X' if got[o] is None else got[o]} but function gives {want} at {vec}")
+
+
+def _check_flop(cell: Cell, path: Path) -> None:
+    """From an unknown state, clock low then high with each legal data
+    vector: each output must take next_state at the edge, and hold while the
+    data change with the clock high and then low."""
+    clk = cell.clock
+    data = [p for p in cell.inputs if p != clk]
+    vecs = [dict(zip(data, bits)) for bits in itertools.product((0, 1), repeat=len(data))]
+    vecs = [v for v in vecs if cell.legal({**v, clk: 0}) and cell.legal({**v, clk: 1})]
+    for vec in vecs:
+        state: dict = {}
+        for level in (0, 1):
+            state = _settle(cell, {**vec, clk: level}, state, path, {**vec, clk: level})
+        want = {o: _eval(e, vec) for o, e in cell.next_state}
+        for o, w in want.items():
+            if state[o] != w:
+                raise DescriptionError(f"{path.name}: flop gives {o}={'X' if state[o] is None else state[o]} "
+                                       f"after the clock edge with {vec}, next_state gives {w}")
+        for level in (1, 0):
+            for other in vecs:
+                state = _settle(cell, {**other, clk: level}, state, path, {**other, clk: level})
+                for o, w in want.items():
+                    if state[o] != w:
+                        raise DescriptionError(f"{path.name}: flop output {o} does not hold {w} with clock "
+                                               f"{level} when the data go from {vec} to {other}")
 
 
 @cache

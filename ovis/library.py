@@ -36,7 +36,7 @@ def cells() -> list[tuple[Cell, int, Built]]:
 
 
 def logic_cells() -> list[tuple[Cell, int, Built]]:
-    return [t for t in cells() if t[0].kind == "bbl"]
+    return [t for t in cells() if t[0].kind == "logic"]
 
 
 def cdl_files() -> list[Path]:
@@ -82,7 +82,7 @@ def characterize_all(gds: Path, out: Path) -> dict[str, Path]:
     """Liberty per corner from ngspice on the R+C extraction; returns corner -> .lib path."""
     nets = extract_rc_all(gds, out)
     areas = {b.name: round(b.width * b.height, 4) for _, _, b in logic_cells()}
-    others = {b.name: round(b.width * b.height, 4) for c, _, b in cells() if c.kind != "bbl"}
+    others = {b.name: round(b.width * b.height, 4) for c, _, b in cells() if c.kind != "logic"}
 
     def one(corner: str) -> Path:
         chars = [characterize(c, d, nets[b.name], corner, out / "char" / corner / b.name)
@@ -133,7 +133,7 @@ def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
         libs = {k: _staged(v, stage_views) for k, v in libs.items()}
         tt = read_liberty(libs[VERILOG_CORNER])
         write_verilog(stage_views, [c for c, _, _ in logic_cells()], tt,
-                      taps=[c for c in all_cells() if c.kind != "bbl"])
+                      taps=[c for c in all_cells() if c.kind != "logic"])
         (stage_reports / "datasheet_csc0.md").write_text(rep.datasheet("csc0", libs))
         # a fresh characterization has just extracted them; a publish pass has not
         nets = (extract_rc_all(gds, out) if liberty is not None else

@@ -15,7 +15,7 @@ from ovis.signoff.rulecheck import RuleCheckError, check, check_masters, check_p
 R = Rules()
 PT = R.pitch
 H = R.height
-KINDS = {"ovis_csc0_1": "bbl", "ovis_tap_1": "tap", "ovis_fill_1": "fill"}
+KINDS = {"ovis_csc0_1": "logic", "ovis_tap_1": "tap", "ovis_fill_1": "fill"}
 TAP_W = 0.92            # the tap's width: where damage.save places the damaged cell
 STEP = 0.005            # the manufacturing grid: one step past a limit
 
@@ -45,7 +45,7 @@ def _fails_at(res, rule: str, target: kdb.DBox, dx: float = TAP_W, reach: float 
 def test_library_cell(layouts, cell):
     res = check(layouts, cell)
     assert res.count == 0, res.summary()
-    if KINDS[cell] == "bbl":
+    if KINDS[cell] == "logic":
         assert res.seen["poly licons"] >= 6 and res.seen["gates"] >= 6 and res.seen["diffusions"] >= 2, res.seen
     if KINDS[cell] == "tap":
         assert res.seen["taps"] == 2, res.seen
@@ -69,7 +69,7 @@ def test_drive_arrays(drives, d):
     res = check(gds, f"ovis_t_arr{d}")
     assert res.count == 0, res.summary()
     assert res.seen["poly licons"] > 0 and res.seen["gates"] > 0, res.seen
-    for cell, kind in ((b.name, "bbl"), ("ovis_tap_1", "tap")):
+    for cell, kind in ((b.name, "logic"), ("ovis_tap_1", "tap")):
         p = check_plan(gds, cell, kind)
         assert p.count == 0, p.summary()
 
@@ -300,7 +300,7 @@ def test_same_result_at_half_nm_dbu(layouts, run_dir):
     a, b = check(one, "ovis_d"), check(two, "ovis_d")
     assert a.count > 0 and (a.count, a.items) == (b.count, b.items), (a.summary(), b.summary())
     moved = D.move_plan(half, "ovis_csc0_1", [("nwell", NW0, False)], STEP, run_dir / "rc" / "d3.gds", "ovis_d")
-    res = check_plan(moved, "ovis_csc0_1", "bbl")
+    res = check_plan(moved, "ovis_csc0_1", "logic")
     assert {i[0] for i in res.items} == {plan("nwell_bottom_um")}, res.summary()
 
 

@@ -20,8 +20,8 @@ LOADS = (0.00116639, 0.0148068)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 CORNER = "tt_025C_1v80"
 
-O21AI = Cell(name="o21ai", kind="bbl", doc="stand-in", inputs=("A1", "A2", "B1"), output="Y",
-             function="!((A1 | A2) & B1)")
+O21AI = Cell(name="o21ai", kind="logic", doc="stand-in", inputs=("A1", "A2", "B1"), outputs=("Y",),
+             functions=(("Y", "!((A1 | A2) & B1)"),))
 # B1's sensitizing states, and the never-expressions that leave only one of them.
 # (B1=1 under the other states never happens; every pin still toggles.)
 ONLY = {"A1&!A2": ("!A1 & A2 & B1", "A1 & A2 & B1"), "!A1&A2": ("A1 & !A2 & B1", "A1 & A2 & B1"),

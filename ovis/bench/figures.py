@@ -38,7 +38,8 @@ def cell_from_liberty(name: str, lcell: dict) -> Cell:
     if len(outs) != 1:
         raise ValueError(f"{name}: expected one output with a function, found {outs}")
     ins = tuple(p for p, d in lcell["pins"].items() if d.get("direction") == "input")
-    return Cell(name=name, kind="bbl", doc="", inputs=ins, output=outs[0], function=lcell["pins"][outs[0]]["function"])
+    return Cell(name=name, kind="logic", doc="", inputs=ins, outputs=(outs[0],),
+                functions=((outs[0], lcell["pins"][outs[0]]["function"]),))
 
 
 def boundary_area(gds: Path, name: str) -> float:

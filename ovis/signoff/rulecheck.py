@@ -31,7 +31,7 @@ import klayout.db as kdb
 from ovis.rules import Rules
 from ovis.signoff.results import Box, DrcResult
 
-KINDS = ("bbl", "tap", "fill")
+KINDS = ("logic", "tap", "fill")
 _EUCLID = kdb.Metrics.Euclidian
 
 

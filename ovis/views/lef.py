@@ -15,7 +15,7 @@ from ..rules import Rules
 DIRECTION = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"),
              "VPB": ("INOUT", "POWER"), "VNB": ("INOUT", "GROUND")}
 LEF_LAYER = {"li1": "li1", "met1": "met1", "nwell": "nwell", "pwell": "pwell"}
-CLASS = {"bbl": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
 def _f(x: float) -> str:

@@ -37,7 +37,7 @@ class LefCheckFailed(ValueError):
 
 ROUTING = ("li1", "met1", "met2")          # layers whose drawn metal must be pin or OBS
 PIN_LAYERS = ROUTING + ("nwell", "pwell")  # LEF layer names; each has <name>_pin/_label in the rule table
-CLASS = {"bbl": ("CORE",), "tap": ("CORE", "WELLTAP"), "fill": ("CORE", "SPACER")}
+CLASS = {"logic": ("CORE",), "tap": ("CORE", "WELLTAP"), "fill": ("CORE", "SPACER")}
 SYMMETRY = ("X", "Y")
 SUPPLY = {"VPWR": ("INOUT", "POWER"), "VPB": ("INOUT", "POWER"),
           "VGND": ("INOUT", "GROUND"), "VNB": ("INOUT", "GROUND")}

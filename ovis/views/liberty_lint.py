@@ -272,7 +272,7 @@ def _cell(name: str, c: dict, cell: Cell) -> list[str]:
             elif pg.get(ref, {}).get("pg_type") not in kinds:
                 say(f"related_pins: {name}/{p} {k}: {ref!r} is not a {kinds[0]} pg_pin of the cell")
 
-    if cell.kind != "bbl" or cell.output not in pins:
+    if cell.kind != "logic" or cell.output not in pins:
         return found
     out = cell.output
     y = pins[out]
