@@ -48,13 +48,21 @@ def cut_column(cv: Canvas, layer: str, x: float, y0: float, y1: float, size: flo
 
 
 def diff_contact(cv: Canvas, x: float, y0: float, y1: float, node: str, strict: bool,
-                 singles: list[str]) -> Contact:
-    """licon1 cuts on diffusion spanning [y0, y1], covered by li1."""
+                 singles: list[str], at_min: list[str] | None = None) -> Contact:
+    """licon1 cuts on diffusion spanning [y0, y1], covered by li1. The end
+    enclosure (licon.5c) is relaxed when two cuts fit with it, else the
+    minimum, and that instance is listed in `at_min`."""
     r = cv.rules
-    lo, hi = y0 + r.diff_enc_licon_end, y1 - r.diff_enc_licon_end
-    n = cut_count(hi - lo, r.licon_size, r.licon_space)
+    rule = r.rule("diff_enc_licon_end")
+    for enc in (r.diff_enc_licon_end, rule.min):
+        lo, hi = y0 + enc, y1 - enc
+        n = cut_count(hi - lo, r.licon_size, r.licon_space)
+        if n >= 2:
+            break
     if n < 1:
         raise FitError(f"diffusion node {node} is too narrow for one licon")
+    if enc < r.diff_enc_licon_end and at_min is not None:
+        at_min.append(f"diff_enc_licon_end ({rule.kit}) = {rule.min} at diffusion {node} x={x:.3f}")
     if n < 2:
         if strict:
             raise FitError(f"diffusion node {node} takes only one licon")

@@ -19,7 +19,7 @@ from functools import cache
 
 import gdstk
 
-from . import devices, placement, routing
+from . import compaction, devices, placement, routing
 from .canvas import Canvas
 from .description import Cell, load
 from .rules import FitError, Rules
@@ -91,136 +91,178 @@ def _check_plan(r: Rules):
             raise FitError(f"rule {name} ({r.rule(name).kit}) cannot fit the pitch: {have:.3f} < {want}")
 
 
-# --------------------------------------------------------------------- BBL
-def _lanes(r: Rules):
-    """y bands of the channel: n trunk, gate pads, p trunk. The outer edge of
-    a row's contact li1 is at most the window edge + li1 enclosure - diff
-    enclosure."""
-    pt = r.pitch
-    reach = r.li1_enc_licon_end - r.diff_enc_licon_end
-    n_top = pt["ndiff_window_um"][1] + max(reach, 0)
-    p_bot = pt["pdiff_window_um"][0] - max(reach, 0)
-    n_lane = (n_top + r.li1_space, n_top + r.li1_space + r.li1_width)
-    p_lane = (p_bot - r.li1_space - r.li1_width, p_bot - r.li1_space)
-    yc = pt["gate_pad_centre_um"]
-    _, hh = devices.poly_head_extent(r)
-    li_half = hh - r.poly_enc_licon_end + r.li1_enc_licon_end
-    if yc - li_half - r.li1_space < n_lane[1] - 1e-9 or yc + li_half + r.li1_space > p_lane[0] + 1e-9:
-        raise FitError("gate pads and trunk lanes do not fit the channel")
-    # met1 lanes for input trunks: centred on the pads, then alternately
-    # below and above, as long as the li1 drop to the lane keeps li1 spacing
-    # from the trunk lanes
-    pitch = r.mcon_size + 2 * r.met1_enc_mcon + r.met1_space
-    lo = n_lane[1] + r.li1_space + r.mcon_size / 2
-    hi = p_lane[0] - r.li1_space - r.mcon_size / 2
-    met1 = [yc]
-    for k in range(1, 8):
-        for y in (yc - k * pitch, yc + k * pitch):
-            if lo - 1e-9 <= y <= hi + 1e-9:
-                met1.append(r.snap(y))
-    return {"n": n_lane, "p": p_lane, "pad": (yc - hh, yc + hh), "pad_li": (yc - li_half, yc + li_half),
-            "met1": met1}
+# ------------------------------------------------------------------- logic
+# (n-side li1 lanes, p-side li1 lanes, met1 heights over the pads)
+LANE_SPLITS = tuple((n, p, m) for m in (1, 2) for n, p in ((1, 1), (2, 1), (1, 2), (2, 0), (0, 2), (0, 1),
+                                                            (1, 0), (3, 0), (0, 3), (0, 0)))
+MAX_PLACEMENTS = 48
 
 
-def _columns(r: Rules, pl: placement.Placement, rp: routing.RoutePlan):
-    """Gate centres and region centres, left to right, from the rules."""
-    L = r.devices["gate_length_um"]
-    hw, _ = devices.poly_head_extent(r)
-    contacted = L + 2 * r.licon_space_gate + r.licon_size
-    free = L + max(r.poly_space, r.diff_ext_gate)
-    heads = 2 * hw + r.poly_space
-    link = r.licon_size + 2 * r.li1_space + r.li1_width
-    links = rp.link_regions()
-    ng = len(pl.p.gates)
-    gx = [0.0]
-    for j in range(1, ng):
-        c = pl.p.regions[j] is not None or pl.n.regions[j] is not None
-        gap = max(contacted if c else free, heads, link if j in links else 0)
-        gx.append(r.snap_up(gx[-1] + gap))
-    end = L / 2 + r.licon_space_gate + r.licon_size / 2
-    link_end = r.licon_size / 2 + r.li1_space + r.li1_width / 2
-    left = gx[0] - max(end, link_end if 0 in links else 0)
-    right = gx[-1] + max(end, link_end if ng in links else 0)
-    rx = [r.snap(left)] + [r.snap((gx[j - 1] + gx[j]) / 2) for j in range(1, ng)] + [r.snap(right)]
-    return gx, rx
+@dataclass
+class Choice:
+    placement: placement.Placement
+    plan: routing.Plan
+    columns: compaction.Columns
+    lanes: dict
+    bound: int
+
+    def cost(self):
+        return (self.placement.breaks, self.columns.sites, self.plan.met1, len(self.plan.wide),
+                len(self.columns.lowered), self.plan.length)
 
 
-def _bbl(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
+def choose(cell: Cell, drive: int, r: Rules) -> Choice:
+    """Steps 2-4: every placement with the fewest breaks, each lane split of
+    the channel, the router's plan and the compactor's width; the narrowest
+    wins, then the one with least met1, fewest links and shortest wire."""
+    best = None
+    errors = []
+    for pl in placement.candidates(cell, drive, r)[:MAX_PLACEMENTS]:
+        for n_l, p_l, m_l in LANE_SPLITS:
+            ys = routing.lanes(r, n_l, p_l, m_l)
+            if ys is None:
+                continue
+            g = routing.grid(pl, cell, n_l, p_l, m_l)
+            try:
+                plan = routing.plan(cell, pl, g)
+            except FitError as err:
+                errors.append(str(err))
+                continue
+            cols = compaction.compact(pl, plan, r)
+            c = Choice(pl, plan, cols, ys, compaction.bound(pl, g, r))
+            if best is None or c.cost() < best.cost():
+                best = c
+    if best is None:
+        raise FitError(f"{cell.lib_name(drive)}: {errors[-1] if errors else 'no lane split fits the channel'}")
+    return best
+
+
+def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
     _check_plan(r)
-    lanes = _lanes(r)
-    pl = placement.place(cell, drive, r)
-    rp = routing.plan(pl, len(lanes["met1"]))
-    gx, rx = _columns(r, pl, rp)
+    ch = choose(cell, drive, r)
+    pl, plan, cols, g = ch.placement, ch.plan, ch.columns, ch.plan.grid
+    xs, width, v = cols.xs, cols.width, cols.values
     L = r.devices["gate_length_um"]
-    hw, _ = devices.poly_head_extent(r)
-    # cell outline: diffusion, poly heads and li1 keep half their spacing from each side edge
-    dl = rx[0] - r.licon_size / 2 - r.diff_enc_licon
-    dr = rx[-1] + r.licon_size / 2 + r.diff_enc_licon
-    lo = min(dl - r.diff_space / 2, gx[0] - hw - r.poly_space / 2, rx[0] - r.li1_width / 2 - r.li1_space / 2)
-    hi = max(dr + r.diff_space / 2, gx[-1] + hw + r.poly_space / 2, rx[-1] + r.li1_width / 2 + r.li1_space / 2)
-    width = round(r.sites(hi - lo) * r.site, 6)
-    shift = r.snap((width - (hi - lo)) / 2 - lo)
-    gx = [x + shift for x in gx]
-    rx = [x + shift for x in rx]
-    dl, dr = dl + shift, dr + shift
-
+    lic = r.licon_size
     name = cell.lib_name(drive)
     cv = Canvas(name, r)
     singles: list[str] = []
+    at_min: list[str] = list(cols.lowered)
     pt = r.pitch
     nwin, pwin = pt["ndiff_window_um"], pt["pdiff_window_um"]
-    # diffusion: one rectangle per device, from the region centre before it to the one after;
+    gcol = [g.col("G", i) for i in range(len(pl.columns))]
+    gx = [xs[c] for c in gcol]
+    ng = len(gcol)
+
+    def slot_cols(j):
+        return [c for c, (k, jj) in enumerate(g.cols) if k != "G" and jj == j]
+
+    # diffusion: each device from the contact (or slot centre) on its left to the one on its right;
     # nfets hug the top of their window and pfets the bottom, to keep the channel routes short
-    rows = {}
-    for key, row, kind in (("p", pl.p, "p"), ("n", pl.n, "n")):
-        spans = []
-        for i, w in enumerate(row.widths):
-            y0, y1 = (pwin[0], pwin[0] + w) if kind == "p" else (nwin[1] - w, nwin[1])
-            x0 = dl if i == 0 else rx[i]
-            x1 = dr if i == len(row.widths) - 1 else rx[i + 1]
-            cv.rect("diff", x0, y0, x1, y1)
-            spans.append((y0, y1))
-        conts = {}
-        for j, net in enumerate(row.regions):
-            if net is None:
-                continue
-            adj = [spans[k] for k in (j - 1, j) if 0 <= k < len(spans)]
-            y0, y1 = max(a[0] for a in adj), min(a[1] for a in adj)
-            conts[j] = devices.diff_contact(cv, rx[j], y0, y1, f"{key}{j}:{net}", strict, singles)
-        rows[key] = (spans, conts)
-    # poly: one line per gate column through both rows, a head in the pad lane
-    pspans, pconts = rows["p"]
-    nspans, nconts = rows["n"]
-    pins: dict = {}
-    yc = pt["gate_pad_centre_um"]
+    contacts: dict = {}
+    spans = {"p": [], "n": []}
+    for row, cont in (("p", g.p_contacts), ("n", g.n_contacts)):
+        for i, col in enumerate(pl.columns):
+            w = getattr(col, row)[2]
+            y0, y1 = (pwin[0], pwin[0] + w) if row == "p" else (nwin[1] - w, nwin[1])
+            spans[row].append((y0, y1))
+            xl = _diff_end(xs, g, cont, slot_cols(i), "left", v, r, i)
+            xr = _diff_end(xs, g, cont, slot_cols(i + 1), "right", v, r, i + 1)
+            cv.rect("diff", xl, y0, xr, y1)
+        for c, net in cont.items():
+            j = g.cols[c][1]
+            kind = g.cols[c][0]
+            near = []
+            if j > 0 and kind != "R":
+                near.append(spans[row][j - 1])
+            if j < ng and kind != "L":
+                near.append(spans[row][j])
+            y0, y1 = max(a[0] for a in near), min(a[1] for a in near)
+            node = net if not net.startswith("_") else "internal"
+            contacts[(row, c)] = devices.diff_contact(cv, xs[c], y0, y1, f"{row}:{node}", False, singles, at_min).li1
+    # poly: one line per gate column through both rows, a head on the pad track
+    yc = ch.lanes["pad_centre"]
     pads = {}
-    for i, g in enumerate(pl.p.gates):
-        cv.rect("poly", gx[i] - L / 2, nspans[i][0] - r.poly_endcap, gx[i] + L / 2, pspans[i][1] + r.poly_endcap)
-        head = devices.poly_head(cv, gx[i], yc, f"gate {g}", strict, singles)
-        pads[i] = head.li1
-        if len(rp.inputs[g]) == 1:
-            pins[g] = [("li1", head.li1)]
-    # npc opens the poly licons; one band across the whole cell at a fixed height
+    for i, col in enumerate(pl.columns):
+        cv.rect("poly", gx[i] - L / 2, spans["n"][i][0] - r.poly_endcap, gx[i] + L / 2, spans["p"][i][1] + r.poly_endcap)
+        head = devices.poly_head(cv, gx[i], yc, f"gate {col.gate}", strict, singles)
+        pads[gcol[i]] = head.li1
+        li_half = ch.lanes["li_half"]
+        if head.li1[3] - head.li1[1] < 2 * li_half - 1e-9:
+            pads[gcol[i]] = cv.rect("li1", head.li1[0], yc - li_half, head.li1[2], yc + li_half)
+    # npc opens the poly licons; one band across the whole cell
     _, hh = devices.poly_head_extent(r)
     band = hh - r.poly_enc_licon_end + r.npc_enc_polylicon
     cv.rect("npc", 0, yc - band, width, yc + band)
     # rails: each rail region's contact li1 runs straight to its rail
-    for key, row, y in (("p", pl.p, r.height), ("n", pl.n, 0.0)):
-        conts = rows[key][1]
-        for j, net in enumerate(row.regions):
+    for row, cont, y in (("p", g.p_contacts, r.height), ("n", g.n_contacts, 0.0)):
+        for c, net in cont.items():
             if net in ("VPWR", "VGND"):
-                c = conts[j].li1
-                cv.rect("li1", c[0], min(c[1], y), c[2], max(c[3], y))
-    pins.update(routing.draw(cv, rp, rx, pconts, nconts, lanes))
-    pins.update(routing.draw_inputs(cv, rp, gx, pads, lanes["met1"]))
-    for net in cell.inputs + (cell.output,):
+                b = contacts[(row, c)]
+                cv.rect("li1", b[0], min(b[1], y), b[2], max(b[3], y))
+    ys = dict(ch.lanes["bands"])
+    ys.update(_met1_rows(plan, contacts, r))
+    pins = routing.draw(cv, plan, xs, ys, contacts, pads)
+    for net in cell.inputs + cell.outputs:
         for layer, box in pins[net]:
             cv.pin(layer, net, box)
     _finish(cv, width, pins, bbl=True)
-    return Built(cv.cell, name, width, r.height, pins, singles, r.report_minimum(),
-                 notes={"gates": list(pl.p.gates), "gate_x": gx, "region_x": rx,
-                        "p_regions": list(pl.p.regions),
-                        "n_regions": list(pl.n.regions), "fingers": pl.fingers})
+    pins = {k: v for k, v in pins.items() if k in cell.inputs + cell.outputs + ("VPWR", "VGND", "VPB", "VNB")}
+    return Built(cv.cell, name, width, r.height, pins, singles, at_min,
+                 notes={"gates": list(pl.gates), "gate_x": gx, "columns": list(g.cols), "x": xs,
+                        "p_contacts": {c: n for c, n in g.p_contacts.items()},
+                        "n_contacts": {c: n for c, n in g.n_contacts.items()},
+                        "fingers": pl.fingers, "breaks": pl.breaks, "sites": cols.sites, "bound_sites": ch.bound,
+                        "links": sorted(plan.wide), "met1": plan.met1, "lanes": (g.n_lanes, g.p_lanes)})
+
+
+def _diff_end(xs, g, cont, cols, side, v, r, j):
+    """x where a device's diffusion ends on one side: at the slot's contact
+    or centre, or past the contact at a break or a row end."""
+    lic = r.licon_size
+    own = [c for c in cols if c in cont and g.cols[c][0] in (("S", "M", "R") if side == "left" else ("S", "M", "L"))]
+    # at a break the device's own side contact is L (right end of the left device) or R
+    if side == "left":
+        brk = [c for c in cols if g.cols[c][0] == "R" and c in cont]
+        if brk:
+            return xs[brk[0]] - lic / 2 - v("diff_enc_licon", j)
+    else:
+        brk = [c for c in cols if g.cols[c][0] == "L" and c in cont]
+        if brk:
+            return xs[brk[0]] + lic / 2 + v("diff_enc_licon", j)
+    mid = [c for c in cols if g.cols[c][0] in ("S", "M")]
+    x = xs[mid[0]]
+    end = (side == "left" and j == 0) or (side == "right" and j == len([k for k in g.cols if k[0] == "G"]))
+    if end:
+        return x - lic / 2 - v("diff_enc_licon", j) if side == "left" else x + lic / 2 + v("diff_enc_licon", j)
+    return x
+
+
+def _met1_rows(plan, contacts, r) -> dict:
+    """y span of the mcons under the met1 trunk over each row: the part
+    every contact it lands on shares, clear of the rail, at most two mcons
+    tall."""
+    out = {}
+    clear = r.pitch["rail_width_um"] / 2 + r.met1_space + r.met1_enc_mcon
+    two = 2 * r.mcon_size + r.mcon_space
+    for route in plan.routes.values():
+        for pc in route.pieces:
+            if pc.kind != "row":
+                continue
+            row = "n" if pc.a == 0 else "p"
+            boxes = [contacts[(row, c)] for c in pc.cols]
+            lo, hi = max(b[1] for b in boxes), min(b[3] for b in boxes)
+            if row == "n":
+                lo = max(lo, clear)
+            else:
+                hi = min(hi, r.height - clear)
+            if hi - lo < r.mcon_size - 1e-9:
+                raise FitError(f"router: no met1 height over the {row} row lands on every contact of {route.net}")
+            if hi - lo > two:
+                mid = (lo + hi) / 2
+                lo, hi = mid - two / 2, mid + two / 2
+            out[("m1row", pc.a)] = (r.snap(lo), r.snap(hi))
+    return out
 
 
 # --------------------------------------------------------------------- tap
@@ -285,7 +327,10 @@ def build(name: str, drive: int = 1) -> Built:
 def generate(cell: Cell, drive: int = 1) -> Built:
     if drive not in cell.drives:
         raise FitError(f"{cell.name}: drive {drive} is not among the described drives {list(cell.drives)}")
-    draw = {"tap": _tap, "fill": _fill, "bbl": _bbl}[cell.kind]
+    if cell.kind == "logic":
+        # rules are relaxed or lowered instance by instance inside (compaction, contacts)
+        return _logic(cell, drive, Rules(), False)
+    draw = {"tap": _tap, "fill": _fill}[cell.kind]
     r = Rules()
     try:
         return r.fit(f"{cell.lib_name(drive)}", lambda rr: draw(cell, drive, rr, True), LOWERABLE)

@@ -1,137 +1,462 @@
-"""The channel router: joins the branches on li1 (met1 carries the rails).
+"""The channel router: joins contacts and gate pads on li1, met1 where li1
+is full.
 
-The channel between the rows holds, from the bottom: the n-side trunk
-lane, the gate-pad lane, the p-side trunk lane, all on li1. A net with
-contacts in both rows gets a trunk on each side and one vertical link
-through the pad lane at a chosen region; the placer widens the two gates
-around that region so the link clears the pads on either side.
+The cell is a grid. Columns, left to right, are the gate columns and the
+diffusion slots between them (a slot broken in a row has a left, middle
+and right column). Tracks, bottom to top, are the n-row contacts, the
+n-side li1 lanes, the gate-pad track, the p-side li1 lanes and the p-row
+contacts; as many lanes as the channel holds at the cell's pad height.
 
-An input that drives several gate columns (fingers) is joined on met1:
-one horizontal met1 trunk per input in a met1 lane across the pad lane,
-dropped onto each pad by an mcon. met1 crosses every li1 route freely;
-trunks share a lane only where their spans do not overlap.
+A net is a tree of li1 pieces: a trunk in one lane on each side, a stub
+from each contact or pad to its trunk, and, when the net has terminals on
+both sides of the pads, one vertical link through the pad track at a slot.
+A link widens the two gate pitches around its slot (the compactor pays
+for it), so the router minimizes links first. Two li1 pieces of different
+nets may not sit on the same track at the same or a neighbouring column,
+except beside a widened slot. Where li1 has no room a side of a net goes
+to met1: a trunk over its diffusion row dropped onto each contact by an
+mcon; an input on several gate columns may take a met1 trunk over the
+pads. An unroutable net is named in the error.
 
-Planning works on region indices, before any x is known, because the link
-position changes the column widths.
+The search is a depth-first search over each net's options, bounded by a
+count of states, deterministic; its result is the plan with the fewest
+links, then the fewest met1 pieces, then the shortest wire.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .canvas import Canvas
+from .description import RAILS, Cell
 from .placement import Placement
-from .rules import FitError
+from .rules import FitError, Rules
+
+MAX_STATES = 50_000
 
 
+# ------------------------------------------------------------------ grid
 @dataclass(frozen=True)
-class NetPlan:
+class Grid:
+    """Columns and tracks of one placement at one pad height."""
+    cols: tuple[tuple[str, int], ...]   # ("G", i) gate, ("S", j) slot, ("L"|"M"|"R", j) broken slot
+    n_lanes: int
+    p_lanes: int
+    p_contacts: dict                    # column index -> net
+    n_contacts: dict
+    pads: dict                          # column index -> gate net
+    pad_lanes: int = 1                  # met1 heights over the pads
+
+    @property
+    def pad(self) -> int:
+        return self.n_lanes + 1
+
+    @property
+    def top(self) -> int:
+        return self.n_lanes + self.p_lanes + 2
+
+    def n_tracks(self):
+        return range(1, self.n_lanes + 1)
+
+    def p_tracks(self):
+        return range(self.pad + 1, self.top)
+
+    def col(self, kind: str, i: int) -> int:
+        return self.cols.index((kind, i))
+
+
+def contacted(pl: Placement, cell: Cell) -> dict:
+    """Which (row, slot, side) regions need a contact, and their net."""
+    need = {}
+    for row in ("p", "n"):
+        regions = pl.regions(row)
+        count: dict = {}
+        for a, b in regions:
+            for x in {a, b}:
+                count[x] = count.get(x, 0) + 1
+        for j, (a, b) in enumerate(regions):
+            if a != b:
+                need[(row, j, "L")] = a
+                need[(row, j, "R")] = b
+            elif a in RAILS or a not in pl.private or count[a] > 1 or j in (0, len(regions) - 1):
+                need[(row, j, "S")] = a
+    return need
+
+
+def grid(pl: Placement, cell: Cell, n_lanes: int, p_lanes: int, pad_lanes: int = 1) -> Grid:
+    need = contacted(pl, cell)
+    broken = {j for (_, j, side) in need if side != "S"}
+    cols = []
+    ng = len(pl.columns)
+    for j in range(ng + 1):
+        cols += [("L", j), ("M", j), ("R", j)] if j in broken else [("S", j)]
+        if j < ng:
+            cols.append(("G", j))
+    cols = tuple(cols)
+    pc, nc = {}, {}
+    for (row, j, side), net in need.items():
+        kind = side if side != "S" else ("M" if j in broken else "S")
+        (pc if row == "p" else nc)[cols.index((kind, j))] = net
+    pads = {cols.index(("G", i)): c.gate for i, c in enumerate(pl.columns)}
+    return Grid(cols, n_lanes, p_lanes, pc, nc, pads, pad_lanes)
+
+
+# ------------------------------------------------------------------ plan
+@dataclass(frozen=True)
+class Piece:
+    """li1 'h' (track, c0, c1) or 'v' (col, t0, t1); met1 'row' (side, c0, c1,
+    mcon columns) or 'padlane' (lane, c0, c1, mcon columns)."""
+    kind: str
+    a: int
+    b: int
+    c: int
+    cols: tuple = ()
+
+
+@dataclass
+class NetRoute:
     net: str
-    p_terms: tuple[int, ...]
-    n_terms: tuple[int, ...]
-    link: int | None          # region index of the vertical link, if both rows are touched
+    pieces: list = field(default_factory=list)
 
 
-@dataclass(frozen=True)
-class RoutePlan:
-    nets: tuple[NetPlan, ...]
-    inputs: dict              # input net -> gate column indices
-    input_lanes: dict         # input net on several columns -> met1 lane index
+@dataclass
+class Plan:
+    grid: Grid
+    routes: dict                      # net -> NetRoute
+    wide: frozenset                   # slot columns a link crosses the pads at
+    met1: int
+    length: int
 
-    def link_regions(self) -> set[int]:
-        return {n.link for n in self.nets if n.link is not None}
-
-
-def _span(idx) -> int:
-    return max(idx) - min(idx) if idx else 0
+    def cost(self):
+        return (len(self.wide), self.met1, self.length)
 
 
-def plan(placement: Placement, met1_lanes: int, rails=("VPWR", "VGND")) -> RoutePlan:
-    p, n = placement.p, placement.n
-    signal = sorted({r for r in p.regions + n.regions if r and r not in rails})
-    nets = []
-    for net in signal:
-        pt = tuple(i for i, r in enumerate(p.regions) if r == net)
-        nt = tuple(i for i, r in enumerate(n.regions) if r == net)
-        link = None
-        if pt and nt:
-            link = min(sorted(set(pt) | set(nt)),
-                       key=lambda j: (_span(pt + (j,)) + _span(nt + (j,)), not (j in pt and j in nt), j))
-        nets.append(NetPlan(net, pt, nt, link))
-    # One trunk lane a side: trunks of different nets on a side must not overlap.
-    for side in ("p_terms", "n_terms"):
-        spans = []
-        for np_ in nets:
-            idx = getattr(np_, side) + ((np_.link,) if np_.link is not None else ())
-            if len(set(idx)) > 1:
-                spans.append((min(idx), max(idx), np_.net))
-        spans.sort()
-        for a, b in zip(spans, spans[1:]):
-            if b[0] <= a[1]:
-                raise FitError(f"router: trunks of {a[2]} and {b[2]} overlap in the {side[0]}-side lane")
-    inputs = {}
-    for i, g in enumerate(p.gates):
-        inputs.setdefault(g, []).append(i)
-    # left-edge lane assignment of the met1 input trunks
-    lane_end: list[int] = []
-    lanes = {}
-    for g, cols in sorted(((g, c) for g, c in inputs.items() if len(c) > 1), key=lambda t: (t[1][0], t[0])):
-        for k, end in enumerate(lane_end):
-            if end < cols[0]:
-                lane_end[k] = cols[-1]
-                lanes[g] = k
-                break
-        else:
-            if len(lane_end) == met1_lanes:
-                raise FitError(f"router: input {g} finds no free met1 lane ({met1_lanes} lanes)")
-            lanes[g] = len(lane_end)
-            lane_end.append(cols[-1])
-    return RoutePlan(tuple(nets), {g: tuple(c) for g, c in inputs.items()}, lanes)
+def _claims(piece: Piece) -> set:
+    if piece.kind == "h":
+        return {(piece.a, c) for c in range(min(piece.b, piece.c), max(piece.b, piece.c) + 1)}
+    if piece.kind == "v":
+        return {(t, piece.a) for t in range(min(piece.b, piece.c), max(piece.b, piece.c) + 1)}
+    return set()
 
 
-def draw(cv: Canvas, rp: RoutePlan, xs: list[float], pcont: dict, ncont: dict, lanes: dict) -> dict:
-    """Draw trunks, stubs and links; return each signal net's li1 pin box (its link or trunk)."""
+class _Board:
+    """li1 claims per (track, column) and met1 spans, with the neighbour rule."""
+
+    def __init__(self, g: Grid):
+        self.g = g
+        self.li: dict = {}
+        self.m1: list = []       # (kind, lane, c0, c1, net)
+
+    def fixed(self, nets: dict):
+        g = self.g
+        for c, net in g.n_contacts.items():
+            self.li[(0, c)] = net
+        for c, net in g.p_contacts.items():
+            self.li[(g.top, c)] = net
+        for c, net in g.pads.items():
+            self.li[(g.pad, c)] = net
+
+    def free(self, claims: set, net: str, wide: set) -> bool:
+        for t, c in claims:
+            for dc in (-1, 0, 1):
+                other = self.li.get((t, c + dc))
+                if other is None or other == net:
+                    continue
+                if dc and (c in wide or c + dc in wide):
+                    continue
+                return False
+        return True
+
+    def m1_free(self, kind, lane, c0, c1) -> bool:
+        return all(not (k == kind and ln == lane and c0 - 2 <= b and a - 2 <= c1) for k, ln, a, b, _ in self.m1)
+
+
+def _options(net: str, g: Grid, is_input: bool):
+    """Every way to route one net, cheapest first: lists of Pieces."""
+    P = sorted(c for c, n in g.p_contacts.items() if n == net)
+    N = sorted(c for c, n in g.n_contacts.items() if n == net)
+    G = sorted(c for c, n in g.pads.items() if n == net)
+    slots = [c for c, (k, _) in enumerate(g.cols) if k in ("S", "M")]
+    out = []
+    if is_input:
+        if len(G) < 2:
+            return [[]]
+        # pads on neighbouring gate columns join along the pad track
+        gates = [c for c, (k, _) in enumerate(g.cols) if k == "G"]
+        pos = [gates.index(c) for c in G]
+        if pos == list(range(pos[0], pos[0] + len(pos))):
+            out.append([Piece("h", g.pad, G[0], G[-1])])
+        for t in list(g.n_tracks())[::-1] + list(g.p_tracks()):
+            pieces = [Piece("h", t, G[0], G[-1])]
+            pieces += [Piece("v", c, g.pad, t) for c in G]
+            out.append(pieces)
+        # one met1 height over the pads: the pads it crosses run on past it both ways
+        for lane in range(g.pad_lanes):
+            out.append([Piece("padlane", lane, G[0], G[-1], tuple(G))])
+        return out
+    pad_sides = [()] if not G else [("p",) * len(G), ("n",) * len(G)]
+    for sides in pad_sides:
+        up = [c for c, s in zip(G, sides) if s == "p"]
+        down = [c for c, s in zip(G, sides) if s == "n"]
+        p_terms, n_terms = P + up, N + down
+        links = [None] if not (p_terms and n_terms) else slots
+        for link in links:
+            for pm in _side_modes("p", P, up, link, g):
+                for nm in _side_modes("n", N, down, link, g):
+                    pieces = pm[1] + nm[1]
+                    if link is not None:
+                        lo = nm[0] if nm[0] is not None else 0
+                        hi = pm[0] if pm[0] is not None else g.top
+                        pieces.append(Piece("v", link, lo, hi))
+                    out.append(pieces)
+    return out
+
+
+def _side_modes(side: str, contacts: list, pads: list, link, g: Grid):
+    """(track the link meets, pieces) for one side of a net."""
+    rowt = g.top if side == "p" else 0
+    lanes = list(g.p_tracks()) if side == "p" else list(g.n_tracks())[::-1]
+    terms = contacts + pads
+    if not terms:
+        yield (None if link is None else (g.pad + (1 if side == "p" else -1)), [])
+        return
+    # straight into the one contact at the link's column
+    if not pads and contacts == [link]:
+        yield (rowt, [])
+    if link is None and len(terms) == 1:
+        yield (None, [])
+    # one li1 trunk in a lane
+    for t in lanes:
+        span = terms + ([link] if link is not None else [])
+        if len(set(span)) < 2 and link is None:
+            continue
+        pieces = [Piece("h", t, min(span), max(span))]
+        pieces += [Piece("v", c, t, rowt) for c in contacts]
+        pieces += [Piece("v", c, g.pad, t) for c in pads]
+        yield (t, pieces)
+    # met1 over the row, the link meeting one of the contacts
+    if not pads and len(contacts) > 1 and (link is None or link in contacts):
+        yield (rowt if link is not None else None,
+               [Piece("row", 0 if side == "n" else 1, contacts[0], contacts[-1], tuple(contacts))])
+
+
+def _links(pieces, g: Grid) -> int:
+    return sum(p.kind == "v" and min(p.b, p.c) < g.pad < max(p.b, p.c) for p in pieces)
+
+
+def _met1(pieces) -> int:
+    return sum(p.kind in ("row", "padlane") for p in pieces)
+
+
+def _length(pieces) -> int:
+    return sum(abs(p.c - p.b) for p in pieces)
+
+
+def plan(cell: Cell, pl: Placement, g: Grid, budget: int = MAX_STATES) -> Plan:
+    inputs = set(cell.inputs)
+    nets = sorted({*g.p_contacts.values(), *g.n_contacts.values(), *g.pads.values()} - set(RAILS))
+    # nets with most terminals first: they have the fewest ways through
+    def terms(n):
+        return sum(v == n for d in (g.p_contacts, g.n_contacts, g.pads) for v in d.values())
+    nets.sort(key=lambda n: (-terms(n), n))
+    board = _Board(g)
+    board.fixed({})
+    opts = {n: sorted(_options(n, g, n in inputs), key=lambda ps: (_links(ps, g), _met1(ps), _length(ps)))
+            for n in nets}
+    trivial = [n for n in nets if opts[n] == [[]]]
+    nets = [n for n in nets if opts[n] != [[]]]
+    best: list = [None]
+    states = [0]
+    chosen: dict = {}
+
+    def rec(k: int, wide: frozenset):
+        states[0] += 1
+        if states[0] > budget:
+            return
+        if best[0] is not None and len(wide) > best[0].cost()[0]:
+            return
+        if k == len(nets):
+            routes = {n: NetRoute(n, list(p)) for n, p in chosen.items()}
+            routes.update({n: NetRoute(n, []) for n in trivial})
+            m1 = sum(p.kind in ("row", "padlane") for ps in chosen.values() for p in ps)
+            cand = Plan(g, routes, wide, m1, sum(_length(p) for p in chosen.values()))
+            if best[0] is None or cand.cost() < best[0].cost():
+                best[0] = cand
+            return
+        net = nets[k]
+        for pieces in opts[net]:
+            w = set(wide)
+            for p in pieces:
+                if p.kind == "v" and min(p.b, p.c) < g.pad < max(p.b, p.c):
+                    w.add(p.a)
+            claims = set().union(*(_claims(p) for p in pieces)) if pieces else set()
+            # a link's own slot may not sit beside another link's
+            if any(abs(a - b) == 1 for a in w for b in w if a != b):
+                continue
+            if not board.free(claims, net, w):
+                continue
+            # the new wide slots must not make earlier claims illegal: re-check is not needed,
+            # widening only relaxes the neighbour rule
+            m1 = [p for p in pieces if p.kind in ("row", "padlane")]
+            if not all(board.m1_free(p.kind, p.a, p.b, p.c) for p in m1):
+                continue
+            for t, c in claims:
+                board.li.setdefault((t, c), net)
+            added = [(t, c) for t, c in claims if board.li.get((t, c)) == net]
+            for p in m1:
+                board.m1.append((p.kind, p.a, p.b, p.c, net))
+            chosen[net] = pieces
+            rec(k + 1, frozenset(w))
+            del chosen[net]
+            for p in m1:
+                board.m1.remove((p.kind, p.a, p.b, p.c, net))
+            fixed_keys = _fixed(g)
+            for key in added:
+                if key not in fixed_keys:
+                    board.li.pop(key, None)
+
+    rec(0, frozenset())
+    if best[0] is None:
+        stuck = nets[0] if nets else "?"
+        raise FitError(f"router: no route for net {stuck} (or a net after it) in {g.n_lanes}+{g.p_lanes} "
+                       f"li1 lanes and met1 within {budget} states")
+    return best[0]
+
+
+def _fixed(g: Grid) -> set:
+    keys = {(0, c) for c in g.n_contacts} | {(g.top, c) for c in g.p_contacts} | {(g.pad, c) for c in g.pads}
+    return keys
+
+
+# ------------------------------------------------------------------ draw
+def draw(cv: Canvas, p: Plan, xs: list[float], ys: dict, contacts: dict, pads: dict) -> dict:
+    """Draw every route; return each net's pin shapes (layer, box): its
+    largest li1 piece, and its met1 trunk if it has one.
+
+    xs: x of each column; ys: track -> (y0, y1) li1 band; contacts and
+    pads: column -> li1 box of the contact (per row: ("p"|"n", col)) or pad."""
     r = cv.rules
     hw = r.li1_width / 2
-    pins = {}
-    for np_ in rp.nets:
-        link = () if np_.link is None else (np_.link,)
+    g = p.grid
+    pins: dict = {}
+    for net, route in p.routes.items():
         boxes = []
-        for terms, cont, lane in ((np_.p_terms, pcont, lanes["p"]), (np_.n_terms, ncont, lanes["n"])):
-            idx = sorted(set(terms + link))
-            if len(idx) < 2 or not terms:
-                continue
-            y0, y1 = lane
-            boxes.append(cv.rect("li1", xs[idx[0]] - hw, y0, xs[idx[-1]] + hw, y1))
-            for j in terms:   # stub from each contact to the trunk
-                c = cont[j].li1
-                cv.rect("li1", xs[j] - hw, min(c[1], y0), xs[j] + hw, max(c[3], y1))
-        if np_.link is not None:
-            j = np_.link
-            ptop = pcont[j].li1[3] if j in np_.p_terms else lanes["p"][1]
-            nbot = ncont[j].li1[1] if j in np_.n_terms else lanes["n"][0]
-            boxes.append(cv.rect("li1", xs[j] - hw, nbot, xs[j] + hw, ptop))
-        if not boxes:
-            cont = pcont if np_.p_terms else ncont
-            boxes.append(cont[(np_.p_terms or np_.n_terms)[0]].li1)
-        pins[np_.net] = [("li1", max(boxes, key=lambda b: (b[3] - b[1]) * (b[2] - b[0])))]
+        for pc in route.pieces:
+            if pc.kind == "h":
+                y0, y1 = ys[pc.a]
+                boxes.append(cv.rect("li1", xs[pc.b] - hw, y0, xs[pc.c] + hw, y1))
+            elif pc.kind == "v":
+                lo, hi = min(pc.b, pc.c), max(pc.b, pc.c)
+                y0 = _end(lo, pc.a, g, ys, contacts, pads, low=True)
+                y1 = _end(hi, pc.a, g, ys, contacts, pads, low=False)
+                boxes.append(cv.rect("li1", xs[pc.a] - hw, y0, xs[pc.a] + hw, y1))
+            elif pc.kind == "row":
+                boxes.append(("met1", _met1_row(cv, pc, xs, ys, contacts)))
+            elif pc.kind == "padlane":
+                boxes.append(("met1", _met1_pads(cv, pc, xs, ys, pads)))
+        li = [b for b in boxes if b and b[0] != "met1"]
+        m1 = [b[1] for b in boxes if b and b[0] == "met1"]
+        shapes = []
+        if li:
+            shapes.append(("li1", max(li, key=lambda b: (b[3] - b[1]) * (b[2] - b[0]))))
+        if not li:
+            own = [contacts[k] for k in contacts if _net_at(g, k) == net] + [pads[c] for c in pads if g.pads[c] == net]
+            shapes.append(("li1", max(own, key=lambda b: (b[3] - b[1]) * (b[2] - b[0]))))
+        shapes += [("met1", b) for b in m1 if any(pc.kind == "padlane" for pc in route.pieces)]
+        pins[net] = shapes
     return pins
 
 
-def draw_inputs(cv: Canvas, rp: RoutePlan, gx: list[float], pads: dict, lane_y: list[float]) -> dict:
-    """met1 trunks joining the pads of inputs on several gate columns; return
-    each such input's met1 trunk as an extra pin shape."""
+def _net_at(g: Grid, key) -> str:
+    row, c = key
+    return (g.p_contacts if row == "p" else g.n_contacts)[c]
+
+
+def _end(t: int, col: int, g: Grid, ys, contacts, pads, low: bool) -> float:
+    if t == 0:
+        box = contacts[("n", col)]
+        return box[1] if low else box[3]
+    if t == g.top:
+        box = contacts[("p", col)]
+        return box[1] if low else box[3]
+    if t == g.pad and col in pads:
+        box = pads[col]
+        return box[1] if low else box[3]
+    y0, y1 = ys[t]
+    return y0 if low else y1
+
+
+def _met1_row(cv: Canvas, pc: Piece, xs, ys, contacts) -> tuple:
+    """met1 over a diffusion row: on each of its contacts a patch over two
+    mcons stacked along the contact (one where the contact is too short),
+    joined by a line of met1's width at the middle. The line is no taller
+    than it must be so that each other net's contact it passes over runs
+    on past it both ways (a crossing, not a landing)."""
+    from .devices import cut_column
     r = cv.rules
     half = r.mcon_size / 2
-    pins = {}
-    for g, k in rp.input_lanes.items():
-        y = lane_y[k]
-        cols = rp.inputs[g]
-        for i in cols:
-            pad = pads[i]
-            cv.rect("li1", pad[0], min(pad[1], y - half), pad[2], max(pad[3], y + half))
-            cv.rect("mcon", gx[i] - half, y - half, gx[i] + half, y + half)
-        ext = half + r.met1_enc_mcon_end
-        box = cv.rect("met1", gx[cols[0]] - ext, y - half - r.met1_enc_mcon,
-                      gx[cols[-1]] + ext, y + half + r.met1_enc_mcon)
-        pins[g] = [("met1", box)]
-    return pins
+    y0, y1 = ys[("m1row", pc.a)]
+    row = "n" if pc.a == 0 else "p"
+    for c in pc.cols:
+        box = contacts[(row, c)]
+        lo, hi = max(box[1], y0), min(box[3], y1)
+        cuts = cut_column(cv, "mcon", xs[c], lo, hi, r.mcon_size, r.mcon_space)
+        if not cuts:
+            raise FitError(f"router: met1 over the {row} row misses the contact at x={xs[c]:.3f}")
+        cv.rect("met1", xs[c] - half - r.met1_enc_mcon, cuts[0] - half - r.met1_enc_mcon_end,
+                xs[c] + half + r.met1_enc_mcon, cuts[-1] + half + r.met1_enc_mcon_end)
+    ym = r.snap((y0 + y1) / 2)
+    lh = max(r.met1_width, r.mcon_size + 2 * r.met1_enc_mcon) / 2
+    return cv.rect("met1", xs[pc.b] - half - r.met1_enc_mcon, ym - lh, xs[pc.c] + half + r.met1_enc_mcon, ym + lh)
+
+
+def _met1_pads(cv: Canvas, pc: Piece, xs, ys, pads) -> tuple:
+    r = cv.rules
+    half = r.mcon_size / 2
+    y = ys[("m1pad", pc.a)]
+    for c in pc.cols:
+        cv.rect("mcon", xs[c] - half, y - half, xs[c] + half, y + half)
+    ext = half + r.met1_enc_mcon_end
+    return cv.rect("met1", xs[pc.b] - ext, y - half - r.met1_enc_mcon, xs[pc.c] + ext, y + half + r.met1_enc_mcon)
+
+
+def lanes(r: Rules, n_lanes: int, p_lanes: int, pad_lanes: int = 1) -> dict | None:
+    """y bands of the tracks for a split of the channel's lanes, or None
+    when it does not fit: {track: (y0, y1)}, the pad centre, met1 heights.
+    With two met1 heights over the pads, the pads' li1 runs on past each
+    met1 trunk by li1's minimum width, so a trunk crossing another net's
+    pad crosses it and does not end on it."""
+    pt = r.pitch
+    reach = max(r.li1_enc_licon_end - r.rule("diff_enc_licon_end").min, 0)
+    n_top = pt["ndiff_window_um"][1] + reach
+    p_bot = pt["pdiff_window_um"][0] - reach
+    step = r.li1_width + r.li1_space
+    from . import devices
+    _, hh = devices.poly_head_extent(r)
+    li_half = hh - r.poly_enc_licon_end + r.li1_enc_licon_end
+    m1_half = r.mcon_size / 2 + r.met1_enc_mcon
+    m1_pitch = 2 * m1_half + r.met1_space
+    if pad_lanes == 2:
+        li_half = max(li_half, r.snap_up(m1_pitch / 2 + m1_half + r.rule("li1_width").min))
+    lo = n_top + r.li1_space + n_lanes * step + li_half
+    hi = p_bot - r.li1_space - p_lanes * step - li_half
+    if lo > hi + 1e-9:
+        return None
+    yc = r.snap(min(max(pt["gate_pad_centre_um"], lo), hi))
+    if yc < lo - 1e-9:
+        yc = r.snap_up(lo)
+    bands = {}
+    for k in range(n_lanes):
+        y0 = n_top + r.li1_space + k * step
+        bands[1 + k] = (r.snap(y0), r.snap(y0 + r.li1_width))
+    pad = n_lanes + 1
+    bands[pad] = (r.snap(yc - li_half), r.snap(yc + li_half))
+    for k in range(p_lanes):
+        y1 = p_bot - r.li1_space - k * step
+        bands[pad + p_lanes - k] = (r.snap(y1 - r.li1_width), r.snap(y1))
+    # met1 over the pads, one mcon on each pad of its net
+    if pad_lanes == 2:
+        bands[("m1pad", 0)] = r.snap(yc - r.snap_up(m1_pitch / 2))
+        bands[("m1pad", 1)] = r.snap(yc + r.snap_up(m1_pitch / 2))
+    else:
+        bands[("m1pad", 0)] = yc
+    return {"bands": bands, "pad_centre": yc, "li_half": li_half, "pad_lanes": pad_lanes}
