@@ -10,7 +10,7 @@ from ovis import generator
 from ovis.signoff import klayout_drc, lvs, magic
 from ovis.signoff.audit import audit
 
-CASES = Path(__file__).parent / "cases"
+CDL = Path(__file__).resolve().parents[1] / "cdl"
 
 
 @pytest.mark.parametrize("d", [2, 4])
@@ -26,7 +26,7 @@ def test_drive_drc(drives, run_dir, d):
 def test_drive_lvs(drives, run_dir, d):
     b, gds = drives[d]
     net = magic.extract_lvs(gds, b.name, run_dir / "drives" / f"ext{d}")
-    res = lvs.lvs(net, b.name, [CASES / f"{b.name}.cdl"], b.name, run_dir / "drives" / f"lvs{d}")
+    res = lvs.lvs(net, b.name, [CDL / f"{b.name}.cdl"], b.name, run_dir / "drives" / f"lvs{d}")
     assert res.match, res.summary()
 
 

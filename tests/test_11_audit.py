@@ -17,6 +17,7 @@ from ovis.signoff import lvs, magic
 from ovis.signoff.audit import audit
 
 CASES = Path(__file__).parent / "cases"
+CDL = Path(__file__).resolve().parents[1] / "cdl"
 R = Rules()
 X1, TAP = "ovis_csc0_1", "ovis_tap_1"
 
@@ -125,7 +126,7 @@ def test_every_drop_removed_is_an_error(cells, run_dir, d):
     assert len(crossings) == {2: 0, 4: 1}[d], crossings
     for gds, c in crossings:
         net = magic.extract_lvs(gds, name, run_dir / "audit" / f"crossing{d}_ext")
-        res = lvs.lvs(net, name, [CASES / f"{name}.cdl"], name, run_dir / "audit" / f"crossing{d}_lvs")
+        res = lvs.lvs(net, name, [CDL / f"{name}.cdl"], name, run_dir / "audit" / f"crossing{d}_lvs")
         assert not res.match, f"LVS matched {name} with the drop at {c} gone"
     assert drops > 0
 

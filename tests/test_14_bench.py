@@ -411,7 +411,7 @@ def test_bad_input_is_one_line(runs, nets, run_dir):
     del bare["attrs"]["slew_derate_from_library"]
     cases = [(bare, TT, nets["ovis_csc0_1"], "slew_derate_from_library"),
              (liberty, "typical", nets["ovis_csc0_1"], "corner 'typical'"),
-             (liberty, TT, CASES / "ovis_csc0_2.cdl", "no .subckt ovis_csc0_1")]
+             (liberty, TT, CASES.parent.parent / "cdl" / "ovis_csc0_2.cdl", "no .subckt ovis_csc0_1")]
     for lib_, corner, net, words in cases:
         with pytest.raises(BenchError) as err:
             simulate_cell(cell, "ovis_csc0_1", net, corner, lib_, run_dir / "bench" / "bad")

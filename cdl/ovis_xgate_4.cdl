@@ -1,0 +1,26 @@
+* X-gate x4, written by hand from the paper's Fig. 2(b) and ovis/cells/xgate.toml; never derived from layout.
+* Y = !(C1 & (C0 | CIN)). Series devices listed from the rail side.
+* 3 copies (fingers) of each network, suffix _0.._2; each copy has its own series nodes.
+* pfet 4 x 1.00 / 3 = 1.333 -> 1.335, nfet 4 x 0.65 / 3 = 0.867 -> 0.865 (0.005 grid).
+.subckt ovis_xgate_4 C0 C1 CIN VGND VNB VPB VPWR Y
+* pull-up: C1 || (C0 then CIN)
+XMP0_0 Y C1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
+XMP1_0 pu2_0 C0 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
+XMP2_0 Y CIN pu2_0 VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
+XMP0_1 Y C1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
+XMP1_1 pu2_1 C0 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
+XMP2_1 Y CIN pu2_1 VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
+XMP0_2 Y C1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
+XMP1_2 pu2_2 C0 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
+XMP2_2 Y CIN pu2_2 VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
+* pull-down: C1 from the rail, then (C0 || CIN) to the output
+XMN0_0 pd1_0 C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.865 l=0.15
+XMN1_0 Y C0 pd1_0 VNB sky130_fd_pr__nfet_01v8 w=0.865 l=0.15
+XMN2_0 Y CIN pd1_0 VNB sky130_fd_pr__nfet_01v8 w=0.865 l=0.15
+XMN0_1 pd1_1 C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.865 l=0.15
+XMN1_1 Y C0 pd1_1 VNB sky130_fd_pr__nfet_01v8 w=0.865 l=0.15
+XMN2_1 Y CIN pd1_1 VNB sky130_fd_pr__nfet_01v8 w=0.865 l=0.15
+XMN0_2 pd1_2 C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.865 l=0.15
+XMN1_2 Y C0 pd1_2 VNB sky130_fd_pr__nfet_01v8 w=0.865 l=0.15
+XMN2_2 Y CIN pd1_2 VNB sky130_fd_pr__nfet_01v8 w=0.865 l=0.15
+.ends ovis_xgate_4
