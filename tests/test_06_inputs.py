@@ -17,7 +17,7 @@ CASES = Path(__file__).parent / "cases" / "descriptions"
 
 @pytest.mark.parametrize("case,cause", [
     ("unknown_gate", r"gates \['B'\] are not inputs"),
-    ("wrong_function", r"branches give .* but function gives"),
+    ("wrong_function", r"stages give Y=1 but function gives 0 at \{'A': 0, 'B': 1\}"),
     ("no_pulldown", r"needs at least one pullup and one pulldown"),
     ("not_toml", r"not valid TOML"),
 ])
