@@ -22,7 +22,7 @@ from pathlib import Path
 
 import pytest
 
-from ovis.description import (CELL_DIR, Cell, DescriptionError, Device, Network, Parallel, Series, Stage, _eval,
+from ovis.description import (CELL_DIR, Cell, DescriptionError, Device, Network, Series, Stage, _eval,
                               all_cells, branches, leaves, load, parse)
 from ovis.rules import table
 from ovis.views.lef_check import expected_pins
