@@ -208,13 +208,59 @@ def show(net: Network) -> str:
     return "(" + sep.join(show(p) for p in net.parts) + ")"
 
 
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()])|(\S))")
+
+
 def _eval(expr: str, values: dict[str, int]) -> int:
-    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
-    names = {k: bool(v) for k, v in values.items()}
-    for tok in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", py):
-        if tok not in names and tok not in ("not", "and", "or"):
-            raise DescriptionError(f"expression {expr!r} names unknown pin {tok!r}")
-    return int(bool(eval(py, {"__builtins__": {}}, names)))  # noqa: S307 - names are checked above
+    """Liberty's boolean syntax by recursive descent: ! binds tightest,
+    then ^, then &, then |; each binary operator is left-associative (a
+    Python rewrite would read A ^ B ^ C as a chained comparison)."""
+    toks = []
+    for name, op, bad in _TOKEN.findall(expr):
+        if bad:
+            raise DescriptionError(f"expression {expr!r} has an unknown character {bad!r}")
+        toks.append(name or op)
+    pos = [0]
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else None
+
+    def take():
+        pos[0] += 1
+        return toks[pos[0] - 1]
+
+    def atom():
+        t = take() if peek() is not None else None
+        if t == "!":
+            return not atom()
+        if t == "(":
+            v = level(0)
+            if peek() != ")":
+                raise DescriptionError(f"expression {expr!r} has an unclosed parenthesis")
+            take()
+            return v
+        if t is None or not re.match(r"[A-Za-z_]", t):
+            raise DescriptionError(f"expression {expr!r} is malformed near {t!r}")
+        if t not in values:
+            raise DescriptionError(f"expression {expr!r} names unknown pin {t!r}")
+        return bool(values[t])
+
+    ops = ("|", "&", "^")
+
+    def level(k):
+        if k == len(ops):
+            return atom()
+        v = level(k + 1)
+        while peek() == ops[k]:
+            take()
+            w = level(k + 1)
+            v = (v or w) if ops[k] == "|" else (v and w) if ops[k] == "&" else (v != w)
+        return v
+
+    v = level(0)
+    if peek() is not None:
+        raise DescriptionError(f"expression {expr!r} is malformed near {peek()!r}")
+    return int(v)
 
 
 # --------------------------------------------------------------- parsing

@@ -7,7 +7,7 @@ from bisect import bisect_right
 from dataclasses import dataclass
 from pathlib import Path
 
-from .description import load
+from .description import load, show
 from .kit import kit
 from .views.liberty import read_liberty
 
@@ -61,10 +61,11 @@ def datasheet(name: str, libs: dict[str, Path]) -> str:
         lines += ["**Inputs that never happen:** " + ", ".join(f"`{n}`" for n in cell.never)
                   + ". The cell relies on it: with such an input both networks conduct."
                   " Test vectors exclude it and the Verilog model drives X.", ""]
-    lines += ["| branch | devices (rail side first), W um at x1 |", "| --- | --- |"]
-    for kind, branches in (("pull-up", cell.pullup), ("pull-down", cell.pulldown)):
-        for b in branches:
-            lines.append(f"| {kind} | " + " — ".join(f"{d.gate} {d.w:g}" for d in b.devices) + " |")
+    lines += ["| stage | network | devices (- series, rail side first; || parallel), W um at x1 |",
+              "| --- | --- | --- |"]
+    for s in cell.stages:
+        for kind, net in (("pull-up", s.pullup), ("pull-down", s.pulldown)):
+            lines.append(f"| {s.output} | {kind} | `{show(net)}` |")
     lines.append("")
     for corner, path in libs.items():
         lib = read_liberty(path)
