@@ -56,9 +56,13 @@ Rule instances, by kind:
 - area (li1, met1): one polygon.
 
 Enclosures and extensions are measured perpendicular from the inner side
-over its length, to the nearest place the outer layer stops (the minimum
-over the side); an inner side that lies outside the outer layer has the
-negative depth of the uncovered part.
+to the nearest boundary edge of the outer layer that is parallel to it,
+faces the same way and overlaps it in projection (the minimum over the
+side, as a projection enclosure check measures). Where part of the inner
+shape lies outside the outer layer, that edge lies inside the inner shape
+and the value is negative, on the side it faces only; a shape that no
+outer edge crosses but that is not covered has every side it touches
+uncovered to the depth of the bare part.
 
 Not measured: the fixed cut sizes (min = relaxed), the well rules (nwell
 width and enclosures: the nwell merges along a row, a lone cell ends it at
