@@ -19,7 +19,6 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from . import devices
 from .placement import Placement
 from .routing import Grid, Plan
 from .rules import Rules
@@ -62,6 +61,9 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
                 d[row] = "break" if k in ("L", "R") else ("contact" if d[row] != "break" else "break")
     wide_slots = {g.cols[c][1] for c in wide}
 
+    def head(i):             # half width of gate i's poly head
+        return lic / 2 + v("poly_enc_licon", ("head", i))
+
     def contact_off(j):      # gate centre to licon centre
         return L / 2 + v("licon_space_gate", j) + lic / 2
 
@@ -76,11 +78,10 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
             else:
                 needs.append(L + v("poly_space", j))
         if not floor_only:
-            hw, _ = devices.poly_head_extent(r)
-            needs.append(2 * hw + v("poly_space", ("head", j)))
+            needs.append(head(j - 1) + head(j) + v("poly_space", ("head", j)))
             needs.append(lic + v("li1_space", ("pad", j)))
             if j in wide_slots:
-                needs.append(2 * (lic / 2 + v("li1_space", ("link", j)) + r.li1_width / 2))
+                needs.append(2 * (lic / 2 + v("li1_space", ("link", j)) + g.wire / 2))
         return max(needs)
 
     gx = [0.0]
@@ -95,12 +96,12 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
         if j == 0:
             off = contact_off(0)
             if not floor_only and 0 in wide_slots:
-                off = max(off, lic / 2 + v("li1_space", ("link", 0)) + r.li1_width / 2)
+                off = max(off, lic / 2 + v("li1_space", ("link", 0)) + g.wire / 2)
             xs.append(r.snap(gx[0] - off))
         elif j == ng:
             off = contact_off(ng)
             if not floor_only and ng in wide_slots:
-                off = max(off, lic / 2 + v("li1_space", ("link", ng)) + r.li1_width / 2)
+                off = max(off, lic / 2 + v("li1_space", ("link", ng)) + g.wire / 2)
             xs.append(r.snap(gx[-1] + off))
         elif k == "L":
             xs.append(r.snap(gx[j - 1] + contact_off(j)))
@@ -113,11 +114,10 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
     lo = [x0 - lic / 2 - v("diff_enc_licon", 0) - v("diff_space", 0) / 2]
     hi = [x1 + lic / 2 + v("diff_enc_licon", ng) + v("diff_space", ng) / 2]
     if not floor_only:
-        hw, _ = devices.poly_head_extent(r)
-        lo += [gx[0] - hw - v("poly_space", ("head", 0)) / 2,
-               x0 - max(lic, r.li1_width if 0 in wide_slots else lic) / 2 - v("li1_space", 0) / 2]
-        hi += [gx[-1] + hw + v("poly_space", ("head", ng)) / 2,
-               x1 + max(lic, r.li1_width if ng in wide_slots else lic) / 2 + v("li1_space", ng) / 2]
+        lo += [gx[0] - head(0) - v("poly_space", ("head", 0)) / 2,
+               x0 - max(lic, g.wire if 0 in wide_slots else lic) / 2 - v("li1_space", 0) / 2]
+        hi += [gx[-1] + head(ng - 1) + v("poly_space", ("head", ng)) / 2,
+               x1 + max(lic, g.wire if ng in wide_slots else lic) / 2 + v("li1_space", ng) / 2]
     return xs, min(lo), max(hi)
 
 
@@ -126,6 +126,12 @@ def _place(name, place) -> str:
         what, j = place
         return f"{what} slot {j}"
     return f"slot {place}"
+
+
+def compact_sites(pl: Placement, plan: Plan, r: Rules) -> int:
+    """The sites `compact` will reach: the all-minimum width of the plan."""
+    _, lo, hi = _layout(pl, plan.grid, plan.wide, r, _Values(r, all_min=True))
+    return r.sites(hi - lo)
 
 
 def compact(pl: Placement, plan: Plan, r: Rules) -> Columns:
@@ -171,4 +177,11 @@ def bound(pl: Placement, g: Grid, r: Rules) -> int:
     """Fewest sites any layout of this placement can take: every rule at
     its minimum, only the devices, contacts and diffusion ends counted."""
     xs, lo, hi = _layout(pl, g, frozenset(), r, _Values(r, all_min=True), floor_only=True)
+    return r.sites(hi - lo)
+
+
+def floor_sites(pl: Placement, g: Grid, r: Rules) -> int:
+    """Sites of a placement with every rule at minimum and no link: no plan
+    of the router makes it narrower."""
+    xs, lo, hi = _layout(pl, g, frozenset(), r, _Values(r, all_min=True))
     return r.sites(hi - lo)

@@ -71,14 +71,19 @@ def diff_contact(cv: Canvas, x: float, y0: float, y1: float, node: str, strict: 
     return _li1_over(cv, x, ys)
 
 
-def poly_head(cv: Canvas, x: float, yc: float, node: str, strict: bool, singles: list[str], cuts: int = 2) -> Contact:
-    """A widened poly pad with `cuts` licon1 stacked along the gate, and its li1 pad."""
+def poly_head(cv: Canvas, x: float, yc: float, node: str, strict: bool, singles: list[str], cuts: int = 2,
+              side_enc: float | None = None) -> Contact:
+    """A widened poly pad with `cuts` licon1 stacked along the gate, and its
+    li1 pad; `side_enc` is the poly enclosure of the licons across the gate
+    (licon.8), relaxed unless the caller lowered it."""
     r = cv.rules
     if cuts < 2:
         if strict:
             raise FitError(f"poly node {node} takes only one licon")
         singles.append(f"poly {node} at x={x:.3f}")
     hw, hh = poly_head_extent(r, cuts)
+    if side_enc is not None:
+        hw = r.licon_size / 2 + side_enc
     cv.rect("poly", x - hw, yc - hh, x + hw, yc + hh)
     lo, hi = yc - hh + r.poly_enc_licon_end, yc + hh - r.poly_enc_licon_end
     ys = cut_column(cv, "licon1", x, lo, hi, r.licon_size, r.licon_space)

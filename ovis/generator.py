@@ -14,6 +14,7 @@ not fit, it lowers rules one by one to their minimum and reports which.
 """
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass, field
 from functools import cache
 
@@ -102,38 +103,47 @@ MAX_PLACEMENTS = 48
 class Choice:
     placement: placement.Placement
     plan: routing.Plan
-    columns: compaction.Columns
+    sites: int
     lanes: dict
     bound: int
+    columns: compaction.Columns | None = None
 
     def cost(self):
-        return (self.placement.breaks, self.columns.sites, self.plan.met1, len(self.plan.wide),
-                len(self.columns.lowered), self.plan.length)
+        return (self.placement.breaks, self.sites, self.plan.met1, len(self.plan.wide),
+                self.lanes["tight"], self.plan.length)
 
 
 def choose(cell: Cell, drive: int, r: Rules) -> Choice:
     """Steps 2-4: every placement with the fewest breaks, each lane split of
     the channel, the router's plan and the compactor's width; the narrowest
-    wins, then the one with least met1, fewest links and shortest wire."""
+    wins, then the one with least met1, fewest links, relaxed lanes and the
+    shortest wire."""
     best = None
     errors = []
+    ranked = []
     for pl in placement.candidates(cell, drive, r)[:MAX_PLACEMENTS]:
-        for n_l, p_l, m_l in LANE_SPLITS:
-            ys = routing.lanes(r, n_l, p_l, m_l)
+        # no route can make a placement narrower than its all-minimum width without links
+        ranked.append((compaction.floor_sites(pl, routing.grid(pl, cell, 0, 0), r), len(ranked), pl))
+    ranked.sort(key=lambda t: t[:2])
+    for floor, _, pl in ranked:
+        if best is not None and floor > best.sites:
+            break
+        for (n_l, p_l, m_l), tight in itertools.product(LANE_SPLITS, (False, True)):
+            ys = routing.lanes(r, n_l, p_l, m_l, tight)
             if ys is None:
                 continue
-            g = routing.grid(pl, cell, n_l, p_l, m_l)
+            g = routing.grid(pl, cell, n_l, p_l, m_l, ys["wire"])
             try:
                 plan = routing.plan(cell, pl, g)
             except FitError as err:
                 errors.append(str(err))
                 continue
-            cols = compaction.compact(pl, plan, r)
-            c = Choice(pl, plan, cols, ys, compaction.bound(pl, g, r))
+            c = Choice(pl, plan, compaction.compact_sites(pl, plan, r), ys, compaction.bound(pl, g, r))
             if best is None or c.cost() < best.cost():
                 best = c
     if best is None:
         raise FitError(f"{cell.lib_name(drive)}: {errors[-1] if errors else 'no lane split fits the channel'}")
+    best.columns = compaction.compact(best.placement, best.plan, r)
     return best
 
 
@@ -148,6 +158,10 @@ def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
     cv = Canvas(name, r)
     singles: list[str] = []
     at_min: list[str] = list(cols.lowered)
+    if ch.lanes["tight"]:
+        for rule in ("li1_width", "li1_space"):
+            k = r.rule(rule)
+            at_min.append(f"{rule} ({k.kit}) = {k.min} at the channel's li1 lanes")
     pt = r.pitch
     nwin, pwin = pt["ndiff_window_um"], pt["pdiff_window_um"]
     gcol = [g.col("G", i) for i in range(len(pl.columns))]
@@ -185,7 +199,8 @@ def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
     pads = {}
     for i, col in enumerate(pl.columns):
         cv.rect("poly", gx[i] - L / 2, spans["n"][i][0] - r.poly_endcap, gx[i] + L / 2, spans["p"][i][1] + r.poly_endcap)
-        head = devices.poly_head(cv, gx[i], yc, f"gate {col.gate}", strict, singles)
+        head = devices.poly_head(cv, gx[i], yc, f"gate {col.gate}", strict, singles,
+                                 side_enc=v("poly_enc_licon", ("head", i)))
         pads[gcol[i]] = head.li1
         li_half = ch.lanes["li_half"]
         if head.li1[3] - head.li1[1] < 2 * li_half - 1e-9:

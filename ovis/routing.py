@@ -45,6 +45,7 @@ class Grid:
     n_contacts: dict
     pads: dict                          # column index -> gate net
     pad_lanes: int = 1                  # met1 heights over the pads
+    wire: float = 0.17                  # li1 wire width in the lanes
 
     @property
     def pad(self) -> int:
@@ -82,7 +83,7 @@ def contacted(pl: Placement, cell: Cell) -> dict:
     return need
 
 
-def grid(pl: Placement, cell: Cell, n_lanes: int, p_lanes: int, pad_lanes: int = 1) -> Grid:
+def grid(pl: Placement, cell: Cell, n_lanes: int, p_lanes: int, pad_lanes: int = 1, wire: float = 0.17) -> Grid:
     need = contacted(pl, cell)
     broken = {j for (_, j, side) in need if side != "S"}
     cols = []
@@ -97,7 +98,7 @@ def grid(pl: Placement, cell: Cell, n_lanes: int, p_lanes: int, pad_lanes: int =
         kind = side if side != "S" else ("M" if j in broken else "S")
         (pc if row == "p" else nc)[cols.index((kind, j))] = net
     pads = {cols.index(("G", i)): c.gate for i, c in enumerate(pl.columns)}
-    return Grid(cols, n_lanes, p_lanes, pc, nc, pads, pad_lanes)
+    return Grid(cols, n_lanes, p_lanes, pc, nc, pads, pad_lanes, wire)
 
 
 # ------------------------------------------------------------------ plan
@@ -335,8 +336,8 @@ def draw(cv: Canvas, p: Plan, xs: list[float], ys: dict, contacts: dict, pads: d
     xs: x of each column; ys: track -> (y0, y1) li1 band; contacts and
     pads: column -> li1 box of the contact (per row: ("p"|"n", col)) or pad."""
     r = cv.rules
-    hw = r.li1_width / 2
     g = p.grid
+    hw = g.wire / 2
     pins: dict = {}
     for net, route in p.routes.items():
         boxes = []
@@ -419,17 +420,21 @@ def _met1_pads(cv: Canvas, pc: Piece, xs, ys, pads) -> tuple:
     return cv.rect("met1", xs[pc.b] - ext, y - half - r.met1_enc_mcon, xs[pc.c] + ext, y + half + r.met1_enc_mcon)
 
 
-def lanes(r: Rules, n_lanes: int, p_lanes: int, pad_lanes: int = 1) -> dict | None:
+def lanes(r: Rules, n_lanes: int, p_lanes: int, pad_lanes: int = 1, tight: bool = False) -> dict | None:
     """y bands of the tracks for a split of the channel's lanes, or None
     when it does not fit: {track: (y0, y1)}, the pad centre, met1 heights.
     With two met1 heights over the pads, the pads' li1 runs on past each
     met1 trunk by li1's minimum width, so a trunk crossing another net's
-    pad crosses it and does not end on it."""
+    pad crosses it and does not end on it. `tight` draws the lanes at li1's
+    minimum width and spacing (li.1, li.3), for a cell that needs more
+    lanes than the relaxed values give."""
     pt = r.pitch
     reach = max(r.li1_enc_licon_end - r.rule("diff_enc_licon_end").min, 0)
     n_top = pt["ndiff_window_um"][1] + reach
     p_bot = pt["pdiff_window_um"][0] - reach
-    step = r.li1_width + r.li1_space
+    wire = r.rule("li1_width").min if tight else r.li1_width
+    space = r.rule("li1_space").min if tight else r.li1_space
+    step = wire + space
     from . import devices
     _, hh = devices.poly_head_extent(r)
     li_half = hh - r.poly_enc_licon_end + r.li1_enc_licon_end
@@ -437,8 +442,8 @@ def lanes(r: Rules, n_lanes: int, p_lanes: int, pad_lanes: int = 1) -> dict | No
     m1_pitch = 2 * m1_half + r.met1_space
     if pad_lanes == 2:
         li_half = max(li_half, r.snap_up(m1_pitch / 2 + m1_half + r.rule("li1_width").min))
-    lo = n_top + r.li1_space + n_lanes * step + li_half
-    hi = p_bot - r.li1_space - p_lanes * step - li_half
+    lo = n_top + space + n_lanes * step + li_half
+    hi = p_bot - space - p_lanes * step - li_half
     if lo > hi + 1e-9:
         return None
     yc = r.snap(min(max(pt["gate_pad_centre_um"], lo), hi))
@@ -446,17 +451,18 @@ def lanes(r: Rules, n_lanes: int, p_lanes: int, pad_lanes: int = 1) -> dict | No
         yc = r.snap_up(lo)
     bands = {}
     for k in range(n_lanes):
-        y0 = n_top + r.li1_space + k * step
-        bands[1 + k] = (r.snap(y0), r.snap(y0 + r.li1_width))
+        y0 = n_top + space + k * step
+        bands[1 + k] = (r.snap(y0), r.snap(y0 + wire))
     pad = n_lanes + 1
     bands[pad] = (r.snap(yc - li_half), r.snap(yc + li_half))
     for k in range(p_lanes):
-        y1 = p_bot - r.li1_space - k * step
-        bands[pad + p_lanes - k] = (r.snap(y1 - r.li1_width), r.snap(y1))
+        y1 = p_bot - space - k * step
+        bands[pad + p_lanes - k] = (r.snap(y1 - wire), r.snap(y1))
     # met1 over the pads, one mcon on each pad of its net
     if pad_lanes == 2:
         bands[("m1pad", 0)] = r.snap(yc - r.snap_up(m1_pitch / 2))
         bands[("m1pad", 1)] = r.snap(yc + r.snap_up(m1_pitch / 2))
     else:
         bands[("m1pad", 0)] = yc
-    return {"bands": bands, "pad_centre": yc, "li_half": li_half, "pad_lanes": pad_lanes}
+    return {"bands": bands, "pad_centre": yc, "li_half": li_half, "pad_lanes": pad_lanes, "wire": wire,
+            "tight": tight}
