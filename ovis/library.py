@@ -134,12 +134,14 @@ def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
         tt = read_liberty(libs[VERILOG_CORNER])
         write_verilog(stage_views, [c for c, _, _ in logic_cells()], tt,
                       taps=[c for c in all_cells() if c.kind != "bbl"])
-        (stage_reports / "datasheet_csc0.md").write_text(rep.datasheet("csc0", libs))
+        logic = [(c, d) for c, d, _ in logic_cells()]
+        for name in dict.fromkeys(c.name for c, _ in logic):
+            (stage_reports / f"datasheet_{name}.md").write_text(rep.datasheet(name, libs))
         # a fresh characterization has just extracted them; a publish pass has not
         nets = (extract_rc_all(gds, out) if liberty is not None else
                 {b.name: out / "pex" / b.name / f"{b.name}.rc.spice" for _, _, b in logic_cells()})
-        rows = rep.bench_rows("csc0", libs, gds, nets, out / "bench")
-        (stage_reports / "compare_kit.md").write_text(rep.compare_kit("csc0", libs, rows))
+        rows = rep.bench_rows(logic, libs, gds, nets, out / "bench", jobs())
+        (stage_reports / "compare_kit.md").write_text(rep.compare_kit(logic, libs, rows))
         made.update({f"lib_{k}": views / v.name for k, v in libs.items()})
         made["verilog"] = views / "ovis.v"
         write_manifest(out, {f.name: f for f in sorted(stage_views.iterdir()) if f.is_file()},

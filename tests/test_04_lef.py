@@ -45,13 +45,17 @@ def test_committed_contact_report_is_current(library):
 
 
 def test_committed_reports_follow_the_liberty():
+    from ovis.library import logic_cells
     from ovis.reports import BENCH, compare_kit, datasheet, read_rows
     from ovis.signoff.ngspice import corners
     libs = {c: VIEWS / f"ovis__{c}.lib" for c in corners()}
-    assert datasheet("csc0", libs) == (REPORTS / "datasheet_csc0.md").read_text()
-    # the bench rows are simulations: tests/test_14_bench.py re-derives them
+    logic = [(c, d) for c, d, _ in logic_cells()]
+    names = list(dict.fromkeys(c.name for c, _ in logic))
+    for name in names:
+        assert datasheet(name, libs) == (REPORTS / f"datasheet_{name}.md").read_text(), name
+    # the bench rows are simulations: tests/test_21_reports.py re-derives them
     compare = (REPORTS / "compare_kit.md").read_text()
-    assert compare_kit("csc0", libs, [r for r in read_rows(compare) if r.source == BENCH]) == compare
+    assert compare_kit(logic, libs, [r for r in read_rows(compare) if r.source == BENCH]) == compare
     assert "C0 & !C1" in (REPORTS / "datasheet_csc0.md").read_text()
 
 

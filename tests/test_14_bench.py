@@ -1,29 +1,24 @@
 """Gate 2b: the independent bench (ovis.bench) re-simulates every Liberty
 entry type of every logic cell at every corner, its gates fail just past
-their limits and pass just inside, a table built from the fastest
-sensitizing state fails, and every number in the committed reports is
-re-derived."""
+their limits and pass just inside, and a table built from the fastest
+sensitizing state fails. (The committed reports are re-derived in
+tests/test_21_reports.py.)"""
 from __future__ import annotations
 
 import ast
 import copy
 import dataclasses
-import re
 from pathlib import Path
 
 import pytest
 
 from ovis import library as lib
 from ovis.bench import logic
-from ovis.bench.check import (CAPACITANCE, ENERGY, LEAKAGE, TIME, TIMING, evaluate, judge, probes_for,
-                              report_probes, simulate_cell)
-from ovis.bench.figures import at_point, boundary_area, cell_from_liberty, from_liberty
+from ovis.bench.check import CAPACITANCE, ENERGY, LEAKAGE, TIME, TIMING, evaluate, judge, probes_for, simulate_cell
 from ovis.bench.lookup import value_at
 from ovis.characterize import characterize
 from ovis.description import parse
 from ovis.generator import generate, write_gds
-from ovis.kit import kit
-from ovis.reports import KIT_CELLS, LIBERTY, LOAD_PF, SLEW_NS, kit_cell_gds, read_rows
 from ovis.signoff import magic
 from ovis.signoff.ngspice import corners
 from ovis.views.liberty import read_liberty, write_liberty
@@ -57,12 +52,12 @@ def nets(library, run_dir):
 @pytest.fixture(scope="module")
 def runs(nets, run_dir):
     """One bench session per logic cell and corner: the committed Liberty's
-    entries, those of its stripped copy, and the reports' point."""
+    entries and those of its stripped copy."""
     out = {}
     for cell, _, b in lib.logic_cells():
         for corner in corners():
             liberty = read_liberty(lib.VIEWS / f"ovis__{corner}.lib")
-            extra = probes_for(cell, b.name, corner, _strip(liberty)) + report_probes(cell, SLEW_NS, LOAD_PF)
+            extra = probes_for(cell, b.name, corner, _strip(liberty))
             run = simulate_cell(cell, b.name, nets[b.name], corner, liberty, run_dir / "bench" / corner / b.name,
                                 extra=extra)
             out[(b.name, corner)] = (cell, liberty, run)
@@ -291,101 +286,6 @@ def test_table_of_the_fastest_state_fails(aoi21):
         assert ("cell_rise", point) in failed and ("rise_transition", point) in failed, failed
     # the table sits below the worst state, which the finding quotes
     assert all(f.table_value < f.simulated for f in found if f.table in ("cell_rise", "rise_transition")), found
-
-
-# ---- the committed reports -------------------------------------------------------
-
-def _close(tol, simulated: float, printed: float, digits: float) -> bool:
-    # the printed figure is rounded: half its last digit is allowed on top
-    return abs(printed - simulated) <= max(tol.rel * abs(simulated), tol.floor) + digits / 2
-
-
-def _last_digit(text: str) -> float:
-    """The value of the last printed digit of a number as printed."""
-    mant = text.split("e")[0]
-    dec = len(mant.split(".")[1]) if "." in mant else 0
-    exp = int(text.split("e")[1]) if "e" in text else 0
-    return 10.0 ** (exp - dec)
-
-
-@pytest.fixture(scope="module")
-def kit_runs(run_dir):
-    """The kit cells extracted from the kit's GDS, simulated at the reports' point."""
-    out = {}
-    for k in KIT_CELLS:
-        folder = run_dir / "bench" / "kitpex" / k
-        net = magic.extract_rc(kit_cell_gds(k, folder), k, folder)
-        for corner in corners():
-            theirs = read_liberty(kit().hd_liberty(corner))
-            c = cell_from_liberty(k, theirs["cells"][k])
-            run = simulate_cell(c, k, net, corner, theirs, run_dir / "bench" / corner / k,
-                                extra=report_probes(c, SLEW_NS, LOAD_PF), entries=False)
-            out[(k, corner)] = (theirs, at_point(c, run, SLEW_NS, LOAD_PF))
-    return out
-
-
-def test_reports_are_rederived_by_the_bench(runs, kit_runs, library):
-    checked = 0
-    bad = []
-
-    def check(what, tol, printed: str, value: float):
-        nonlocal checked
-        checked += 1
-        if not _close(tol, value, float(printed), _last_digit(printed)):
-            bad.append(f"{what}: report {printed}, bench {value:.6g}")
-
-    area_tol = dataclasses.replace(TIME, rel=0.0, floor=0.0)
-    # the comparison: every row, every column
-    rows = read_rows((lib.REPORTS / "compare_kit.md").read_text())
-    raw = {(m.group(1), m.group(2), m.group(3)): m.group(4).split("|")
-           for m in re.finditer(r"^\| (\S+) \| (\S+) \| (\S+) \|(.*)\|$",
-                                (lib.REPORTS / "compare_kit.md").read_text(), re.M)}
-    assert len(rows) == 2 * (1 + len(KIT_CELLS)) * len(corners()), rows
-    for r in rows:
-        cols = [c.strip() for c in raw[(r.corner, r.cell, r.source)]]
-        if r.cell in KIT_CELLS and r.source == LIBERTY:
-            theirs = kit_runs[(r.cell, r.corner)][0]
-            want = from_liberty(theirs["cells"][r.cell], theirs["operating_conditions"]["voltage"], SLEW_NS, LOAD_PF)
-            area = theirs["cells"][r.cell]["area"]
-        elif r.cell in KIT_CELLS:
-            want = kit_runs[(r.cell, r.corner)][1]
-            area = boundary_area(kit().hd_gds, r.cell)
-        else:
-            cell, _, run = runs[(r.cell, r.corner)]
-            want = at_point(cell, run, SLEW_NS, LOAD_PF)
-            area = boundary_area(library["gds"], r.cell)
-        tag = f"compare_kit {r.corner} {r.cell} {r.source}"
-        for col, tol, value in zip(cols, (TIME, TIME, ENERGY, LEAKAGE, area_tol),
-                                   (want.worst_rise, want.worst_fall, want.energy, want.leakage, area)):
-            check(tag, tol, col, value)
-    # the datasheet: area, leakage, every arc's four figures, every pin, energy
-    text = (lib.REPORTS / "datasheet_csc0.md").read_text()
-    sections = re.split(r"^## ", text, flags=re.M)[1:]
-    assert [s.split()[0] for s in sections] == corners()
-    for sec in sections:
-        corner = sec.split()[0]
-        name = "ovis_csc0_1"
-        cell, liberty, run = runs[(name, corner)]
-        fig = at_point(cell, run, SLEW_NS, LOAD_PF)
-        results, _ = evaluate(cell, name, corner, liberty, run)
-        m = re.search(r"Area (\S+) um\^2, leakage \(average of legal states\) (\S+) nW", sec)
-        check(f"datasheet {corner} area", area_tol, m.group(1), boundary_area(library["gds"], name))
-        check(f"datasheet {corner} leakage", LEAKAGE, m.group(2), fig.leakage)
-        arcs = re.findall(r"^\| (Y<-\S+) \| (\S+) \| (\S+) \| (\S+) \| (\S+) \| \|$", sec, re.M)
-        assert sorted(a[0] for a in arcs) == sorted(fig.arcs), (arcs, fig.arcs)
-        for key, *vals in arcs:
-            for t, v in zip(TIMING, vals):
-                check(f"datasheet {corner} {key} {t}", TIME, v, fig.arcs[key][t])
-        pins = re.findall(r"^\| (\w+) \| (\S+) \|$", sec, re.M)
-        assert sorted(p for p, _ in pins) == sorted(cell.inputs), pins
-        for pin, v in pins:
-            rise, fall = (next(r.simulated for r in results if r.arc == f"pin {pin}" and r.table == t)
-                          for t in ("rise_capacitance", "fall_capacitance"))
-            check(f"datasheet {corner} {pin} capacitance", CAPACITANCE, v, (rise + fall) / 2)
-        m = re.search(r"Energy per output rise \+ fall at that point: (\S+) pJ", sec)
-        check(f"datasheet {corner} energy", ENERGY, m.group(1), fig.energy)
-    assert not bad, "\n".join(bad)
-    assert checked == len(rows) * 5 + len(corners()) * (3 + 4 * 3 + 3), checked
 
 
 # ---- thresholds and bad input ------------------------------------------------------

@@ -1,8 +1,11 @@
 """The figures the reports quote, from the bench: at one (slew, load), the
-worst rise and fall delay over every arc and sensitizing state, each arc's
-four timing values, the energy of an output rise plus fall (worst arc,
-internal energy plus the load's C*VDD^2), the average leakage of the legal
-states, and the area of the cell's boundary in its GDS."""
+worst rise and fall delay and output transition over every arc and
+sensitizing state, each arc's four timing values, the energy of an output
+rise plus fall (worst arc, internal energy plus the load's C*VDD^2), each
+input pin's capacitance (charge its driver pushes in over an edge / VDD,
+mean of the rising and falling edge, worst sensitizing state), the average
+leakage of the legal states, and the area of the cell's boundary in its
+GDS."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -26,6 +29,9 @@ class Figures:
     arcs: dict = field(default_factory=dict)   # "Y<-A" -> {table: value}
     worst_rise: float = 0.0                    # ns
     worst_fall: float = 0.0
+    worst_rise_transition: float = 0.0         # ns
+    worst_fall_transition: float = 0.0
+    caps: dict = field(default_factory=dict)   # input pin -> pF
     energy: float = 0.0                        # pJ, rise + fall, load's C V^2 included
     leakage: float = 0.0                       # nW, average of the legal states
     area: float | None = None                  # um^2
@@ -63,6 +69,9 @@ def at_point(cell: Cell, run: Run, slew: float, load: float) -> Figures:
             vals: dict[str, float] = {}
             for s in states:
                 edges = run.edges[next(p for p in report_probes(cell, slew, load) if p.pin == pin and p.side == s)]
+                # the driver pushes charge in on the rise and takes it back on the fall
+                cap = (edges[0].charge - edges[1].charge) / 2 / run.vdd
+                f.caps[pin] = max(f.caps.get(pin, cap), cap)
                 for e in edges:
                     if e.problem or e.out_rising is None:
                         raise ValueError(f"{cell.name} {pin} {logic.when_text(s)}: {e.problem or 'output still'}")
@@ -75,6 +84,8 @@ def at_point(cell: Cell, run: Run, slew: float, load: float) -> Figures:
             energies.append(vals["rise_power"] + vals["fall_power"])
     f.worst_rise = max(a["cell_rise"] for a in f.arcs.values())
     f.worst_fall = max(a["cell_fall"] for a in f.arcs.values())
+    f.worst_rise_transition = max(a["rise_transition"] for a in f.arcs.values())
+    f.worst_fall_transition = max(a["fall_transition"] for a in f.arcs.values())
     f.energy = max(energies) + load * run.vdd ** 2
     f.leakage = sum(run.leakage.values()) / len(run.leakage)
     return f
@@ -87,6 +98,9 @@ def from_liberty(lcell: dict, vdd: float, slew: float, load: float) -> Figures:
         f.arcs[key] = {t: value_at(arc[t], slew, load) for t in TIMING if t in arc}
     f.worst_rise = max(a["cell_rise"] for a in f.arcs.values())
     f.worst_fall = max(a["cell_fall"] for a in f.arcs.values())
+    f.worst_rise_transition = max(a["rise_transition"] for a in f.arcs.values())
+    f.worst_fall_transition = max(a["fall_transition"] for a in f.arcs.values())
+    f.caps = {p: d["capacitance"] for p, d in lcell["pins"].items() if d.get("direction") == "input"}
     f.energy = max(value_at(p["rise_power"], slew, load) + value_at(p["fall_power"], slew, load)
                    for p in lcell["power"].values()) + load * vdd ** 2
     f.leakage = lcell["cell_leakage_power"]

@@ -156,4 +156,35 @@ def extract_rc(gds: Path, top: str, workdir: Path) -> Path:
     _magic(_PRELUDE + _RC, gds, top, workdir, "magic_extract_rc", out.name)
     if not out.exists():
         raise ToolFailed(f"magic extract_rc: {out} was not written")
+    out.write_text(canonical_capacitors(out.read_text()))
     return out
+
+
+_CAP_LINE = re.compile(r"^C\d+ (\S+) (\S+) (\S+)$")
+
+
+def canonical_capacitors(text: str) -> str:
+    """The netlist with each run of capacitor lines sorted by nodes and
+    value and numbered again in that order. Magic writes the coupling
+    capacitors in an order that changes from run to run (the same set each
+    time); ngspice's results follow the element order in the last digits,
+    and the committed reports quote them to those digits."""
+    lines = text.split("\n")
+    out, run = [], []
+
+    def flush():
+        for k, m in enumerate(sorted(run, key=lambda m: (m.group(1), m.group(2), m.group(3)))):
+            out.append(f"C{len(caps) + k} {m.group(1)} {m.group(2)} {m.group(3)}")
+        caps.extend(run)
+        run.clear()
+
+    caps: list = []
+    for line in lines:
+        m = _CAP_LINE.match(line)
+        if m:
+            run.append(m)
+            continue
+        flush()
+        out.append(line)
+    flush()
+    return "\n".join(out)

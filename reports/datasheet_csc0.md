@@ -1,50 +1,65 @@
-# ovis_csc0_1 — datasheet
+# csc0 — datasheet (ovis_csc0_1)
 
 One-stage BBL carry select, Y = !(C0 | (C1 & CIN))
 
 Function: `Y = !(C0 | (C1 & CIN))`
 
-**Inputs that never happen:** `C0 & !C1`. The cell relies on it: with such an input both networks conduct. Test vectors exclude it and the Verilog model drives X.
+## Logic
 
-| branch | devices (rail side first), W um at x1 |
-| --- | --- |
-| pull-up | C1 1 |
-| pull-up | C0 1 — CIN 1 |
-| pull-down | C0 0.65 |
-| pull-down | C1 0.65 — CIN 0.65 |
+- **Inputs that never happen:** `C0 & !C1` (C0=1 C1=0 CIN=0, C0=1 C1=0 CIN=1: 2 of 8 vectors). The cell relies on it: with such an input both networks conduct (switch level on cdl/ovis_csc0_1.cdl). Test vectors exclude it, the Verilog model drives X, and the Liberty holds leakage for 6 of 8 input states.
+- **AOI21 on its legal vectors:** on its 6 legal vectors it computes the kit's a21oi function `Y = (!A1&!B1) | (!A2&!B1)` with pins C0 -> B1, CIN -> A1, C1 -> A2.
 
-## tt_025C_1v80
+## Devices
 
-Area 15.0144 um^2, leakage (average of legal states) 0.3731 nW.
+From the hand-written schematics (cdl/), W and L in um.
 
-| arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | at slew 0.122474 ns, load 0.0063473 pF |
-| --- | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.1789 | 0.0886 | 0.1691 | 0.0596 | |
-| Y<-C1 | 0.1198 | 0.1025 | 0.0987 | 0.0759 | |
-| Y<-CIN | 0.1643 | 0.1036 | 0.1691 | 0.0785 | |
+### ovis_csc0_1
 
-| pin | capacitance pF |
-| --- | --- |
-| C0 | 0.00305 |
-| C1 | 0.00299 |
-| CIN | 0.00333 |
+| device | model | gate | drain | source | W | L |
+| --- | --- | --- | --- | --- | --- | --- |
+| XMP0 | sky130_fd_pr__pfet_01v8 | C1 | Y | VPWR | 1 | 0.15 |
+| XMP1 | sky130_fd_pr__pfet_01v8 | C0 | pu2 | VPWR | 1 | 0.15 |
+| XMP2 | sky130_fd_pr__pfet_01v8 | CIN | Y | pu2 | 1 | 0.15 |
+| XMN0 | sky130_fd_pr__nfet_01v8 | C0 | Y | VGND | 0.65 | 0.15 |
+| XMN1 | sky130_fd_pr__nfet_01v8 | C1 | pd2 | VGND | 0.65 | 0.15 |
+| XMN2 | sky130_fd_pr__nfet_01v8 | CIN | Y | pd2 | 0.65 | 0.15 |
 
-Energy per output rise + fall at that point: 0.0356 pJ.
+## Figures
 
-## ss_100C_1v60
+From our Liberty at input slew 0.05 ns and, for each drive, the load of the kit comparison (reports/compare_kit.md): the FO4 load of the kit cell of that drive (4 x the largest `capacitance` of its input pins, kit tt_025C_1v80 Liberty), the same load at every corner. Leakage: cell_leakage_power, the average over the legal input states. Energy: internal energy of an output rise plus a fall on the worst arc, plus the load's C*VDD^2.
 
-Area 15.0144 um^2, leakage (average of legal states) 2.21 nW.
+### ovis_csc0_1 at tt_025C_1v80
 
-| arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | at slew 0.122474 ns, load 0.0063473 pF |
-| --- | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2266 | 0.1174 | 0.2212 | 0.0775 | |
-| Y<-C1 | 0.1413 | 0.1503 | 0.1196 | 0.1185 | |
-| Y<-CIN | 0.2056 | 0.1469 | 0.2212 | 0.1183 | |
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 15.0144 um^2, leakage 0.3731 nW, energy per output rise + fall 0.04605 pJ.
 
-| pin | capacitance pF |
-| --- | --- |
-| C0 | 0.00301 |
-| C1 | 0.00295 |
-| CIN | 0.00328 |
+Worst over the arcs: cell_rise 0.1957 ns, cell_fall 0.0994 ns, rise_transition 0.2236 ns, fall_transition 0.0957 ns.
 
-Energy per output rise + fall at that point: 0.0292 pJ.
+| arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
+| --- | --- | --- | --- | --- |
+| Y<-C0 | 0.1957 | 0.0729 | 0.2236 | 0.0628 |
+| Y<-C1 | 0.1112 | 0.0994 | 0.1222 | 0.0957 |
+| Y<-CIN | 0.1807 | 0.0962 | 0.2236 | 0.0956 |
+
+| pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
+| --- | --- | --- | --- | --- |
+| C0 | 0.003050 | 0.003050 | 0.003049 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.002992 | 0.003005 | 0.002979 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.003328 | 0.003329 | 0.003327 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+
+### ovis_csc0_1 at ss_100C_1v60
+
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 15.0144 um^2, leakage 2.21 nW, energy per output rise + fall 0.03734 pJ.
+
+Worst over the arcs: cell_rise 0.2538 ns, cell_fall 0.1549 ns, rise_transition 0.2916 ns, fall_transition 0.1564 ns.
+
+| arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
+| --- | --- | --- | --- | --- |
+| Y<-C0 | 0.2538 | 0.1031 | 0.2916 | 0.0956 |
+| Y<-C1 | 0.1368 | 0.1549 | 0.1538 | 0.1564 |
+| Y<-CIN | 0.2332 | 0.1483 | 0.2915 | 0.1564 |
+
+| pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
+| --- | --- | --- | --- | --- |
+| C0 | 0.003008 | 0.003013 | 0.003003 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.002946 | 0.002961 | 0.002930 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.003283 | 0.003288 | 0.003277 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
