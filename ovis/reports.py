@@ -615,7 +615,7 @@ def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> 
         if all(cell.evaluate(v) == other.evaluate(v) for v in theirs):
             lines.append(f"- **Equals {PREFIX}_{other.name} on its legal vectors:** on the"
                          f" {len(theirs)} vectors where {', '.join(f'`{x}`' for x in other.never)} does not hold,"
-                         f" it computes the same {cell.output} as {other.name} (`{other.function}`).")
+                         f" it computes the same {cell.output} as {PREFIX}_{other.name} (`{other.function}`).")
     kit_cell = kit_liberty(point().corner)["cells"][pair.kit_cell(drives[0])]
     kit_out = _output_of(kit_cell)
     head = f"A complete {pair.shape}" if len(legal) == n else f"{pair.shape} on its legal vectors"
