@@ -58,6 +58,7 @@ SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 LOADS = (0.0005, 0.00116639, 0.00272092, 0.0063473, 0.0148068, 0.034541, 0.0805764)
 
 DELAY_PCT = 50.0
+UNITS_PER_RUN = 7        # cell instances per ngspice deck (one slew row of a table)
 SLEW_LOW_PCT, SLEW_HIGH_PCT = 20.0, 80.0
 SLEW_DERATE = 1.0
 # Input capacitance comes from the input ramp's charge at this table point.
@@ -182,7 +183,7 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
              # every delay and slew agreed within 2%, at half the steps of tmax=20p.
              ".option gmin=1e-15 chgtol=1e-18 trtol=3",
              f"vhi vhi 0 {vdd:g}"]
-    meas = []
+    units: list[tuple[list[str], list[str]]] = []   # (netlist lines, .meas lines) per instance
     vin = lambda lv: f"{lv * vdd / 100:.6g}"  # noqa: E731
 
     # Every sensitization of every pin is simulated; each table entry keeps
@@ -209,7 +210,8 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
         nets = {p: _side(v) for p, v in side.items()}
         nets.update({pin: f"in{t}", cell.output: f"y{t}", "VPWR": f"vp{t}", "VPB": f"vp{t}",
                      "VGND": "0", "VNB": "0"})
-        lines.extend([
+        units.append(([], []))
+        units[-1][0].extend([
             f"vp{t} vp{t} 0 {vdd:g}",
             f"vin{t} in{t} 0 pwl(0 0 {t_rise:.6g}n 0 {t_rise + ramp:.6g}n {vdd:g} "
             f"{t_fall:.6g}n {vdd:g} {t_fall + ramp:.6g}n 0)",
@@ -232,6 +234,7 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
                 mid = vin(DELAY_PCT)
                 for iedge, oedge, t0 in (("rise", out_first, t_rise), ("fall", out_second, t_fall)):
                     o_from, o_to = (SLEW_LOW_PCT, SLEW_HIGH_PCT) if oedge == "rise" else (SLEW_HIGH_PCT, SLEW_LOW_PCT)
+                    meas = units[-1][1]
                     meas += [
                         f".meas tran d{oedge}{t} trig v(in{t}) val={mid} {iedge}=1 targ v(y{t}) val={mid} {oedge}=1",
                         f".meas tran s{oedge}{t} trig v(y{t}) val={vin(o_from)} {oedge}=1 "
@@ -244,21 +247,34 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
         for i, s in enumerate(slews):
             t = f"s{b}_{i}"
             bench(t, pin, side, s / (SLEW_HIGH_PCT - SLEW_LOW_PCT) * 100.0, cap_load)
+            meas = units[-1][1]
             for iedge, t0 in (("rise", t_rise), ("fall", t_fall)):
                 meas.append(window(f"q{iedge}", "vp", t, t0))
                 if i == ci and cap_side[pin] == ("s", side):
                     meas.append(window(f"c{iedge}", "vin", t, t0))
 
     states = cell.vectors()
+    leak: tuple[list[str], list[str]] = ([], [])
     for m, v in enumerate(states):
         nets = {p: _side(x) for p, x in v.items()}
         nets.update({cell.output: f"yl{m}", "VPWR": f"vl{m}", "VPB": f"vl{m}", "VGND": "0", "VNB": "0"})
-        lines += [f"vl{m} vl{m} 0 {vdd:g}", _instance(f"l{m}", sub, order, nets)]
+        leak[0].extend([f"vl{m} vl{m} 0 {vdd:g}", _instance(f"l{m}", sub, order, nets)])
         # The transient starts from the operating point: its t=0 value is the DC solution.
-        meas.append(f".meas tran leak{m} find i(vl{m}) at=0")
+        leak[1].append(f".meas tran leak{m} find i(vl{m}) at=0")
+    units.append(leak)
 
-    lines += [f".tran 10p {stop:.6g}n 0 200p", *meas, ".end", ""]
-    r = simulate("\n".join(lines), Path(workdir), f"char_{c.name}")
+    # Instances run UNITS_PER_RUN to a deck, one deck after another: in one
+    # transient every instance's edges set the time step of all of them, so
+    # one deck of all grew with the square of their number (a x4 cell took a
+    # quarter of an hour a corner). Each instance is independent, so the
+    # results are those of one deck.
+    r: dict[str, float] = {}
+    for k in range(0, len(units), UNITS_PER_RUN):
+        chunk = units[k:k + UNITS_PER_RUN]
+        body = [x for u in chunk for x in u[0]]
+        meas = [x for u in chunk for x in u[1]]
+        deck = lines + body + [f".tran 10p {stop:.6g}n 0 200p", *meas, ".end", ""]
+        r.update(simulate("\n".join(deck), Path(workdir), f"char_{c.name}_{k // UNITS_PER_RUN}"))
 
     out = Characterization(cell=cell.lib_name(drive), corner=c.name, vdd=vdd, temperature_c=c.temperature_c,
                            slews=tuple(slews), loads=tuple(loads), function=cell.function,

@@ -228,7 +228,10 @@ def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
                         "p_contacts": {c: n for c, n in g.p_contacts.items()},
                         "n_contacts": {c: n for c, n in g.n_contacts.items()},
                         "fingers": pl.fingers, "breaks": pl.breaks, "sites": cols.sites, "bound_sites": ch.bound,
-                        "links": sorted(plan.wide), "met1": plan.met1, "lanes": (g.n_lanes, g.p_lanes)})
+                        "links": sorted(plan.wide), "met1": plan.met1, "lanes": (g.n_lanes, g.p_lanes),
+                        "routes": {n: [(p.kind, p.a, p.b, p.c, p.cols) for p in rt.pieces] for n, rt in plan.routes.items()},
+                        "pad_centre": yc, "bands": {k: v for k, v in ch.lanes["bands"].items()
+                                                    if isinstance(k, int)}})
 
 
 def _diff_end(xs, g, cont, cols, side, v, r, j):

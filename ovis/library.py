@@ -15,7 +15,8 @@ from .characterize import characterize
 from .description import Cell, all_cells
 from .generator import Built, build, write_gds
 from .rules import Rules
-from .signoff import magic
+from . import widths
+from .signoff import magic, relaxed
 from .signoff.audit import audit
 from .signoff.ngspice import corners
 from .views import lef, lef_check
@@ -127,6 +128,10 @@ def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
     (stage_views / LEF_NAME).write_text(lef_text())
     lef_check.require(stage_views / LEF_NAME, gds)
     (stage_reports / "contacts.md").write_text(contact_report(gds))
+    logic_builts = [b for _, _, b in logic_cells()]
+    measured = {b.name: relaxed.measure(gds, b.name) for b in logic_builts}
+    (stage_reports / "widths.md").write_text(widths.table(logic_builts, {k: m.share for k, m in measured.items()}))
+    (stage_reports / "relaxed.md").write_text(relaxed.report(gds, [b.name for b in logic_builts]))
     made = {"gds": gds, "lef": views / LEF_NAME}
     if with_liberty:
         libs = liberty if liberty is not None else characterize_all(gds, out)

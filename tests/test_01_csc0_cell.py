@@ -84,9 +84,9 @@ def test_xor_can_find_equal_cell(layouts):
 
 # ------------------------------------------------------------- damaged copies
 def _region_x(csc0, row: str, net):
-    regions = csc0.notes[f"{row}_regions"]
-    j = regions.index(net)
-    return j, csc0.notes["region_x"][j]
+    """The grid column and x of the first contact of `net` in a row."""
+    col = min(c for c, n in csc0.notes[f"{row}_contacts"].items() if n == net)
+    return col, csc0.notes["x"][col]
 
 
 def test_damage_spacing_caught_by_both_drcs(layouts, run_dir, csc0):
@@ -135,7 +135,10 @@ def test_damage_swapped_inputs(layouts, run_dir):
 
 
 def test_damage_inner_node_cut(layouts, run_dir, csc0):
-    j, x = _region_x(csc0, "p", None)
+    # the p row's shared, uncontacted series node: a slot with no contact
+    cols = [c for c, (k, _) in enumerate(csc0.notes["columns"]) if k == "S" and c not in csc0.notes["p_contacts"]]
+    assert len(cols) == 1, cols
+    x = csc0.notes["x"][cols[0]]
     win = Rules().pitch["pdiff_window_um"]
     gds = damage.cut_diff(layouts, CELL, "ovis_tap_1", x, win[0] - 0.1, win[1] + 0.1,
                           run_dir / "dmg" / "cut.gds", "ovis_d")

@@ -32,7 +32,7 @@ def test_malformed_description(case, cause):
 def test_narrow_nfet_is_refused():
     cell = parse(CASES / "narrow_nfet.toml")
     with pytest.raises(FitError, match=r"below the 0.42 um minimum"):
-        generator._bbl(cell, 1, Rules(), True)
+        generator._logic(cell, 1, Rules(), True)
 
 
 def test_rule_that_cannot_fit_the_pitch(tmp_path):

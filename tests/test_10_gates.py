@@ -51,6 +51,16 @@ def _poly_end(gds: Path, x: float) -> tuple[float, float]:
     return poly.bottom / 1000, diff.bottom / 1000
 
 
+def _pad_end(gds: Path, pad) -> float:
+    """li1 end enclosure of the top licon under a gate pad, um."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(CELL)
+    win = kdb.Region(kdb.Box(*(round(v * 1000) for v in pad)))
+    licons = kdb.Region(c.shapes(ly.layer(*R.layers["licon1"]))).inside(win)
+    return round(pad[3] - licons.bbox().top / 1000, 3)
+
+
 # ---------------------------------------------------------------- kit rules
 # kind -> (kit rule in our rule table, edit past the limit, edit at the limit
 # (None: the cell itself draws the rule's minimum), the name each deck reports
@@ -58,8 +68,10 @@ def _poly_end(gds: Path, x: float) -> tuple[float, float]:
 # sky130A's Magic tech and sky130A_mr.drc.
 def _kinds(csc0, base):
     gx = csc0.notes["gate_x"][0]
-    hw = R.poly_width / 2
+    hw = R.devices["gate_length_um"] / 2     # a gate line is drawn at the device length
     pad = csc0.pins["C0"][0][1]
+    enc = _pad_end(base, pad)                # the pad's li1 end beyond its top licon, as drawn
+    li5 = R.rule("li1_enc_licon_end").min
     poly_bottom, diff_bottom = _poly_end(base, gx)
     endcap = round(diff_bottom - poly_bottom, 3)
     # the notch sits on the bare gate poly just above the n diffusion
@@ -74,6 +86,9 @@ def _kinds(csc0, base):
     def trim_end(cap):
         return dict(cut=[("poly", (gx - hw, poly_bottom, gx + hw, diff_bottom - cap))])
 
+    def trim_pad(e):
+        return dict(cut=[("li1", (pad[0], round(pad[3] - (enc - e), 3), pad[2], pad[3]))])
+
     def island(length):
         return dict(add=[("met1", (1.0, 2.5, 1.0 + w, 2.5 + length))])
 
@@ -85,7 +100,7 @@ def _kinds(csc0, base):
         "spacing": ("li1_space", ("li1_gap", R.rule("li1_space").min - R.grid), ("li1_gap", R.rule("li1_space").min),
                     {"magic": "(li.3)", "klayout": "li.3"}),
         # the C0 pad's li1 end 0.005 short of its licon's 0.08 end enclosure
-        "enclosure": ("li1_enc_licon_end", dict(cut=[("li1", (pad[0], pad[3] - R.grid, pad[2], pad[3]))]), None,
+        "enclosure": ("li1_enc_licon_end", trim_pad(li5 - R.grid), trim_pad(li5) if enc > li5 else None,
                       {"magic": None, "klayout": "li.5"}),
         # the gate poly's end beyond the n diffusion: 0.125, then 0.13
         "extension": ("poly_endcap", trim_end(R.rule("poly_endcap").min - R.grid),
@@ -136,7 +151,8 @@ def test_kit_rule_at_the_limit(csc0, base, run_dir, kind):
     if at is None:
         gds, tag = damage.edit(base, CELL, TAP, run_dir / "gates" / "clean.gds", "ovis_d"), "clean"
         assert rule in ("poly_width", "li1_enc_licon_end", "poly_endcap")
-        assert getattr(R, rule) == R.rule(rule).min, f"{rule} is not drawn at its minimum"
+        drawn = R.devices["gate_length_um"] if rule == "poly_width" else getattr(R, rule)
+        assert drawn == R.rule(rule).min, f"{rule} is not drawn at its minimum"
     else:
         gds, tag = _damaged(csc0, base, run_dir, kind, at, "at"), f"{kind}_at"
     for deck, res in _decks(gds, run_dir, tag).items():

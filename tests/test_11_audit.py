@@ -33,33 +33,39 @@ def cells(run_dir):
     return {"gds": gds, "built": built, "tap": tap, "fill": fill}
 
 
-def _drops(gds: Path, cell: str) -> list[kdb.Box]:
-    """mcons that are not on a rail: the met1 input trunk drops."""
+def _drops(gds: Path, cell: str, b) -> list[kdb.Box]:
+    """mcons that drop a met1 input trunk onto a gate pad (one each): the
+    mcons inside the pad track, not on a rail or over a diffusion row."""
     ly = kdb.Layout()
     ly.read(str(gds))
     c = ly.cell(cell)
-    rail = R.pitch["rail_width_um"] / 2 * 1000
-    top = R.height * 1000
+    y0, y1 = b.notes["bands"][b.notes["lanes"][0] + 1]
     return [s.bbox() for s in c.shapes(ly.layer(*R.layers["mcon"])).each()
-            if rail < s.bbox().center().y < top - rail]
+            if y0 * 1000 < s.bbox().center().y < y1 * 1000]
+
+
+def _pad_trunks(b) -> list[tuple]:
+    """(columns) of each met1 trunk over the pads, from the generator's plan."""
+    return [cols for net, pieces in b.notes["routes"].items()
+            for kind, _, _, _, cols in pieces if kind == "padlane"]
 
 
 def test_real_cells_have_no_landing_without_cut(cells):
-    """No false error on any real cell; the x2/x4 input drops (one mcon each)
-    are the only single contacts, and the pads under a trunk of another net
-    are incidental overlaps, not landings."""
+    """No false error on any real cell; the input drops onto the pads (one
+    mcon each) are the only single contacts (a met1 trunk over a diffusion
+    row lands on each contact with two), and a trunk crossing another net's
+    pad crosses it."""
     gds = cells["gds"]
     for name in (X1, "ovis_tap_1", "ovis_fill_1"):
         a = audit(gds, name)
         assert not a.errors and not a.singles, f"{name}: {a.summary()}"
     for d in (2, 4):
-        name = cells["built"][d].name
-        a = audit(gds, name)
-        drops = _drops(gds, name)
-        assert not a.errors, f"{name}: {a.summary()}"
-        assert len(a.singles) == len(drops) > 0, f"{name}: {len(drops)} drops, {a.summary()}"
+        b = cells["built"][d]
+        a = audit(gds, b.name)
+        drops = _drops(gds, b.name, b)
+        assert not a.errors, f"{b.name}: {a.summary()}"
+        assert len(a.singles) == len(drops) > 0, f"{b.name}: {len(drops)} drops, {a.summary()}"
         assert all(s.startswith("mcon junction") and s.endswith(": 1 mcon") for s in a.singles), a.singles
-        assert a.incidental, f"{name}: expected pads clipped by a trunk of another net"
 
 
 # ------------------------------------------------------------ licon on poly
@@ -79,7 +85,8 @@ def test_poly_licon(cells, run_dir, keep, singles, errors):
     a = audit(gds, X1)
     assert (len(a.singles), len(a.errors)) == (singles, errors), a.summary()
     msgs = a.singles + a.errors
-    assert msgs[0].startswith("poly node at (0.750,"), msgs
+    x = (b.pins["C0"][0][1][0] + b.pins["C0"][0][1][2]) / 2
+    assert msgs[0].startswith(f"poly node at ({x:.3f},"), msgs
 
 
 # ------------------------------------------------------------ rail mcons
@@ -106,10 +113,13 @@ def test_rail_mcons(cells, run_dir, keep, singles, errors):
 def test_every_drop_removed_is_an_error(cells, run_dir, d):
     """Each met1 input trunk drop of x2/x4 removed in turn: an error at that
     landing, except where the trunk runs straight over the pad (a pure
-    crossing, only in the middle of a three-column trunk), which LVS catches."""
-    name = cells["built"][d].name
+    crossing: a pad inside the trunk's span, not at its ends), which LVS
+    catches."""
+    b = cells["built"][d]
+    name = b.name
     crossings = []
-    for k, box in enumerate(_drops(cells["gds"], name)):
+    drops = _drops(cells["gds"], name, b)
+    for k, box in enumerate(drops):
         win = tuple(v / 1000 for v in (box.left, box.bottom, box.right, box.top))
         gds, n = damage.remove_shapes(cells["gds"], name, TAP, "mcon", win,
                                       run_dir / "audit" / f"drop{d}_{k}.gds", "ovis_d")
@@ -121,14 +131,15 @@ def test_every_drop_removed_is_an_error(cells, run_dir, d):
                 f"mcon landing at ({c.x / 1000:.3f}, "), a.errors
         else:
             crossings.append((gds, c))
-    drops = len(_drops(cells["gds"], name))
-    # x2: all 6 drops are landings; x4: 8 of 9, its middle C-trunk column crosses.
-    assert len(crossings) == {2: 0, 4: 1}[d], crossings
+    # the plan says which drops sit inside their trunk's span
+    gates = [i for i, (kind, _) in enumerate(b.notes["columns"]) if kind == "G"]
+    inner = sum(1 for cols in _pad_trunks(b) for c in cols[1:-1] if c in gates)
+    assert len(crossings) == inner, (len(crossings), inner)
     for gds, c in crossings:
         net = magic.extract_lvs(gds, name, run_dir / "audit" / f"crossing{d}_ext")
         res = lvs.lvs(net, name, [CDL / f"{name}.cdl"], name, run_dir / "audit" / f"crossing{d}_lvs")
         assert not res.match, f"LVS matched {name} with the drop at {c} gone"
-    assert drops > 0
+    assert drops
 
 
 # ------------------------------------------------------------ geometric gates
@@ -143,11 +154,12 @@ def test_overlap_that_can_hold_a_cut(cells, run_dir, overlap, errors):
     size (0.17) is a landing without a cut; 0.165 cannot hold an mcon."""
     pad = _pad_window(cells["built"][1])
     a = _x1_with(cells, run_dir, f"cap_{overlap}",
-                 [("met1", (pad[0] - 0.2, pad[3] - overlap, pad[2] + 0.2, pad[3] + 0.3))])
+                 [("met1", (pad[0] - 0.05, pad[3] - overlap, pad[2] + 0.05, pad[3] + 0.3))])
     assert len(a.errors) == errors, a.summary()
     assert len(a.incidental) == 1 - errors, a.incidental
     if errors:
-        assert a.errors[0] == f"mcon landing at (0.750, {pad[3] - overlap / 2:.3f}): no mcon (0.170 x {overlap:.3f} um)"
+        x = (pad[0] + pad[2]) / 2
+        assert a.errors[0] == f"mcon landing at ({x:.3f}, {pad[3] - overlap / 2:.3f}): no mcon (0.170 x {overlap:.3f} um)"
 
 
 def _strap(y0, y1, vias=()):

@@ -5,3 +5,13 @@ every run; no release is cut while it holds a row.
 
 | figure | target | measured | where |
 | --- | --- | --- | --- |
+| width of ovis_csc0_1 | 4 sites (bound) | 5 sites | reports/widths.md |
+| width of ovis_csc0_2 | 7 sites (bound) | 8 sites | reports/widths.md |
+| width of ovis_csc0_4 | 10 sites (bound) | 11 sites | reports/widths.md |
+| width of ovis_xgate_1 | 4 sites (bound) | 5 sites | reports/widths.md |
+| width of ovis_xgate_2 | 7 sites (bound) | 8 sites | reports/widths.md |
+| width of ovis_xgate_4 | 11 sites (bound) | 12 sites | reports/widths.md |
+| width of ovis_xgatec_1 | 4 sites (bound) | 5 sites | reports/widths.md |
+| width of ovis_xgatec_2 | 7 sites (bound) | 8 sites | reports/widths.md |
+| width of ovis_xgatec_4 | 11 sites (bound) | 12 sites | reports/widths.md |
+

@@ -1,13 +1,16 @@
 # OVIS — branch-based standard cells for SKY130
 
 OVIS generates standard cells for the SkyWater SKY130 process (`sky130A`)
-from branch descriptions, in Python on [gdstk](https://pypi.org/project/gdstk/).
-A branch-based (BBL) cell is parallel branches of series transistors
-between a rail and the output; the generator places them in two diffusion
-strips on a 16-track (5.44 um) bit pitch, joins them with a small channel
-router on li1 and met1, and signs each cell off with the kit's own decks
-and open tools: Magic and KLayout DRC, Magic extraction + Netgen LVS,
-ngspice characterization on the extracted netlist, OpenROAD place and route.
+from descriptions, in Python on [gdstk](https://pypi.org/project/gdstk/).
+A cell is an ordered list of stages, each a pull-up and a pull-down
+series-parallel network between the rails and a node; a branch-based (BBL)
+stage is the special case of parallel branches of series transistors. The
+generator places both networks of every stage on a common Euler path in two
+diffusion strips on a 16-track (5.44 um) bit pitch, joins them with a
+channel router on li1 and met1, compacts the columns under the rule table,
+and signs each cell off with the kit's own decks and open tools: Magic and
+KLayout DRC, Magic extraction + Netgen LVS, ngspice characterization on the
+extracted netlist, OpenROAD place and route.
 
 ## The two commands
 
@@ -46,37 +49,98 @@ text differs.
 | --- | --- |
 | `ovis/tech/sky130a.toml` | the one rule table: kit rule names, minimum and relaxed values, the pitch plan, layers |
 | `ovis/tech/corners.toml` | characterization corners |
-| `ovis/cells/*.toml` | cell descriptions (data): branches, widths, function, never-happening inputs |
-| `ovis/description.py` | reads and checks descriptions |
-| `ovis/rules.py` | rule lookup; relaxed values unless a cell must fall back to the minimum |
+| `ovis/cells/*.toml` | cell descriptions (data): stages of series-parallel networks, widths, function, never-happening inputs, drives |
+| `ovis/description.py` | reads and checks descriptions (structure, complementary stages, function or flop behaviour, switch by switch) |
+| `ovis/rules.py` | the rule table's minimum and relaxed values |
 | `ovis/devices.py` | contacted diffusion, poly heads, taps |
-| `ovis/placement.py` | branches into two strips with a common gate order |
-| `ovis/routing.py` | the channel router (li1 trunks and links, met1 input trunks) |
+| `ovis/placement.py` | fingers, and a common Euler path of both networks of each stage (fewest diffusion breaks) |
+| `ovis/routing.py` | the channel router: li1 lanes, stubs and links, met1 over the rows and over the pads |
+| `ovis/compaction.py` | column x positions from the rules, relaxed or minimum per instance; the width lower bound |
 | `ovis/generator.py` | the numbered steps from description to GDS |
+| `ovis/widths.py` | cell widths against their bound, and the rows they owe FIGURES_NOT_MET.md |
+| `ovis/tech/kit_compare.toml` | which kit cell each cell is compared with, and the pairing of their pins |
 | `ovis/tech/signoff.toml` | the one sign-off spec: STA corners with their Liberty and RC pairs, clock, I/O delays, slew, load, derates, limits |
 | `ovis/views/` | LEF writer, reader and check against the GDS; Liberty writer, reader, compare and lint; Verilog writer |
 | `ovis/characterize.py` | ngspice characterization of the extracted cells into Liberty tables |
-| `ovis/signoff/` | Magic, KLayout, Netgen, ngspice, OpenROAD, OpenRCX, OpenSTA wrappers; `rulecheck.py` (our own rule checks: npc, implant enclosures, vertical plan, prBoundary); `audit.py` (contacts); `spec.py` (SDC from the spec, read-back compare); `bench.py` (the independent re-simulation bench) |
+| `ovis/signoff/` | Magic, KLayout, Netgen, ngspice, OpenROAD, OpenRCX, OpenSTA wrappers; `rulecheck.py` (our own rule checks: npc, implant enclosures, vertical plan, prBoundary); `audit.py` (contacts); `relaxed.py` (share of rule instances drawn at relaxed, measured on the GDS); `spec.py` (SDC from the spec, read-back compare) |
+| `ovis/bench/` | the independent re-simulation bench |
 | `ovis/publish.py` | `make views`: refresh of the committed views and reports |
 | `cdl/` | hand-written schematics, one per cell (never derived from layout) |
 | `views/` | committed LEF, Liberty and Verilog |
-| `reports/` | committed short reports (contacts, datasheet, comparison with the kit) |
+| `reports/` | committed short reports: contacts, widths, relaxed share, a datasheet per cell, comparison with the kit |
 | `tests/cases/` | inputs the project wrote for its tests |
 | `.ci/run`, `.ci/tools.sh` | CI entry: installs what is missing, checks tool versions, runs `make test` |
 | `FIGURES_NOT_MET.md` | the one list of figures not yet met; CI prints it |
 
 ## Cells
 
-| cell | what |
+Each logic cell at drives 1, 2 and 4 (`ovis_<cell>_<drive>`), all on the one
+16-track pitch, drawn by the generator with no hand layout:
+
+| cell | what (Neve et al., TVLSI 2004) |
 | --- | --- |
-| `ovis_csc0_1` | CS-C0, one-stage BBL carry select: `Y = !(C0 \| (C1 & CIN))` |
+| `ovis_csc0_{1,2,4}` | CS-C0, one-stage BBL carry select (Fig. 2(a)): `Y = !(C0 \| (C1 & CIN))` |
+| `ovis_xgate_{1,2,4}` | X-gate, the OAI21 form of CS-C0 (Fig. 2(b)): `Y = !(C1 & (C0 \| CIN))`; its pull-down shares a node between the series C1 device and the parallel C0 \|\| CIN pair |
+| `ovis_xgatec_{1,2,4}` | complementary X-gate, the AOI21 that ends the FA+X-BBL lookahead (Fig. 10): `Y = !(G \| (P & CI))`; pins named for that role: a generate term G, a propagate term P and the carry CI it lets through |
 | `ovis_tap_1` | nwell to VPWR, substrate to VGND |
 | `ovis_fill_1` | one-site filler: rails, nwell, implants |
 
 **Never-happening input:** CS-C0 assumes C0=1 with C1=0 never occurs (a carry
 with carry-in 0 implies one with carry-in 1). With it both networks conduct.
 Test vectors exclude it, the Verilog model gives X for it, and the
-datasheet (`reports/datasheet_csc0.md`) states it.
+datasheet (`reports/datasheet_csc0.md`) states it. The X-gate equals CS-C0 on
+every legal vector and is a complete OAI21 on every vector, so its model and
+Liberty need no exclusion; the complementary X-gate has no never-happening
+pair (G=1 does not imply P=1). Their datasheets say so.
+
+### Descriptions
+
+A description is data (`ovis/cells/*.toml`): `[cell]` gives the name,
+inputs, output(s), function (Liberty syntax), never-happening inputs and
+drives; each `[[stage]]` gives its output node and its `pullup` and
+`pulldown` networks as nested `{ series = [...] }` (rail side first) and
+`{ parallel = [...] }` of devices `{ gate = "C1", w = 1.00 }` (W in um at
+drive 1). A gate is an input or an earlier stage's output. A stage may say
+`branch_based = true` (checked: no node shared between branches) or
+`clocked = true` (may float); a flop names its `clock` and its
+`[cell.next_state]`. The parser checks that every other stage is
+complementary on every legal vector and that the stages compute the
+function (or, for a flop, take and hold the next state over a clock cycle),
+and names the file, stage and vector of any error. The older form
+(`[[pullup]]` / `[[pulldown]]` branch lists) still reads as one branch-based
+stage. `tests/cases/descriptions/mirror_fa.toml` (the 28-transistor mirror
+adder, four stages) and `tspc_dff.toml` (a TSPC flop) are parse-only cases.
+
+### The generator
+
+In numbered steps (`ovis/generator.py`): (1) load the description; (2)
+fingers: at drive d a stage whose widest device exceeds its diffusion window
+is drawn as nf parallel copies of both networks (the hand CDL follows the
+same convention), then every common Euler path of the two networks with the
+fewest diffusion breaks (a bounded, deterministic search) — stages left to
+right, sharing a rail region where one ends and the next begins; (3) route
+each placement for each split of the channel into li1 lanes (relaxed, then
+minimum li1 width and spacing); (4) compact: each gate pitch is the largest
+need of the rows' slots (contacted, shared, broken), the poly heads and any
+routing link; (5) keep the narrowest, then least met1, fewest links, relaxed
+lanes, shortest wire; (6) draw devices, contacts, poly heads, routes, rails,
+wells, implants, npc, pins. Rules are relaxed wherever that costs no site:
+the compactor lowers single rule instances to their minimum only while the
+cell is wider than at all-minimum, and a contact takes the minimum end
+enclosure only where two licons would not fit otherwise; each lowered
+instance is listed by place in `reports/contacts.md`.
+`ovis/signoff/relaxed.py` measures the drawn GDS (not the generator's log)
+and `reports/widths.md` gives per cell the share of rule instances at
+relaxed.
+
+**Widths.** Each cell takes whole sites; `reports/widths.md` puts its width
+beside a lower bound computed from the rule table and its placement (every
+rule at minimum; devices, contacts and diffusion ends only — no poly heads or
+routing links). Every cell today is one site above its bound, and each is a
+row of `FIGURES_NOT_MET.md` (a test keeps the list and the build equal). What
+the bound leaves out is what costs the site: a row of poly heads at the pad
+height (head pitch 0.48 um against a contacted pitch of 0.43 um) and the li1
+link of the output through the pad track.
 
 ## Rule coverage
 
@@ -164,10 +228,16 @@ capacitance, leakage per state — at an interior (off-grid) point and two grid
 corners, against the WORST of the sensitizing states (timing within 5% or
 2 ps; energy, capacitance and leakage within 10% or the floors stated in
 `ovis/bench/check.py`), and re-derives every number in `reports/`.
-`reports/compare_kit.md` compares CS-C0 with the kit's a21oi_1 (the same AOI21
-shape) and o21ai_1, both by the kit's Liberty and by the bench on the kit
-cells extracted with the same Magic R+C recipe as ours (the kit's tt Liberty
-is about 18-20% faster on rising outputs than that bench says).
+`reports/compare_kit.md` puts every cell and drive beside the kit cell of
+the same shape and drive (`ovis/tech/kit_compare.toml`: CS-C0 and the
+complementary X-gate beside a21oi, the X-gate beside o21ai). The point is tt,
+input slew 50 ps, and the kit cell's FO4 load (4 x its largest input-pin
+`capacitance`). Each cell is shown by its Liberty and by the bench on its
+Magic R+C extraction, the kit cells extracted with the same recipe (the kit's
+tt Liberty is about 18-20% faster on rising outputs than that bench says).
+`reports/datasheet_<cell>.md` gives each cell's logic facts, its devices from
+the hand CDL, and its Liberty figures at that load for every drive and
+corner. `tests/test_21_reports.py` re-derives every figure.
 
 ## Sign-off spec
 
