@@ -1,4 +1,4 @@
-# csc0 — datasheet (ovis_csc0_1)
+# csc0 — datasheet (ovis_csc0_1, ovis_csc0_2, ovis_csc0_4)
 
 One-stage BBL carry select, Y = !(C0 | (C1 & CIN))
 
@@ -6,7 +6,7 @@ Function: `Y = !(C0 | (C1 & CIN))`
 
 ## Logic
 
-- **Inputs that never happen:** `C0 & !C1` (C0=1 C1=0 CIN=0, C0=1 C1=0 CIN=1: 2 of 8 vectors). The cell relies on it: with such an input both networks conduct (switch level on cdl/ovis_csc0_1.cdl). Test vectors exclude it, the Verilog model drives X, and the Liberty holds leakage for 6 of 8 input states.
+- **Inputs that never happen:** `C0 & !C1` (C0=1 C1=0 CIN=0, C0=1 C1=0 CIN=1: 2 of 8 vectors). The cell relies on it: with such an input both networks conduct (switch level on cdl/ovis_csc0_1.cdl, cdl/ovis_csc0_2.cdl, cdl/ovis_csc0_4.cdl). Test vectors exclude it, the Verilog model drives X, and the Liberty holds leakage for 6 of 8 input states.
 - **AOI21 on its legal vectors:** on its 6 legal vectors it computes the kit's a21oi function `Y = (!A1&!B1) | (!A2&!B1)` with pins C0 -> B1, CIN -> A1, C1 -> A2.
 
 ## Devices
@@ -24,42 +24,154 @@ From the hand-written schematics (cdl/), W and L in um.
 | XMN1 | sky130_fd_pr__nfet_01v8 | C1 | pd2 | VGND | 0.65 | 0.15 |
 | XMN2 | sky130_fd_pr__nfet_01v8 | CIN | Y | pd2 | 0.65 | 0.15 |
 
+### ovis_csc0_2
+
+| device | model | gate | drain | source | W | L |
+| --- | --- | --- | --- | --- | --- | --- |
+| XMP0_0 | sky130_fd_pr__pfet_01v8 | C1 | Y | VPWR | 1 | 0.15 |
+| XMP1_0 | sky130_fd_pr__pfet_01v8 | C0 | pu2_0 | VPWR | 1 | 0.15 |
+| XMP2_0 | sky130_fd_pr__pfet_01v8 | CIN | Y | pu2_0 | 1 | 0.15 |
+| XMN0_0 | sky130_fd_pr__nfet_01v8 | C0 | Y | VGND | 0.65 | 0.15 |
+| XMN1_0 | sky130_fd_pr__nfet_01v8 | C1 | pd2_0 | VGND | 0.65 | 0.15 |
+| XMN2_0 | sky130_fd_pr__nfet_01v8 | CIN | Y | pd2_0 | 0.65 | 0.15 |
+| XMP0_1 | sky130_fd_pr__pfet_01v8 | C1 | Y | VPWR | 1 | 0.15 |
+| XMP1_1 | sky130_fd_pr__pfet_01v8 | C0 | pu2_1 | VPWR | 1 | 0.15 |
+| XMP2_1 | sky130_fd_pr__pfet_01v8 | CIN | Y | pu2_1 | 1 | 0.15 |
+| XMN0_1 | sky130_fd_pr__nfet_01v8 | C0 | Y | VGND | 0.65 | 0.15 |
+| XMN1_1 | sky130_fd_pr__nfet_01v8 | C1 | pd2_1 | VGND | 0.65 | 0.15 |
+| XMN2_1 | sky130_fd_pr__nfet_01v8 | CIN | Y | pd2_1 | 0.65 | 0.15 |
+
+### ovis_csc0_4
+
+| device | model | gate | drain | source | W | L |
+| --- | --- | --- | --- | --- | --- | --- |
+| XMP0_0 | sky130_fd_pr__pfet_01v8 | C1 | Y | VPWR | 1.335 | 0.15 |
+| XMP1_0 | sky130_fd_pr__pfet_01v8 | C0 | pu2_0 | VPWR | 1.335 | 0.15 |
+| XMP2_0 | sky130_fd_pr__pfet_01v8 | CIN | Y | pu2_0 | 1.335 | 0.15 |
+| XMN0_0 | sky130_fd_pr__nfet_01v8 | C0 | Y | VGND | 0.865 | 0.15 |
+| XMN1_0 | sky130_fd_pr__nfet_01v8 | C1 | pd2_0 | VGND | 0.865 | 0.15 |
+| XMN2_0 | sky130_fd_pr__nfet_01v8 | CIN | Y | pd2_0 | 0.865 | 0.15 |
+| XMP0_1 | sky130_fd_pr__pfet_01v8 | C1 | Y | VPWR | 1.335 | 0.15 |
+| XMP1_1 | sky130_fd_pr__pfet_01v8 | C0 | pu2_1 | VPWR | 1.335 | 0.15 |
+| XMP2_1 | sky130_fd_pr__pfet_01v8 | CIN | Y | pu2_1 | 1.335 | 0.15 |
+| XMN0_1 | sky130_fd_pr__nfet_01v8 | C0 | Y | VGND | 0.865 | 0.15 |
+| XMN1_1 | sky130_fd_pr__nfet_01v8 | C1 | pd2_1 | VGND | 0.865 | 0.15 |
+| XMN2_1 | sky130_fd_pr__nfet_01v8 | CIN | Y | pd2_1 | 0.865 | 0.15 |
+| XMP0_2 | sky130_fd_pr__pfet_01v8 | C1 | Y | VPWR | 1.335 | 0.15 |
+| XMP1_2 | sky130_fd_pr__pfet_01v8 | C0 | pu2_2 | VPWR | 1.335 | 0.15 |
+| XMP2_2 | sky130_fd_pr__pfet_01v8 | CIN | Y | pu2_2 | 1.335 | 0.15 |
+| XMN0_2 | sky130_fd_pr__nfet_01v8 | C0 | Y | VGND | 0.865 | 0.15 |
+| XMN1_2 | sky130_fd_pr__nfet_01v8 | C1 | pd2_2 | VGND | 0.865 | 0.15 |
+| XMN2_2 | sky130_fd_pr__nfet_01v8 | CIN | Y | pd2_2 | 0.865 | 0.15 |
+
 ## Figures
 
 From our Liberty at input slew 0.05 ns and, for each drive, the load of the kit comparison (reports/compare_kit.md): the FO4 load of the kit cell of that drive (4 x the largest `capacitance` of its input pins, kit tt_025C_1v80 Liberty), the same load at every corner. Leakage: cell_leakage_power, the average over the legal input states. Energy: internal energy of an output rise plus a fall on the worst arc, plus the load's C*VDD^2.
 
 ### ovis_csc0_1 at tt_025C_1v80
 
-Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 15.0144 um^2, leakage 0.3731 nW, energy per output rise + fall 0.04605 pJ.
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 0.3731 nW, energy per output rise + fall 0.04608 pJ.
 
-Worst over the arcs: cell_rise 0.1957 ns, cell_fall 0.0994 ns, rise_transition 0.2236 ns, fall_transition 0.0957 ns.
+Worst over the arcs: cell_rise 0.1959 ns, cell_fall 0.0994 ns, rise_transition 0.2241 ns, fall_transition 0.0958 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.1957 | 0.0729 | 0.2236 | 0.0628 |
-| Y<-C1 | 0.1112 | 0.0994 | 0.1222 | 0.0957 |
-| Y<-CIN | 0.1807 | 0.0962 | 0.2236 | 0.0956 |
+| Y<-C0 | 0.1959 | 0.0729 | 0.2241 | 0.0627 |
+| Y<-C1 | 0.1112 | 0.0994 | 0.1223 | 0.0958 |
+| Y<-CIN | 0.1811 | 0.0964 | 0.2240 | 0.0957 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.003050 | 0.003050 | 0.003049 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.002992 | 0.003005 | 0.002979 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.003328 | 0.003329 | 0.003327 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.003094 | 0.003095 | 0.003092 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.003017 | 0.003034 | 0.003000 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.003410 | 0.003413 | 0.003407 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_1 at ss_100C_1v60
 
-Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 15.0144 um^2, leakage 2.21 nW, energy per output rise + fall 0.03734 pJ.
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 2.209 nW, energy per output rise + fall 0.03736 pJ.
 
-Worst over the arcs: cell_rise 0.2538 ns, cell_fall 0.1549 ns, rise_transition 0.2916 ns, fall_transition 0.1564 ns.
+Worst over the arcs: cell_rise 0.2539 ns, cell_fall 0.1549 ns, rise_transition 0.2922 ns, fall_transition 0.1566 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2538 | 0.1031 | 0.2916 | 0.0956 |
-| Y<-C1 | 0.1368 | 0.1549 | 0.1538 | 0.1564 |
-| Y<-CIN | 0.2332 | 0.1483 | 0.2915 | 0.1564 |
+| Y<-C0 | 0.2539 | 0.1031 | 0.2922 | 0.0955 |
+| Y<-C1 | 0.1369 | 0.1549 | 0.1540 | 0.1566 |
+| Y<-CIN | 0.2338 | 0.1486 | 0.2922 | 0.1566 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.003008 | 0.003013 | 0.003003 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.002946 | 0.002961 | 0.002930 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.003283 | 0.003288 | 0.003277 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.003059 | 0.003058 | 0.003060 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.002980 | 0.002992 | 0.002967 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.003369 | 0.003373 | 0.003366 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+
+### ovis_csc0_2 at tt_025C_1v80
+
+Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 0.7462 nW, energy per output rise + fall 0.09372 pJ.
+
+Worst over the arcs: cell_rise 0.1994 ns, cell_fall 0.1057 ns, rise_transition 0.2318 ns, fall_transition 0.1034 ns.
+
+| arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
+| --- | --- | --- | --- | --- |
+| Y<-C0 | 0.1994 | 0.0739 | 0.2316 | 0.0650 |
+| Y<-C1 | 0.1224 | 0.1057 | 0.1387 | 0.1034 |
+| Y<-CIN | 0.1869 | 0.1019 | 0.2318 | 0.1031 |
+
+| pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
+| --- | --- | --- | --- | --- |
+| C0 | 0.006931 | 0.006928 | 0.006933 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.006311 | 0.006337 | 0.006285 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.007630 | 0.007651 | 0.007608 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+
+### ovis_csc0_2 at ss_100C_1v60
+
+Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 4.418 nW, energy per output rise + fall 0.07578 pJ.
+
+Worst over the arcs: cell_rise 0.2578 ns, cell_fall 0.1634 ns, rise_transition 0.3009 ns, fall_transition 0.1662 ns.
+
+| arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
+| --- | --- | --- | --- | --- |
+| Y<-C0 | 0.2578 | 0.1044 | 0.3006 | 0.0985 |
+| Y<-C1 | 0.1490 | 0.1634 | 0.1717 | 0.1662 |
+| Y<-CIN | 0.2407 | 0.1560 | 0.3009 | 0.1661 |
+
+| pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
+| --- | --- | --- | --- | --- |
+| C0 | 0.006851 | 0.006852 | 0.006851 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.006241 | 0.006257 | 0.006225 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.007553 | 0.007563 | 0.007543 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+
+### ovis_csc0_4 at tt_025C_1v80
+
+Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 27.5264 um^2, leakage 1.231 nW, energy per output rise + fall 0.17808 pJ.
+
+Worst over the arcs: cell_rise 0.1927 ns, cell_fall 0.0972 ns, rise_transition 0.2251 ns, fall_transition 0.0921 ns.
+
+| arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
+| --- | --- | --- | --- | --- |
+| Y<-C0 | 0.1927 | 0.0720 | 0.2251 | 0.0613 |
+| Y<-C1 | 0.1146 | 0.0972 | 0.1317 | 0.0921 |
+| Y<-CIN | 0.1785 | 0.0920 | 0.2250 | 0.0907 |
+
+| pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
+| --- | --- | --- | --- | --- |
+| C0 | 0.013241 | 0.013244 | 0.013239 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.013017 | 0.013090 | 0.012944 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.013345 | 0.013363 | 0.013328 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+
+### ovis_csc0_4 at ss_100C_1v60
+
+Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 27.5264 um^2, leakage 6.698 nW, energy per output rise + fall 0.14387 pJ.
+
+Worst over the arcs: cell_rise 0.2468 ns, cell_fall 0.1489 ns, rise_transition 0.2887 ns, fall_transition 0.1473 ns.
+
+| arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
+| --- | --- | --- | --- | --- |
+| Y<-C0 | 0.2468 | 0.0997 | 0.2887 | 0.0913 |
+| Y<-C1 | 0.1388 | 0.1489 | 0.1613 | 0.1473 |
+| Y<-CIN | 0.2277 | 0.1387 | 0.2885 | 0.1458 |
+
+| pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
+| --- | --- | --- | --- | --- |
+| C0 | 0.013087 | 0.013095 | 0.013080 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.012881 | 0.012932 | 0.012831 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.013185 | 0.013202 | 0.013169 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |

@@ -1,0 +1,18 @@
+# Cell widths
+
+Width in sites (0.46 um) beside the lower bound the generator computes from the rule table
+and the cell's placement (every rule at minimum; devices, contacts and diffusion ends only).
+Share at relaxed: the share of rule instances drawn at the rule's relaxed value or above,
+measured on the drawn GDS by ovis/signoff/relaxed.py.
+
+| cell | sites | bound | over | links | li1 lanes n+p | met1 pieces | instances lowered | share at relaxed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ovis_csc0_1 | 5 | 4 | 1 | 1 | 0+1 | 0 | 5 | 0.930 |
+| ovis_csc0_2 | 8 | 7 | 1 | 1 | 2+1 | 1 | 16 | 0.897 |
+| ovis_csc0_4 | 11 | 10 | 1 | 1 | 2+1 | 2 | 20 | 0.888 |
+| ovis_xgate_1 | 5 | 4 | 1 | 1 | 0+1 | 1 | 6 | 0.940 |
+| ovis_xgate_2 | 8 | 7 | 1 | 1 | 2+1 | 3 | 18 | 0.910 |
+| ovis_xgate_4 | 12 | 11 | 1 | 1 | 1+1 | 6 | 24 | 0.894 |
+| ovis_xgatec_1 | 5 | 4 | 1 | 1 | 0+1 | 1 | 5 | 0.938 |
+| ovis_xgatec_2 | 8 | 7 | 1 | 1 | 2+1 | 3 | 16 | 0.913 |
+| ovis_xgatec_4 | 12 | 11 | 1 | 1 | 1+2 | 5 | 20 | 0.916 |
