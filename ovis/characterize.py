@@ -58,6 +58,7 @@ SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 LOADS = (0.0005, 0.00116639, 0.00272092, 0.0063473, 0.0148068, 0.034541, 0.0805764)
 
 DELAY_PCT = 50.0
+OPTIONS = "gmin=1e-15 chgtol=1e-18 trtol=3"
 UNITS_PER_RUN = 7        # cell instances per ngspice deck (one slew row of a table)
 SLEW_LOW_PCT, SLEW_HIGH_PCT = 20.0, 80.0
 SLEW_DERATE = 1.0
@@ -66,7 +67,12 @@ CAP_POINT = (3, 3)
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 START_NS = 0.1        # first edge; the transient begins at the DC point
-SETTLE_NS = 20.0      # after a ramp ends, long enough for the slowest output to settle
+# After a ramp ends: long enough for the slowest output to settle. The x4
+# cells then still draw a slow tail from VPWR (internal nodes settling, some
+# 20 nW for ~10 ns), so an edge's energy grows with its window by about 1%;
+# the window is the length the independent bench uses (ramp + 12 ns), whose
+# check on every probe is that the output has settled by then.
+SETTLE_NS = 12.0
 
 
 @dataclass
@@ -181,7 +187,7 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
              # 0.5 fF load's whole charge, so the step control ignored the
              # fast small-load edges; with trtol=3 and a 1 ps-step reference
              # every delay and slew agreed within 2%, at half the steps of tmax=20p.
-             ".option gmin=1e-15 chgtol=1e-18 trtol=3",
+             f".option {OPTIONS}",
              f"vhi vhi 0 {vdd:g}"]
     units: list[tuple[list[str], list[str]]] = []   # (netlist lines, .meas lines) per instance
     vin = lambda lv: f"{lv * vdd / 100:.6g}"  # noqa: E731

@@ -136,13 +136,15 @@ def choose(cell: Cell, drive: int, r: Rules) -> Choice:
             try:
                 plan = routing.plan(cell, pl, g)
             except FitError as err:
-                errors.append(str(err))
+                errors.append((getattr(err, "depth", 0), len(errors), str(err)))
                 continue
             c = Choice(pl, plan, compaction.compact_sites(pl, plan, r), ys, compaction.bound(pl, g, r))
             if best is None or c.cost() < best.cost():
                 best = c
     if best is None:
-        raise FitError(f"{cell.lib_name(drive)}: {errors[-1] if errors else 'no lane split fits the channel'}")
+        # the split where the router got furthest names the net that stopped it
+        why = max(errors)[2] if errors else "no lane split fits the channel"
+        raise FitError(f"{cell.lib_name(drive)}: {why}")
     best.columns = compaction.compact(best.placement, best.plan, r)
     return best
 

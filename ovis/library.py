@@ -85,13 +85,19 @@ def characterize_all(gds: Path, out: Path) -> dict[str, Path]:
     areas = {b.name: round(b.width * b.height, 4) for _, _, b in logic_cells()}
     others = {b.name: round(b.width * b.height, 4) for c, _, b in cells() if c.kind != "logic"}
 
-    def one(corner: str) -> Path:
-        chars = [characterize(c, d, nets[b.name], corner, out / "char" / corner / b.name)
-                 for c, d, b in logic_cells()]
-        return write_liberty(out / "views", corner, chars, areas, taps=others)
+    # every (corner, cell) is its own job: OVIS_JOBS of them at a time
+    jobs_list = [(corner, c, d, b) for corner in corners() for c, d, b in logic_cells()]
+
+    def one(job):
+        corner, c, d, b = job
+        return characterize(c, d, nets[b.name], corner, out / "char" / corner / b.name)
 
     with ThreadPoolExecutor(jobs()) as pool:
-        libs = dict(zip(corners(), pool.map(one, corners())))
+        chars = list(pool.map(one, jobs_list))
+    libs = {}
+    for corner in corners():
+        mine = [ch for (k, *_), ch in zip(jobs_list, chars) if k == corner]
+        libs[corner] = write_liberty(out / "views", corner, mine, areas, taps=others)
     return libs
 
 
@@ -137,7 +143,8 @@ def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
         libs = liberty if liberty is not None else characterize_all(gds, out)
         libs = {k: _staged(v, stage_views) for k, v in libs.items()}
         tt = read_liberty(libs[VERILOG_CORNER])
-        write_verilog(stage_views, [c for c, _, _ in logic_cells()], tt,
+        described = list({c.name: c for c, _, _ in logic_cells()}.values())
+        write_verilog(stage_views, described, tt,
                       taps=[c for c in all_cells() if c.kind != "logic"])
         logic = [(c, d) for c, d, _ in logic_cells()]
         for name in dict.fromkeys(c.name for c, _ in logic):

@@ -267,10 +267,12 @@ def plan(cell: Cell, pl: Placement, g: Grid, budget: int = MAX_STATES) -> Plan:
     nets = [n for n in nets if opts[n] != [[]]]
     best: list = [None]
     states = [0]
+    deepest = [0]
     chosen: dict = {}
 
     def rec(k: int, wide: frozenset):
         states[0] += 1
+        deepest[0] = max(deepest[0], k)
         if states[0] > budget:
             return
         if best[0] is not None and len(wide) > best[0].cost()[0]:
@@ -317,9 +319,12 @@ def plan(cell: Cell, pl: Placement, g: Grid, budget: int = MAX_STATES) -> Plan:
 
     rec(0, frozenset())
     if best[0] is None:
-        stuck = nets[0] if nets else "?"
-        raise FitError(f"router: no route for net {stuck} (or a net after it) in {g.n_lanes}+{g.p_lanes} "
-                       f"li1 lanes and met1 within {budget} states")
+        stuck = nets[min(deepest[0], len(nets) - 1)]
+        err = FitError(f"router: net {stuck} finds no route once {', '.join(nets[:deepest[0]]) or 'nothing'} "
+                       f"{'is' if deepest[0] == 1 else 'are'} routed ({g.n_lanes}+{g.p_lanes} li1 lanes, "
+                       f"{g.pad_lanes} met1 over the pads, {budget} states)")
+        err.depth = deepest[0]
+        raise err
     return best[0]
 
 

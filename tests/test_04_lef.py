@@ -29,10 +29,14 @@ def test_moved_pin_is_caught(library, run_dir):
     old = "RECT " + " ".join(f"{v:.3f}" for v in pin) + " ;"
     moved = (pin[0] + 0.5, pin[1], pin[2] + 0.5, pin[3])
     new = "RECT " + " ".join(f"{v:.3f}" for v in moved) + " ;"
-    assert text.count(old) == 1, old
+    # the same rectangle may stand in other macros: edit it in ovis_csc0_1's CIN pin only
+    start = text.index("MACRO ovis_csc0_1\n")
+    start = text.index("PIN CIN", start)
+    assert text.find(old, start) < text.index("END CIN", start), old
+    text = text[:start] + text[start:].replace(old, new, 1)
     bad = run_dir / "dmg" / "moved_pin.lef"
     bad.parent.mkdir(parents=True, exist_ok=True)
-    bad.write_text(text.replace(old, new))
+    bad.write_text(text)
     problems = check_lef(bad, library["gds"])
     # off its drawn shape, and the GDS pin shape it left is uncovered
     assert len(problems) == 2 and all(p.startswith("ovis_csc0_1 pin CIN li1") for p in problems), problems

@@ -76,3 +76,18 @@ def test_build_reports_one_line_and_writes_nothing(tmp_path):
 def test_every_described_cell_parses():
     for name in ("csc0", "tap", "fill"):
         assert load(name).name == name
+
+
+def test_unroutable_net_is_named():
+    """The X-gate x4 with no li1 lane and no met1 over the pads: its inputs
+    on three gate columns each cannot be joined; the error names the net the
+    router could not place."""
+    from ovis import placement, routing
+    cell, r = load("xgate"), Rules()
+    pl = placement.candidates(cell, 4, r)[0]
+    with pytest.raises(FitError) as e:
+        routing.plan(cell, pl, routing.grid(pl, cell, 0, 0, pad_lanes=0))
+    msg = str(e.value)
+    assert "\n" not in msg and re.match(r"router: net (\w+) finds no route", msg), msg
+    stuck = re.match(r"router: net (\w+)", msg).group(1)
+    assert stuck in cell.inputs + ("Y",) or stuck.startswith("_"), msg

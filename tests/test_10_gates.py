@@ -194,13 +194,18 @@ def rc_net(base, run_dir):
 
 
 def _flipped_model(run_dir, cell, v: dict) -> Path:
-    """views/ovis.v with Y inverted at the one legal vector v, in the run folder."""
+    """views/ovis.v with Y of the x1 model inverted at the one legal vector v,
+    in the run folder."""
     text = (lib.VIEWS / "ovis.v").read_text()
+    head = f"module {cell.lib_name(1)} "
+    start = text.index(head)
+    end = text.index("endmodule", start)
+    body = text[start:end]
     expr = f"({cell.function})"
     term = " & ".join(p if v[p] else f"!{p}" for p in cell.inputs)
-    assert text.count(expr) == 1, f"{expr} found {text.count(expr)} times in ovis.v"
+    assert text.count(head) == 1 and body.count(expr) == 1, f"{expr} found {body.count(expr)} times in {head}"
     out = run_dir / "gates" / "flipped.v"
-    out.write_text(text.replace(expr, f"(({cell.function}) ^ ({term}))"))
+    out.write_text(text[:start] + body.replace(expr, f"(({cell.function}) ^ ({term}))") + text[end:])
     return out
 
 

@@ -78,7 +78,10 @@ def test_committed_and_fresh_lef_pass(library):
 
 
 def test_every_described_cell_is_a_macro(lef):
-    assert set(read_lef(lef).macros) == {CSC0, TAP, FILL}
+    from ovis.description import all_cells
+    want = {c.lib_name(d) for c in all_cells() for d in c.drives}
+    assert {CSC0, TAP, FILL, "ovis_xgate_4", "ovis_xgatec_2"} <= want
+    assert set(read_lef(lef).macros) == want
 
 
 # ------------------------------------------------------------------ SIZE
@@ -334,6 +337,7 @@ def test_half_nm_gds_still_catches_a_grid_step(library, gds_half_nm, run_dir):
 
 def test_lef_database_grid_coarser_than_its_numbers(library, run_dir):
     lef100 = run_dir / "lef_dbu" / "ovis_100.lef"
+    lef100.parent.mkdir(parents=True, exist_ok=True)
     lef100.write_text(lef_text(database_microns=100))   # a 0.01 um grid: 0.005 steps are off it
     problems = check_lef(lef100, library["gds"])
     assert problems and all("expected a multiple of the LEF DATABASE MICRONS 0.010" in p for p in problems), problems

@@ -517,7 +517,7 @@ def test_build_writes_every_report(run_dir):
     lib.build_all(out, liberty=LIBS)
     made = {p.name for p in (out / "reports").iterdir()}
     names = {c.name for c, _ in _logic()}
-    assert made == {"contacts.md", "compare_kit.md"} | {f"datasheet_{n}.md" for n in names}
+    assert made == {"contacts.md", "compare_kit.md", "widths.md", "relaxed.md"} | {f"datasheet_{n}.md" for n in names}
     for n in sorted(made - {"contacts.md"}):
         assert (out / "reports" / n).read_text() == (lib.REPORTS / n).read_text(), n
 

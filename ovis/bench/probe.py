@@ -32,6 +32,7 @@ SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
 OPTIONS = ".option gmin=1e-16 reltol=1e-4 chgtol=1e-19 abstol=1e-14"
 TRAN = "tran 0.5p {stop:.6g}n 0 {tmax:.6g}p"
 TMAX_PS = 20.0
+PROBES_PER_DECK = 8
 
 THRESHOLD_ATTRS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                    "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
@@ -101,7 +102,8 @@ def _ports(netlist: Path, subckt: str, cell) -> list[str]:
 
 def run_probes(cell, subckt: str, netlist: Path, corner: Corner, th: Thresholds, probes: list[Probe],
                states: list[dict], workdir: Path, name: str) -> Run:
-    """Simulate every probe (both edges) and every DC state in one session."""
+    """Simulate every probe (both edges) and every DC state: the probes a few
+    to a deck, all with one window, the states in a deck of their own."""
     vdd = corner.vdd
     order = _ports(netlist, subckt, cell)
     probes = list(dict.fromkeys(probes))
@@ -111,6 +113,7 @@ def run_probes(cell, subckt: str, netlist: Path, corner: Corner, th: Thresholds,
     stop = T0_NS + 2 * window
     lines = [f"* OVIS bench: {subckt} at {corner.name}", *model_lines(corner),
              f'.include "{Path(netlist).resolve()}"', OPTIONS, f"vhi hi 0 {vdd:g}"]
+    n_head = len(lines)
 
     def inst(tag: str, nets: dict) -> str:
         return f"x{tag} " + " ".join(nets[p] for p in order) + f" {subckt}"
@@ -132,15 +135,26 @@ def run_probes(cell, subckt: str, netlist: Path, corner: Corner, th: Thresholds,
         nets.update({cell.output: f"yl{m}", "VPWR": f"vl{m}", "VPB": f"vl{m}", "VGND": "0", "VNB": "0"})
         lines += [f"vl{m} vl{m} 0 {vdd:g}", inst(f"l{m}", nets)]
         dc.append(f"i(vl{m})")
-    dcv, w = run_deck("\n".join(lines), workdir, name, dc,
-                      tran, TRAN.format(stop=stop, tmax=TMAX_PS))
+    # Probes run PROBES_PER_DECK to a deck (one deck of all steps every probe at
+    # the pace of the fastest edge anywhere); every deck has the same window,
+    # so the split changes no number. The DC states run in a deck of their own.
+    head, body = lines[:n_head], lines[n_head:]
+    per = 4                                   # lines per probe above
+    n_probe = len(probes)
+    probe_lines, state_lines = body[:per * n_probe], body[per * n_probe:]
+    dcv, _ = run_deck("\n".join(head + state_lines), workdir, f"{name}_dc", dc, [], "") if dc else ({}, {})
     out = Run(vdd=vdd, edges={}, leakage={})
     for m, v in enumerate(states):
         # a supply delivering current reads negative
         out.leakage[tuple(v.items())] = -vdd * dcv[f"i(vl{m})"] * 1e9
-    if probes:
+    for k0 in range(0, n_probe, PROBES_PER_DECK):
+        ks = range(k0, min(k0 + PROBES_PER_DECK, n_probe))
+        deck = head + [x for k in ks for x in probe_lines[per * k:per * (k + 1)]]
+        _, w = run_deck("\n".join(deck), workdir, f"{name}_{k0 // PROBES_PER_DECK}", [],
+                        [x for k in ks for x in tran[4 * k:4 * (k + 1)]], TRAN.format(stop=stop, tmax=TMAX_PS))
         t = w["time"] * 1e9
-        for k, p in enumerate(probes):
+        for k in ks:
+            p = probes[k]
             out.edges[p] = tuple(_edge(t, w, k, rising, t0, window, vdd, th)
                                  for rising, t0 in ((True, t_rise), (False, t_fall)))
     return out

@@ -70,108 +70,108 @@ From our Liberty at input slew 0.05 ns and, for each drive, the load of the kit 
 
 ### ovis_csc0_1 at tt_025C_1v80
 
-Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 0.3731 nW, energy per output rise + fall 0.04608 pJ.
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 0.3731 nW, energy per output rise + fall 0.04605 pJ.
 
-Worst over the arcs: cell_rise 0.1959 ns, cell_fall 0.0994 ns, rise_transition 0.2241 ns, fall_transition 0.0958 ns.
+Worst over the arcs: cell_rise 0.1957 ns, cell_fall 0.0994 ns, rise_transition 0.2240 ns, fall_transition 0.0958 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.1959 | 0.0729 | 0.2241 | 0.0627 |
+| Y<-C0 | 0.1957 | 0.0729 | 0.2240 | 0.0627 |
 | Y<-C1 | 0.1112 | 0.0994 | 0.1223 | 0.0958 |
 | Y<-CIN | 0.1811 | 0.0964 | 0.2240 | 0.0957 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.003094 | 0.003095 | 0.003092 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.003017 | 0.003034 | 0.003000 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| C0 | 0.003093 | 0.003094 | 0.003091 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.003017 | 0.003034 | 0.003001 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
 | CIN | 0.003410 | 0.003413 | 0.003407 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_1 at ss_100C_1v60
 
-Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 2.209 nW, energy per output rise + fall 0.03736 pJ.
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 2.209 nW, energy per output rise + fall 0.03730 pJ.
 
-Worst over the arcs: cell_rise 0.2539 ns, cell_fall 0.1549 ns, rise_transition 0.2922 ns, fall_transition 0.1566 ns.
+Worst over the arcs: cell_rise 0.2537 ns, cell_fall 0.1549 ns, rise_transition 0.2922 ns, fall_transition 0.1566 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2539 | 0.1031 | 0.2922 | 0.0955 |
+| Y<-C0 | 0.2537 | 0.1031 | 0.2920 | 0.0955 |
 | Y<-C1 | 0.1369 | 0.1549 | 0.1540 | 0.1566 |
 | Y<-CIN | 0.2338 | 0.1486 | 0.2922 | 0.1566 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.003059 | 0.003058 | 0.003060 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.002980 | 0.002992 | 0.002967 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.003369 | 0.003373 | 0.003366 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.003056 | 0.003054 | 0.003058 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.002978 | 0.002991 | 0.002966 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.003369 | 0.003369 | 0.003370 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_2 at tt_025C_1v80
 
-Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 0.7462 nW, energy per output rise + fall 0.09372 pJ.
+Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 0.7462 nW, energy per output rise + fall 0.09364 pJ.
 
-Worst over the arcs: cell_rise 0.1994 ns, cell_fall 0.1057 ns, rise_transition 0.2318 ns, fall_transition 0.1034 ns.
+Worst over the arcs: cell_rise 0.1993 ns, cell_fall 0.1057 ns, rise_transition 0.2318 ns, fall_transition 0.1034 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.1994 | 0.0739 | 0.2316 | 0.0650 |
+| Y<-C0 | 0.1993 | 0.0739 | 0.2318 | 0.0650 |
 | Y<-C1 | 0.1224 | 0.1057 | 0.1387 | 0.1034 |
 | Y<-CIN | 0.1869 | 0.1019 | 0.2318 | 0.1031 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.006931 | 0.006928 | 0.006933 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.006311 | 0.006337 | 0.006285 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.007630 | 0.007651 | 0.007608 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.006931 | 0.006932 | 0.006931 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.006313 | 0.006345 | 0.006282 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.007626 | 0.007644 | 0.007608 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_2 at ss_100C_1v60
 
-Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 4.418 nW, energy per output rise + fall 0.07578 pJ.
+Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 4.418 nW, energy per output rise + fall 0.07566 pJ.
 
-Worst over the arcs: cell_rise 0.2578 ns, cell_fall 0.1634 ns, rise_transition 0.3009 ns, fall_transition 0.1662 ns.
+Worst over the arcs: cell_rise 0.2577 ns, cell_fall 0.1634 ns, rise_transition 0.3009 ns, fall_transition 0.1662 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2578 | 0.1044 | 0.3006 | 0.0985 |
+| Y<-C0 | 0.2577 | 0.1044 | 0.3006 | 0.0985 |
 | Y<-C1 | 0.1490 | 0.1634 | 0.1717 | 0.1662 |
 | Y<-CIN | 0.2407 | 0.1560 | 0.3009 | 0.1661 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.006851 | 0.006852 | 0.006851 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.006241 | 0.006257 | 0.006225 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.007553 | 0.007563 | 0.007543 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.006850 | 0.006857 | 0.006842 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.006235 | 0.006257 | 0.006214 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.007556 | 0.007569 | 0.007543 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_4 at tt_025C_1v80
 
-Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 27.5264 um^2, leakage 1.231 nW, energy per output rise + fall 0.17808 pJ.
+Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 27.5264 um^2, leakage 1.231 nW, energy per output rise + fall 0.17794 pJ.
 
-Worst over the arcs: cell_rise 0.1927 ns, cell_fall 0.0972 ns, rise_transition 0.2251 ns, fall_transition 0.0921 ns.
+Worst over the arcs: cell_rise 0.1926 ns, cell_fall 0.0972 ns, rise_transition 0.2252 ns, fall_transition 0.0921 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.1927 | 0.0720 | 0.2251 | 0.0613 |
+| Y<-C0 | 0.1926 | 0.0720 | 0.2252 | 0.0613 |
 | Y<-C1 | 0.1146 | 0.0972 | 0.1317 | 0.0921 |
 | Y<-CIN | 0.1785 | 0.0920 | 0.2250 | 0.0907 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.013241 | 0.013244 | 0.013239 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.013017 | 0.013090 | 0.012944 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.013345 | 0.013363 | 0.013328 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.013236 | 0.013240 | 0.013233 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.013015 | 0.013090 | 0.012939 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.013347 | 0.013363 | 0.013331 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_4 at ss_100C_1v60
 
-Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 27.5264 um^2, leakage 6.698 nW, energy per output rise + fall 0.14387 pJ.
+Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 27.5264 um^2, leakage 6.698 nW, energy per output rise + fall 0.14365 pJ.
 
-Worst over the arcs: cell_rise 0.2468 ns, cell_fall 0.1489 ns, rise_transition 0.2887 ns, fall_transition 0.1473 ns.
+Worst over the arcs: cell_rise 0.2467 ns, cell_fall 0.1489 ns, rise_transition 0.2887 ns, fall_transition 0.1473 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2468 | 0.0997 | 0.2887 | 0.0913 |
+| Y<-C0 | 0.2467 | 0.0997 | 0.2887 | 0.0913 |
 | Y<-C1 | 0.1388 | 0.1489 | 0.1613 | 0.1473 |
 | Y<-CIN | 0.2277 | 0.1387 | 0.2885 | 0.1458 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.013087 | 0.013095 | 0.013080 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.012881 | 0.012932 | 0.012831 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| C0 | 0.013084 | 0.013088 | 0.013079 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.012871 | 0.012918 | 0.012825 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
 | CIN | 0.013185 | 0.013202 | 0.013169 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |

@@ -70,108 +70,108 @@ From our Liberty at input slew 0.05 ns and, for each drive, the load of the kit 
 
 ### ovis_xgatec_1 at tt_025C_1v80
 
-Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 0.2097 nW, energy per output rise + fall 0.05233 pJ.
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 0.2097 nW, energy per output rise + fall 0.05224 pJ.
 
-Worst over the arcs: cell_rise 0.2312 ns, cell_fall 0.1004 ns, rise_transition 0.2543 ns, fall_transition 0.0956 ns.
+Worst over the arcs: cell_rise 0.2309 ns, cell_fall 0.1004 ns, rise_transition 0.2543 ns, fall_transition 0.0956 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
 | Y<-CI | 0.1789 | 0.0962 | 0.2256 | 0.0956 |
-| Y<-G | 0.2312 | 0.0795 | 0.2541 | 0.0713 |
+| Y<-G | 0.2309 | 0.0795 | 0.2542 | 0.0713 |
 | Y<-P | 0.2034 | 0.1004 | 0.2543 | 0.0956 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.003098 | 0.003097 | 0.003100 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.003011 | 0.003028 | 0.002995 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| G | 0.003094 | 0.003096 | 0.003092 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.003011 | 0.003028 | 0.002993 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
 | CI | 0.003420 | 0.003419 | 0.003420 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_1 at ss_100C_1v60
 
-Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 1.394 nW, energy per output rise + fall 0.04250 pJ.
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 1.394 nW, energy per output rise + fall 0.04239 pJ.
 
-Worst over the arcs: cell_rise 0.2980 ns, cell_fall 0.1564 ns, rise_transition 0.3266 ns, fall_transition 0.1564 ns.
+Worst over the arcs: cell_rise 0.2976 ns, cell_fall 0.1564 ns, rise_transition 0.3266 ns, fall_transition 0.1564 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
 | Y<-CI | 0.2307 | 0.1483 | 0.2940 | 0.1564 |
-| Y<-G | 0.2980 | 0.1134 | 0.3264 | 0.1089 |
+| Y<-G | 0.2976 | 0.1134 | 0.3265 | 0.1089 |
 | Y<-P | 0.2599 | 0.1564 | 0.3266 | 0.1563 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.003058 | 0.003060 | 0.003055 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.002975 | 0.002988 | 0.002962 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.003377 | 0.003379 | 0.003374 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.003055 | 0.003055 | 0.003055 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.002972 | 0.002984 | 0.002960 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.003374 | 0.003374 | 0.003374 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_2 at tt_025C_1v80
 
-Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 0.4194 nW, energy per output rise + fall 0.10638 pJ.
+Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 0.4194 nW, energy per output rise + fall 0.10620 pJ.
 
-Worst over the arcs: cell_rise 0.2438 ns, cell_fall 0.1046 ns, rise_transition 0.2726 ns, fall_transition 0.1009 ns.
+Worst over the arcs: cell_rise 0.2435 ns, cell_fall 0.1046 ns, rise_transition 0.2726 ns, fall_transition 0.1009 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
 | Y<-CI | 0.1900 | 0.0996 | 0.2416 | 0.1007 |
-| Y<-G | 0.2438 | 0.0849 | 0.2724 | 0.0801 |
+| Y<-G | 0.2435 | 0.0849 | 0.2722 | 0.0801 |
 | Y<-P | 0.2165 | 0.1046 | 0.2726 | 0.1009 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.006359 | 0.006360 | 0.006359 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.006849 | 0.006881 | 0.006818 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.007636 | 0.007634 | 0.007637 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.006362 | 0.006358 | 0.006365 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.006847 | 0.006874 | 0.006821 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.007639 | 0.007641 | 0.007637 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_2 at ss_100C_1v60
 
-Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 2.787 nW, energy per output rise + fall 0.08609 pJ.
+Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 2.787 nW, energy per output rise + fall 0.08587 pJ.
 
-Worst over the arcs: cell_rise 0.3117 ns, cell_fall 0.1624 ns, rise_transition 0.3471 ns, fall_transition 0.1630 ns.
+Worst over the arcs: cell_rise 0.3113 ns, cell_fall 0.1624 ns, rise_transition 0.3470 ns, fall_transition 0.1630 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
 | Y<-CI | 0.2433 | 0.1530 | 0.3117 | 0.1628 |
-| Y<-G | 0.3117 | 0.1198 | 0.3471 | 0.1196 |
+| Y<-G | 0.3113 | 0.1198 | 0.3469 | 0.1196 |
 | Y<-P | 0.2752 | 0.1624 | 0.3470 | 0.1630 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.006274 | 0.006276 | 0.006273 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.006758 | 0.006786 | 0.006731 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.007549 | 0.007560 | 0.007538 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.006277 | 0.006284 | 0.006271 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.006757 | 0.006786 | 0.006727 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.007552 | 0.007566 | 0.007538 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_4 at tt_025C_1v80
 
-Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 30.0288 um^2, leakage 0.6872 nW, energy per output rise + fall 0.20696 pJ.
+Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 30.0288 um^2, leakage 0.6872 nW, energy per output rise + fall 0.20660 pJ.
 
-Worst over the arcs: cell_rise 0.2231 ns, cell_fall 0.0999 ns, rise_transition 0.2473 ns, fall_transition 0.0970 ns.
+Worst over the arcs: cell_rise 0.2228 ns, cell_fall 0.0999 ns, rise_transition 0.2476 ns, fall_transition 0.0970 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
 | Y<-CI | 0.1890 | 0.0949 | 0.2423 | 0.0955 |
-| Y<-G | 0.2231 | 0.0801 | 0.2473 | 0.0750 |
+| Y<-G | 0.2228 | 0.0801 | 0.2476 | 0.0750 |
 | Y<-P | 0.1957 | 0.0999 | 0.2469 | 0.0970 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.012581 | 0.012580 | 0.012582 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.013310 | 0.013373 | 0.013246 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.013147 | 0.013155 | 0.013139 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.012577 | 0.012576 | 0.012578 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.013299 | 0.013357 | 0.013241 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.013143 | 0.013151 | 0.013136 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_4 at ss_100C_1v60
 
-Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 30.0288 um^2, leakage 4.207 nW, energy per output rise + fall 0.16781 pJ.
+Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 30.0288 um^2, leakage 4.207 nW, energy per output rise + fall 0.16739 pJ.
 
-Worst over the arcs: cell_rise 0.2875 ns, cell_fall 0.1532 ns, rise_transition 0.3181 ns, fall_transition 0.1538 ns.
+Worst over the arcs: cell_rise 0.2870 ns, cell_fall 0.1532 ns, rise_transition 0.3181 ns, fall_transition 0.1538 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
 | Y<-CI | 0.2403 | 0.1429 | 0.3096 | 0.1522 |
-| Y<-G | 0.2875 | 0.1122 | 0.3181 | 0.1108 |
+| Y<-G | 0.2870 | 0.1122 | 0.3181 | 0.1108 |
 | Y<-P | 0.2509 | 0.1532 | 0.3180 | 0.1538 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.012428 | 0.012426 | 0.012430 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.013150 | 0.013201 | 0.013100 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.012990 | 0.012994 | 0.012986 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.012427 | 0.012428 | 0.012426 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.013147 | 0.013201 | 0.013093 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.012988 | 0.012994 | 0.012982 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
