@@ -63,7 +63,9 @@ def test_verilog_specify_equals_liberty(run_dir):
     assert set(spec[CELL]) == {"Y<-C0", "Y<-C1", "Y<-CIN"}, spec
     assert spec[CELL] == want, (spec[CELL], want)
     # and the committed Verilog is what the writer makes from the committed Liberty
-    again = write_verilog(run_dir / "verilog", [load("csc0")], liberty, taps=[load("fill"), load("tap")])
+    from ovis.description import all_cells
+    again = write_verilog(run_dir / "verilog", [c for c in all_cells() if c.kind == "logic"], liberty,
+                          taps=[load("fill"), load("tap")])
     assert again.read_text() == (lib.VIEWS / "ovis.v").read_text()
 
 
