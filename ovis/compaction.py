@@ -62,7 +62,7 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
     wide_slots = {g.cols[c][1] for c in wide}
 
     def head(i):             # half width of gate i's poly head
-        return lic / 2 + v("poly_enc_licon", ("head", i))
+        return lic / 2 + v("poly_enc_licon", ("gate", i))
 
     def contact_off(j):      # gate centre to licon centre
         return L / 2 + v("licon_space_gate", j) + lic / 2
@@ -124,7 +124,8 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
 def _place(name, place) -> str:
     if isinstance(place, tuple):
         what, j = place
-        return f"{what} slot {j}"
+        return {"gate": f"the head of gate {j}", "head": f"the heads beside slot {j}",
+                "pad": f"the pads beside slot {j}", "link": f"the link at slot {j}"}[what]
     return f"slot {place}"
 
 

@@ -202,7 +202,7 @@ def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
     for i, col in enumerate(pl.columns):
         cv.rect("poly", gx[i] - L / 2, spans["n"][i][0] - r.poly_endcap, gx[i] + L / 2, spans["p"][i][1] + r.poly_endcap)
         head = devices.poly_head(cv, gx[i], yc, f"gate {col.gate}", strict, singles,
-                                 side_enc=v("poly_enc_licon", ("head", i)))
+                                 side_enc=v("poly_enc_licon", ("gate", i)))
         pads[gcol[i]] = head.li1
         li_half = ch.lanes["li_half"]
         if head.li1[3] - head.li1[1] < 2 * li_half - 1e-9:

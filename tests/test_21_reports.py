@@ -518,8 +518,18 @@ def test_build_writes_every_report(run_dir):
     made = {p.name for p in (out / "reports").iterdir()}
     names = {c.name for c, _ in _logic()}
     assert made == {"contacts.md", "compare_kit.md", "widths.md", "relaxed.md"} | {f"datasheet_{n}.md" for n in names}
-    for n in sorted(made - {"contacts.md"}):
+    for n in sorted(made - {"contacts.md", "compare_kit.md"}):
         assert (out / "reports" / n).read_text() == (lib.REPORTS / n).read_text(), n
+    # the comparison's bench rows are simulated afresh on fresh Magic
+    # extractions, which differ in the last digit of a coupling capacitor
+    # from run to run: the same text with every number masked, and each number
+    # within 0.1% or one unit of its last printed digit
+    fresh, committed = (out / "reports" / "compare_kit.md").read_text(), (lib.REPORTS / "compare_kit.md").read_text()
+    num = re.compile(r"(?<![\w.])-?\d+\.\d+(?![\w.])")
+    assert num.sub("#", fresh) == num.sub("#", committed)
+    for a, b in zip(num.findall(fresh), num.findall(committed)):
+        unit = 10 ** -len(b.split(".")[1])
+        assert abs(float(a) - float(b)) <= max(1e-3 * abs(float(b)), unit) + 1e-12, (a, b)
 
 
 def test_extracted_capacitors_come_in_one_order():

@@ -121,7 +121,7 @@ Load 0.019328 pF (FO4 of sky130_fd_sc_hd__o21ai_2), input slew 0.05 ns, tt_025C_
 | ovis_xgate_2 | Liberty | 0.2012 | 0.1256 | 0.2315 | 0.1182 | 0.10402 | 0.5597 | 20.0192 |
 | ovis_xgate_2 | bench | 0.2013 | 0.1258 | 0.2314 | 0.1181 | 0.10398 | 0.5596 | 20.0192 |
 | sky130_fd_sc_hd__o21ai_2 | Liberty | 0.2463 | 0.0981 | 0.2544 | 0.0867 | 0.09105 | 0.002082 | 8.7584 |
-| sky130_fd_sc_hd__o21ai_2 | bench | 0.2732 | 0.1142 | 0.2951 | 0.1067 | 0.09521 | 0.003651 | 8.7584 |
+| sky130_fd_sc_hd__o21ai_2 | bench | 0.2732 | 0.1142 | 0.2950 | 0.1068 | 0.09521 | 0.003651 | 8.7584 |
 
 | pin (ours / kit) | ovis_xgate_2 Liberty pF | ovis_xgate_2 bench pF | sky130_fd_sc_hd__o21ai_2 Liberty pF | sky130_fd_sc_hd__o21ai_2 bench pF |
 | --- | --- | --- | --- | --- |
@@ -195,6 +195,6 @@ Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4), input slew 0.05 ns, tt_025C_
 | --- | --- | --- | --- | --- |
 | G / B1 | 0.012577 | 0.012582 | 0.008596 | 0.010102 |
 | CI / A1 | 0.013143 | 0.013163 | 0.008571 | 0.009870 |
-| P / A2 | 0.013299 | 0.013333 | 0.009238 | 0.010385 |
+| P / A2 | 0.013299 | 0.013332 | 0.009238 | 0.010385 |
 
 Notes: OVIS cells are 16 tracks (5.44 um) tall and use pfet_01v8; the kit's hd cells use pfet_01v8_hvt, which leaks far less. The kit's Liberty is not SPICE on the kit's own layout with the kit's current models: on the same bench the kit cells simulate slower than their Liberty says, most on rising outputs.
