@@ -50,6 +50,7 @@ class _Values:
 def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor_only=False):
     L = r.devices["gate_length_um"]
     lic = r.licon_size
+    pad = max(lic, r.li1_width)      # li1 over a contact or a gate pad
     ng = len(pl.columns)
     slot_kind = {}          # slot j -> {"p": kind, "n": kind}
     for c, (k, j) in enumerate(g.cols):
@@ -79,9 +80,9 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
                 needs.append(L + v("poly_space", j))
         if not floor_only:
             needs.append(head(j - 1) + head(j) + v("poly_space", ("head", j)))
-            needs.append(lic + v("li1_space", ("pad", j)))
+            needs.append(pad + v("li1_space", ("pad", j)))
             if j in wide_slots:
-                needs.append(2 * (lic / 2 + v("li1_space", ("link", j)) + g.wire / 2))
+                needs.append(2 * (pad / 2 + v("li1_space", ("link", j)) + g.wire / 2))
         return max(needs)
 
     gx = [0.0]
@@ -96,12 +97,12 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
         if j == 0:
             off = contact_off(0)
             if not floor_only and 0 in wide_slots:
-                off = max(off, lic / 2 + v("li1_space", ("link", 0)) + g.wire / 2)
+                off = max(off, pad / 2 + v("li1_space", ("link", 0)) + g.wire / 2)
             xs.append(r.snap(gx[0] - off))
         elif j == ng:
             off = contact_off(ng)
             if not floor_only and ng in wide_slots:
-                off = max(off, lic / 2 + v("li1_space", ("link", ng)) + g.wire / 2)
+                off = max(off, pad / 2 + v("li1_space", ("link", ng)) + g.wire / 2)
             xs.append(r.snap(gx[-1] + off))
         elif k == "L":
             xs.append(r.snap(gx[j - 1] + contact_off(j)))
@@ -115,9 +116,9 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
     hi = [x1 + lic / 2 + v("diff_enc_licon", ng) + v("diff_space", ng) / 2]
     if not floor_only:
         lo += [gx[0] - head(0) - v("poly_space", ("head", 0)) / 2,
-               x0 - max(lic, g.wire if 0 in wide_slots else lic) / 2 - v("li1_space", 0) / 2]
+               x0 - max(pad, g.wire) / 2 - v("li1_space", 0) / 2]
         hi += [gx[-1] + head(ng - 1) + v("poly_space", ("head", ng)) / 2,
-               x1 + max(lic, g.wire if ng in wide_slots else lic) / 2 + v("li1_space", ng) / 2]
+               x1 + max(pad, g.wire) / 2 + v("li1_space", ng) / 2]
     return xs, min(lo), max(hi)
 
 

@@ -23,10 +23,12 @@ class Contact:
 
 
 def _li1_over(cv: Canvas, x: float, ys: list[float]) -> Contact:
-    """li1 over a column of licons, enclosing the end cuts along the column (li.5)."""
+    """li1 over a column of licons, enclosing the end cuts along the column
+    (li.5), as wide as li1's relaxed width (li.1) unless the cell lowered it."""
     r = cv.rules
     half = r.licon_size / 2
-    li = cv.rect("li1", x - half, ys[0] - half - r.li1_enc_licon_end, x + half, ys[-1] + half + r.li1_enc_licon_end)
+    w = max(r.licon_size, r.li1_width) / 2
+    li = cv.rect("li1", x - w, ys[0] - half - r.li1_enc_licon_end, x + w, ys[-1] + half + r.li1_enc_licon_end)
     return Contact(x, len(ys), li)
 
 

@@ -152,6 +152,14 @@ def choose(cell: Cell, drive: int, r: Rules) -> Choice:
 def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
     _check_plan(r)
     ch = choose(cell, drive, r)
+    # li1 over contacts and pads and in the lanes at its relaxed width, unless
+    # that costs a site: then at its minimum, for the whole cell, and listed
+    if "li1_width" not in r.at_minimum and r.li1_width > r.rule("li1_width").min:
+        narrow = Rules()
+        narrow.at_minimum = set(r.at_minimum) | {"li1_width"}
+        other = choose(cell, drive, narrow)
+        if other.columns.sites < ch.columns.sites:
+            r, ch = narrow, other
     pl, plan, cols, g = ch.placement, ch.plan, ch.columns, ch.plan.grid
     xs, width, v = cols.xs, cols.width, cols.values
     L = r.devices["gate_length_um"]
@@ -160,6 +168,9 @@ def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
     cv = Canvas(name, r)
     singles: list[str] = []
     at_min: list[str] = list(cols.lowered)
+    if "li1_width" in r.at_minimum:
+        k = r.rule("li1_width")
+        at_min.append(f"li1_width ({k.kit}) = {k.min} at every contact, pad and lane of the cell")
     if ch.lanes["tight"]:
         for rule in ("li1_width", "li1_space"):
             k = r.rule(rule)

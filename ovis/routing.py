@@ -360,15 +360,18 @@ def draw(cv: Canvas, p: Plan, xs: list[float], ys: dict, contacts: dict, pads: d
             elif pc.kind == "padlane":
                 boxes.append(("met1", _met1_pads(cv, pc, xs, ys, pads)))
         li = [b for b in boxes if b and b[0] != "met1"]
-        m1 = [b[1] for b in boxes if b and b[0] == "met1"]
-        shapes = []
+        trunk = [b[1] for b, pc in zip(boxes, route.pieces) if pc.kind == "padlane"]
+        if trunk:
+            # the met1 trunk over the pads is the pin, and the only one: a label
+            # on one of its pads too would name a pad cut off from the trunk
+            # like the trunk, and hide the open from extraction
+            pins[net] = [("met1", trunk[0])]
+            continue
         if li:
-            shapes.append(("li1", max(li, key=lambda b: (b[3] - b[1]) * (b[2] - b[0]))))
-        if not li:
-            own = [contacts[k] for k in contacts if _net_at(g, k) == net] + [pads[c] for c in pads if g.pads[c] == net]
-            shapes.append(("li1", max(own, key=lambda b: (b[3] - b[1]) * (b[2] - b[0]))))
-        shapes += [("met1", b) for b in m1 if any(pc.kind == "padlane" for pc in route.pieces)]
-        pins[net] = shapes
+            pins[net] = [("li1", max(li, key=lambda b: (b[3] - b[1]) * (b[2] - b[0])))]
+            continue
+        own = [contacts[k] for k in contacts if _net_at(g, k) == net] + [pads[c] for c in pads if g.pads[c] == net]
+        pins[net] = [("li1", max(own, key=lambda b: (b[3] - b[1]) * (b[2] - b[0])))]
     return pins
 
 

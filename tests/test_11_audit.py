@@ -159,7 +159,8 @@ def test_overlap_that_can_hold_a_cut(cells, run_dir, overlap, errors):
     assert len(a.incidental) == 1 - errors, a.incidental
     if errors:
         x = (pad[0] + pad[2]) / 2
-        assert a.errors[0] == f"mcon landing at ({x:.3f}, {pad[3] - overlap / 2:.3f}): no mcon (0.170 x {overlap:.3f} um)"
+        assert a.errors[0] == (f"mcon landing at ({x:.3f}, {pad[3] - overlap / 2:.3f}): "
+                               f"no mcon ({pad[2] - pad[0]:.3f} x {overlap:.3f} um)")
 
 
 def _strap(y0, y1, vias=()):

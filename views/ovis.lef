@@ -19,7 +19,7 @@ MACRO ovis_csc0_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.450 2.155 0.620 2.885 ;
+        RECT 0.410 2.155 0.610 2.885 ;
     END
   END C0
   PIN C1
@@ -27,7 +27,7 @@ MACRO ovis_csc0_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.680 2.155 1.850 2.885 ;
+        RECT 1.670 2.155 1.870 2.885 ;
     END
   END C1
   PIN CIN
@@ -35,7 +35,7 @@ MACRO ovis_csc0_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.160 2.155 1.330 2.885 ;
+        RECT 1.150 2.155 1.350 2.885 ;
     END
   END CIN
   PIN VGND
@@ -77,19 +77,19 @@ MACRO ovis_csc0_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.790 0.710 0.990 3.400 ;
+        RECT 0.780 0.710 0.980 3.400 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 2.300 0.085 ;
-      RECT 0.215 0.085 0.385 1.440 ;
-      RECT 1.915 0.085 2.085 1.440 ;
-      RECT 0.990 3.200 1.605 3.400 ;
-      RECT 1.405 3.400 1.605 4.505 ;
-      RECT 0.215 3.775 0.385 5.355 ;
-      RECT 1.915 3.775 2.085 5.355 ;
-      RECT 0.000 5.355 2.300 5.525 ;
+      RECT 0.000 -0.100 2.300 0.100 ;
+      RECT 0.175 0.100 0.375 1.440 ;
+      RECT 1.905 0.100 2.105 1.440 ;
+      RECT 0.980 3.200 1.610 3.400 ;
+      RECT 1.410 3.400 1.610 4.505 ;
+      RECT 0.175 3.775 0.375 5.340 ;
+      RECT 1.905 3.775 2.105 5.340 ;
+      RECT 0.000 5.340 2.300 5.540 ;
   END
 END ovis_csc0_1
 
@@ -104,10 +104,8 @@ MACRO ovis_csc0_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER li1 ;
-        RECT 0.425 2.290 0.595 3.020 ;
       LAYER met1 ;
-        RECT 0.345 2.520 3.315 2.790 ;
+        RECT 0.330 2.520 3.330 2.790 ;
     END
   END C0
   PIN C1
@@ -115,7 +113,7 @@ MACRO ovis_csc0_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.605 2.290 2.255 3.020 ;
+        RECT 1.620 2.290 2.270 3.020 ;
     END
   END C1
   PIN CIN
@@ -123,7 +121,7 @@ MACRO ovis_csc0_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.105 1.950 2.735 2.120 ;
+        RECT 1.120 1.950 2.750 2.120 ;
     END
   END CIN
   PIN VGND
@@ -165,28 +163,37 @@ MACRO ovis_csc0_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.765 1.610 2.985 1.780 ;
+        RECT 0.765 1.610 3.000 1.780 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 3.680 0.085 ;
-      RECT 0.190 0.085 0.360 1.440 ;
-      RECT 1.845 0.085 2.015 1.440 ;
-      RECT 3.300 0.085 3.470 1.440 ;
-      RECT 0.765 0.710 0.935 1.610 ;
-      RECT 2.815 0.710 2.985 1.610 ;
+      RECT 0.000 -0.100 3.680 0.100 ;
+      RECT 0.180 0.100 0.380 1.440 ;
+      RECT 1.845 0.100 2.045 1.440 ;
+      RECT 3.300 0.100 3.500 1.440 ;
+      RECT 0.750 0.710 0.950 1.440 ;
+      RECT 2.815 0.710 3.015 1.440 ;
+      RECT 0.765 1.440 0.935 1.610 ;
+      RECT 2.830 1.440 3.000 1.610 ;
       RECT 0.765 1.780 0.935 3.260 ;
-      RECT 1.105 2.120 1.275 3.020 ;
-      RECT 2.565 2.120 2.735 3.020 ;
-      RECT 3.065 2.290 3.235 3.020 ;
-      RECT 0.765 3.260 2.495 3.430 ;
-      RECT 1.355 3.430 1.525 4.505 ;
-      RECT 2.325 3.430 2.495 4.505 ;
-      RECT 0.190 3.775 0.360 5.355 ;
-      RECT 1.845 3.775 2.015 5.355 ;
-      RECT 3.300 3.775 3.470 5.355 ;
-      RECT 0.000 5.355 3.680 5.525 ;
+      RECT 1.120 2.120 1.290 2.290 ;
+      RECT 2.580 2.120 2.750 2.290 ;
+      RECT 0.395 2.290 0.595 3.020 ;
+      RECT 1.105 2.290 1.305 3.020 ;
+      RECT 1.605 2.290 1.620 3.020 ;
+      RECT 2.270 2.290 2.285 3.020 ;
+      RECT 2.565 2.290 2.765 3.020 ;
+      RECT 3.065 2.290 3.265 3.020 ;
+      RECT 0.765 3.260 2.510 3.430 ;
+      RECT 1.370 3.430 1.540 3.775 ;
+      RECT 2.340 3.430 2.510 3.775 ;
+      RECT 0.180 3.775 0.380 5.340 ;
+      RECT 1.355 3.775 1.555 4.505 ;
+      RECT 1.845 3.775 2.045 5.340 ;
+      RECT 2.325 3.775 2.525 4.505 ;
+      RECT 3.300 3.775 3.500 5.340 ;
+      RECT 0.000 5.340 3.680 5.540 ;
   END
 END ovis_csc0_2
 
@@ -202,17 +209,15 @@ MACRO ovis_csc0_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.405 1.950 3.475 2.120 ;
+        RECT 0.410 1.950 3.460 2.120 ;
     END
   END C0
   PIN C1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER li1 ;
-        RECT 1.385 2.290 1.555 3.020 ;
       LAYER met1 ;
-        RECT 1.305 2.520 4.735 2.790 ;
+        RECT 1.290 2.520 4.730 2.790 ;
     END
   END C1
   PIN CIN
@@ -220,7 +225,7 @@ MACRO ovis_csc0_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.905 3.260 3.975 3.430 ;
+        RECT 0.890 3.260 3.940 3.430 ;
     END
   END CIN
   PIN VGND
@@ -262,43 +267,54 @@ MACRO ovis_csc0_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.655 1.610 4.315 1.780 ;
+        RECT 0.650 1.610 4.295 1.780 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 5.060 0.085 ;
-      RECT 0.190 0.085 0.360 1.330 ;
-      RECT 1.625 0.085 1.795 1.330 ;
-      RECT 3.065 0.085 3.235 1.330 ;
-      RECT 4.700 0.085 4.870 1.330 ;
-      RECT 0.655 0.600 0.825 1.610 ;
-      RECT 2.105 0.600 2.275 1.610 ;
-      RECT 3.555 0.600 3.725 1.610 ;
-      RECT 4.145 1.780 4.315 4.850 ;
-      RECT 0.405 2.120 0.575 3.020 ;
-      RECT 1.865 2.120 2.035 3.020 ;
-      RECT 3.305 2.120 3.475 3.020 ;
-      RECT 0.905 2.290 1.075 3.260 ;
-      RECT 2.345 2.290 2.515 3.260 ;
-      RECT 2.825 2.290 2.995 3.020 ;
-      RECT 3.805 2.290 3.975 3.260 ;
-      RECT 4.485 2.290 4.655 3.020 ;
-      RECT 0.190 3.760 0.360 5.355 ;
-      RECT 1.145 3.760 1.315 4.850 ;
-      RECT 1.625 3.760 1.795 5.355 ;
-      RECT 2.585 3.760 2.755 4.850 ;
-      RECT 3.065 3.760 3.235 5.355 ;
-      RECT 4.700 3.760 4.870 5.355 ;
-      RECT 0.000 5.355 5.060 5.525 ;
+      RECT 0.000 -0.100 5.060 0.100 ;
+      RECT 0.180 0.100 0.380 1.330 ;
+      RECT 1.595 0.100 1.795 1.330 ;
+      RECT 3.035 0.100 3.235 1.330 ;
+      RECT 4.680 0.100 4.880 1.330 ;
+      RECT 0.635 0.600 0.835 1.330 ;
+      RECT 2.075 0.600 2.275 1.330 ;
+      RECT 3.515 0.600 3.715 1.330 ;
+      RECT 0.650 1.330 0.820 1.610 ;
+      RECT 2.090 1.330 2.260 1.610 ;
+      RECT 3.530 1.330 3.700 1.610 ;
+      RECT 4.125 1.780 4.295 3.760 ;
+      RECT 0.410 2.120 0.580 2.290 ;
+      RECT 1.850 2.120 2.020 2.290 ;
+      RECT 3.290 2.120 3.460 2.290 ;
+      RECT 0.395 2.290 0.595 3.020 ;
+      RECT 0.875 2.290 1.075 3.020 ;
+      RECT 1.355 2.290 1.555 3.020 ;
+      RECT 1.835 2.290 2.035 3.020 ;
+      RECT 2.315 2.290 2.515 3.020 ;
+      RECT 2.795 2.290 2.995 3.020 ;
+      RECT 3.275 2.290 3.475 3.020 ;
+      RECT 3.755 2.290 3.955 3.020 ;
+      RECT 4.465 2.290 4.665 3.020 ;
+      RECT 0.890 3.020 1.060 3.260 ;
+      RECT 2.330 3.020 2.500 3.260 ;
+      RECT 3.770 3.020 3.940 3.260 ;
+      RECT 0.180 3.760 0.380 5.340 ;
+      RECT 1.115 3.760 1.315 4.850 ;
+      RECT 1.595 3.760 1.795 5.340 ;
+      RECT 2.555 3.760 2.755 4.850 ;
+      RECT 3.035 3.760 3.235 5.340 ;
+      RECT 4.110 3.760 4.310 4.850 ;
+      RECT 4.680 3.760 4.880 5.340 ;
+      RECT 0.000 5.340 5.060 5.540 ;
     LAYER met1 ;
-      RECT 1.095 3.950 1.365 4.170 ;
-      RECT 2.535 3.950 2.805 4.170 ;
-      RECT 4.095 3.950 4.365 4.170 ;
-      RECT 1.095 4.170 4.365 4.440 ;
-      RECT 1.095 4.440 1.365 4.660 ;
-      RECT 2.535 4.440 2.805 4.660 ;
-      RECT 4.095 4.440 4.365 4.660 ;
+      RECT 1.080 3.950 1.350 4.170 ;
+      RECT 2.520 3.950 2.790 4.170 ;
+      RECT 4.075 3.950 4.345 4.170 ;
+      RECT 1.080 4.170 4.345 4.440 ;
+      RECT 1.080 4.440 1.350 4.660 ;
+      RECT 2.520 4.440 2.790 4.660 ;
+      RECT 4.075 4.440 4.345 4.660 ;
   END
 END ovis_csc0_4
 
@@ -356,10 +372,10 @@ MACRO ovis_tap_1
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 0.920 0.085 ;
-      RECT 0.375 0.085 0.545 1.165 ;
-      RECT 0.375 4.275 0.545 5.355 ;
-      RECT 0.000 5.355 0.920 5.525 ;
+      RECT 0.000 -0.100 0.920 0.100 ;
+      RECT 0.360 0.100 0.560 1.165 ;
+      RECT 0.360 4.275 0.560 5.340 ;
+      RECT 0.000 5.340 0.920 5.540 ;
   END
 END ovis_tap_1
 
@@ -375,7 +391,7 @@ MACRO ovis_xgate_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.450 2.155 0.620 2.885 ;
+        RECT 0.410 2.155 0.610 2.885 ;
     END
   END C0
   PIN C1
@@ -383,7 +399,7 @@ MACRO ovis_xgate_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.680 2.155 1.850 2.885 ;
+        RECT 1.670 2.155 1.870 2.885 ;
     END
   END C1
   PIN CIN
@@ -391,7 +407,7 @@ MACRO ovis_xgate_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.160 2.155 1.330 2.885 ;
+        RECT 1.150 2.155 1.350 2.885 ;
     END
   END CIN
   PIN VGND
@@ -433,26 +449,26 @@ MACRO ovis_xgate_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.790 0.710 0.990 3.400 ;
+        RECT 0.780 0.710 0.980 3.400 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 2.300 0.085 ;
-      RECT 1.915 0.085 2.085 1.440 ;
-      RECT 0.215 0.710 0.385 1.440 ;
-      RECT 1.420 0.710 1.590 1.440 ;
-      RECT 0.990 3.200 1.605 3.400 ;
-      RECT 1.405 3.400 1.605 4.505 ;
-      RECT 0.215 3.775 0.385 5.355 ;
-      RECT 1.915 3.775 2.085 5.355 ;
-      RECT 0.000 5.355 2.300 5.525 ;
+      RECT 0.000 -0.100 2.300 0.100 ;
+      RECT 1.905 0.100 2.105 1.440 ;
+      RECT 0.175 0.710 0.375 1.440 ;
+      RECT 1.410 0.710 1.610 1.440 ;
+      RECT 0.980 3.200 1.610 3.400 ;
+      RECT 1.410 3.400 1.610 4.505 ;
+      RECT 0.175 3.775 0.375 5.340 ;
+      RECT 1.905 3.775 2.105 5.340 ;
+      RECT 0.000 5.340 2.300 5.540 ;
     LAYER met1 ;
-      RECT 0.165 0.720 0.435 0.940 ;
-      RECT 1.370 0.720 1.640 0.940 ;
-      RECT 0.165 0.940 1.640 1.210 ;
-      RECT 0.165 1.210 0.435 1.430 ;
-      RECT 1.370 1.210 1.640 1.430 ;
+      RECT 0.140 0.720 0.410 0.940 ;
+      RECT 1.375 0.720 1.645 0.940 ;
+      RECT 0.140 0.940 1.645 1.210 ;
+      RECT 0.140 1.210 0.410 1.430 ;
+      RECT 1.375 1.210 1.645 1.430 ;
   END
 END ovis_xgate_1
 
@@ -467,10 +483,8 @@ MACRO ovis_xgate_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER li1 ;
-        RECT 0.425 2.290 0.595 3.020 ;
       LAYER met1 ;
-        RECT 0.345 2.520 3.315 2.790 ;
+        RECT 0.330 2.520 3.330 2.790 ;
     END
   END C0
   PIN C1
@@ -478,7 +492,7 @@ MACRO ovis_xgate_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.605 2.290 2.255 3.020 ;
+        RECT 1.620 2.290 2.270 3.020 ;
     END
   END C1
   PIN CIN
@@ -486,7 +500,7 @@ MACRO ovis_xgate_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.105 1.950 2.735 2.120 ;
+        RECT 1.120 1.950 2.750 2.120 ;
     END
   END CIN
   PIN VGND
@@ -528,41 +542,50 @@ MACRO ovis_xgate_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.765 1.610 2.985 1.780 ;
+        RECT 0.765 1.610 3.000 1.780 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 3.680 0.085 ;
-      RECT 1.845 0.085 2.015 1.440 ;
-      RECT 0.190 0.710 0.360 1.440 ;
-      RECT 0.765 0.710 0.935 1.610 ;
-      RECT 1.355 0.710 1.525 1.440 ;
-      RECT 2.325 0.710 2.495 1.440 ;
-      RECT 2.815 0.710 2.985 1.610 ;
-      RECT 3.300 0.710 3.470 1.440 ;
+      RECT 0.000 -0.100 3.680 0.100 ;
+      RECT 1.845 0.100 2.045 1.440 ;
+      RECT 0.180 0.710 0.380 1.440 ;
+      RECT 0.750 0.710 0.950 1.440 ;
+      RECT 1.355 0.710 1.555 1.440 ;
+      RECT 2.325 0.710 2.525 1.440 ;
+      RECT 2.815 0.710 3.015 1.440 ;
+      RECT 3.300 0.710 3.500 1.440 ;
+      RECT 0.765 1.440 0.935 1.610 ;
+      RECT 2.830 1.440 3.000 1.610 ;
       RECT 0.765 1.780 0.935 3.260 ;
-      RECT 1.105 2.120 1.275 3.020 ;
-      RECT 2.565 2.120 2.735 3.020 ;
-      RECT 3.065 2.290 3.235 3.020 ;
-      RECT 0.765 3.260 2.495 3.430 ;
-      RECT 1.355 3.430 1.525 4.505 ;
-      RECT 2.325 3.430 2.495 4.505 ;
-      RECT 0.190 3.775 0.360 5.355 ;
-      RECT 1.845 3.775 2.015 5.355 ;
-      RECT 3.300 3.775 3.470 5.355 ;
-      RECT 0.000 5.355 3.680 5.525 ;
+      RECT 1.120 2.120 1.290 2.290 ;
+      RECT 2.580 2.120 2.750 2.290 ;
+      RECT 0.395 2.290 0.595 3.020 ;
+      RECT 1.105 2.290 1.305 3.020 ;
+      RECT 1.605 2.290 1.620 3.020 ;
+      RECT 2.270 2.290 2.285 3.020 ;
+      RECT 2.565 2.290 2.765 3.020 ;
+      RECT 3.065 2.290 3.265 3.020 ;
+      RECT 0.765 3.260 2.510 3.430 ;
+      RECT 1.370 3.430 1.540 3.775 ;
+      RECT 2.340 3.430 2.510 3.775 ;
+      RECT 0.180 3.775 0.380 5.340 ;
+      RECT 1.355 3.775 1.555 4.505 ;
+      RECT 1.845 3.775 2.045 5.340 ;
+      RECT 2.325 3.775 2.525 4.505 ;
+      RECT 3.300 3.775 3.500 5.340 ;
+      RECT 0.000 5.340 3.680 5.540 ;
     LAYER met1 ;
-      RECT 0.140 0.720 0.410 0.940 ;
-      RECT 1.305 0.720 1.575 0.940 ;
-      RECT 2.275 0.720 2.545 0.940 ;
-      RECT 3.250 0.720 3.520 0.940 ;
-      RECT 0.140 0.940 1.575 1.210 ;
-      RECT 2.275 0.940 3.520 1.210 ;
-      RECT 0.140 1.210 0.410 1.430 ;
-      RECT 1.305 1.210 1.575 1.430 ;
-      RECT 2.275 1.210 2.545 1.430 ;
-      RECT 3.250 1.210 3.520 1.430 ;
+      RECT 0.145 0.720 0.415 0.940 ;
+      RECT 1.320 0.720 1.590 0.940 ;
+      RECT 2.290 0.720 2.560 0.940 ;
+      RECT 3.265 0.720 3.535 0.940 ;
+      RECT 0.145 0.940 1.590 1.210 ;
+      RECT 2.290 0.940 3.535 1.210 ;
+      RECT 0.145 1.210 0.415 1.430 ;
+      RECT 1.320 1.210 1.590 1.430 ;
+      RECT 2.290 1.210 2.560 1.430 ;
+      RECT 3.265 1.210 3.535 1.430 ;
   END
 END ovis_xgate_2
 
@@ -577,10 +600,8 @@ MACRO ovis_xgate_4
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER li1 ;
-        RECT 3.010 1.995 3.180 3.045 ;
       LAYER met1 ;
-        RECT 0.330 2.165 5.190 2.435 ;
+        RECT 0.325 2.165 5.195 2.435 ;
     END
   END C0
   PIN C1
@@ -588,17 +609,15 @@ MACRO ovis_xgate_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.570 3.260 4.130 3.430 ;
+        RECT 1.595 3.260 4.155 3.430 ;
     END
   END C1
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER li1 ;
-        RECT 2.530 1.995 2.700 3.045 ;
       LAYER met1 ;
-        RECT 0.810 2.605 4.690 2.875 ;
+        RECT 0.805 2.605 4.715 2.875 ;
     END
   END CIN
   PIN VGND
@@ -640,61 +659,70 @@ MACRO ovis_xgate_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.650 1.610 4.860 1.780 ;
+        RECT 0.645 1.610 4.875 1.780 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 5.520 0.085 ;
-      RECT 1.810 0.085 1.980 1.330 ;
-      RECT 3.745 0.085 3.915 1.330 ;
-      RECT 0.195 0.600 0.365 1.330 ;
-      RECT 0.650 0.600 0.820 1.610 ;
-      RECT 1.230 0.600 1.400 1.330 ;
-      RECT 2.290 0.600 2.460 1.330 ;
-      RECT 2.770 0.600 2.940 1.610 ;
-      RECT 3.225 0.600 3.395 1.330 ;
-      RECT 4.200 0.600 4.370 1.330 ;
-      RECT 4.690 0.600 4.860 1.610 ;
-      RECT 5.155 0.600 5.325 1.330 ;
-      RECT 1.230 1.780 1.400 4.850 ;
-      RECT 0.410 1.995 0.580 3.045 ;
-      RECT 0.890 1.995 1.060 3.045 ;
-      RECT 1.570 1.995 1.740 3.260 ;
-      RECT 2.050 1.995 2.220 3.260 ;
-      RECT 3.960 1.995 4.130 3.260 ;
-      RECT 4.440 1.995 4.610 3.045 ;
-      RECT 4.940 1.995 5.110 3.045 ;
-      RECT 0.195 3.760 0.365 5.355 ;
-      RECT 1.810 3.760 1.980 5.355 ;
-      RECT 2.290 3.760 2.460 4.850 ;
-      RECT 3.485 3.760 3.655 5.355 ;
-      RECT 4.200 3.760 4.370 4.850 ;
-      RECT 5.155 3.760 5.325 5.355 ;
-      RECT 0.000 5.355 5.520 5.525 ;
+      RECT 0.000 -0.100 5.520 0.100 ;
+      RECT 1.820 0.100 2.020 1.330 ;
+      RECT 3.755 0.100 3.955 1.330 ;
+      RECT 0.175 0.600 0.375 1.330 ;
+      RECT 0.630 0.600 0.830 1.330 ;
+      RECT 1.225 0.600 1.425 1.330 ;
+      RECT 2.300 0.600 2.500 1.330 ;
+      RECT 2.780 0.600 2.980 1.330 ;
+      RECT 3.235 0.600 3.435 1.330 ;
+      RECT 4.210 0.600 4.410 1.330 ;
+      RECT 4.690 0.600 4.890 1.330 ;
+      RECT 5.145 0.600 5.345 1.330 ;
+      RECT 0.645 1.330 0.815 1.610 ;
+      RECT 2.795 1.330 2.965 1.610 ;
+      RECT 4.705 1.330 4.875 1.610 ;
+      RECT 1.240 1.780 1.410 3.760 ;
+      RECT 0.390 1.995 0.590 3.045 ;
+      RECT 0.870 1.995 1.070 3.045 ;
+      RECT 1.580 1.995 1.780 3.045 ;
+      RECT 2.060 1.995 2.260 3.045 ;
+      RECT 2.540 1.995 2.740 3.045 ;
+      RECT 3.020 1.995 3.220 3.045 ;
+      RECT 3.970 1.995 4.170 3.045 ;
+      RECT 4.450 1.995 4.650 3.045 ;
+      RECT 4.930 1.995 5.130 3.045 ;
+      RECT 1.595 3.045 1.765 3.260 ;
+      RECT 2.075 3.045 2.245 3.260 ;
+      RECT 3.985 3.045 4.155 3.260 ;
+      RECT 0.175 3.760 0.375 5.340 ;
+      RECT 1.225 3.760 1.425 4.850 ;
+      RECT 1.820 3.760 2.020 5.340 ;
+      RECT 2.300 3.760 2.500 4.850 ;
+      RECT 3.495 3.760 3.695 5.340 ;
+      RECT 4.210 3.760 4.410 4.850 ;
+      RECT 5.145 3.760 5.345 5.340 ;
+      RECT 0.000 5.340 5.520 5.540 ;
     LAYER met1 ;
-      RECT 0.145 0.610 0.415 0.830 ;
-      RECT 1.180 0.610 1.450 0.830 ;
-      RECT 2.240 0.610 2.510 0.830 ;
-      RECT 3.175 0.610 3.445 0.830 ;
-      RECT 4.150 0.610 4.420 0.830 ;
-      RECT 5.105 0.610 5.375 0.830 ;
-      RECT 0.145 0.830 1.450 1.100 ;
-      RECT 2.240 0.830 3.445 1.100 ;
-      RECT 4.150 0.830 5.375 1.100 ;
-      RECT 0.145 1.100 0.415 1.320 ;
-      RECT 1.180 1.100 1.450 1.320 ;
-      RECT 2.240 1.100 2.510 1.320 ;
-      RECT 3.175 1.100 3.445 1.320 ;
-      RECT 4.150 1.100 4.420 1.320 ;
-      RECT 5.105 1.100 5.375 1.320 ;
-      RECT 1.180 3.950 1.450 4.170 ;
-      RECT 2.240 3.950 2.510 4.170 ;
-      RECT 4.150 3.950 4.420 4.170 ;
-      RECT 1.180 4.170 4.420 4.440 ;
-      RECT 1.180 4.440 1.450 4.660 ;
-      RECT 2.240 4.440 2.510 4.660 ;
-      RECT 4.150 4.440 4.420 4.660 ;
+      RECT 0.140 0.610 0.410 0.830 ;
+      RECT 1.190 0.610 1.460 0.830 ;
+      RECT 2.265 0.610 2.535 0.830 ;
+      RECT 3.200 0.610 3.470 0.830 ;
+      RECT 4.175 0.610 4.445 0.830 ;
+      RECT 5.110 0.610 5.380 0.830 ;
+      RECT 0.140 0.830 1.460 1.100 ;
+      RECT 2.265 0.830 3.470 1.100 ;
+      RECT 4.175 0.830 5.380 1.100 ;
+      RECT 0.140 1.100 0.410 1.320 ;
+      RECT 1.190 1.100 1.460 1.320 ;
+      RECT 2.265 1.100 2.535 1.320 ;
+      RECT 3.200 1.100 3.470 1.320 ;
+      RECT 4.175 1.100 4.445 1.320 ;
+      RECT 5.110 1.100 5.380 1.320 ;
+      RECT 1.190 3.950 1.460 4.170 ;
+      RECT 2.265 3.950 2.535 4.170 ;
+      RECT 4.175 3.950 4.445 4.170 ;
+      RECT 1.190 4.170 4.445 4.440 ;
+      RECT 1.190 4.440 1.460 4.660 ;
+      RECT 2.265 4.440 2.535 4.660 ;
+      RECT 4.175 4.440 4.445 4.660 ;
   END
 END ovis_xgate_4
 
@@ -710,7 +738,7 @@ MACRO ovis_xgatec_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.160 2.155 1.330 2.885 ;
+        RECT 1.150 2.155 1.350 2.885 ;
     END
   END CI
   PIN G
@@ -718,7 +746,7 @@ MACRO ovis_xgatec_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.450 2.155 0.620 2.885 ;
+        RECT 0.410 2.155 0.610 2.885 ;
     END
   END G
   PIN P
@@ -726,7 +754,7 @@ MACRO ovis_xgatec_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.680 2.155 1.850 2.885 ;
+        RECT 1.670 2.155 1.870 2.885 ;
     END
   END P
   PIN VGND
@@ -768,26 +796,26 @@ MACRO ovis_xgatec_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.790 0.710 0.990 3.400 ;
+        RECT 0.780 0.710 0.980 3.400 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 2.300 0.085 ;
-      RECT 0.215 0.085 0.385 1.440 ;
-      RECT 1.915 0.085 2.085 1.440 ;
-      RECT 0.990 3.200 1.605 3.400 ;
-      RECT 1.405 3.400 1.605 4.505 ;
-      RECT 0.215 3.775 0.385 5.355 ;
-      RECT 0.805 3.775 0.975 4.505 ;
-      RECT 1.915 3.775 2.085 4.505 ;
-      RECT 0.000 5.355 2.300 5.525 ;
+      RECT 0.000 -0.100 2.300 0.100 ;
+      RECT 0.175 0.100 0.375 1.440 ;
+      RECT 1.905 0.100 2.105 1.440 ;
+      RECT 0.980 3.200 1.610 3.400 ;
+      RECT 1.410 3.400 1.610 4.505 ;
+      RECT 0.175 3.775 0.375 5.340 ;
+      RECT 0.780 3.775 0.980 4.505 ;
+      RECT 1.905 3.775 2.105 4.505 ;
+      RECT 0.000 5.340 2.300 5.540 ;
     LAYER met1 ;
-      RECT 0.755 3.785 1.025 4.005 ;
-      RECT 1.865 3.785 2.135 4.005 ;
-      RECT 0.755 4.005 2.135 4.275 ;
-      RECT 0.755 4.275 1.025 4.495 ;
-      RECT 1.865 4.275 2.135 4.495 ;
+      RECT 0.745 3.785 1.015 4.005 ;
+      RECT 1.870 3.785 2.140 4.005 ;
+      RECT 0.745 4.005 2.140 4.275 ;
+      RECT 0.745 4.275 1.015 4.495 ;
+      RECT 1.870 4.275 2.140 4.495 ;
   END
 END ovis_xgatec_1
 
@@ -803,7 +831,7 @@ MACRO ovis_xgatec_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.105 1.950 2.735 2.120 ;
+        RECT 1.120 1.950 2.750 2.120 ;
     END
   END CI
   PIN G
@@ -811,17 +839,15 @@ MACRO ovis_xgatec_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.605 2.290 2.255 3.020 ;
+        RECT 1.620 2.290 2.270 3.020 ;
     END
   END G
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER li1 ;
-        RECT 0.425 2.290 0.595 3.020 ;
       LAYER met1 ;
-        RECT 0.345 2.520 3.315 2.790 ;
+        RECT 0.330 2.520 3.330 2.790 ;
     END
   END P
   PIN VGND
@@ -863,41 +889,50 @@ MACRO ovis_xgatec_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.765 3.260 2.985 3.430 ;
+        RECT 0.765 3.260 3.000 3.430 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 3.680 0.085 ;
-      RECT 0.190 0.085 0.360 1.440 ;
-      RECT 1.845 0.085 2.015 1.440 ;
-      RECT 3.300 0.085 3.470 1.440 ;
-      RECT 1.355 0.710 1.525 1.610 ;
-      RECT 2.325 0.710 2.495 1.610 ;
-      RECT 0.765 1.610 2.495 1.780 ;
+      RECT 0.000 -0.100 3.680 0.100 ;
+      RECT 0.180 0.100 0.380 1.440 ;
+      RECT 1.845 0.100 2.045 1.440 ;
+      RECT 3.300 0.100 3.500 1.440 ;
+      RECT 1.355 0.710 1.555 1.440 ;
+      RECT 2.325 0.710 2.525 1.440 ;
+      RECT 1.370 1.440 1.540 1.610 ;
+      RECT 2.340 1.440 2.510 1.610 ;
+      RECT 0.765 1.610 2.510 1.780 ;
       RECT 0.765 1.780 0.935 3.260 ;
-      RECT 1.105 2.120 1.275 3.020 ;
-      RECT 2.565 2.120 2.735 3.020 ;
-      RECT 3.065 2.290 3.235 3.020 ;
-      RECT 0.765 3.430 0.935 4.505 ;
-      RECT 2.815 3.430 2.985 4.505 ;
-      RECT 0.190 3.775 0.360 4.505 ;
-      RECT 1.355 3.775 1.525 4.505 ;
-      RECT 1.845 3.775 2.015 5.355 ;
-      RECT 2.325 3.775 2.495 4.505 ;
-      RECT 3.300 3.775 3.470 4.505 ;
-      RECT 0.000 5.355 3.680 5.525 ;
+      RECT 1.120 2.120 1.290 2.290 ;
+      RECT 2.580 2.120 2.750 2.290 ;
+      RECT 0.395 2.290 0.595 3.020 ;
+      RECT 1.105 2.290 1.305 3.020 ;
+      RECT 1.605 2.290 1.620 3.020 ;
+      RECT 2.270 2.290 2.285 3.020 ;
+      RECT 2.565 2.290 2.765 3.020 ;
+      RECT 3.065 2.290 3.265 3.020 ;
+      RECT 0.765 3.430 0.935 3.775 ;
+      RECT 2.830 3.430 3.000 3.775 ;
+      RECT 0.180 3.775 0.380 4.505 ;
+      RECT 0.750 3.775 0.950 4.505 ;
+      RECT 1.355 3.775 1.555 4.505 ;
+      RECT 1.845 3.775 2.045 5.340 ;
+      RECT 2.325 3.775 2.525 4.505 ;
+      RECT 2.815 3.775 3.015 4.505 ;
+      RECT 3.300 3.775 3.500 4.505 ;
+      RECT 0.000 5.340 3.680 5.540 ;
     LAYER met1 ;
-      RECT 0.140 3.785 0.410 4.005 ;
-      RECT 1.305 3.785 1.575 4.005 ;
-      RECT 2.275 3.785 2.545 4.005 ;
-      RECT 3.250 3.785 3.520 4.005 ;
-      RECT 0.140 4.005 1.575 4.275 ;
-      RECT 2.275 4.005 3.520 4.275 ;
-      RECT 0.140 4.275 0.410 4.495 ;
-      RECT 1.305 4.275 1.575 4.495 ;
-      RECT 2.275 4.275 2.545 4.495 ;
-      RECT 3.250 4.275 3.520 4.495 ;
+      RECT 0.145 3.785 0.415 4.005 ;
+      RECT 1.320 3.785 1.590 4.005 ;
+      RECT 2.290 3.785 2.560 4.005 ;
+      RECT 3.265 3.785 3.535 4.005 ;
+      RECT 0.145 4.005 1.590 4.275 ;
+      RECT 2.290 4.005 3.535 4.275 ;
+      RECT 0.145 4.275 0.415 4.495 ;
+      RECT 1.320 4.275 1.590 4.495 ;
+      RECT 2.290 4.275 2.560 4.495 ;
+      RECT 3.265 4.275 3.535 4.495 ;
   END
 END ovis_xgatec_2
 
@@ -913,7 +948,7 @@ MACRO ovis_xgatec_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.530 1.610 5.090 1.780 ;
+        RECT 0.550 1.610 5.110 1.780 ;
     END
   END CI
   PIN G
@@ -921,17 +956,15 @@ MACRO ovis_xgatec_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.510 2.920 4.090 3.090 ;
+        RECT 1.530 2.920 4.110 3.090 ;
     END
   END G
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER li1 ;
-        RECT 1.030 2.020 1.200 2.750 ;
       LAYER met1 ;
-        RECT 0.950 2.250 4.670 2.520 ;
+        RECT 0.970 2.250 4.690 2.520 ;
     END
   END P
   PIN VGND
@@ -973,63 +1006,74 @@ MACRO ovis_xgatec_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.190 3.260 4.840 3.430 ;
+        RECT 0.195 3.260 4.860 3.430 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 5.520 0.085 ;
-      RECT 1.270 0.085 1.440 1.330 ;
-      RECT 2.230 0.085 2.400 1.330 ;
-      RECT 4.170 0.085 4.340 1.330 ;
-      RECT 0.190 0.600 0.360 3.260 ;
-      RECT 1.750 0.600 1.920 1.330 ;
-      RECT 3.445 0.600 3.615 1.330 ;
-      RECT 5.155 0.600 5.325 1.330 ;
-      RECT 0.530 1.780 0.700 2.750 ;
-      RECT 2.970 1.780 3.140 2.750 ;
-      RECT 4.920 1.780 5.090 2.750 ;
-      RECT 1.510 2.020 1.680 2.920 ;
-      RECT 1.990 2.020 2.160 2.920 ;
-      RECT 2.470 2.020 2.640 2.750 ;
-      RECT 3.920 2.020 4.090 2.920 ;
-      RECT 4.420 2.020 4.590 2.750 ;
-      RECT 0.780 3.430 0.950 4.850 ;
-      RECT 2.720 3.430 2.890 4.850 ;
-      RECT 4.670 3.430 4.840 4.850 ;
-      RECT 0.190 3.760 0.360 4.850 ;
-      RECT 1.270 3.760 1.440 4.850 ;
-      RECT 1.750 3.760 1.920 5.355 ;
-      RECT 2.230 3.760 2.400 4.850 ;
-      RECT 3.185 3.760 3.355 4.850 ;
-      RECT 3.705 3.760 3.875 5.355 ;
-      RECT 4.170 3.760 4.340 4.850 ;
-      RECT 5.155 3.760 5.325 4.850 ;
-      RECT 0.000 5.355 5.520 5.525 ;
+      RECT 0.000 -0.100 5.520 0.100 ;
+      RECT 1.275 0.100 1.475 1.330 ;
+      RECT 2.235 0.100 2.435 1.330 ;
+      RECT 4.175 0.100 4.375 1.330 ;
+      RECT 0.180 0.600 0.380 1.330 ;
+      RECT 1.755 0.600 1.955 1.330 ;
+      RECT 3.450 0.600 3.650 1.330 ;
+      RECT 5.140 0.600 5.340 1.330 ;
+      RECT 0.195 1.330 0.365 3.260 ;
+      RECT 0.550 1.780 0.720 2.020 ;
+      RECT 2.990 1.780 3.160 2.020 ;
+      RECT 4.940 1.780 5.110 2.020 ;
+      RECT 0.535 2.020 0.735 2.750 ;
+      RECT 1.035 2.020 1.235 2.750 ;
+      RECT 1.515 2.020 1.715 2.750 ;
+      RECT 1.995 2.020 2.195 2.750 ;
+      RECT 2.475 2.020 2.675 2.750 ;
+      RECT 2.975 2.020 3.175 2.750 ;
+      RECT 3.925 2.020 4.125 2.750 ;
+      RECT 4.425 2.020 4.625 2.750 ;
+      RECT 4.925 2.020 5.125 2.750 ;
+      RECT 1.530 2.750 1.700 2.920 ;
+      RECT 2.010 2.750 2.180 2.920 ;
+      RECT 3.940 2.750 4.110 2.920 ;
+      RECT 0.800 3.430 0.970 3.760 ;
+      RECT 2.740 3.430 2.910 3.760 ;
+      RECT 4.690 3.430 4.860 3.760 ;
+      RECT 0.180 3.760 0.380 4.850 ;
+      RECT 0.785 3.760 0.985 4.850 ;
+      RECT 1.275 3.760 1.475 4.850 ;
+      RECT 1.755 3.760 1.955 5.340 ;
+      RECT 2.235 3.760 2.435 4.850 ;
+      RECT 2.725 3.760 2.925 4.850 ;
+      RECT 3.190 3.760 3.390 4.850 ;
+      RECT 3.710 3.760 3.910 5.340 ;
+      RECT 4.175 3.760 4.375 4.850 ;
+      RECT 4.675 3.760 4.875 4.850 ;
+      RECT 5.140 3.760 5.340 4.850 ;
+      RECT 0.000 5.340 5.520 5.540 ;
     LAYER met1 ;
-      RECT 0.140 0.610 0.410 0.830 ;
-      RECT 1.700 0.610 1.970 0.830 ;
-      RECT 3.395 0.610 3.665 0.830 ;
+      RECT 0.145 0.610 0.415 0.830 ;
+      RECT 1.720 0.610 1.990 0.830 ;
+      RECT 3.415 0.610 3.685 0.830 ;
       RECT 5.105 0.610 5.375 0.830 ;
-      RECT 0.140 0.830 5.375 1.100 ;
-      RECT 0.140 1.100 0.410 1.320 ;
-      RECT 1.700 1.100 1.970 1.320 ;
-      RECT 3.395 1.100 3.665 1.320 ;
+      RECT 0.145 0.830 5.375 1.100 ;
+      RECT 0.145 1.100 0.415 1.320 ;
+      RECT 1.720 1.100 1.990 1.320 ;
+      RECT 3.415 1.100 3.685 1.320 ;
       RECT 5.105 1.100 5.375 1.320 ;
-      RECT 0.140 3.950 0.410 4.170 ;
-      RECT 1.220 3.950 1.490 4.170 ;
-      RECT 2.180 3.950 2.450 4.170 ;
-      RECT 3.135 3.950 3.405 4.170 ;
-      RECT 4.120 3.950 4.390 4.170 ;
+      RECT 0.145 3.950 0.415 4.170 ;
+      RECT 1.240 3.950 1.510 4.170 ;
+      RECT 2.200 3.950 2.470 4.170 ;
+      RECT 3.155 3.950 3.425 4.170 ;
+      RECT 4.140 3.950 4.410 4.170 ;
       RECT 5.105 3.950 5.375 4.170 ;
-      RECT 0.140 4.170 1.490 4.440 ;
-      RECT 2.180 4.170 3.405 4.440 ;
-      RECT 4.120 4.170 5.375 4.440 ;
-      RECT 0.140 4.440 0.410 4.660 ;
-      RECT 1.220 4.440 1.490 4.660 ;
-      RECT 2.180 4.440 2.450 4.660 ;
-      RECT 3.135 4.440 3.405 4.660 ;
-      RECT 4.120 4.440 4.390 4.660 ;
+      RECT 0.145 4.170 1.510 4.440 ;
+      RECT 2.200 4.170 3.425 4.440 ;
+      RECT 4.140 4.170 5.375 4.440 ;
+      RECT 0.145 4.440 0.415 4.660 ;
+      RECT 1.240 4.440 1.510 4.660 ;
+      RECT 2.200 4.440 2.470 4.660 ;
+      RECT 3.155 4.440 3.425 4.660 ;
+      RECT 4.140 4.440 4.410 4.660 ;
       RECT 5.105 4.440 5.375 4.660 ;
   END
 END ovis_xgatec_4

@@ -7,19 +7,19 @@ Rules each cell meets only at the kit minimum are listed too.
 - nodes audited: 13
 - single contacts: none
 - uncontacted nodes: none
-- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.300, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.890, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=2.000
+- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.275, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.880, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=2.005
 
 ## ovis_csc0_2
 - nodes audited: 24
-- single contacts: mcon junction at (0.510, 2.655): 1 mcon, mcon junction at (3.150, 2.655): 1 mcon
+- single contacts: mcon junction at (0.495, 2.655): 1 mcon, mcon junction at (3.165, 2.655): 1 mcon
 - uncontacted nodes: none
-- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, diff_enc_licon (licon.5a) = 0.04 at slot 0, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.275, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.850, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=1.930, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=2.900, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=3.385
+- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 6, licon_space_gate (licon.11) = 0.055 at slot 0, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.280, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.850, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=1.945, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=2.915, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=3.400
 
 ## ovis_csc0_4
 - nodes audited: 37
-- single contacts: mcon junction at (1.470, 2.655): 1 mcon, mcon junction at (2.910, 2.655): 1 mcon, mcon junction at (4.570, 2.655): 1 mcon
+- single contacts: mcon junction at (1.455, 2.655): 1 mcon, mcon junction at (2.895, 2.655): 1 mcon, mcon junction at (4.565, 2.655): 1 mcon
 - uncontacted nodes: none
-- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 8, poly_enc_licon (licon.8) = 0.05 at the head of gate 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_enc_licon (licon.8) = 0.05 at the head of gate 5, poly_enc_licon (licon.8) = 0.05 at the head of gate 6, poly_space (poly.2) = 0.21 at the heads beside slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, poly_space (poly.2) = 0.21 at the heads beside slot 6, poly_space (poly.2) = 0.21 at the heads beside slot 7, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 9, licon_space_gate (licon.11) = 0.055 at slot 0, licon_space_gate (licon.11) = 0.055 at slot 9, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes
+- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 8, poly_enc_licon (licon.8) = 0.05 at the head of gate 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_enc_licon (licon.8) = 0.05 at the head of gate 5, poly_enc_licon (licon.8) = 0.05 at the head of gate 6, poly_space (poly.2) = 0.21 at the heads beside slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, poly_space (poly.2) = 0.21 at the heads beside slot 6, poly_space (poly.2) = 0.21 at the heads beside slot 7, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 9, licon_space_gate (licon.11) = 0.055 at slot 0, licon_space_gate (licon.11) = 0.055 at slot 9, poly_enc_licon (licon.8) = 0.05 at the head of gate 0, poly_enc_licon (licon.8) = 0.05 at the head of gate 7, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes
 
 ## ovis_fill_1
 - nodes audited: 0
@@ -37,34 +37,34 @@ Rules each cell meets only at the kit minimum are listed too.
 - nodes audited: 15
 - single contacts: none
 - uncontacted nodes: none
-- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=0.300, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.890, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=1.505, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=2.000
+- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=0.275, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.880, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=1.510, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=2.005
 
 ## ovis_xgate_2
 - nodes audited: 28
-- single contacts: mcon junction at (0.510, 2.655): 1 mcon, mcon junction at (3.150, 2.655): 1 mcon
+- single contacts: mcon junction at (0.495, 2.655): 1 mcon, mcon junction at (3.165, 2.655): 1 mcon
 - uncontacted nodes: none
-- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, diff_enc_licon (licon.5a) = 0.04 at slot 0, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=0.275, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.850, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=1.440, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=1.930, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=2.410, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=2.900, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=3.385
+- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 6, licon_space_gate (licon.11) = 0.055 at slot 0, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=0.280, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.850, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=1.455, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=1.945, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=2.425, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=2.915, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=3.400
 
 ## ovis_xgate_4
 - nodes audited: 47
-- single contacts: mcon junction at (0.495, 2.300): 1 mcon, mcon junction at (0.975, 2.740): 1 mcon, mcon junction at (2.615, 2.740): 1 mcon, mcon junction at (3.095, 2.300): 1 mcon, mcon junction at (4.525, 2.740): 1 mcon, mcon junction at (5.025, 2.300): 1 mcon
+- single contacts: mcon junction at (0.490, 2.300): 1 mcon, mcon junction at (0.970, 2.740): 1 mcon, mcon junction at (2.640, 2.740): 1 mcon, mcon junction at (3.120, 2.300): 1 mcon, mcon junction at (4.550, 2.740): 1 mcon, mcon junction at (5.030, 2.300): 1 mcon
 - uncontacted nodes: none
-- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 2, diff_enc_licon (licon.5a) = 0.04 at slot 6, licon_space_gate (licon.11) = 0.055 at slot 6, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_enc_licon (licon.8) = 0.05 at the head of gate 7, poly_space (poly.2) = 0.21 at the heads beside slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, poly_space (poly.2) = 0.21 at the heads beside slot 7, poly_space (poly.2) = 0.21 at the heads beside slot 8, diff_space (difftap.3) = 0.27 at slot 6, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 9, licon_space_gate (licon.11) = 0.055 at slot 0, licon_space_gate (licon.11) = 0.055 at slot 9, poly_enc_licon (licon.8) = 0.05 at the head of gate 0, poly_enc_licon (licon.8) = 0.05 at the head of gate 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 5, poly_enc_licon (licon.8) = 0.05 at the head of gate 6, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes
+- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 2, diff_enc_licon (licon.5a) = 0.04 at slot 6, licon_space_gate (licon.11) = 0.055 at slot 6, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_enc_licon (licon.8) = 0.05 at the head of gate 7, poly_space (poly.2) = 0.21 at the heads beside slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, poly_space (poly.2) = 0.21 at the heads beside slot 7, poly_space (poly.2) = 0.21 at the heads beside slot 8, diff_space (difftap.3) = 0.27 at slot 6, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 9, licon_space_gate (licon.11) = 0.055 at slot 0, licon_space_gate (licon.11) = 0.055 at slot 9, poly_enc_licon (licon.8) = 0.05 at the head of gate 0, poly_enc_licon (licon.8) = 0.05 at the head of gate 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 5, poly_enc_licon (licon.8) = 0.05 at the head of gate 6, poly_enc_licon (licon.8) = 0.05 at the head of gate 8, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes
 
 ## ovis_xgatec_1
 - nodes audited: 15
 - single contacts: none
 - uncontacted nodes: none
-- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.300, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.890, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=2.000
+- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.275, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.880, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=2.005
 
 ## ovis_xgatec_2
 - nodes audited: 28
-- single contacts: mcon junction at (0.510, 2.655): 1 mcon, mcon junction at (3.150, 2.655): 1 mcon
+- single contacts: mcon junction at (0.495, 2.655): 1 mcon, mcon junction at (3.165, 2.655): 1 mcon
 - uncontacted nodes: none
-- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, diff_enc_licon (licon.5a) = 0.04 at slot 0, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.275, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=1.440, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=1.930, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=2.410, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=3.385
+- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 6, licon_space_gate (licon.11) = 0.055 at slot 0, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.280, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=1.455, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=1.945, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=2.425, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=3.400
 
 ## ovis_xgatec_4
 - nodes audited: 45
-- single contacts: mcon junction at (1.115, 2.385): 1 mcon, mcon junction at (2.555, 2.385): 1 mcon, mcon junction at (4.505, 2.385): 1 mcon
+- single contacts: mcon junction at (1.135, 2.385): 1 mcon, mcon junction at (2.575, 2.385): 1 mcon, mcon junction at (4.525, 2.385): 1 mcon
 - uncontacted nodes: none
-- rules at minimum: diff_enc_licon (licon.5a) = 0.04 at slot 6, licon_space_gate (licon.11) = 0.055 at slot 6, poly_enc_licon (licon.8) = 0.05 at the head of gate 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_enc_licon (licon.8) = 0.05 at the head of gate 7, poly_space (poly.2) = 0.21 at the heads beside slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, poly_space (poly.2) = 0.21 at the heads beside slot 7, poly_space (poly.2) = 0.21 at the heads beside slot 8, diff_space (difftap.3) = 0.27 at slot 6, li1_space (li.3) = 0.17 at the link at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 9, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes
+- rules at minimum: diff_enc_licon (licon.5a) = 0.04 at slot 6, licon_space_gate (licon.11) = 0.055 at slot 6, poly_enc_licon (licon.8) = 0.05 at the head of gate 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_enc_licon (licon.8) = 0.05 at the head of gate 7, poly_space (poly.2) = 0.21 at the heads beside slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, poly_space (poly.2) = 0.21 at the heads beside slot 7, poly_space (poly.2) = 0.21 at the heads beside slot 8, diff_space (difftap.3) = 0.27 at slot 6, li1_space (li.3) = 0.17 at the link at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 9, licon_space_gate (licon.11) = 0.055 at slot 9, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes

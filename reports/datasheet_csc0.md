@@ -70,108 +70,108 @@ From our Liberty at input slew 0.05 ns and, for each drive, the load of the kit 
 
 ### ovis_csc0_1 at tt_025C_1v80
 
-Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 0.3731 nW, energy per output rise + fall 0.04605 pJ.
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 0.3731 nW, energy per output rise + fall 0.04617 pJ.
 
-Worst over the arcs: cell_rise 0.1957 ns, cell_fall 0.0994 ns, rise_transition 0.2240 ns, fall_transition 0.0958 ns.
+Worst over the arcs: cell_rise 0.1960 ns, cell_fall 0.0993 ns, rise_transition 0.2243 ns, fall_transition 0.0957 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.1957 | 0.0729 | 0.2240 | 0.0627 |
-| Y<-C1 | 0.1112 | 0.0994 | 0.1223 | 0.0958 |
-| Y<-CIN | 0.1811 | 0.0964 | 0.2240 | 0.0957 |
+| Y<-C0 | 0.1960 | 0.0729 | 0.2243 | 0.0627 |
+| Y<-C1 | 0.1111 | 0.0993 | 0.1221 | 0.0957 |
+| Y<-CIN | 0.1813 | 0.0963 | 0.2242 | 0.0957 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.003093 | 0.003094 | 0.003091 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.003017 | 0.003034 | 0.003001 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.003410 | 0.003413 | 0.003407 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.003087 | 0.003087 | 0.003088 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.003022 | 0.003040 | 0.003005 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.003409 | 0.003412 | 0.003407 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_1 at ss_100C_1v60
 
-Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 2.209 nW, energy per output rise + fall 0.03730 pJ.
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 2.21 nW, energy per output rise + fall 0.03743 pJ.
 
-Worst over the arcs: cell_rise 0.2537 ns, cell_fall 0.1549 ns, rise_transition 0.2922 ns, fall_transition 0.1566 ns.
+Worst over the arcs: cell_rise 0.2542 ns, cell_fall 0.1549 ns, rise_transition 0.2926 ns, fall_transition 0.1566 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2537 | 0.1031 | 0.2920 | 0.0955 |
-| Y<-C1 | 0.1369 | 0.1549 | 0.1540 | 0.1566 |
-| Y<-CIN | 0.2338 | 0.1486 | 0.2922 | 0.1566 |
+| Y<-C0 | 0.2542 | 0.1031 | 0.2926 | 0.0956 |
+| Y<-C1 | 0.1367 | 0.1549 | 0.1538 | 0.1566 |
+| Y<-CIN | 0.2342 | 0.1486 | 0.2926 | 0.1566 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.003056 | 0.003054 | 0.003058 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.002978 | 0.002991 | 0.002966 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.003369 | 0.003369 | 0.003370 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.003052 | 0.003054 | 0.003050 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.002983 | 0.002996 | 0.002971 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.003365 | 0.003371 | 0.003359 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_2 at tt_025C_1v80
 
-Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 0.7462 nW, energy per output rise + fall 0.09364 pJ.
+Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 0.7462 nW, energy per output rise + fall 0.09372 pJ.
 
-Worst over the arcs: cell_rise 0.1993 ns, cell_fall 0.1057 ns, rise_transition 0.2318 ns, fall_transition 0.1034 ns.
+Worst over the arcs: cell_rise 0.1992 ns, cell_fall 0.1052 ns, rise_transition 0.2317 ns, fall_transition 0.1027 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.1993 | 0.0739 | 0.2318 | 0.0650 |
-| Y<-C1 | 0.1224 | 0.1057 | 0.1387 | 0.1034 |
-| Y<-CIN | 0.1869 | 0.1019 | 0.2318 | 0.1031 |
+| Y<-C0 | 0.1992 | 0.0738 | 0.2317 | 0.0648 |
+| Y<-C1 | 0.1217 | 0.1052 | 0.1381 | 0.1027 |
+| Y<-CIN | 0.1868 | 0.1015 | 0.2315 | 0.1026 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.006931 | 0.006932 | 0.006931 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.006313 | 0.006345 | 0.006282 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.007626 | 0.007644 | 0.007608 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.006942 | 0.006941 | 0.006943 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.006322 | 0.006362 | 0.006282 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.007646 | 0.007644 | 0.007648 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_2 at ss_100C_1v60
 
-Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 4.418 nW, energy per output rise + fall 0.07566 pJ.
+Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 4.418 nW, energy per output rise + fall 0.07576 pJ.
 
-Worst over the arcs: cell_rise 0.2577 ns, cell_fall 0.1634 ns, rise_transition 0.3009 ns, fall_transition 0.1662 ns.
+Worst over the arcs: cell_rise 0.2576 ns, cell_fall 0.1628 ns, rise_transition 0.3008 ns, fall_transition 0.1656 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2577 | 0.1044 | 0.3006 | 0.0985 |
-| Y<-C1 | 0.1490 | 0.1634 | 0.1717 | 0.1662 |
-| Y<-CIN | 0.2407 | 0.1560 | 0.3009 | 0.1661 |
+| Y<-C0 | 0.2576 | 0.1043 | 0.3008 | 0.0984 |
+| Y<-C1 | 0.1484 | 0.1628 | 0.1709 | 0.1656 |
+| Y<-CIN | 0.2406 | 0.1555 | 0.3007 | 0.1654 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.006850 | 0.006857 | 0.006842 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.006235 | 0.006257 | 0.006214 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.007556 | 0.007569 | 0.007543 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.006864 | 0.006866 | 0.006862 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.006254 | 0.006274 | 0.006233 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.007570 | 0.007571 | 0.007568 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_4 at tt_025C_1v80
 
-Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 27.5264 um^2, leakage 1.231 nW, energy per output rise + fall 0.17794 pJ.
+Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 27.5264 um^2, leakage 1.231 nW, energy per output rise + fall 0.17761 pJ.
 
-Worst over the arcs: cell_rise 0.1926 ns, cell_fall 0.0972 ns, rise_transition 0.2252 ns, fall_transition 0.0921 ns.
+Worst over the arcs: cell_rise 0.1918 ns, cell_fall 0.0969 ns, rise_transition 0.2242 ns, fall_transition 0.0916 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.1926 | 0.0720 | 0.2252 | 0.0613 |
-| Y<-C1 | 0.1146 | 0.0972 | 0.1317 | 0.0921 |
-| Y<-CIN | 0.1785 | 0.0920 | 0.2250 | 0.0907 |
+| Y<-C0 | 0.1918 | 0.0716 | 0.2242 | 0.0609 |
+| Y<-C1 | 0.1142 | 0.0969 | 0.1308 | 0.0916 |
+| Y<-CIN | 0.1779 | 0.0917 | 0.2241 | 0.0903 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.013236 | 0.013240 | 0.013233 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.013015 | 0.013090 | 0.012939 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.013347 | 0.013363 | 0.013331 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.013285 | 0.013281 | 0.013289 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.013052 | 0.013114 | 0.012989 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.013380 | 0.013386 | 0.013374 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_4 at ss_100C_1v60
 
-Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 27.5264 um^2, leakage 6.698 nW, energy per output rise + fall 0.14365 pJ.
+Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 27.5264 um^2, leakage 6.698 nW, energy per output rise + fall 0.14338 pJ.
 
-Worst over the arcs: cell_rise 0.2467 ns, cell_fall 0.1489 ns, rise_transition 0.2887 ns, fall_transition 0.1473 ns.
+Worst over the arcs: cell_rise 0.2458 ns, cell_fall 0.1485 ns, rise_transition 0.2876 ns, fall_transition 0.1467 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2467 | 0.0997 | 0.2887 | 0.0913 |
-| Y<-C1 | 0.1388 | 0.1489 | 0.1613 | 0.1473 |
-| Y<-CIN | 0.2277 | 0.1387 | 0.2885 | 0.1458 |
+| Y<-C0 | 0.2458 | 0.0993 | 0.2876 | 0.0908 |
+| Y<-C1 | 0.1383 | 0.1485 | 0.1605 | 0.1467 |
+| Y<-CIN | 0.2270 | 0.1383 | 0.2874 | 0.1452 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.013084 | 0.013088 | 0.013079 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.012871 | 0.012918 | 0.012825 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.013185 | 0.013202 | 0.013169 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.013131 | 0.013137 | 0.013125 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.012899 | 0.012941 | 0.012858 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.013219 | 0.013225 | 0.013214 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |

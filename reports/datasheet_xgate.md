@@ -71,108 +71,108 @@ From our Liberty at input slew 0.05 ns and, for each drive, the load of the kit 
 
 ### ovis_xgate_1 at tt_025C_1v80
 
-Load 0.009836 pF (FO4 of sky130_fd_sc_hd__o21ai_1). Area 12.5120 um^2, leakage 0.2798 nW, energy per output rise + fall 0.05236 pJ.
+Load 0.009836 pF (FO4 of sky130_fd_sc_hd__o21ai_1). Area 12.5120 um^2, leakage 0.2798 nW, energy per output rise + fall 0.05248 pJ.
 
-Worst over the arcs: cell_rise 0.2029 ns, cell_fall 0.1210 ns, rise_transition 0.2313 ns, fall_transition 0.1134 ns.
+Worst over the arcs: cell_rise 0.2032 ns, cell_fall 0.1210 ns, rise_transition 0.2316 ns, fall_transition 0.1135 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2029 | 0.1111 | 0.2313 | 0.1134 |
-| Y<-C1 | 0.1235 | 0.1210 | 0.1465 | 0.1134 |
-| Y<-CIN | 0.1862 | 0.0981 | 0.2313 | 0.0994 |
+| Y<-C0 | 0.2032 | 0.1111 | 0.2316 | 0.1134 |
+| Y<-C1 | 0.1232 | 0.1210 | 0.1463 | 0.1135 |
+| Y<-CIN | 0.1864 | 0.0980 | 0.2316 | 0.0992 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.003085 | 0.003090 | 0.003079 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.003023 | 0.003036 | 0.003010 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.003413 | 0.003421 | 0.003405 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.003084 | 0.003083 | 0.003084 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.003024 | 0.003043 | 0.003005 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.003419 | 0.003418 | 0.003419 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_xgate_1 at ss_100C_1v60
 
-Load 0.009836 pF (FO4 of sky130_fd_sc_hd__o21ai_1). Area 12.5120 um^2, leakage 1.659 nW, energy per output rise + fall 0.04239 pJ.
+Load 0.009836 pF (FO4 of sky130_fd_sc_hd__o21ai_1). Area 12.5120 um^2, leakage 1.659 nW, energy per output rise + fall 0.04250 pJ.
 
-Worst over the arcs: cell_rise 0.2626 ns, cell_fall 0.1893 ns, rise_transition 0.3016 ns, fall_transition 0.1837 ns.
+Worst over the arcs: cell_rise 0.2631 ns, cell_fall 0.1894 ns, rise_transition 0.3022 ns, fall_transition 0.1839 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2626 | 0.1720 | 0.3015 | 0.1837 |
-| Y<-C1 | 0.1520 | 0.1893 | 0.1859 | 0.1835 |
-| Y<-CIN | 0.2404 | 0.1513 | 0.3016 | 0.1627 |
+| Y<-C0 | 0.2631 | 0.1722 | 0.3020 | 0.1839 |
+| Y<-C1 | 0.1518 | 0.1894 | 0.1859 | 0.1839 |
+| Y<-CIN | 0.2406 | 0.1513 | 0.3022 | 0.1627 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.003050 | 0.003053 | 0.003047 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.002978 | 0.002991 | 0.002964 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.003377 | 0.003379 | 0.003376 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.003045 | 0.003046 | 0.003045 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.002984 | 0.002998 | 0.002971 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.003378 | 0.003378 | 0.003378 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_xgate_2 at tt_025C_1v80
 
-Load 0.019328 pF (FO4 of sky130_fd_sc_hd__o21ai_2). Area 20.0192 um^2, leakage 0.5597 nW, energy per output rise + fall 0.10402 pJ.
+Load 0.019328 pF (FO4 of sky130_fd_sc_hd__o21ai_2). Area 20.0192 um^2, leakage 0.5596 nW, energy per output rise + fall 0.10413 pJ.
 
-Worst over the arcs: cell_rise 0.2012 ns, cell_fall 0.1256 ns, rise_transition 0.2315 ns, fall_transition 0.1182 ns.
+Worst over the arcs: cell_rise 0.2013 ns, cell_fall 0.1251 ns, rise_transition 0.2315 ns, fall_transition 0.1177 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2012 | 0.1130 | 0.2314 | 0.1178 |
-| Y<-C1 | 0.1329 | 0.1256 | 0.1604 | 0.1182 |
-| Y<-CIN | 0.1866 | 0.1009 | 0.2315 | 0.1036 |
+| Y<-C0 | 0.2013 | 0.1127 | 0.2314 | 0.1173 |
+| Y<-C1 | 0.1323 | 0.1251 | 0.1596 | 0.1177 |
+| Y<-CIN | 0.1866 | 0.1005 | 0.2315 | 0.1030 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.006888 | 0.006888 | 0.006889 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.006320 | 0.006352 | 0.006288 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.007650 | 0.007655 | 0.007646 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.006893 | 0.006894 | 0.006891 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.006337 | 0.006370 | 0.006305 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.007656 | 0.007663 | 0.007650 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_xgate_2 at ss_100C_1v60
 
-Load 0.019328 pF (FO4 of sky130_fd_sc_hd__o21ai_2). Area 20.0192 um^2, leakage 3.317 nW, energy per output rise + fall 0.08403 pJ.
+Load 0.019328 pF (FO4 of sky130_fd_sc_hd__o21ai_2). Area 20.0192 um^2, leakage 3.317 nW, energy per output rise + fall 0.08413 pJ.
 
-Worst over the arcs: cell_rise 0.2598 ns, cell_fall 0.1943 ns, rise_transition 0.3004 ns, fall_transition 0.1881 ns.
+Worst over the arcs: cell_rise 0.2599 ns, cell_fall 0.1938 ns, rise_transition 0.3005 ns, fall_transition 0.1877 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2598 | 0.1734 | 0.3004 | 0.1878 |
-| Y<-C1 | 0.1619 | 0.1943 | 0.2002 | 0.1881 |
-| Y<-CIN | 0.2403 | 0.1543 | 0.3004 | 0.1668 |
+| Y<-C0 | 0.2599 | 0.1731 | 0.3005 | 0.1873 |
+| Y<-C1 | 0.1612 | 0.1938 | 0.1994 | 0.1877 |
+| Y<-CIN | 0.2402 | 0.1539 | 0.3005 | 0.1663 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.006800 | 0.006820 | 0.006781 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.006236 | 0.006262 | 0.006210 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.007578 | 0.007574 | 0.007582 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.006813 | 0.006827 | 0.006800 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.006257 | 0.006280 | 0.006234 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.007576 | 0.007575 | 0.007577 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_xgate_4 at tt_025C_1v80
 
-Load 0.036576 pF (FO4 of sky130_fd_sc_hd__o21ai_4). Area 30.0288 um^2, leakage 0.9233 nW, energy per output rise + fall 0.19692 pJ.
+Load 0.036576 pF (FO4 of sky130_fd_sc_hd__o21ai_4). Area 30.0288 um^2, leakage 0.9233 nW, energy per output rise + fall 0.19693 pJ.
 
-Worst over the arcs: cell_rise 0.1890 ns, cell_fall 0.1196 ns, rise_transition 0.2169 ns, fall_transition 0.1115 ns.
+Worst over the arcs: cell_rise 0.1885 ns, cell_fall 0.1191 ns, rise_transition 0.2162 ns, fall_transition 0.1108 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.1890 | 0.1053 | 0.2169 | 0.1096 |
-| Y<-C1 | 0.1253 | 0.1196 | 0.1501 | 0.1115 |
-| Y<-CIN | 0.1743 | 0.0927 | 0.2168 | 0.0945 |
+| Y<-C0 | 0.1885 | 0.1048 | 0.2162 | 0.1087 |
+| Y<-C1 | 0.1247 | 0.1191 | 0.1491 | 0.1108 |
+| Y<-CIN | 0.1739 | 0.0922 | 0.2161 | 0.0938 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.013343 | 0.013339 | 0.013347 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.012517 | 0.012571 | 0.012462 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.014381 | 0.014396 | 0.014367 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.013367 | 0.013395 | 0.013339 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.012536 | 0.012609 | 0.012462 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.014433 | 0.014440 | 0.014426 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_xgate_4 at ss_100C_1v60
 
 Load 0.036576 pF (FO4 of sky130_fd_sc_hd__o21ai_4). Area 30.0288 um^2, leakage 5.03 nW, energy per output rise + fall 0.15901 pJ.
 
-Worst over the arcs: cell_rise 0.2427 ns, cell_fall 0.1819 ns, rise_transition 0.2801 ns, fall_transition 0.1730 ns.
+Worst over the arcs: cell_rise 0.2421 ns, cell_fall 0.1813 ns, rise_transition 0.2793 ns, fall_transition 0.1722 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2427 | 0.1581 | 0.2799 | 0.1710 |
-| Y<-C1 | 0.1521 | 0.1819 | 0.1866 | 0.1730 |
-| Y<-CIN | 0.2233 | 0.1390 | 0.2801 | 0.1496 |
+| Y<-C0 | 0.2421 | 0.1575 | 0.2791 | 0.1700 |
+| Y<-C1 | 0.1515 | 0.1813 | 0.1854 | 0.1722 |
+| Y<-CIN | 0.2229 | 0.1384 | 0.2793 | 0.1489 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.013173 | 0.013191 | 0.013156 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.012345 | 0.012393 | 0.012296 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.014216 | 0.014235 | 0.014196 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.013259 | 0.013266 | 0.013252 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.012377 | 0.012428 | 0.012327 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.014311 | 0.014317 | 0.014305 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |

@@ -70,108 +70,108 @@ From our Liberty at input slew 0.05 ns and, for each drive, the load of the kit 
 
 ### ovis_xgatec_1 at tt_025C_1v80
 
-Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 0.2097 nW, energy per output rise + fall 0.05224 pJ.
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 0.2097 nW, energy per output rise + fall 0.05237 pJ.
 
-Worst over the arcs: cell_rise 0.2309 ns, cell_fall 0.1004 ns, rise_transition 0.2543 ns, fall_transition 0.0956 ns.
+Worst over the arcs: cell_rise 0.2311 ns, cell_fall 0.1003 ns, rise_transition 0.2544 ns, fall_transition 0.0955 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-CI | 0.1789 | 0.0962 | 0.2256 | 0.0956 |
-| Y<-G | 0.2309 | 0.0795 | 0.2542 | 0.0713 |
-| Y<-P | 0.2034 | 0.1004 | 0.2543 | 0.0956 |
+| Y<-CI | 0.1790 | 0.0961 | 0.2257 | 0.0954 |
+| Y<-G | 0.2311 | 0.0794 | 0.2542 | 0.0711 |
+| Y<-P | 0.2035 | 0.1003 | 0.2544 | 0.0955 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.003094 | 0.003096 | 0.003092 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.003011 | 0.003028 | 0.002993 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.003420 | 0.003419 | 0.003420 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.003088 | 0.003090 | 0.003086 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.003018 | 0.003034 | 0.003002 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.003417 | 0.003418 | 0.003416 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_1 at ss_100C_1v60
 
-Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 1.394 nW, energy per output rise + fall 0.04239 pJ.
+Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 1.394 nW, energy per output rise + fall 0.04251 pJ.
 
-Worst over the arcs: cell_rise 0.2976 ns, cell_fall 0.1564 ns, rise_transition 0.3266 ns, fall_transition 0.1564 ns.
+Worst over the arcs: cell_rise 0.2979 ns, cell_fall 0.1564 ns, rise_transition 0.3272 ns, fall_transition 0.1564 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-CI | 0.2307 | 0.1483 | 0.2940 | 0.1564 |
-| Y<-G | 0.2976 | 0.1134 | 0.3265 | 0.1089 |
-| Y<-P | 0.2599 | 0.1564 | 0.3266 | 0.1563 |
+| Y<-CI | 0.2310 | 0.1483 | 0.2944 | 0.1564 |
+| Y<-G | 0.2979 | 0.1133 | 0.3270 | 0.1089 |
+| Y<-P | 0.2601 | 0.1564 | 0.3272 | 0.1564 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.003055 | 0.003055 | 0.003055 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.002972 | 0.002984 | 0.002960 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.003374 | 0.003374 | 0.003374 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.003049 | 0.003049 | 0.003048 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.002978 | 0.002987 | 0.002970 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.003372 | 0.003373 | 0.003371 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_2 at tt_025C_1v80
 
-Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 0.4194 nW, energy per output rise + fall 0.10620 pJ.
+Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 0.4194 nW, energy per output rise + fall 0.10629 pJ.
 
-Worst over the arcs: cell_rise 0.2435 ns, cell_fall 0.1046 ns, rise_transition 0.2726 ns, fall_transition 0.1009 ns.
+Worst over the arcs: cell_rise 0.2431 ns, cell_fall 0.1046 ns, rise_transition 0.2721 ns, fall_transition 0.1008 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-CI | 0.1900 | 0.0996 | 0.2416 | 0.1007 |
-| Y<-G | 0.2435 | 0.0849 | 0.2722 | 0.0801 |
-| Y<-P | 0.2165 | 0.1046 | 0.2726 | 0.1009 |
+| Y<-CI | 0.1897 | 0.0996 | 0.2408 | 0.1006 |
+| Y<-G | 0.2431 | 0.0844 | 0.2720 | 0.0795 |
+| Y<-P | 0.2163 | 0.1046 | 0.2721 | 0.1008 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.006362 | 0.006358 | 0.006365 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.006847 | 0.006874 | 0.006821 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.007639 | 0.007641 | 0.007637 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.006373 | 0.006376 | 0.006369 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.006856 | 0.006880 | 0.006831 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.007655 | 0.007651 | 0.007658 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_2 at ss_100C_1v60
 
-Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 2.787 nW, energy per output rise + fall 0.08587 pJ.
+Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 2.787 nW, energy per output rise + fall 0.08596 pJ.
 
-Worst over the arcs: cell_rise 0.3113 ns, cell_fall 0.1624 ns, rise_transition 0.3470 ns, fall_transition 0.1630 ns.
+Worst over the arcs: cell_rise 0.3108 ns, cell_fall 0.1625 ns, rise_transition 0.3467 ns, fall_transition 0.1630 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-CI | 0.2433 | 0.1530 | 0.3117 | 0.1628 |
-| Y<-G | 0.3113 | 0.1198 | 0.3469 | 0.1196 |
-| Y<-P | 0.2752 | 0.1624 | 0.3470 | 0.1630 |
+| Y<-CI | 0.2431 | 0.1529 | 0.3110 | 0.1628 |
+| Y<-G | 0.3108 | 0.1192 | 0.3467 | 0.1190 |
+| Y<-P | 0.2751 | 0.1625 | 0.3467 | 0.1630 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.006277 | 0.006284 | 0.006271 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.006757 | 0.006786 | 0.006727 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.007552 | 0.007566 | 0.007538 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.006297 | 0.006302 | 0.006292 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.006754 | 0.006785 | 0.006724 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.007568 | 0.007570 | 0.007566 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_4 at tt_025C_1v80
 
-Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 30.0288 um^2, leakage 0.6872 nW, energy per output rise + fall 0.20660 pJ.
+Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 30.0288 um^2, leakage 0.6872 nW, energy per output rise + fall 0.20664 pJ.
 
-Worst over the arcs: cell_rise 0.2228 ns, cell_fall 0.0999 ns, rise_transition 0.2476 ns, fall_transition 0.0970 ns.
+Worst over the arcs: cell_rise 0.2221 ns, cell_fall 0.0996 ns, rise_transition 0.2467 ns, fall_transition 0.0966 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-CI | 0.1890 | 0.0949 | 0.2423 | 0.0955 |
-| Y<-G | 0.2228 | 0.0801 | 0.2476 | 0.0750 |
-| Y<-P | 0.1957 | 0.0999 | 0.2469 | 0.0970 |
+| Y<-CI | 0.1885 | 0.0946 | 0.2415 | 0.0952 |
+| Y<-G | 0.2221 | 0.0798 | 0.2467 | 0.0745 |
+| Y<-P | 0.1952 | 0.0996 | 0.2464 | 0.0966 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.012577 | 0.012576 | 0.012578 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.013299 | 0.013357 | 0.013241 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.013143 | 0.013151 | 0.013136 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.012608 | 0.012608 | 0.012607 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.013339 | 0.013397 | 0.013281 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.013187 | 0.013184 | 0.013191 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_4 at ss_100C_1v60
 
-Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 30.0288 um^2, leakage 4.207 nW, energy per output rise + fall 0.16739 pJ.
+Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 30.0288 um^2, leakage 4.207 nW, energy per output rise + fall 0.16742 pJ.
 
-Worst over the arcs: cell_rise 0.2870 ns, cell_fall 0.1532 ns, rise_transition 0.3181 ns, fall_transition 0.1538 ns.
+Worst over the arcs: cell_rise 0.2862 ns, cell_fall 0.1529 ns, rise_transition 0.3175 ns, fall_transition 0.1534 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-CI | 0.2403 | 0.1429 | 0.3096 | 0.1522 |
-| Y<-G | 0.2870 | 0.1122 | 0.3181 | 0.1108 |
-| Y<-P | 0.2509 | 0.1532 | 0.3180 | 0.1538 |
+| Y<-CI | 0.2398 | 0.1426 | 0.3089 | 0.1519 |
+| Y<-G | 0.2862 | 0.1119 | 0.3175 | 0.1103 |
+| Y<-P | 0.2504 | 0.1529 | 0.3172 | 0.1534 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.012427 | 0.012428 | 0.012426 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.013147 | 0.013201 | 0.013093 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.012988 | 0.012994 | 0.012982 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.012456 | 0.012457 | 0.012454 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.013190 | 0.013241 | 0.013140 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.013024 | 0.013022 | 0.013025 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
