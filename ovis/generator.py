@@ -60,7 +60,9 @@ def _finish(cv: Canvas, width: float, pins: dict, bbl: bool, li1_rails: bool = T
         cv.pin("met1", net, box)
         pins.setdefault(net, []).append(("met1", box))
     nw0, ov = pt["nwell_bottom_um"], pt["nwell_overhang_um"]
-    cv.rect("nwell", 0, nw0, width, h + ov)
+    # past the side edges too, as past the top: a cell that ends a row (no
+    # tap or filler beyond it) still encloses its pfets by difftap.8
+    cv.rect("nwell", -ov, nw0, width + ov, h + ov)
     ie, iov = pt["implant_edge_um"], pt["implant_overhang_um"]
     if bbl:
         cv.rect("nsdm", 0, -iov, width, ie)
@@ -218,10 +220,11 @@ def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
         li_half = ch.lanes["li_half"]
         if head.li1[3] - head.li1[1] < 2 * li_half - 1e-9:
             pads[gcol[i]] = cv.rect("li1", head.li1[0], yc - li_half, head.li1[2], yc + li_half)
-    # npc opens the poly licons; one band across the whole cell
-    _, hh = devices.poly_head_extent(r)
-    band = hh - r.poly_enc_licon_end + r.npc_enc_polylicon
-    cv.rect("npc", 0, yc - band, width, yc + band)
+    # npc opens the poly licons: one band across the whole cell at the same
+    # height in every cell (whatever its pad height), so abutted cells never
+    # leave a step in it
+    npc0, npc1 = routing.npc_band(r)
+    cv.rect("npc", 0, npc0, width, npc1)
     # rails: each rail region's contact li1 runs straight to its rail
     for row, cont, y in (("p", g.p_contacts, r.height), ("n", g.n_contacts, 0.0)):
         for c, net in cont.items():

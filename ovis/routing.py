@@ -278,6 +278,8 @@ def plan(cell: Cell, pl: Placement, g: Grid, budget: int = MAX_STATES) -> Plan:
         if best[0] is not None and len(wide) > best[0].cost()[0]:
             return
         if k == len(nets):
+            if not _pins_reachable(chosen, g, inputs):
+                return
             routes = {n: NetRoute(n, list(p)) for n, p in chosen.items()}
             routes.update({n: NetRoute(n, []) for n in trivial})
             m1 = sum(p.kind in ("row", "padlane") for ps in chosen.values() for p in ps)
@@ -326,6 +328,27 @@ def plan(cell: Cell, pl: Placement, g: Grid, budget: int = MAX_STATES) -> Plan:
         err.depth = deepest[0]
         raise err
     return best[0]
+
+
+def _pins_reachable(chosen: dict, g: Grid, inputs: set) -> bool:
+    """Every input's pin can take a via from above: an input whose pin lies
+    on the pad track (its pad, or a bridge between its pads) may not sit
+    under, or beside, another net's met1 trunk over the pads, which would
+    leave no room for an mcon and its met1 there."""
+    spans = [(p.b, p.c, net) for net, ps in chosen.items() for p in ps if p.kind == "padlane"]
+    if not spans:
+        return True
+    for net in inputs:
+        pieces = chosen.get(net, [])
+        if any(p.kind == "padlane" for p in pieces):
+            continue
+        if any(p.kind == "h" and p.a != g.pad for p in pieces):
+            continue                      # its pin is its trunk in an li1 lane
+        cols = [c for c, n in g.pads.items() if n == net]
+        cols += [c for p in pieces if p.kind == "h" for c in range(p.b, p.c + 1)]
+        if any(c0 - 1 <= c <= c1 + 1 for c in cols for c0, c1, other in spans if other != net):
+            return False
+    return True
 
 
 def _fixed(g: Grid) -> set:
@@ -428,6 +451,14 @@ def _met1_pads(cv: Canvas, pc: Piece, xs, ys, pads) -> tuple:
     return cv.rect("met1", xs[pc.b] - ext, y - half - r.met1_enc_mcon, xs[pc.c] + ext, y + half + r.met1_enc_mcon)
 
 
+def npc_band(r: Rules) -> tuple[float, float]:
+    """The npc band of every logic cell: the channel between the two
+    diffusion windows, kept npc.4 (relaxed) from the gates, which end at the
+    windows' inner edges."""
+    pt = r.pitch
+    return (r.snap(pt["ndiff_window_um"][1] + r.npc_space_gate), r.snap(pt["pdiff_window_um"][0] - r.npc_space_gate))
+
+
 def lanes(r: Rules, n_lanes: int, p_lanes: int, pad_lanes: int = 1, tight: bool = False) -> dict | None:
     """y bands of the tracks for a split of the channel's lanes, or None
     when it does not fit: {track: (y0, y1)}, the pad centre, met1 heights.
@@ -452,6 +483,11 @@ def lanes(r: Rules, n_lanes: int, p_lanes: int, pad_lanes: int = 1, tight: bool 
         li_half = max(li_half, r.snap_up(m1_pitch / 2 + m1_half + r.rule("li1_width").min))
     lo = n_top + space + n_lanes * step + li_half
     hi = p_bot - space - p_lanes * step - li_half
+    # the poly licons stay inside the npc band by licon.15
+    cuts_half = hh - r.poly_enc_licon_end
+    band = npc_band(r)
+    lo = max(lo, band[0] + r.npc_enc_polylicon + cuts_half)
+    hi = min(hi, band[1] - r.npc_enc_polylicon - cuts_half)
     if lo > hi + 1e-9:
         return None
     yc = r.snap(min(max(pt["gate_pad_centre_um"], lo), hi))

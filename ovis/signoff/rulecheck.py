@@ -221,9 +221,10 @@ def check_plan(gds: Path, cell_name: str, kind: str, rules: Rules | None = None)
     def full(y0, y1):
         return kdb.Region(kdb.Box(0, y0, w, y1))
 
-    # nwell: one band from nwell_bottom to the top edge + overhang, full width
+    # nwell: one band from nwell_bottom to the top edge + overhang, past each
+    # side edge by the same overhang
     nw0, nov = lay.d(pt["nwell_bottom_um"]), lay.d(pt["nwell_overhang_um"])
-    items += _xor(lay, lay.region(cell, "nwell"), full(nw0, h + nov), band(y_lo, y_hi),
+    items += _xor(lay, lay.region(cell, "nwell"), kdb.Region(kdb.Box(-nov, nw0, w + nov, h + nov)), band(y_lo, y_hi),
                   [(nw0, _plan("nwell_bottom_um")), (h + nov, _plan("nwell_overhang_um"))])
 
     # implants: nsdm directly below and psdm directly above the implant edge,
@@ -247,6 +248,15 @@ def check_plan(gds: Path, cell_name: str, kind: str, rules: Rules | None = None)
         else:
             # stripes stay within the cell's width
             items += _xor(lay, have - full(y_lo, y_hi), kdb.Region(), inside, lines)
+
+    # npc: logic cells carry one band across their width between the diffusion
+    # windows, npc.4 (relaxed) from the gates, at the same height in every cell
+    if kind == "logic":
+        n0 = lay.d(pt["ndiff_window_um"][1] + r.npc_space_gate)
+        n1 = lay.d(pt["pdiff_window_um"][0] - r.npc_space_gate)
+        items += _xor(lay, lay.region(cell, "npc"), full(n0, n1), band(y_lo, y_hi),
+                      [(n0, "npc band (plan: ndiff window + npc_space_gate)"),
+                       (n1, "npc band (plan: pdiff window - npc_space_gate)")])
 
     # rails: met1 in every cell, li1 where the cell has one (the fill has none)
     rw = lay.d(pt["rail_width_um"])
