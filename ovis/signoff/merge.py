@@ -8,6 +8,10 @@ a verdict: both lines must be present.
 The routed top cell carries its I/O pins (DEF PINS) on datatype 16 only. Magic
 reads the pin layer as metal, KLayout's DRC deck does not: `drc_gds` is a
 separate copy with the top cell's metal pin shapes also on datatype 20.
+
+With `second_cuts` (the default) every met1-met2 connection the router left
+with one cut gets a second one where the metal has room (ovis.signoff.vias);
+both GDS files carry them, and `vias` says what was added and what was not.
 """
 from __future__ import annotations
 
@@ -19,6 +23,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ovis.kit import kit
+from ovis.signoff import vias as via_step
 from ovis.signoff.tools import ToolFailed, run
 
 OK_LINES = ("All LEF cells have matching GDS/OAS cells", "No orphan cells")
@@ -31,6 +36,7 @@ class MergeResult:
     gds: Path        # for Magic DRC / extraction
     drc_gds: Path    # for KLayout DRC: top-level pins also on drawing
     log: Path
+    vias: "via_step.Doubled | None" = None   # second cuts added / listed
 
 
 def _flow_home() -> Path:
@@ -67,7 +73,8 @@ def pins_to_drawing(gds: Path, top: str, out: Path) -> Path:
     return out
 
 
-def merge(def_file: Path, top: str, lef: Path, cell_gds: Path, workdir: Path) -> MergeResult:
+def merge(def_file: Path, top: str, lef: Path, cell_gds: Path, workdir: Path,
+          second_cuts: bool = True) -> MergeResult:
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     for need in (def_file, lef, cell_gds):
@@ -91,5 +98,8 @@ def merge(def_file: Path, top: str, lef: Path, cell_gds: Path, workdir: Path) ->
     if missing or "[ERROR]" in text or not out.exists():
         errs = [l for l in text.splitlines() if "ERROR" in l][:5]
         raise ToolFailed(f"merge: missing {missing}, errors {errs}; see {log}")
+    doubled = None
+    if second_cuts:
+        doubled = via_step.double(out, top, def_file, out)
     drc_gds = pins_to_drawing(out, top, workdir / f"{top}.drc.gds")
-    return MergeResult(out, drc_gds, log)
+    return MergeResult(out, drc_gds, log, doubled)

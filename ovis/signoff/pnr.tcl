@@ -2,6 +2,7 @@
 # Inputs come in by environment variables (set by ovis/signoff/pnr.py):
 #   OVIS_TLEF OVIS_LEF OVIS_VERILOG OVIS_TOP OVIS_ROWS OVIS_UTIL OVIS_DENSITY
 #   OVIS_THREADS OVIS_SITE OVIS_TAP OVIS_FILL OVIS_TRACKS OVIS_DEF OVIS_PWR_V
+#   OVIS_VIA_LEF OVIS_DEFAULT_VIA (optional: a two-cut met1-met2 via for the router)
 # Every stage prints "OVIS_STAGE <name> <seconds>"; the script ends with
 # "OVIS_DONE" (the caller judges by that and by DRT-0199, never by exit code).
 
@@ -25,6 +26,8 @@ set tap     [env_or OVIS_TAP ovis_tap_1]
 set fill    [env_or OVIS_FILL ovis_fill_1]
 
 read_lef $::env(OVIS_TLEF)
+set default_via [env_or OVIS_DEFAULT_VIA ""]
+if {$default_via ne ""} { read_lef $::env(OVIS_VIA_LEF) }
 read_lef $::env(OVIS_LEF)
 read_verilog $::env(OVIS_VERILOG)
 link_design $::env(OVIS_TOP)
@@ -112,6 +115,8 @@ set_routing_layers -signal met1-met3
 global_route
 stage global_route
 set_thread_count $threads
+# The router's met1-met2 via: it logs the defaults it took (DRT-0167), the caller checks.
+if {$default_via ne ""} { detailed_route_set_default_via $default_via }
 detailed_route -output_drc [file rootname $::env(OVIS_DEF)].drc.rpt
 stage detailed_route
 
