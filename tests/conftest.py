@@ -66,7 +66,6 @@ def library(run_dir):
 # Built once per worker and used by the files that check them (DRC, LVS and
 # our own rule checks).
 CASES = Path(__file__).parent / "cases"
-BLOCK_ROWS = 3   # odd: see TOOLCHAIN.md (well pins sticking out of the outline)
 
 
 def _block_top() -> str:
@@ -75,6 +74,17 @@ def _block_top() -> str:
 
 
 BLOCK_TOP = _block_top()   # the sign-off spec names the block
+# Rows per block, odd (see TOOLCHAIN.md: well pins sticking out of the
+# outline). csel32: 9 rows of ~140 um routed in ~100 s on one thread
+# (7 rows took 276 s, 11 rows 98 s; 9 rows at utilisation 0.4 took 237 s).
+BLOCK_ROWS = {"csc0_chain": 3, "csel32": 9}[BLOCK_TOP]
+
+
+def verilog_cells(path: Path) -> dict[str, int]:
+    """master -> instances in a structural netlist."""
+    import re
+    masters = re.findall(r"^\s*(ovis_\w+)\s+\S+\s*\(", Path(path).read_text(), re.M)
+    return {m: masters.count(m) for m in sorted(set(masters))}
 
 
 @pytest.fixture(scope="session")
@@ -110,8 +120,10 @@ def drives(run_dir):
 
 @pytest.fixture(scope="session")
 def block(library, run_dir):
-    """The sign-off spec's block (a CS-C0 chain with taps) placed and routed on
-    BLOCK_ROWS rows and merged to GDS, once per worker: (pnr, merged, folder)."""
+    """The sign-off spec's block (tests/cases/<top>.v, with taps) placed and
+    routed on BLOCK_ROWS rows with the two-cut via1 as the router's default,
+    merged to GDS with second cuts added where there is room, once per
+    worker: (pnr, merged, folder)."""
     from ovis.signoff.merge import merge
     from ovis.signoff.pnr import place_and_route
     top = BLOCK_TOP

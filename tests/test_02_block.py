@@ -1,8 +1,8 @@
-"""Gate 1, second half: a block of CS-C0 and taps placed and routed on an odd
-number of rows, then DRC and LVS of the merged GDS."""
+"""Gate 1, second half: the sign-off spec's block (its cells and taps) placed
+and routed on an odd number of rows, then DRC and LVS of the merged GDS."""
 from __future__ import annotations
 
-from conftest import BLOCK_ROWS as ROWS, BLOCK_TOP as TOP
+from conftest import BLOCK_ROWS as ROWS, BLOCK_TOP as TOP, CASES, verilog_cells
 from ovis.library import cdl_files
 from ovis.signoff import klayout_drc, lvs, magic
 # The `block` fixture (tests/conftest.py) places and routes it once per worker.
@@ -12,7 +12,9 @@ def test_routed_without_violations(block):
     pnr, _, _ = block
     assert pnr.violations == 0, f"{pnr.violations} router violations, see {pnr.log}"
     assert pnr.rows == ROWS and pnr.rows % 2 == 1, pnr.rows
-    assert pnr.count("ovis_csc0_1") >= 20, pnr.cells
+    want = verilog_cells(CASES / f"{TOP}.v")
+    assert sum(want.values()) >= 20, want
+    assert {m: pnr.count(m) for m in want} == want, pnr.cells
     assert pnr.count("ovis_tap_1") >= ROWS, pnr.cells
 
 

@@ -74,14 +74,16 @@ def test_drive_arrays(drives, d):
         assert p.count == 0, p.summary()
 
 
-def test_routed_block(block):
+def test_routed_block(block, library):
     pnr, merged, _ = block
     res = check(merged.gds, BLOCK_TOP)
     assert res.count == 0, res.summary()
-    csc0 = pnr.count("ovis_csc0_1")
-    assert res.seen["poly licons"] >= 6 * csc0 and res.seen["taps"] >= 2 * pnr.count("ovis_tap_1"), res.seen
+    logic = {m: n for m, n in pnr.cells.items() if m not in ("ovis_tap_1", "ovis_fill_1")}
+    want = sum(n * check(library["gds"], m).seen["poly licons"] for m, n in logic.items())
+    assert want > 0 and res.seen["poly licons"] >= want, (res.seen, want)
+    assert res.seen["taps"] >= 2 * pnr.count("ovis_tap_1"), res.seen
     masters = check_masters(merged.gds, BLOCK_TOP)
-    assert set(masters) >= {"ovis_csc0_1", "ovis_tap_1"}, masters
+    assert set(masters) >= set(logic) | {"ovis_tap_1"}, masters
     assert all(m.count == 0 for m in masters.values()), [m.summary() for m in masters.values()]
 
 

@@ -11,6 +11,7 @@ and limits it holds), report_check_types (the limits in force), OpenRCX's log
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -23,8 +24,30 @@ from ovis.signoff.spec import (DERATE_KEYS, IO_KEYS, LIMIT_KEYS, CLOCK_KEYS, Spe
 CASES = Path(__file__).parent / "cases"
 SPEC = Spec.load()
 VERILOG = CASES / f"{SPEC.top}.v"
-CELL = "ovis_csc0_1"
 TIMED = [c.name for c in SPEC.timed()]
+
+
+def logic_depth(verilog: Path) -> int:
+    """Cells on the longest port-to-port path of a structural netlist
+    (every cell drives its output through pin Y)."""
+    drivers = {}
+    for master, pins in re.findall(r"^\s*(ovis_\w+)\s+\S+\s*\((.*)\);", verilog.read_text(), re.M):
+        conn = dict(re.findall(r"\.(\w+)\(([^)]*)\)", pins))
+        y = conn.pop("Y")
+        drivers[y] = list(conn.values())
+    memo: dict[str, int] = {}
+
+    def depth(net: str) -> int:
+        if net not in drivers:
+            return 0
+        if net not in memo:
+            memo[net] = 1 + max(depth(n) for n in drivers[net])
+        return memo[net]
+
+    return max(depth(n) for n in drivers)
+
+
+DEPTH = logic_depth(VERILOG)
 
 
 @pytest.fixture(scope="module")
@@ -68,7 +91,9 @@ def test_spec_pairs_corners_with_rc():
 
 def test_spec_errors_are_one_line(tmp_path):
     bad = tmp_path / "bad.toml"
-    bad.write_text(SPEC.source.read_text().replace("period_ns = 7.0", "period_ns = -7.0"))
+    period = f"period_ns = {SPEC.get('clock.period_ns')}"
+    assert period in SPEC.source.read_text()
+    bad.write_text(SPEC.source.read_text().replace(period, period.replace("= ", "= -")))
     with pytest.raises(SpecError, match=r"clock.period_ns must be > 0"):
         Spec.load(bad)
     bad.write_text(SPEC.source.read_text().replace('rc = "max"', 'rc = "worst"'))
@@ -116,7 +141,8 @@ def test_sta_used_the_spec(timed, extracted, corner):
 def test_block_meets_the_spec(timed, extracted, corner):
     res = timed[corner]
     cells = [c for _, c in res.setup.path_cells]
-    assert cells.count(CELL) >= 20, res.setup.path_cells
+    # the setup path is a longest one: as many library cells as the netlist's depth
+    assert len(cells) == DEPTH and all(c.startswith("ovis_") for c in cells), (DEPTH, res.setup.path_cells)
     assert res.setup.met, f"{corner}: setup slack {res.setup.slack_ns} ns, see {res.report}"
     assert res.hold.met, f"{corner}: hold slack {res.hold.slack_ns} ns, see {res.report}"
     assert res.violations == {"max slew": 0, "max capacitance": 0, "max fanout": 0}, res.violations
@@ -282,13 +308,15 @@ def test_limit_gate(timed, extracted, run_dir, corner, check, key, step, side):
     assert others == {k: 0 for k in others}, res.violations
 
 
-@pytest.mark.parametrize("side,limit", [("past", 0.999), ("inside", 1)])
-def test_fanout_gate(timed, extracted, run_dir, side, limit):
-    """Every net of the chain has fanout 1: a limit of 0.999 (below it, written
-    into the SDC by hand since the spec takes whole numbers) flags every
-    driver; a limit of 1 flags none."""
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_fanout_gate(timed, extracted, run_dir, side):
+    """The limit one thousandth below the block's worst fanout (written into
+    the SDC by hand since the spec takes whole numbers) flags a driver; a
+    limit equal to it flags none."""
     corner = TIMED[0]
-    assert timed[corner].worst["max fanout"] == 1, timed[corner].worst
+    worst = timed[corner].worst["max fanout"]
+    assert worst == int(worst) and 1 <= worst <= SPEC.get("limits.max_fanout"), timed[corner].worst
+    limit = round(worst - 0.001, 3) if side == "past" else int(worst)
     sdc = sdc_text(SPEC, corner).replace(f"set_max_fanout {float(SPEC.get('limits.max_fanout'))}",
                                          f"set_max_fanout {limit}")
     assert f"set_max_fanout {limit}" in sdc

@@ -95,8 +95,10 @@ def merge(def_file: Path, top: str, lef: Path, cell_gds: Path, workdir: Path,
                workdir, "merge.log")
     log = workdir / "merge.log"
     missing = [l for l in OK_LINES if l not in text]
-    if missing or "[ERROR]" in text or not out.exists():
-        errs = [l for l in text.splitlines() if "ERROR" in l][:5]
+    # KLayout's DEF reader only warns about what it drops (a via it does not
+    # know is left out, its cuts and metal with it): a warning is a failure.
+    if missing or "[ERROR]" in text or re.search(r"^Warning", text, re.M) or not out.exists():
+        errs = [l for l in text.splitlines() if "ERROR" in l or l.startswith("Warning")][:5]
         raise ToolFailed(f"merge: missing {missing}, errors {errs}; see {log}")
     doubled = None
     if second_cuts:
