@@ -229,7 +229,8 @@ def _open(gds: Path, top: str) -> tuple[kdb.Layout, kdb.Cell]:
     return layout, cell
 
 
-def _nets(points, dbu: float):
+def _nets(points):
+    """Via points binned on a 2 um grid for lookup by box."""
     grid: dict[tuple[int, int], list] = {}
     for x, y, net, via in points:
         grid.setdefault((int(x // 2), int(y // 2)), []).append((x, y, net))
@@ -249,7 +250,7 @@ def _net_at(grid, box: kdb.DBox) -> str:
 def _connections(layout: kdb.Layout, cell: kdb.Cell, points) -> ViaCount:
     cuts = _region(layout, cell, CUT)
     overlap = (_region(layout, cell, MET1) & _region(layout, cell, MET2)).merged()
-    grid = _nets(points, layout.dbu)
+    grid = _nets(points)
     conns, covered = [], kdb.Region()
     for poly in overlap.interacting(cuts).each():
         inside = cuts.inside(kdb.Region(poly))
@@ -284,10 +285,6 @@ class Doubled:
     @property
     def listed(self) -> list[tuple[float, float]]:
         return [(c.x, c.y) for c, _ in self.no_room]
-
-
-def _box(layout, x0, y0, x1, y1) -> kdb.Box:
-    return kdb.DBox(x0, y0, x1, y1).to_itype(layout.dbu)
 
 
 def _near(pairs: kdb.EdgePairs, zone: kdb.Region) -> int:
