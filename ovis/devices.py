@@ -48,13 +48,21 @@ def cut_column(cv: Canvas, layer: str, x: float, y0: float, y1: float, size: flo
 
 
 def diff_contact(cv: Canvas, x: float, y0: float, y1: float, node: str, strict: bool,
-                 singles: list[str]) -> Contact:
-    """licon1 cuts on diffusion spanning [y0, y1], covered by li1."""
+                 singles: list[str], at_min: list[str] | None = None) -> Contact:
+    """licon1 cuts on diffusion spanning [y0, y1], covered by li1. The end
+    enclosure (licon.5c) is relaxed when two cuts fit with it, else the
+    minimum, and that instance is listed in `at_min`."""
     r = cv.rules
-    lo, hi = y0 + r.diff_enc_licon_end, y1 - r.diff_enc_licon_end
-    n = cut_count(hi - lo, r.licon_size, r.licon_space)
+    rule = r.rule("diff_enc_licon_end")
+    for enc in (r.diff_enc_licon_end, rule.min):
+        lo, hi = y0 + enc, y1 - enc
+        n = cut_count(hi - lo, r.licon_size, r.licon_space)
+        if n >= 2:
+            break
     if n < 1:
         raise FitError(f"diffusion node {node} is too narrow for one licon")
+    if enc < r.diff_enc_licon_end and at_min is not None:
+        at_min.append(f"diff_enc_licon_end ({rule.kit}) = {rule.min} at diffusion {node} x={x:.3f}")
     if n < 2:
         if strict:
             raise FitError(f"diffusion node {node} takes only one licon")
@@ -63,14 +71,19 @@ def diff_contact(cv: Canvas, x: float, y0: float, y1: float, node: str, strict: 
     return _li1_over(cv, x, ys)
 
 
-def poly_head(cv: Canvas, x: float, yc: float, node: str, strict: bool, singles: list[str], cuts: int = 2) -> Contact:
-    """A widened poly pad with `cuts` licon1 stacked along the gate, and its li1 pad."""
+def poly_head(cv: Canvas, x: float, yc: float, node: str, strict: bool, singles: list[str], cuts: int = 2,
+              side_enc: float | None = None) -> Contact:
+    """A widened poly pad with `cuts` licon1 stacked along the gate, and its
+    li1 pad; `side_enc` is the poly enclosure of the licons across the gate
+    (licon.8), relaxed unless the caller lowered it."""
     r = cv.rules
     if cuts < 2:
         if strict:
             raise FitError(f"poly node {node} takes only one licon")
         singles.append(f"poly {node} at x={x:.3f}")
     hw, hh = poly_head_extent(r, cuts)
+    if side_enc is not None:
+        hw = r.licon_size / 2 + side_enc
     cv.rect("poly", x - hw, yc - hh, x + hw, yc + hh)
     lo, hi = yc - hh + r.poly_enc_licon_end, yc + hh - r.poly_enc_licon_end
     ys = cut_column(cv, "licon1", x, lo, hi, r.licon_size, r.licon_space)

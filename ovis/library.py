@@ -15,7 +15,8 @@ from .characterize import characterize
 from .description import Cell, all_cells
 from .generator import Built, build, write_gds
 from .rules import Rules
-from .signoff import magic
+from . import widths
+from .signoff import magic, relaxed
 from .signoff.audit import audit
 from .signoff.ngspice import corners
 from .views import lef, lef_check
@@ -36,7 +37,7 @@ def cells() -> list[tuple[Cell, int, Built]]:
 
 
 def logic_cells() -> list[tuple[Cell, int, Built]]:
-    return [t for t in cells() if t[0].kind == "bbl"]
+    return [t for t in cells() if t[0].kind == "logic"]
 
 
 def cdl_files() -> list[Path]:
@@ -82,7 +83,7 @@ def characterize_all(gds: Path, out: Path) -> dict[str, Path]:
     """Liberty per corner from ngspice on the R+C extraction; returns corner -> .lib path."""
     nets = extract_rc_all(gds, out)
     areas = {b.name: round(b.width * b.height, 4) for _, _, b in logic_cells()}
-    others = {b.name: round(b.width * b.height, 4) for c, _, b in cells() if c.kind != "bbl"}
+    others = {b.name: round(b.width * b.height, 4) for c, _, b in cells() if c.kind != "logic"}
 
     def one(corner: str) -> Path:
         chars = [characterize(c, d, nets[b.name], corner, out / "char" / corner / b.name)
@@ -127,19 +128,25 @@ def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
     (stage_views / LEF_NAME).write_text(lef_text())
     lef_check.require(stage_views / LEF_NAME, gds)
     (stage_reports / "contacts.md").write_text(contact_report(gds))
+    logic_builts = [b for _, _, b in logic_cells()]
+    measured = {b.name: relaxed.measure(gds, b.name) for b in logic_builts}
+    (stage_reports / "widths.md").write_text(widths.table(logic_builts, {k: m.share for k, m in measured.items()}))
+    (stage_reports / "relaxed.md").write_text(relaxed.report(gds, [b.name for b in logic_builts]))
     made = {"gds": gds, "lef": views / LEF_NAME}
     if with_liberty:
         libs = liberty if liberty is not None else characterize_all(gds, out)
         libs = {k: _staged(v, stage_views) for k, v in libs.items()}
         tt = read_liberty(libs[VERILOG_CORNER])
         write_verilog(stage_views, [c for c, _, _ in logic_cells()], tt,
-                      taps=[c for c in all_cells() if c.kind != "bbl"])
-        (stage_reports / "datasheet_csc0.md").write_text(rep.datasheet("csc0", libs))
+                      taps=[c for c in all_cells() if c.kind != "logic"])
+        logic = [(c, d) for c, d, _ in logic_cells()]
+        for name in dict.fromkeys(c.name for c, _ in logic):
+            (stage_reports / f"datasheet_{name}.md").write_text(rep.datasheet(name, libs))
         # a fresh characterization has just extracted them; a publish pass has not
         nets = (extract_rc_all(gds, out) if liberty is not None else
                 {b.name: out / "pex" / b.name / f"{b.name}.rc.spice" for _, _, b in logic_cells()})
-        rows = rep.bench_rows("csc0", libs, gds, nets, out / "bench")
-        (stage_reports / "compare_kit.md").write_text(rep.compare_kit("csc0", libs, rows))
+        rows = rep.bench_rows(logic, libs, gds, nets, out / "bench", jobs())
+        (stage_reports / "compare_kit.md").write_text(rep.compare_kit(logic, libs, rows))
         made.update({f"lib_{k}": views / v.name for k, v in libs.items()})
         made["verilog"] = views / "ovis.v"
         write_manifest(out, {f.name: f for f in sorted(stage_views.iterdir()) if f.is_file()},

@@ -17,7 +17,7 @@ CASES = Path(__file__).parent / "cases" / "descriptions"
 
 @pytest.mark.parametrize("case,cause", [
     ("unknown_gate", r"gates \['B'\] are not inputs"),
-    ("wrong_function", r"branches give .* but function gives"),
+    ("wrong_function", r"stages give Y=1 but function gives 0 at \{'A': 0, 'B': 1\}"),
     ("no_pulldown", r"needs at least one pullup and one pulldown"),
     ("not_toml", r"not valid TOML"),
 ])
@@ -32,7 +32,7 @@ def test_malformed_description(case, cause):
 def test_narrow_nfet_is_refused():
     cell = parse(CASES / "narrow_nfet.toml")
     with pytest.raises(FitError, match=r"below the 0.42 um minimum"):
-        generator._bbl(cell, 1, Rules(), True)
+        generator._logic(cell, 1, Rules(), True)
 
 
 def test_rule_that_cannot_fit_the_pitch(tmp_path):
