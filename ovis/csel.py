@@ -1,23 +1,20 @@
 """The sign-off block: a 32-bit conditional-carry select network, written as
 structural Verilog from CS-C0, X-gates and complementary X-gates.
 
-Inputs are the conditional carries of 32 one-bit blocks, c0[i] (carry out of
-bit i with carry-in 0: a&b) and c1[i] (with carry-in 1: a|b), and the
-carry-in. CS-C0's never-happens rule holds at the ports: c0[i] implies c1[i].
-The outputs are the 32 carries cy<k> (into bit k, k = 1..32; cy32 is the
-carry-out): c[i+1] = c0[i] | (c1[i] & c[i]), c[0] = cin.
+Inputs are the conditional carries of 32 one-bit blocks, c0 (carry out of
+bit i with carry-in 0: a&b) and c1 (with carry-in 1: a|b), and the carry-in.
+CS-C0's never-happens rule holds at the ports: c0 implies c1. The outputs are
+the 32 carries cy<k> (into bit k, k = 1..32; cy32 is the carry-out):
+c[i+1] = c0[i] | (c1[i] & c[i]), c[0] = cin.
 
-Shape (the paper's 64-bit adder with 8-bit pre-sums, Sections III and V,
-cut to 32 bits): four 8-bit sections. Inside a section, Kogge-Stone groups
-give the section's conditional carries for every bit (its carries for
-section carry-in 0 and 1, what the paper's pre-sum adders CS-cin0 and
-CS-cin1 need); across the sections a Kogge-Stone over the section groups and
-cin gives the section carries c8, c16, c24, c32; every other carry is then
-selected by its section's carry-in (one carry-select cell per bit). Section 0
-sees cin directly and is a plain Kogge-Stone. A node is a span of inputs: a
-group (lo..hi, lo >= 0) is the pair (C0, C1) of that span and takes two cells
-(one per carry-in case); a carry (lo = -1, the span includes cin) is one
-signal and one cell.
+Shape: a Kogge-Stone tree of carry-select boxes. A node is a span of inputs:
+a group (lo..hi, lo >= 0) is the pair (C0, C1) of that span, the carries of
+the span for carry-in 0 and 1, and takes two cells (one per case, the
+paper's CS-cin0 / CS-cin1 halves); a carry (lo = -1: the span starts at cin)
+is one signal and one cell. A span splits into its top 2^k inputs
+(2^k < length <= 2^(k+1)) and the rest. cin enters once, into bit 0
+(c1 = c0[0] | c1[0] & cin): every other carry treats bit 0 with cin as one
+input, so the carry-in port drives two cells, not one per tree level.
 
 Polarity. Every cell inverts. With true carries a CS-C0 gives an inverted
 carry; with inverted carries an X-gate gives a true one:
@@ -38,14 +35,20 @@ node built in both polarities is a dual-rail pair, and its true-operand half
 is the complementary X-gate (AOI21, G <- C0, P <- C1, CI <- carry: exactly
 !(C0 | (C1 & CI))), the De Morgan complement of the X-gate on the other rail.
 
-Load and drive, in units of one x1 input (about 3.3 fF; an x2 input is 2, an
-x4 input 4; an output port 3, the spec's 0.01 pF). A signal with more than
-MAX_FANOUT pins (ports count one) or more than MAX_LOAD units gets a second
-driver (same inputs) that takes half its users: the spec's max_fanout is 6,
-and 6 units (~20 fF) leave ~5 fF of wire under its 0.025 pF. Then drives
-grow from x1, the signal with the most load per drive first, while load per
-drive exceeds EFFORT and the larger cell's inputs keep every net it hangs on
-within MAX_LOAD: x1 drives up to 2 units, x2 up to 4, x4 the rest.
+Load and drive, estimated in fF (see the constants): each receiving pin's
+input capacitance and its share of wire, an output port's load. First, with
+every cell at x1: a carry that leaves the block and also feeds the tree
+leaves the tree to a copy of its driver, so a port and its wire to the
+outline never share a net with the tree; then a signal past the spec's
+max_fanout or past MAX_CAP_FF gives half its users to a copy of its driver
+(inputs on nets with room, copied further up where a net has none). Output
+drivers from inverted carries take turns over the three cells (all three
+give the true carry from inverted ones, see _output_cells). Drives: an
+output driver is x4 (a port and its wire alone); a cell in the tree takes
+its drive from its fanout, x1 up to two users, x2 three, x4 more. A net whose
+estimate passes MAX_CAP_FF holds its heaviest user one drive smaller until
+none does. The committed netlist is checked against the routed block by
+OpenSTA at both corners (tests/test_15_signoff_spec.py).
 """
 from __future__ import annotations
 
@@ -55,12 +58,28 @@ from pathlib import Path
 
 TOP = "csel32"
 BITS = 32
-SECTION = 8
-PORT_LOAD = 3        # units: the spec's 0.01 pF output load ~ three x1 inputs
-MAX_FANOUT = 6       # pins + ports per signal: the spec's max_fanout
-MAX_LOAD = 6         # units per signal (~20 fF, ~5 fF left for wire under 0.025 pF)
-EFFORT = 2           # units of load per unit of drive before a cell grows
 DRIVES = (1, 2, 4)
+# Load model, fF. The views' Liberty gives 3.0-3.4 fF for an x1 input and
+# 12.4-14.4 fF for an x4 one (tt and ss): 3.5 per unit of drive. Wire, from a
+# least-squares fit over the nets of a routed csel32 (15 rows, OpenRCX at max
+# RC): 1.4 fF per receiving pin plus 0.14 fF per bit between the net's source
+# and the pin's cell (residual spread 2 fF): 1.5 and 0.15, and a 1 fF margin
+# under the spec's limit. Limits from the sign-off spec.
+PIN_FF = 3.5
+WIRE_PIN_FF = 1.5
+WIRE_BIT_FF = 0.15
+
+
+def _spec_limits() -> tuple[int, float, float]:
+    from ovis.signoff.spec import Spec
+    spec = Spec.load()
+    return (int(spec.get("limits.max_fanout")), spec.get("limits.max_capacitance_pf") * 1e3,
+            spec.get("io.output_load_pf") * 1e3)
+
+
+MAX_FANOUT, SPEC_CAP_FF, PORT_FF = _spec_limits()
+MARGIN_FF = 1.0      # the wire estimate is a fit: plan each net 1 fF under the spec's limit
+MAX_CAP_FF = SPEC_CAP_FF - MARGIN_FF
 
 
 @dataclass(frozen=True)
@@ -87,32 +106,16 @@ class Node:
         return (f"k{self.hi}_{self.lo}_c0{n}", f"k{self.hi}_{self.lo}_c1{n}")
 
 
-def _ks(lo: int, hi: int, unit: int = 1) -> tuple[tuple[int, int], tuple[int, int]]:
-    """Kogge-Stone: the top unit*2^k inputs (2^k < length/unit <= 2^(k+1)) and the rest."""
-    n = (hi - lo + 1) // unit
+def split(lo: int, hi: int) -> tuple[tuple[int, int], tuple[int, int]]:
+    """The two operands (high span, low span) of a node: Kogge-Stone, with
+    cin inside bit 0 (the span -1..0 is bit 0 and cin: the carry cy1)."""
+    if (lo, hi) == (-1, 0):
+        return (0, 0), (-1, -1)
+    n = hi - max(lo, 0) + 1
     k = 1
     while 2 * k < n:
         k *= 2
-    return (hi - unit * k + 1, hi), (lo, hi - unit * k)
-
-
-def split(lo: int, hi: int) -> tuple[tuple[int, int], tuple[int, int]]:
-    """The two operands (high span, low span) of a node."""
-    if lo == -1:
-        if hi < SECTION - 1:                 # section 0: Kogge-Stone with cin
-            return _ks(lo, hi)
-        start = hi - hi % SECTION
-        if hi % SECTION != SECTION - 1:      # carry-select by the section's carry-in
-            return (start, hi), (-1, start - 1)
-        # a section carry: Kogge-Stone over (cin + whole sections), cin one unit
-        n = hi // SECTION + 2
-        k = 1
-        while 2 * k < n:
-            k *= 2
-        return (hi - SECTION * k + 1, hi), (-1, hi - SECTION * k)
-    if lo % SECTION == 0 and (hi + 1) % SECTION == 0 and hi - lo + 1 > SECTION:
-        return _ks(lo, hi, SECTION)          # whole sections
-    return _ks(lo, hi)                       # inside a section
+    return (hi - k + 1, hi), (lo, hi - k)
 
 
 def _nodes(inv: list[bool]) -> dict[Node, tuple[Node, Node] | None]:
@@ -162,6 +165,7 @@ class Instance:
     cell: str              # csc0 / xgate / xgatec
     pins: dict[str, str]   # input pin -> net
     out: str
+    bit: int = 0           # the node's top bit: where along the carry chain it works
     drive: int = 1
 
     @property
@@ -176,6 +180,7 @@ class Network:
     outputs: list[str]                 # cy1..cy32, each with its polarity suffix
     buses: dict[str, tuple[int, int]] = field(default_factory=dict)   # name -> (msb, lsb)
     duplicated: list[str] = field(default_factory=list)                # signals given a second driver
+    over: list[str] = field(default_factory=list)      # past MAX_CAP_FF by the estimate, x1 users only
 
     def count(self) -> dict[str, int]:
         out: dict[str, int] = {}
@@ -190,9 +195,21 @@ class Network:
                 u.setdefault(net, []).append((inst, pin))
         return u
 
-    def load(self, net: str, users=None) -> int:
+    def load(self, net: str, users=None) -> float:
+        """Estimated capacitance (fF): receiving pins, their wire (per pin and
+        per bit between the net's source and the pin's cell), an output port."""
         users = users if users is not None else self.users()
-        return sum(i.drive for i, _ in users.get(net, ())) + (PORT_LOAD if net in self.outputs else 0)
+        src = self.bit_of(net)
+        pins = sum(PIN_FF * i.drive + WIRE_PIN_FF + WIRE_BIT_FF * abs(i.bit - src)
+                   for i, _ in users.get(net, ()))
+        return pins + (PORT_FF + WIRE_PIN_FF if net in self.outputs else 0.0)
+
+    def bit_of(self, net: str) -> int:
+        for i in self.instances:
+            if i.out == net:
+                return i.bit
+        m = re.search(r"(\d+)\]?$", net)             # a port: c0[7], c1_n7; cin is bit 0
+        return int(m.group(1)) if m else 0
 
     def fanout(self, net: str, users=None) -> int:
         users = users if users is not None else self.users()
@@ -209,48 +226,136 @@ def _cells(made: dict) -> list[Instance]:
         h0, h1 = hi.signals()
         for lo_sig, y in zip(lo.signals(), node.signals()):
             if not node.inv:      # inverted operands: X-gate, C1 pin <- nC0, C0 pin <- nC1
-                out.append(Instance(f"u_{_ident(y)}", "xgate", {"C0": h1, "C1": h0, "CIN": lo_sig}, y))
+                out.append(Instance(f"u_{_ident(y)}", "xgate", {"C0": h1, "C1": h0, "CIN": lo_sig}, y, node.hi))
             elif (node.lo, node.hi) in both:
-                out.append(Instance(f"u_{_ident(y)}", "xgatec", {"G": h0, "P": h1, "CI": lo_sig}, y))
+                out.append(Instance(f"u_{_ident(y)}", "xgatec", {"G": h0, "P": h1, "CI": lo_sig}, y, node.hi))
             else:
-                out.append(Instance(f"u_{_ident(y)}", "csc0", {"C0": h0, "C1": h1, "CIN": lo_sig}, y))
+                out.append(Instance(f"u_{_ident(y)}", "csc0", {"C0": h0, "C1": h1, "CIN": lo_sig}, y, node.hi))
     return out
 
 
-def _split_fanout(net: Network) -> None:
-    """A second driver for each signal past MAX_FANOUT or MAX_LOAD (at x1)."""
+def _drive_for(fanout: float) -> int:
+    """x1 for up to two users, x2 for three, x4 beyond."""
+    return 1 if fanout <= 2 else 2 if fanout <= 3 else 4
+
+
+def _x1_load(net: Network, s: str, users) -> float:
+    """A net's estimated load with every user at x1."""
+    src = net.bit_of(s)
+    return (sum(PIN_FF + WIRE_PIN_FF + WIRE_BIT_FF * abs(i.bit - src) for i, _ in users.get(s, ()))
+            + (PORT_FF + WIRE_PIN_FF if s in net.outputs else 0.0))
+
+
+def _copy(net: Network, s: str, depth: int = 0) -> str | None:
+    """A new net with the same signal as s: a copy of s's driver whose inputs
+    hang on nets with room for one more x1 input, copying further up where a
+    net has none. None when that reaches a port without room (the caller
+    undoes what was added)."""
+    drivers = {i.out: i for i in net.instances}
+    d = drivers.get(s)
+    if d is None or depth > BITS:
+        return None
+    pins = {}
+    for pin, t in d.pins.items():
+        extra = PIN_FF + WIRE_PIN_FF + WIRE_BIT_FF * abs(d.bit - net.bit_of(t))
+        if _x1_load(net, t, net.users()) + extra <= MAX_CAP_FF:
+            pins[pin] = t
+        else:
+            t2 = _copy(net, t, depth + 1)
+            if t2 is None:
+                return None
+            pins[pin] = t2
+    k = 1 + sum(1 for t in net.duplicated if t == s)
+    copy = Instance(f"{d.name}_d{k}", d.cell, pins, f"{_ident(s)}_d{k}", d.bit)
+    net.instances.append(copy)
+    net.duplicated.append(s)
+    return copy.out
+
+
+def _split(net: Network) -> None:
+    """With every cell x1: a carry that is an output and also feeds the tree
+    leaves the tree to a copy of its driver (the port and its wire to the
+    outline stay off the tree's long nets); then a signal past the spec's
+    max_fanout or past MAX_CAP_FF gives half its users to a copy (_copy)."""
+    for out in net.outputs:
+        users = net.users()
+        if users.get(out):
+            count, dup = len(net.instances), len(net.duplicated)
+            new = _copy(net, out)
+            if new is None:
+                del net.instances[count:]
+                del net.duplicated[dup:]
+                continue
+            for inst, pin in users[out]:
+                inst.pins[pin] = new
+    stuck: set[str] = set()
     while True:
         users = net.users()
-        drivers = {i.out: i for i in net.instances}
-        over = sorted(s for s in users if s in drivers and
-                      (net.fanout(s, users) > MAX_FANOUT or
-                       len(users[s]) + (PORT_LOAD if s in net.outputs else 0) > MAX_LOAD))
+        over = sorted(n for n in users if n not in stuck and
+                      (net.fanout(n, users) > MAX_FANOUT or _x1_load(net, n, users) > MAX_CAP_FF))
         if not over:
             return
-        s = over[0]
-        d = drivers[s]
-        k = sum(1 for t in net.duplicated if t == s) + 1
-        twin = Instance(f"{d.name}_d{k}", d.cell, dict(d.pins), f"{_ident(s)}_d{k}")
-        for inst, pin in sorted(users[s], key=lambda t: t[0].name)[len(users[s]) // 2:]:
-            inst.pins[pin] = twin.out
-        net.instances.append(twin)
-        net.duplicated.append(s)
+        n = over[0]
+        pins = sorted(users[n], key=lambda u: (u[0].name, u[1]))
+        count, dup = len(net.instances), len(net.duplicated)
+        new = _copy(net, n)
+        if new is None:
+            del net.instances[count:]
+            del net.duplicated[dup:]
+            stuck.add(n)
+            continue
+        for inst, pin in pins[len(pins) // 2:]:
+            inst.pins[pin] = new
+
+
+ROTATION = ("xgate", "csc0", "xgatec")
+
+
+def _output_cells(net: Network) -> None:
+    """Output drivers from inverted operands take turns over the three cells
+    by carry index: from inverted carries all three give the true carry, the
+    X-gate exactly (its OAI21), CS-C0 and the complementary X-gate on legal
+    vectors (with C0/G <- nC1, C1/P <- nC0, CIN/CI <- n-carry they compute
+    C1 & (C0 | CIN); CS-C0's never-happening pins C0 & !C1 are then
+    !C1 & C0, which legal carries never give). The pins keep their roles."""
+    users = net.users()
+    for inst in net.instances:
+        if inst.out in net.outputs and not users.get(inst.out) and inst.cell == "xgate":
+            k = int(re.match(r"cy(\d+)", inst.out).group(1))
+            cell = ROTATION[k % len(ROTATION)]
+            if cell != inst.cell:
+                nc1, nc0, lo = inst.pins["C0"], inst.pins["C1"], inst.pins["CIN"]
+                inst.cell = cell
+                inst.pins = ({"C0": nc1, "C1": nc0, "CIN": lo} if cell == "csc0"
+                             else {"G": nc1, "P": nc0, "CI": lo})
 
 
 def _size(net: Network) -> None:
-    """Grow drives where load per drive is largest, within MAX_LOAD on every input net."""
-    while True:
+    """Drives. An output driver (a port and its wire alone, after _split)
+    is x4; a cell inside the tree takes its drive from its fanout (x1 up to
+    two users, x2 three, x4 more). A net whose estimated load passes
+    MAX_CAP_FF holds its heaviest user one drive smaller, until none does."""
+    _split(net)
+    _output_cells(net)
+    ceiling: dict[str, int] = {}
+    for _ in range(len(DRIVES) * len(net.instances) + 1):
         users = net.users()
-        grow = sorted((i for i in net.instances if i.drive < DRIVES[-1]
-                       and net.load(i.out, users) > EFFORT * i.drive),
-                      key=lambda i: (-net.load(i.out, users) / i.drive, i.name))
-        for inst in grow:
-            inst.drive *= 2
-            if all(net.load(s, users) <= MAX_LOAD for s in inst.pins.values()):
-                break
-            inst.drive //= 2
-        else:
+        for inst in net.instances:
+            if inst.out in net.outputs and not users.get(inst.out):
+                want = DRIVES[-1]
+            else:
+                want = _drive_for(len(users.get(inst.out, ())))
+            inst.drive = min(want, ceiling.get(inst.name, DRIVES[-1]))
+        over = sorted(n for n in users if net.load(n, users) > MAX_CAP_FF
+                      and any(u[0].drive > DRIVES[0] for u in users[n]))
+        if not over:
+            # nets still past the estimate with x1 users only: _split found no room to copy
+            net.over = sorted(n for n in users if net.load(n, users) > MAX_CAP_FF)
             return
+        cand = [u[0] for u in users[over[0]] if u[0].drive > DRIVES[0]]
+        heavy = max(cand, key=lambda i: (i.drive, i.name))
+        ceiling[heavy.name] = DRIVES[DRIVES.index(heavy.drive) - 1]
+    raise ValueError("csel: sizing did not settle")
 
 
 def build() -> Network:
@@ -258,14 +363,18 @@ def build() -> Network:
     made = _nodes(inv)
     outputs = [Node(-1, i, inv[i]).signals()[0] for i in range(BITS)]
     leaves = sorted((n for n, ops in made.items() if ops is None and n.hi >= 0), key=lambda n: (n.inv, n.hi))
-    buses = {"c0": (BITS - 1, 0), "c1": (BITS - 1, 0)}
+    # The true rails are buses c0[31:0], c1[31:0] when every bit is used, else scalars c0_<i>.
     true_bits = {n.hi for n in leaves if not n.inv}
-    if true_bits != set(range(BITS)):
-        raise ValueError(f"csel: true rails of bits {sorted(set(range(BITS)) - true_bits)} unused")
-    scalars = [s for n in leaves if n.inv for s in n.signals()]
+    full = true_bits == set(range(BITS))
+    buses = {"c0": (BITS - 1, 0), "c1": (BITS - 1, 0)} if full else {}
+    scalars = [] if full else [s.replace("[", "_").rstrip("]") for n in leaves if not n.inv for s in n.signals()]
+    scalars += [s for n in leaves if n.inv for s in n.signals()]
     cins = [Node(-1, -1, v).signals()[0] for v in (False, True) if Node(-1, -1, v) in made]
-    net = Network(_cells(made), cins + list(buses) + scalars, outputs, buses)
-    _split_fanout(net)
+    cells = _cells(made)
+    if not full:
+        for inst in cells:
+            inst.pins = {p: re.sub(r"^(c[01])\[(\d+)\]$", r"\1_\2", n) for p, n in inst.pins.items()}
+    net = Network(cells, cins + list(buses) + scalars, outputs, buses)
     _size(net)
     return net
 
@@ -312,16 +421,17 @@ def corner_vectors() -> list[tuple[int, int, int]]:
     """(c0, c1, cin) cases that exercise the long paths: all kill / propagate /
     generate with either carry-in; one generate at each bit under propagates
     (the carry runs from it to the top); one kill at each bit in propagates
-    with cin 1 (the carry stops there); the section edges."""
+    with cin 1 (the carry stops there); a kill or generate at each Kogge-Stone
+    span edge (every 2^k bits)."""
     full = (1 << BITS) - 1
     out = [(0, 0, 0), (0, 0, 1), (0, full, 0), (0, full, 1), (full, full, 0), (full, full, 1)]
     for b in range(BITS):
         out.append((1 << b, full, 0))                       # generate at b, propagate elsewhere
         out.append((0, full & ~(1 << b), 1))                # kill at b, propagate elsewhere
-    for s in range(0, BITS, SECTION):
-        sec = ((1 << SECTION) - 1) << s
-        out.append((0, full & ~sec, 1))                     # a whole section kills
-        out.append((1 << s, full, 0))                       # generate at a section's low bit
+    for k in (2, 4, 8, 16):
+        for s in range(0, BITS, k):
+            span = ((1 << k) - 1) << s
+            out.append((0, full & ~span, 1))                # a whole aligned span kills
     return out
 
 
@@ -343,16 +453,18 @@ def legal_vectors(seed: int, count: int) -> list[tuple[int, int, int]]:
 
 def port_values(net: Network, c0: int, c1: int, cin: int) -> dict[str, int]:
     """Every input port's value for one case (the *_n ports inverted)."""
-    v = {"c0": c0, "c1": c1}
+    v = {}
     for name in net.inputs:
         if name in ("cin", "cin_n"):
             v[name] = cin ^ (name == "cin_n")
-        elif name not in v:
-            m = re.fullmatch(r"(c[01])_n(\d+)", name)
+        elif name in ("c0", "c1"):
+            v[name] = c0 if name == "c0" else c1
+        else:
+            m = re.fullmatch(r"(c[01])_(n?)(\d+)", name)
             if not m:
                 raise ValueError(f"csel: no rule for port {name}")
             word = c0 if m.group(1) == "c0" else c1
-            v[name] = 1 - ((word >> int(m.group(2))) & 1)
+            v[name] = ((word >> int(m.group(3))) & 1) ^ (m.group(2) == "n")
     return v
 
 

@@ -100,6 +100,10 @@ pdngen
 stage pdn
 
 # ---- placement --------------------------------------------------------
+# Cells first (ports ignored), then the ports next to the cells they feed,
+# then the cells again: ports placed before any cell sit anywhere on the
+# outline and pull long wires across the block.
+global_placement -skip_io -density $density
 place_pins -hor_layers met3 -ver_layers met2
 global_placement -density $density
 detailed_placement
