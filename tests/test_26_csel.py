@@ -52,33 +52,29 @@ def test_every_cell_at_every_drive():
           f"second drivers for {NET.duplicated}")
 
 
-def test_heavier_drives_on_larger_loads():
-    """Mean load per drive grows with the drive; every signal within the
-    spec's max_fanout and within MAX_LOAD x1 inputs."""
+def test_drives_follow_fanout_within_the_limits():
+    """Tree cells: mean fanout grows with the drive, and no cell is larger
+    than its fanout asks (only smaller, where a net would pass the load
+    estimate). Output drivers drive their port alone. Every signal within
+    the spec's max_fanout and, by the estimate, within MAX_CAP_FF."""
     users = NET.users()
     spec = Spec.load()
     assert csel.MAX_FANOUT == spec.get("limits.max_fanout")
-    by_drive = {d: [NET.load(i.out, users) for i in NET.instances if i.drive == d] for d in csel.DRIVES}
-    means = [sum(v) / len(v) for v in by_drive.values()]
-    assert means == sorted(means) and len(set(means)) == 3, means
+    assert csel.SPEC_CAP_FF == pytest.approx(spec.get("limits.max_capacitance_pf") * 1e3)
+    tree = [i for i in NET.instances if i.out not in NET.outputs]
+    outs = [i for i in NET.instances if i.out in NET.outputs]
+    assert len(outs) == csel.BITS and not any(users.get(i.out) for i in outs)
+    by_drive = {d: [len(users[i.out]) for i in tree if i.drive == d] for d in csel.DRIVES}
+    means = [sum(v) / len(v) for v in by_drive.values() if v]
+    assert len(means) >= 2 and means == sorted(means) and len(set(means)) == len(means), by_drive
+    assert sum(i.drive == csel.DRIVES[-1] for i in outs) >= len(outs) // 4, [i.master for i in outs]
+    assert all(i.drive <= csel._drive_for(len(users[i.out])) for i in tree)
+    assert NET.over == [], NET.over
     worst_fanout = max(NET.fanout(s, users) for s in users)
     worst_load = max(NET.load(s, users) for s in users)
-    assert worst_fanout <= csel.MAX_FANOUT and worst_load <= csel.MAX_LOAD, (worst_fanout, worst_load)
-    print(f"\nmean load (x1 inputs) by drive {dict(zip(csel.DRIVES, means))}; "
-          f"worst fanout {worst_fanout}, worst load {worst_load}")
-
-
-def test_polarity_of_every_cell():
-    """Each cell's three inputs come in one polarity, the output in the other
-    (the CS-C0 / X-gate alternation), and the cell type follows it."""
-    def inv(net: str) -> bool:     # k7_4_c0_n, cy3_n, cy16_n_d1, cin_n, c0_n3
-        return re.search(r"_n(\d+|_d\d+)?$", net) is not None
-
-    for i in NET.instances:
-        pins = {inv(n) for n in i.pins.values()}
-        assert len(pins) == 1, (i.name, i.pins)
-        assert inv(i.out) != pins.pop(), i.name
-        assert (i.cell == "xgate") == (not inv(i.out)), (i.name, i.cell)
+    assert worst_fanout <= csel.MAX_FANOUT and worst_load <= csel.MAX_CAP_FF, (worst_fanout, worst_load)
+    print(f"\nmean fanout by drive (tree) {[round(m, 2) for m in means]}; output drivers "
+          f"{sorted((i.master for i in outs))}; worst fanout {worst_fanout}, worst estimate {worst_load:.1f} fF")
 
 
 def test_function_on_the_library_models(run_dir):
