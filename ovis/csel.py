@@ -63,7 +63,7 @@ DRIVES = (1, 2, 4)
 # 12.4-14.4 fF for an x4 one (tt and ss): 3.5 per unit of drive. Wire, from a
 # least-squares fit over the nets of a routed csel32 (15 rows, OpenRCX at max
 # RC): 1.4 fF per receiving pin plus 0.14 fF per bit between the net's source
-# and the pin's cell (residual spread 2 fF): 1.5 and 0.15, and a 1 fF margin
+# and the pin's cell (residual spread 2 fF): 1.5 and 0.15, and a 3 fF margin
 # under the spec's limit. Limits from the sign-off spec.
 PIN_FF = 3.5
 WIRE_PIN_FF = 1.5
@@ -78,7 +78,7 @@ def _spec_limits() -> tuple[int, float, float]:
 
 
 MAX_FANOUT, SPEC_CAP_FF, PORT_FF = _spec_limits()
-MARGIN_FF = 1.0      # the wire estimate is a fit: plan each net 1 fF under the spec's limit
+MARGIN_FF = 3.0      # the wire estimate is a fit: plan each net 3 fF under the spec's limit
 MAX_CAP_FF = SPEC_CAP_FF - MARGIN_FF
 
 
