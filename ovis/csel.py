@@ -14,7 +14,12 @@ paper's CS-cin0 / CS-cin1 halves); a carry (lo = -1: the span starts at cin)
 is one signal and one cell. A span splits into its top 2^k inputs
 (2^k < length <= 2^(k+1)) and the rest. cin enters once, into bit 0
 (c1 = c0[0] | c1[0] & cin): every other carry treats bit 0 with cin as one
-input, so the carry-in port drives two cells, not one per tree level.
+input, so the carry-in port drives two cells, not one per tree level. A
+carry whose Kogge-Stone low operand (the carry it selects on) lies FAR or
+more bits below takes the nearest carry that keeps its Kogge-Stone depth
+instead (depth 6 throughout): the low carries then feed fewer and nearer
+users, and the longest wires of the plain tree go (routed, they passed the
+spec's max_capacitance).
 
 Polarity. Every cell inverts. With true carries a CS-C0 gives an inverted
 carry; with inverted carries an X-gate gives a true one:
@@ -54,11 +59,13 @@ from __future__ import annotations
 
 import re
 from dataclasses import dataclass, field
+from functools import cache
 from pathlib import Path
 
 TOP = "csel32"
 BITS = 32
 DRIVES = (1, 2, 4)
+FAR = 8              # bits: a carry's low operand this far away is replaced (see _carry_low)
 # Load model, fF. The views' Liberty gives 3.0-3.4 fF for an x1 input and
 # 12.4-14.4 fF for an x4 one (tt and ss): 3.5 per unit of drive. Wire, from a
 # least-squares fit over the nets of a routed csel32 (15 rows, OpenRCX at max
@@ -106,15 +113,65 @@ class Node:
         return (f"k{self.hi}_{self.lo}_c0{n}", f"k{self.hi}_{self.lo}_c1{n}")
 
 
-def split(lo: int, hi: int) -> tuple[tuple[int, int], tuple[int, int]]:
-    """The two operands (high span, low span) of a node: Kogge-Stone, with
-    cin inside bit 0 (the span -1..0 is bit 0 and cin: the carry cy1)."""
-    if (lo, hi) == (-1, 0):
-        return (0, 0), (-1, -1)
+def _top(lo: int, hi: int) -> int:
+    """Kogge-Stone: the top 2^k inputs of a span (2^k < length <= 2^(k+1))."""
     n = hi - max(lo, 0) + 1
     k = 1
     while 2 * k < n:
         k *= 2
+    return k
+
+
+@cache
+def _group_depth(lo: int, hi: int) -> int:
+    if lo == hi:
+        return 0
+    k = _top(lo, hi)
+    return 1 + max(_group_depth(hi - k + 1, hi), _group_depth(lo, hi - k))
+
+
+@cache
+def _ks_carry_depth(hi: int) -> int:
+    if hi <= 0:
+        return hi + 1                      # cin: 0, cy1: 1
+    k = _top(-1, hi)
+    return 1 + max(_group_depth(hi - k + 1, hi), _ks_carry_depth(hi - k))
+
+
+@cache
+def _carry_low(hi: int) -> int:
+    """The top bit of a carry's low operand (the carry it selects on). Kogge-Stone,
+    except that a low carry FAR or more bits below is replaced by the nearest
+    one that keeps the carry's Kogge-Stone depth: the wire to it is shorter and
+    the low carries feed fewer, nearer users."""
+    j = hi - _top(-1, hi)
+    if hi - j < FAR:
+        return j
+    depth = _ks_carry_depth(hi)
+    for near in range(hi - 1, j, -1):
+        if 1 + max(_group_depth(near + 1, hi), _carry_depth(near)) <= depth:
+            return near
+    return j
+
+
+@cache
+def _carry_depth(hi: int) -> int:
+    if hi <= 0:
+        return hi + 1
+    j = _carry_low(hi)
+    return 1 + max(_group_depth(j + 1, hi), _carry_depth(j))
+
+
+def split(lo: int, hi: int) -> tuple[tuple[int, int], tuple[int, int]]:
+    """The two operands (high span, low span) of a node. cin sits inside bit 0
+    (the span -1..0 is bit 0 and cin: the carry cy1); groups split Kogge-Stone
+    fashion; carries as _carry_low says."""
+    if (lo, hi) == (-1, 0):
+        return (0, 0), (-1, -1)
+    if lo == -1:
+        j = _carry_low(hi)
+        return (j + 1, hi), (-1, j)
+    k = _top(lo, hi)
     return (hi - k + 1, hi), (lo, hi - k)
 
 
@@ -312,22 +369,24 @@ ROTATION = ("xgate", "csc0", "xgatec")
 
 
 def _output_cells(net: Network) -> None:
-    """Output drivers from inverted operands take turns over the three cells
-    by carry index: from inverted carries all three give the true carry, the
-    X-gate exactly (its OAI21), CS-C0 and the complementary X-gate on legal
-    vectors (with C0/G <- nC1, C1/P <- nC0, CIN/CI <- n-carry they compute
-    C1 & (C0 | CIN); CS-C0's never-happening pins C0 & !C1 are then
-    !C1 & C0, which legal carries never give). The pins keep their roles."""
+    """Output drivers from inverted carries take turns over the three cells,
+    in order of bit within each drive: from inverted carries all three give
+    the true carry, the X-gate exactly (its OAI21), CS-C0 and the
+    complementary X-gate on legal vectors (with C0/G <- nC1, C1/P <- nC0,
+    CIN/CI <- n-carry they compute C1 & (C0 | CIN); CS-C0's never-happening
+    pins C0 & !C1 are then !C1 & C0, which legal carries never give). Their
+    inputs load the same (the views' pin capacitances agree within 10%)."""
     users = net.users()
-    for inst in net.instances:
-        if inst.out in net.outputs and not users.get(inst.out) and inst.cell == "xgate":
-            k = int(re.match(r"cy(\d+)", inst.out).group(1))
+    drivers = sorted((i for i in net.instances if i.out in net.outputs and not users.get(i.out)
+                      and i.cell == "xgate"), key=lambda i: (i.drive, i.bit))
+    for d in DRIVES:
+        group = [i for i in drivers if i.drive == d]
+        for k, inst in enumerate(group):
             cell = ROTATION[k % len(ROTATION)]
-            if cell != inst.cell:
-                nc1, nc0, lo = inst.pins["C0"], inst.pins["C1"], inst.pins["CIN"]
-                inst.cell = cell
-                inst.pins = ({"C0": nc1, "C1": nc0, "CIN": lo} if cell == "csc0"
-                             else {"G": nc1, "P": nc0, "CI": lo})
+            nc1, nc0, lo = inst.pins["C0"], inst.pins["C1"], inst.pins["CIN"]
+            inst.cell = cell
+            inst.pins = ({"C0": nc1, "C1": nc0, "CIN": lo} if cell != "xgatec"
+                         else {"G": nc1, "P": nc0, "CI": lo})
 
 
 def _size(net: Network) -> None:
@@ -336,7 +395,6 @@ def _size(net: Network) -> None:
     two users, x2 three, x4 more). A net whose estimated load passes
     MAX_CAP_FF holds its heaviest user one drive smaller, until none does."""
     _split(net)
-    _output_cells(net)
     ceiling: dict[str, int] = {}
     for _ in range(len(DRIVES) * len(net.instances) + 1):
         users = net.users()
@@ -351,6 +409,7 @@ def _size(net: Network) -> None:
         if not over:
             # nets still past the estimate with x1 users only: _split found no room to copy
             net.over = sorted(n for n in users if net.load(n, users) > MAX_CAP_FF)
+            _output_cells(net)
             return
         cand = [u[0] for u in users[over[0]] if u[0].drive > DRIVES[0]]
         heavy = max(cand, key=lambda i: (i.drive, i.name))

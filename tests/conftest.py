@@ -74,10 +74,12 @@ def _block_top() -> str:
 
 
 BLOCK_TOP = _block_top()   # the sign-off spec names the block
-# Rows per block, odd (see TOOLCHAIN.md: well pins sticking out of the
-# outline). csel32: 9 rows of ~140 um routed in ~100 s on one thread
-# (7 rows took 276 s, 11 rows 98 s; 9 rows at utilisation 0.4 took 237 s).
-BLOCK_ROWS = {"csc0_chain": 3, "csel32": 9}[BLOCK_TOP]
+# Floorplan per block: rows (odd, see TOOLCHAIN.md: well pins sticking out of
+# the outline), utilisation, placement density. csel32: a near-square 15 rows
+# at 0.7 (84 x 92 um) keeps its Kogge-Stone spans short enough for the spec's
+# max_capacitance and routes in ~100 s on one thread (9-13 rows at 0.5 left
+# 4-7 nets past it, 7 rows took 276 s).
+BLOCK_ROWS, BLOCK_UTIL, BLOCK_DENSITY = {"csc0_chain": (3, 0.5, 0.55), "csel32": (15, 0.7, 0.75)}[BLOCK_TOP]
 
 
 def verilog_cells(path: Path) -> dict[str, int]:
@@ -129,6 +131,6 @@ def block(library, run_dir):
     top = BLOCK_TOP
     work = run_dir / "block"
     pnr = place_and_route(CASES / f"{top}.v", top, library["lef"], work,
-                          BLOCK_ROWS, threads=1)
+                          BLOCK_ROWS, threads=1, util=BLOCK_UTIL, density=BLOCK_DENSITY)
     merged = merge(pnr.def_file, top, library["lef"], library["gds"], work)
     return pnr, merged, work
