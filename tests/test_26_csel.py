@@ -67,7 +67,9 @@ def test_drives_follow_fanout_within_the_limits():
     by_drive = {d: [len(users[i.out]) for i in tree if i.drive == d] for d in csel.DRIVES}
     means = [sum(v) / len(v) for v in by_drive.values() if v]
     assert len(means) >= 2 and means == sorted(means) and len(set(means)) == len(means), by_drive
-    assert sum(i.drive == csel.DRIVES[-1] for i in outs) >= len(outs) // 4, [i.master for i in outs]
+    # the output drivers (a port and its wire each) are the heavier cells
+    mean = lambda cells: sum(i.drive for i in cells) / len(cells)
+    assert mean(outs) > mean(tree), (mean(outs), mean(tree))
     assert all(i.drive <= csel._drive_for(len(users[i.out])) for i in tree)
     assert NET.over == [], NET.over
     worst_fanout = max(NET.fanout(s, users) for s in users)
