@@ -157,6 +157,37 @@ def test_room_gate_each_side(tmp_path, what, layer, limit):
     assert isinstance(bad, str) and bad.startswith(what) and "spacing" in bad, bad
 
 
+def _notch_case(tmp_path, gap: float):
+    """One cut whose landing met1 carries (same net) a bar `gap` above where
+    the upward second cut's met1 patch would end, joined to the landing by a
+    stub and a riser clear of the patch: the patch would leave a notch."""
+    ly, top = _layout()
+    _single(top, ly, 0.0, 0.0)
+    h = R.cut / 2
+    patch_top = R.pitch + h + R.enc1[1]
+    riser = (0.30, 0.44)
+    _rect(top, ly, vias.MET1[0], h, -0.13, riser[1], 0.13)                  # stub from the landing
+    _rect(top, ly, vias.MET1[0], riser[0], -0.13, riser[1], patch_top + gap + 0.14)
+    _rect(top, ly, vias.MET1[0], -1.0, patch_top + gap, riser[1], patch_top + gap + 0.14)
+    path = tmp_path / f"notch_{gap}.gds"
+    ly.write(str(path))
+    ly2 = kdb.Layout()
+    ly2.read(str(path))
+    cell = ly2.cell("t")
+    regs = [vias._region(ly2, cell, l) for l in (vias.CUT, vias.MET1, vias.MET2)]
+    cut = next(regs[0].each()).bbox()
+    return vias._try(ly2, cut, 0, round(R.pitch / ly2.dbu), *regs, R)
+
+
+def test_notch_gate_each_side(tmp_path):
+    """The same net's own metal at exactly the spacing limit from the patch
+    leaves room; one grid step closer is a notch and is refused."""
+    ok = _notch_case(tmp_path, R.met1_space)
+    assert not isinstance(ok, str), ok
+    bad = _notch_case(tmp_path, round(R.met1_space - STEP, 3))
+    assert bad == "met1 notch", bad
+
+
 # ------------------------------------------------------------ the routed block
 def test_router_took_the_two_cut_via(block):
     pnr, _, _ = block
@@ -238,9 +269,12 @@ def test_block_unlisted_single_fails(block, run_dir):
 
 
 def test_block_second_cuts_added_and_drc_clean(block, run_dir):
-    """Three of the router's two-cut vias swapped for kit-style one-cut vias:
-    the second-cut step adds a cut to each one with room and lists the
-    rest; the result passes the gate and both DRCs."""
+    """Three of the router's two-cut vias swapped for kit-style one-cut vias
+    (whose landings can themselves break a rule next to the router's metal):
+    the second-cut step adds a cut to each one with room and lists the rest;
+    the result passes the gate, and neither DRC finds anything in it that it
+    did not find in the swapped layout."""
+    from ovis.signoff.merge import pins_to_drawing
     pnr, merged, _ = block
     work = run_dir / "vias" / "swapped"
     work.mkdir(parents=True, exist_ok=True)
@@ -249,15 +283,19 @@ def test_block_second_cuts_added_and_drc_clean(block, run_dir):
     before = vias.count(damaged, TOP, pnr.def_file)
     assert len(before.single) == len(merged.vias.after.single) + 3
     d = vias.double(damaged, TOP, pnr.def_file, work / f"{TOP}.doubled.gds")
-    fixed = {(a.x, a.y) for a in d.added}
-    assert fixed & set(places), (places, d.added, d.no_room)
+    assert {(a.x, a.y) for a in d.added} & set(places), (places, d.added, d.no_room)
     g = vias.gate(d.after, d.listed)
     assert g.ok, g.summary()
-    from ovis.signoff.merge import pins_to_drawing
-    drc_gds = pins_to_drawing(d.gds, TOP, work / f"{TOP}.drc.gds")
-    res = klayout_drc.drc(drc_gds, TOP, work / "klayout_drc")
-    assert res.count == 0, res.summary()
-    res = magic.drc(d.gds, TOP, work / "magic_drc")
-    assert res.count == 0, res.summary()
+    found = {}
+    for name, gds in (("swapped", damaged), ("doubled", d.gds)):
+        drc_gds = pins_to_drawing(gds, TOP, work / f"{name}.drc.gds")
+        k = klayout_drc.drc(drc_gds, TOP, work / f"klayout_{name}")
+        m = magic.drc(gds, TOP, work / f"magic_{name}")
+        found[name] = ({(r, tuple(round(v, 3) for v in b)) for r, b in k.items},
+                       {(r, tuple(round(v, 3) for v in b)) for r, b in m.items}, k, m)
+    for tool, i in (("klayout", 0), ("magic", 1)):
+        new = found["doubled"][i] - found["swapped"][i]
+        assert not new, f"{tool}: the second cuts added {sorted(new)[:5]}"
     print(f"\nswapped {places}: added {[a.place() for a in d.added]}, "
-          f"listed {[c.place() + ' ' + w for c, w in d.no_room]}")
+          f"listed {[c.place() + ' ' + w for c, w in d.no_room]}; DRC markers in the swapped layout "
+          f"{found['swapped'][2].count} (KLayout) / {found['swapped'][3].count} (Magic), none new")

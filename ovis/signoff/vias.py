@@ -287,9 +287,10 @@ class Doubled:
         return [(c.x, c.y) for c, _ in self.no_room]
 
 
-def _near(pairs: kdb.EdgePairs, zone: kdb.Region) -> int:
-    """Violation markers that touch the zone round a patch."""
-    return pairs.polygons().interacting(zone).count()
+def _new_marks(before: kdb.EdgePairs, after: kdb.EdgePairs, zone: kdb.Region) -> bool:
+    """A violation marker near the patch that was not there before (markers
+    drawn 1 dbu wide so that collinear edge pairs still have an area)."""
+    return not (after.polygons(1).interacting(zone) - before.polygons(1)).is_empty()
 
 
 def _try(layout, cut: kdb.Box, dx: int, dy: int, cuts: kdb.Region, m1: kdb.Region, m2: kdb.Region,
@@ -319,10 +320,10 @@ def _try(layout, cut: kdb.Box, dx: int, dy: int, cuts: kdb.Region, m1: kdb.Regio
         if not grown.separation_check(others, s).is_empty():
             return f"{name} spacing"
         zone = kdb.Region(p).sized(s)
-        if _near(grown.space_check(s), zone) > _near(own.space_check(s), zone):
+        if _new_marks(own.space_check(s), grown.space_check(s), zone):
             return f"{name} notch"
         w = round(width / dbu)
-        if _near(grown.width_check(w), zone) > _near(own.width_check(w), zone):
+        if _new_marks(own.width_check(w), grown.width_check(w), zone):
             return f"{name} width"
     return second, p1, p2
 
