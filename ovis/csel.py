@@ -18,8 +18,8 @@ input, so the carry-in port drives two cells, not one per tree level. A
 carry whose Kogge-Stone low operand (the carry it selects on) lies FAR or
 more bits below takes the nearest carry that keeps its Kogge-Stone depth
 instead (depth 6 throughout): the low carries then feed fewer and nearer
-users, and the longest wires of the plain tree go (routed, they passed the
-spec's max_capacitance).
+users. Routed, the plain tree kept two to four nets (its longest spans) past
+the spec's max_capacitance whatever the floorplan; this one none.
 
 Polarity. Every cell inverts. With true carries a CS-C0 gives an inverted
 carry; with inverted carries an X-gate gives a true one:
@@ -47,8 +47,9 @@ leaves the tree to a copy of its driver, so a port and its wire to the
 outline never share a net with the tree; then a signal past the spec's
 max_fanout or past MAX_CAP_FF gives half its users to a copy of its driver
 (inputs on nets with room, copied further up where a net has none). Output
-drivers from inverted carries take turns over the three cells (all three
-give the true carry from inverted ones, see _output_cells). Drives: an
+drivers from inverted carries take turns over the three cells within each
+drive (all three give the true carry from inverted ones, see
+_output_cells). Drives: an
 output driver is x4 (a port and its wire alone); a cell in the tree takes
 its drive from its fanout, x1 up to two users, x2 three, x4 more. A net whose
 estimate passes MAX_CAP_FF holds its heaviest user one drive smaller until
