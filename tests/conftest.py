@@ -76,9 +76,9 @@ def _block_top() -> str:
 BLOCK_TOP = _block_top()   # the sign-off spec names the block
 # Floorplan per block: rows (odd, see TOOLCHAIN.md: well pins sticking out of
 # the outline), utilisation, placement density. csel32: a near-square 15 rows
-# at 0.7 (84 x 92 um) keeps its Kogge-Stone spans short enough for the spec's
-# max_capacitance and routes in ~100 s on one thread (9-13 rows at 0.5 left
-# 4-7 nets past it, 7 rows took 276 s).
+# at 0.7 (75 x 92 um die) keeps its spans short enough for the spec's
+# max_capacitance (0 nets past it, against 1-7 at 11-17 rows and 0.5-0.75)
+# and routes in ~80 s on one thread (7 rows at 0.5 took 276 s).
 BLOCK_ROWS, BLOCK_UTIL, BLOCK_DENSITY = {"csc0_chain": (3, 0.5, 0.55), "csel32": (15, 0.7, 0.75)}[BLOCK_TOP]
 
 
