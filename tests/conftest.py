@@ -66,7 +66,6 @@ def library(run_dir):
 # Built once per worker and used by the files that check them (DRC, LVS and
 # our own rule checks).
 CASES = Path(__file__).parent / "cases"
-BLOCK_ROWS = 3   # odd: see TOOLCHAIN.md (well pins sticking out of the outline)
 
 
 def _block_top() -> str:
@@ -75,6 +74,19 @@ def _block_top() -> str:
 
 
 BLOCK_TOP = _block_top()   # the sign-off spec names the block
+# Floorplan per block: rows (odd, see TOOLCHAIN.md: well pins sticking out of
+# the outline), utilisation, placement density. csel32: a near-square 15 rows
+# at 0.7 (75 x 92 um die) keeps its spans short enough for the spec's
+# max_capacitance (0 nets past it, against 1-7 at 11-17 rows and 0.5-0.75)
+# and routes in ~80 s on one thread (7 rows at 0.5 took 276 s).
+BLOCK_ROWS, BLOCK_UTIL, BLOCK_DENSITY = {"csc0_chain": (3, 0.5, 0.55), "csel32": (15, 0.7, 0.75)}[BLOCK_TOP]
+
+
+def verilog_cells(path: Path) -> dict[str, int]:
+    """master -> instances in a structural netlist."""
+    import re
+    masters = re.findall(r"^\s*(ovis_\w+)\s+\S+\s*\(", Path(path).read_text(), re.M)
+    return {m: masters.count(m) for m in sorted(set(masters))}
 
 
 @pytest.fixture(scope="session")
@@ -110,13 +122,15 @@ def drives(run_dir):
 
 @pytest.fixture(scope="session")
 def block(library, run_dir):
-    """The sign-off spec's block (a CS-C0 chain with taps) placed and routed on
-    BLOCK_ROWS rows and merged to GDS, once per worker: (pnr, merged, folder)."""
+    """The sign-off spec's block (tests/cases/<top>.v, with taps) placed and
+    routed on BLOCK_ROWS rows with the two-cut via1 as the router's default,
+    merged to GDS with second cuts added where there is room, once per
+    worker: (pnr, merged, folder)."""
     from ovis.signoff.merge import merge
     from ovis.signoff.pnr import place_and_route
     top = BLOCK_TOP
     work = run_dir / "block"
     pnr = place_and_route(CASES / f"{top}.v", top, library["lef"], work,
-                          BLOCK_ROWS, threads=1)
+                          BLOCK_ROWS, threads=1, util=BLOCK_UTIL, density=BLOCK_DENSITY)
     merged = merge(pnr.def_file, top, library["lef"], library["gds"], work)
     return pnr, merged, work
