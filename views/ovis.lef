@@ -104,8 +104,8 @@ MACRO ovis_csc0_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 0.330 2.520 3.330 2.790 ;
+      LAYER li1 ;
+        RECT 0.410 2.290 1.080 3.020 ;
     END
   END C0
   PIN C1
@@ -113,7 +113,7 @@ MACRO ovis_csc0_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.620 2.290 2.270 3.020 ;
+        RECT 2.120 2.290 2.770 3.020 ;
     END
   END C1
   PIN CIN
@@ -121,7 +121,7 @@ MACRO ovis_csc0_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.120 1.950 2.750 2.120 ;
+        RECT 1.620 1.950 3.270 2.120 ;
     END
   END CIN
   PIN VGND
@@ -163,37 +163,45 @@ MACRO ovis_csc0_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.765 1.610 3.000 1.780 ;
+        RECT 0.195 1.610 3.485 1.780 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.100 3.680 0.100 ;
-      RECT 0.180 0.100 0.380 1.440 ;
-      RECT 1.845 0.100 2.045 1.440 ;
-      RECT 3.300 0.100 3.500 1.440 ;
-      RECT 0.750 0.710 0.950 1.440 ;
-      RECT 2.815 0.710 3.015 1.440 ;
-      RECT 0.765 1.440 0.935 1.610 ;
-      RECT 2.830 1.440 3.000 1.610 ;
-      RECT 0.765 1.780 0.935 3.260 ;
-      RECT 1.120 2.120 1.290 2.290 ;
-      RECT 2.580 2.120 2.750 2.290 ;
-      RECT 0.395 2.290 0.595 3.020 ;
-      RECT 1.105 2.290 1.305 3.020 ;
-      RECT 1.605 2.290 1.620 3.020 ;
-      RECT 2.270 2.290 2.285 3.020 ;
-      RECT 2.565 2.290 2.765 3.020 ;
-      RECT 3.065 2.290 3.265 3.020 ;
-      RECT 0.765 3.260 2.510 3.430 ;
-      RECT 1.370 3.430 1.540 3.775 ;
-      RECT 2.340 3.430 2.510 3.775 ;
-      RECT 0.180 3.775 0.380 5.340 ;
-      RECT 1.355 3.775 1.555 4.505 ;
-      RECT 1.845 3.775 2.045 5.340 ;
-      RECT 2.325 3.775 2.525 4.505 ;
-      RECT 3.300 3.775 3.500 5.340 ;
+      RECT 0.645 0.100 0.845 1.440 ;
+      RECT 2.345 0.100 2.545 1.440 ;
+      RECT 0.180 0.710 0.380 1.440 ;
+      RECT 1.250 0.710 1.450 1.440 ;
+      RECT 3.300 0.710 3.500 1.440 ;
+      RECT 0.195 1.440 0.365 1.610 ;
+      RECT 1.265 1.440 1.435 1.610 ;
+      RECT 3.315 1.440 3.485 1.610 ;
+      RECT 1.265 1.780 1.435 3.260 ;
+      RECT 1.620 2.120 1.790 2.290 ;
+      RECT 3.100 2.120 3.270 2.290 ;
+      RECT 0.395 2.290 0.410 3.020 ;
+      RECT 1.080 2.290 1.095 3.020 ;
+      RECT 1.605 2.290 1.805 3.020 ;
+      RECT 2.105 2.290 2.120 3.020 ;
+      RECT 2.770 2.290 2.785 3.020 ;
+      RECT 3.085 2.290 3.285 3.020 ;
+      RECT 1.265 3.260 3.020 3.430 ;
+      RECT 1.870 3.430 2.040 3.775 ;
+      RECT 2.850 3.430 3.020 3.775 ;
+      RECT 0.180 3.775 0.380 4.505 ;
+      RECT 0.645 3.775 0.845 5.340 ;
+      RECT 1.855 3.775 2.055 4.505 ;
+      RECT 2.345 3.775 2.545 5.340 ;
+      RECT 2.835 3.775 3.035 4.505 ;
+      RECT 3.300 3.775 3.500 4.505 ;
       RECT 0.000 5.340 3.680 5.540 ;
+    LAYER met1 ;
+      RECT 0.145 3.785 0.415 4.005 ;
+      RECT 3.265 3.785 3.535 4.005 ;
+      RECT 0.145 4.005 3.535 4.275 ;
+      RECT 0.145 4.275 0.415 4.495 ;
+      RECT 3.265 4.275 3.535 4.495 ;
   END
 END ovis_csc0_2
 
@@ -483,8 +491,8 @@ MACRO ovis_xgate_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 0.330 2.520 3.330 2.790 ;
+      LAYER li1 ;
+        RECT 1.110 1.950 2.720 2.120 ;
     END
   END C0
   PIN C1
@@ -492,7 +500,7 @@ MACRO ovis_xgate_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.620 2.290 2.270 3.020 ;
+        RECT 1.590 2.290 2.240 3.020 ;
     END
   END C1
   PIN CIN
@@ -500,7 +508,7 @@ MACRO ovis_xgate_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.120 1.950 2.750 2.120 ;
+        RECT 0.610 3.260 3.220 3.430 ;
     END
   END CIN
   PIN VGND
@@ -542,50 +550,57 @@ MACRO ovis_xgate_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.765 1.610 3.000 1.780 ;
+        RECT 0.225 1.610 0.395 4.505 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.100 3.680 0.100 ;
-      RECT 1.845 0.100 2.045 1.440 ;
-      RECT 0.180 0.710 0.380 1.440 ;
-      RECT 0.750 0.710 0.950 1.440 ;
-      RECT 1.355 0.710 1.555 1.440 ;
-      RECT 2.325 0.710 2.525 1.440 ;
-      RECT 2.815 0.710 3.015 1.440 ;
-      RECT 3.300 0.710 3.500 1.440 ;
-      RECT 0.765 1.440 0.935 1.610 ;
-      RECT 2.830 1.440 3.000 1.610 ;
-      RECT 0.765 1.780 0.935 3.260 ;
-      RECT 1.120 2.120 1.290 2.290 ;
-      RECT 2.580 2.120 2.750 2.290 ;
-      RECT 0.395 2.290 0.595 3.020 ;
-      RECT 1.105 2.290 1.305 3.020 ;
-      RECT 1.605 2.290 1.620 3.020 ;
-      RECT 2.270 2.290 2.285 3.020 ;
-      RECT 2.565 2.290 2.765 3.020 ;
-      RECT 3.065 2.290 3.265 3.020 ;
-      RECT 0.765 3.260 2.510 3.430 ;
-      RECT 1.370 3.430 1.540 3.775 ;
-      RECT 2.340 3.430 2.510 3.775 ;
-      RECT 0.180 3.775 0.380 5.340 ;
-      RECT 1.355 3.775 1.555 4.505 ;
-      RECT 1.845 3.775 2.045 5.340 ;
-      RECT 2.325 3.775 2.525 4.505 ;
-      RECT 3.300 3.775 3.500 5.340 ;
+      RECT 1.815 0.100 2.015 1.440 ;
+      RECT 0.210 0.710 0.410 1.440 ;
+      RECT 0.845 0.710 1.045 1.440 ;
+      RECT 1.335 0.710 1.535 1.440 ;
+      RECT 2.295 0.710 2.495 1.440 ;
+      RECT 2.785 0.710 2.985 1.440 ;
+      RECT 3.270 0.710 3.470 1.440 ;
+      RECT 0.860 1.440 1.030 1.610 ;
+      RECT 2.800 1.440 2.970 1.610 ;
+      RECT 0.395 1.610 2.970 1.780 ;
+      RECT 1.110 2.120 1.280 2.290 ;
+      RECT 2.550 2.120 2.720 2.290 ;
+      RECT 0.595 2.290 0.795 3.020 ;
+      RECT 1.095 2.290 1.295 3.020 ;
+      RECT 1.575 2.290 1.590 3.020 ;
+      RECT 2.240 2.290 2.255 3.020 ;
+      RECT 2.535 2.290 2.735 3.020 ;
+      RECT 3.035 2.290 3.235 3.020 ;
+      RECT 0.610 3.020 0.780 3.260 ;
+      RECT 3.050 3.020 3.220 3.260 ;
+      RECT 0.210 3.775 0.225 4.505 ;
+      RECT 0.395 3.775 0.410 4.505 ;
+      RECT 1.335 3.775 1.535 5.340 ;
+      RECT 1.815 3.775 2.015 4.505 ;
+      RECT 2.295 3.775 2.495 5.340 ;
+      RECT 3.270 3.775 3.470 4.505 ;
       RECT 0.000 5.340 3.680 5.540 ;
     LAYER met1 ;
-      RECT 0.145 0.720 0.415 0.940 ;
-      RECT 1.320 0.720 1.590 0.940 ;
-      RECT 2.290 0.720 2.560 0.940 ;
-      RECT 3.265 0.720 3.535 0.940 ;
-      RECT 0.145 0.940 1.590 1.210 ;
-      RECT 2.290 0.940 3.535 1.210 ;
-      RECT 0.145 1.210 0.415 1.430 ;
-      RECT 1.320 1.210 1.590 1.430 ;
-      RECT 2.290 1.210 2.560 1.430 ;
-      RECT 3.265 1.210 3.535 1.430 ;
+      RECT 0.175 0.720 0.445 0.940 ;
+      RECT 1.300 0.720 1.570 0.940 ;
+      RECT 2.260 0.720 2.530 0.940 ;
+      RECT 3.235 0.720 3.505 0.940 ;
+      RECT 0.175 0.940 1.570 1.210 ;
+      RECT 2.260 0.940 3.505 1.210 ;
+      RECT 0.175 1.210 0.445 1.430 ;
+      RECT 1.300 1.210 1.570 1.430 ;
+      RECT 2.260 1.210 2.530 1.430 ;
+      RECT 3.235 1.210 3.505 1.430 ;
+      RECT 0.175 3.785 0.445 4.005 ;
+      RECT 1.780 3.785 2.050 4.005 ;
+      RECT 3.235 3.785 3.505 4.005 ;
+      RECT 0.175 4.005 3.505 4.275 ;
+      RECT 0.175 4.275 0.445 4.495 ;
+      RECT 1.780 4.275 2.050 4.495 ;
+      RECT 3.235 4.275 3.505 4.495 ;
   END
 END ovis_xgate_2
 
@@ -831,7 +846,7 @@ MACRO ovis_xgatec_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.120 1.950 2.750 2.120 ;
+        RECT 0.610 1.610 3.220 1.780 ;
     END
   END CI
   PIN G
@@ -839,15 +854,15 @@ MACRO ovis_xgatec_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.620 2.290 2.270 3.020 ;
+        RECT 1.590 2.020 2.240 2.750 ;
     END
   END G
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 0.330 2.520 3.330 2.790 ;
+      LAYER li1 ;
+        RECT 1.110 2.920 2.720 3.090 ;
     END
   END P
   PIN VGND
@@ -889,50 +904,56 @@ MACRO ovis_xgatec_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.765 3.260 3.000 3.430 ;
+        RECT 0.225 3.260 2.970 3.430 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.100 3.680 0.100 ;
-      RECT 0.180 0.100 0.380 1.440 ;
-      RECT 1.845 0.100 2.045 1.440 ;
-      RECT 3.300 0.100 3.500 1.440 ;
-      RECT 1.355 0.710 1.555 1.440 ;
-      RECT 2.325 0.710 2.525 1.440 ;
-      RECT 1.370 1.440 1.540 1.610 ;
-      RECT 2.340 1.440 2.510 1.610 ;
-      RECT 0.765 1.610 2.510 1.780 ;
-      RECT 0.765 1.780 0.935 3.260 ;
-      RECT 1.120 2.120 1.290 2.290 ;
-      RECT 2.580 2.120 2.750 2.290 ;
-      RECT 0.395 2.290 0.595 3.020 ;
-      RECT 1.105 2.290 1.305 3.020 ;
-      RECT 1.605 2.290 1.620 3.020 ;
-      RECT 2.270 2.290 2.285 3.020 ;
-      RECT 2.565 2.290 2.765 3.020 ;
-      RECT 3.065 2.290 3.265 3.020 ;
-      RECT 0.765 3.430 0.935 3.775 ;
-      RECT 2.830 3.430 3.000 3.775 ;
-      RECT 0.180 3.775 0.380 4.505 ;
-      RECT 0.750 3.775 0.950 4.505 ;
-      RECT 1.355 3.775 1.555 4.505 ;
-      RECT 1.845 3.775 2.045 5.340 ;
-      RECT 2.325 3.775 2.525 4.505 ;
-      RECT 2.815 3.775 3.015 4.505 ;
-      RECT 3.300 3.775 3.500 4.505 ;
+      RECT 1.335 0.100 1.535 1.440 ;
+      RECT 2.295 0.100 2.495 1.440 ;
+      RECT 0.210 0.710 0.410 1.440 ;
+      RECT 1.815 0.710 2.015 1.440 ;
+      RECT 3.270 0.710 3.470 1.440 ;
+      RECT 0.225 1.440 0.395 3.260 ;
+      RECT 0.610 1.780 0.780 2.020 ;
+      RECT 3.050 1.780 3.220 2.020 ;
+      RECT 0.595 2.020 0.795 2.750 ;
+      RECT 1.095 2.020 1.295 2.750 ;
+      RECT 1.575 2.020 1.590 2.750 ;
+      RECT 2.240 2.020 2.255 2.750 ;
+      RECT 2.535 2.020 2.735 2.750 ;
+      RECT 3.035 2.020 3.235 2.750 ;
+      RECT 1.110 2.750 1.280 2.920 ;
+      RECT 2.550 2.750 2.720 2.920 ;
+      RECT 0.860 3.430 1.030 3.775 ;
+      RECT 2.800 3.430 2.970 3.775 ;
+      RECT 0.210 3.775 0.410 4.505 ;
+      RECT 0.845 3.775 1.045 4.505 ;
+      RECT 1.335 3.775 1.535 4.505 ;
+      RECT 1.815 3.775 2.015 5.340 ;
+      RECT 2.295 3.775 2.495 4.505 ;
+      RECT 2.785 3.775 2.985 4.505 ;
+      RECT 3.270 3.775 3.470 4.505 ;
       RECT 0.000 5.340 3.680 5.540 ;
     LAYER met1 ;
-      RECT 0.145 3.785 0.415 4.005 ;
-      RECT 1.320 3.785 1.590 4.005 ;
-      RECT 2.290 3.785 2.560 4.005 ;
-      RECT 3.265 3.785 3.535 4.005 ;
-      RECT 0.145 4.005 1.590 4.275 ;
-      RECT 2.290 4.005 3.535 4.275 ;
-      RECT 0.145 4.275 0.415 4.495 ;
-      RECT 1.320 4.275 1.590 4.495 ;
-      RECT 2.290 4.275 2.560 4.495 ;
-      RECT 3.265 4.275 3.535 4.495 ;
+      RECT 0.175 0.720 0.445 0.940 ;
+      RECT 1.780 0.720 2.050 0.940 ;
+      RECT 3.235 0.720 3.505 0.940 ;
+      RECT 0.175 0.940 3.505 1.210 ;
+      RECT 0.175 1.210 0.445 1.430 ;
+      RECT 1.780 1.210 2.050 1.430 ;
+      RECT 3.235 1.210 3.505 1.430 ;
+      RECT 0.175 3.785 0.445 4.005 ;
+      RECT 1.300 3.785 1.570 4.005 ;
+      RECT 2.260 3.785 2.530 4.005 ;
+      RECT 3.235 3.785 3.505 4.005 ;
+      RECT 0.175 4.005 1.570 4.275 ;
+      RECT 2.260 4.005 3.505 4.275 ;
+      RECT 0.175 4.275 0.445 4.495 ;
+      RECT 1.300 4.275 1.570 4.495 ;
+      RECT 2.260 4.275 2.530 4.495 ;
+      RECT 3.235 4.275 3.505 4.495 ;
   END
 END ovis_xgatec_2
 

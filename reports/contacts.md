@@ -11,9 +11,9 @@ Rules each cell meets only at the kit minimum are listed too.
 
 ## ovis_csc0_2
 - nodes audited: 24
-- single contacts: mcon junction at (0.495, 2.655): 1 mcon, mcon junction at (3.165, 2.655): 1 mcon
+- single contacts: none
 - uncontacted nodes: none
-- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 6, licon_space_gate (licon.11) = 0.055 at slot 0, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.280, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.850, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=1.945, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=2.915, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=3.400
+- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 6, licon_space_gate (licon.11) = 0.055 at slot 0, licon_space_gate (licon.11) = 0.055 at slot 6, poly_enc_licon (licon.8) = 0.05 at the head of gate 0, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.280, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.745, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=1.350, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=2.445, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=3.400
 
 ## ovis_csc0_4
 - nodes audited: 37
@@ -40,10 +40,10 @@ Rules each cell meets only at the kit minimum are listed too.
 - rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=0.275, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.880, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=1.510, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=2.005
 
 ## ovis_xgate_2
-- nodes audited: 28
-- single contacts: mcon junction at (0.495, 2.655): 1 mcon, mcon junction at (3.165, 2.655): 1 mcon
+- nodes audited: 29
+- single contacts: none
 - uncontacted nodes: none
-- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 6, licon_space_gate (licon.11) = 0.055 at slot 0, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=0.280, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.850, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=1.455, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=1.945, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=2.425, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=2.915, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=3.400
+- rules at minimum: poly_enc_licon (licon.8) = 0.05 at the head of gate 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=0.310, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.945, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=1.435, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=1.915, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=2.395, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=2.885, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:internal x=3.370
 
 ## ovis_xgate_4
 - nodes audited: 47
@@ -58,10 +58,10 @@ Rules each cell meets only at the kit minimum are listed too.
 - rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.275, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.880, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=2.005
 
 ## ovis_xgatec_2
-- nodes audited: 28
-- single contacts: mcon junction at (0.495, 2.655): 1 mcon, mcon junction at (3.165, 2.655): 1 mcon
+- nodes audited: 29
+- single contacts: none
 - uncontacted nodes: none
-- rules at minimum: li1_space (li.3) = 0.17 at the link at slot 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, diff_enc_licon (licon.5a) = 0.04 at slot 0, diff_enc_licon (licon.5a) = 0.04 at slot 6, licon_space_gate (licon.11) = 0.055 at slot 0, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=0.280, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=1.455, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=1.945, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=2.425, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=3.400
+- rules at minimum: poly_enc_licon (licon.8) = 0.05 at the head of gate 1, poly_enc_licon (licon.8) = 0.05 at the head of gate 2, poly_enc_licon (licon.8) = 0.05 at the head of gate 3, poly_enc_licon (licon.8) = 0.05 at the head of gate 4, poly_space (poly.2) = 0.21 at the heads beside slot 1, poly_space (poly.2) = 0.21 at the heads beside slot 2, poly_space (poly.2) = 0.21 at the heads beside slot 3, poly_space (poly.2) = 0.21 at the heads beside slot 4, poly_space (poly.2) = 0.21 at the heads beside slot 5, li1_width (li.1) = 0.17 at the channel's li1 lanes, li1_space (li.3) = 0.17 at the channel's li1 lanes, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=0.310, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=1.435, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=1.915, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:VGND x=2.395, diff_enc_licon_end (licon.5c) = 0.06 at diffusion n:Y x=3.370
 
 ## ovis_xgatec_4
 - nodes audited: 45

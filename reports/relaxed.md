@@ -2,7 +2,7 @@
 
 Measured on `ovis.gds`; an instance is at relaxed when its measured value is at least the rule's relaxed value (definitions: `ovis/signoff/relaxed.py`).
 
-## ovis_csc0_1: 96.1% at relaxed (269 of 280; 11 between min and relaxed, 0 below min)
+## ovis_csc0_1: 96.2% at relaxed (275 of 286; 11 between min and relaxed, 0 below min)
 
 | rule | kit | min | relaxed | at relaxed | between | below min |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -32,7 +32,7 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
 | met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
 | npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 24 | 0 | 0 |
-| npc_space_gate | npc.4 | 0.09 | 0.15 | 0 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 6 | 0 | 0 |
 | npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
 | poly_enc_licon | licon.8 | 0.05 | 0.07 | 12 | 0 | 0 |
 | poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 12 | 0 | 0 |
@@ -59,37 +59,37 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | 0.170, 3.960 | diff_enc_licon | licon.5a | 0.04 | between |
 | 0.170, 4.320 | diff_enc_licon | licon.5a | 0.04 | between |
 
-## ovis_csc0_2: 90.2% at relaxed (509 of 564; 55 between min and relaxed, 0 below min)
+## ovis_csc0_2: 89.3% at relaxed (549 of 615; 66 between min and relaxed, 0 below min)
 
 | rule | kit | min | relaxed | at relaxed | between | below min |
 | --- | --- | --- | --- | --- | --- | --- |
-| diff_enc_licon | licon.5a | 0.04 | 0.06 | 32 | 8 | 0 |
-| diff_enc_licon_end | licon.5c | 0.06 | 0.08 | 36 | 4 | 0 |
-| diff_ext_gate | poly.7 | 0.25 | 0.28 | 22 | 2 | 0 |
+| diff_enc_licon | licon.5a | 0.04 | 0.06 | 36 | 8 | 0 |
+| diff_enc_licon_end | licon.5c | 0.06 | 0.08 | 40 | 4 | 0 |
+| diff_ext_gate | poly.7 | 0.25 | 0.28 | 20 | 4 | 0 |
 | diff_space | difftap.3 | 0.27 | 0.3 | 0 | 0 | 0 |
 | diff_width | difftap.1 | 0.15 | 0.18 | 0 | 0 | 0 |
 | implant_enc_diff | nsd.5a | 0.125 | 0.15 | 8 | 0 | 0 |
 | implant_enc_tap | nsd.5b | 0.125 | 0.15 | 0 | 0 | 0 |
 | implant_width | nsd.1 | 0.38 | 0.42 | 0 | 0 | 0 |
-| li1_area | li.6 | 0.0561 | 0.07 | 7 | 0 | 0 |
-| li1_enc_licon_end | li.5 | 0.08 | 0.1 | 64 | 0 | 0 |
-| li1_space | li.3 | 0.17 | 0.2 | 21 | 10 | 0 |
-| li1_width | li.1 | 0.17 | 0.2 | 22 | 11 | 0 |
-| licon_space | licon.2 | 0.17 | 0.19 | 40 | 0 | 0 |
-| licon_space_gate | licon.11 | 0.055 | 0.075 | 24 | 4 | 0 |
-| mcon_space | ct.2 | 0.19 | 0.21 | 14 | 0 | 0 |
+| li1_area | li.6 | 0.0561 | 0.07 | 8 | 0 | 0 |
+| li1_enc_licon_end | li.5 | 0.08 | 0.1 | 68 | 0 | 0 |
+| li1_space | li.3 | 0.17 | 0.2 | 20 | 13 | 0 |
+| li1_width | li.1 | 0.17 | 0.2 | 19 | 13 | 0 |
+| licon_space | licon.2 | 0.17 | 0.19 | 47 | 0 | 0 |
+| licon_space_gate | licon.11 | 0.055 | 0.075 | 24 | 8 | 0 |
+| mcon_space | ct.2 | 0.19 | 0.21 | 16 | 0 | 0 |
 | met1_area | m1.6 | 0.083 | 0.1 | 3 | 0 | 0 |
-| met1_enc_mcon | m1.4 | 0.03 | 0.05 | 36 | 0 | 0 |
-| met1_enc_mcon_end | m1.5 | 0.06 | 0.08 | 36 | 0 | 0 |
+| met1_enc_mcon | m1.4 | 0.03 | 0.05 | 40 | 0 | 0 |
+| met1_enc_mcon_end | m1.5 | 0.06 | 0.08 | 40 | 0 | 0 |
 | met1_enc_via | via.4a | 0.055 | 0.075 | 0 | 0 | 0 |
 | met1_enc_via_end | via.5a | 0.085 | 0.105 | 0 | 0 | 0 |
 | met1_space | m1.2 | 0.14 | 0.17 | 0 | 0 | 0 |
-| met1_width | m1.1 | 0.14 | 0.17 | 1 | 0 | 0 |
+| met1_width | m1.1 | 0.14 | 0.17 | 5 | 0 | 0 |
 | met2_enc_via | m2.4 | 0.055 | 0.075 | 0 | 0 | 0 |
 | met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
 | met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
 | npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 48 | 0 | 0 |
-| npc_space_gate | npc.4 | 0.09 | 0.15 | 0 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 12 | 0 | 0 |
 | npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
 | poly_enc_licon | licon.8 | 0.05 | 0.07 | 12 | 12 | 0 |
 | poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 24 | 0 | 0 |
@@ -108,59 +108,70 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | 3.400, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
 | 0.175, 0.895 | diff_enc_licon | licon.5a | 0.04 | between |
 | 0.393, 0.895 | licon_space_gate | licon.11 | 0.055 | between |
+| 3.288, 0.895 | licon_space_gate | licon.11 | 0.055 | between |
 | 3.505, 0.895 | diff_enc_licon | licon.5a | 0.04 | between |
 | 0.287, 1.075 | diff_ext_gate | poly.7 | 0.265 | between |
+| 3.393, 1.075 | diff_ext_gate | poly.7 | 0.265 | between |
 | 0.175, 1.255 | diff_enc_licon | licon.5a | 0.04 | between |
 | 0.393, 1.255 | licon_space_gate | licon.11 | 0.055 | between |
+| 3.288, 1.255 | licon_space_gate | licon.11 | 0.055 | between |
 | 3.505, 1.255 | diff_enc_licon | licon.5a | 0.04 | between |
 | 0.280, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
 | 3.400, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
-| 0.850, 1.525 | li1_width | li.1 | 0.17 | between |
-| 0.943, 1.525 | li1_space | li.3 | 0.17 | between |
-| 1.945, 1.525 | li1_space | li.3 | 0.17 | between |
-| 2.822, 1.525 | li1_space | li.3 | 0.17 | between |
-| 2.915, 1.525 | li1_width | li.1 | 0.17 | between |
-| 1.883, 1.695 | li1_width | li.1 | 0.17 | between |
-| 1.935, 1.865 | li1_space | li.3 | 0.17 | between |
-| 1.935, 2.035 | li1_width | li.1 | 0.17 | between |
-| 1.028, 2.120 | li1_space | li.3 | 0.185 | between |
-| 1.205, 2.205 | li1_width | li.1 | 0.17 | between |
-| 1.298, 2.205 | li1_space | li.3 | 0.17 | between |
-| 1.945, 2.205 | li1_space | li.3 | 0.17 | between |
-| 2.572, 2.205 | li1_space | li.3 | 0.17 | between |
-| 2.665, 2.205 | li1_width | li.1 | 0.17 | between |
-| 1.595, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 1.815, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.075, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.295, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.555, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.775, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 0.850, 2.520 | li1_width | li.1 | 0.17 | between |
-| 0.680, 2.655 | li1_space | li.3 | 0.17 | between |
-| 1.020, 2.655 | li1_space | li.3 | 0.17 | between |
-| 1.465, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 1.945, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 2.425, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 2.905, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 1.595, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 1.815, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.075, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.295, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.555, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.775, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 1.153, 3.345 | li1_width | li.1 | 0.17 | between |
-| 1.940, 3.345 | li1_width | li.1 | 0.17 | between |
-| 1.455, 3.603 | li1_width | li.1 | 0.17 | between |
-| 2.425, 3.603 | li1_width | li.1 | 0.17 | between |
+| 0.280, 1.525 | li1_width | li.1 | 0.17 | between |
+| 0.372, 1.525 | li1_space | li.3 | 0.17 | between |
+| 0.745, 1.525 | li1_space | li.3 | 0.17 | between |
+| 1.258, 1.525 | li1_space | li.3 | 0.17 | between |
+| 1.350, 1.525 | li1_width | li.1 | 0.17 | between |
+| 1.442, 1.525 | li1_space | li.3 | 0.17 | between |
+| 2.445, 1.525 | li1_space | li.3 | 0.17 | between |
+| 3.308, 1.525 | li1_space | li.3 | 0.17 | between |
+| 3.400, 1.525 | li1_width | li.1 | 0.17 | between |
+| 0.815, 1.695 | li1_width | li.1 | 0.17 | between |
+| 2.375, 1.695 | li1_width | li.1 | 0.17 | between |
+| 2.445, 1.865 | li1_space | li.3 | 0.17 | between |
+| 2.445, 2.035 | li1_width | li.1 | 0.17 | between |
+| 1.528, 2.120 | li1_space | li.3 | 0.185 | between |
+| 1.705, 2.205 | li1_width | li.1 | 0.17 | between |
+| 1.798, 2.205 | li1_space | li.3 | 0.17 | between |
+| 2.445, 2.205 | li1_space | li.3 | 0.17 | between |
+| 3.092, 2.205 | li1_space | li.3 | 0.17 | between |
+| 3.185, 2.205 | li1_width | li.1 | 0.17 | between |
+| 0.385, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.605, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.095, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.315, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.575, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.795, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.350, 2.520 | li1_width | li.1 | 0.17 | between |
+| 0.735, 2.655 | poly_space | poly.2 | 0.21 | between |
+| 1.180, 2.655 | li1_space | li.3 | 0.17 | between |
+| 1.520, 2.655 | li1_space | li.3 | 0.17 | between |
+| 1.965, 2.655 | poly_space | poly.2 | 0.21 | between |
+| 2.445, 2.655 | poly_space | poly.2 | 0.21 | between |
+| 2.925, 2.655 | poly_space | poly.2 | 0.21 | between |
+| 0.385, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.605, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.095, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.315, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.575, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.795, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.653, 3.345 | li1_width | li.1 | 0.17 | between |
+| 2.445, 3.345 | li1_width | li.1 | 0.17 | between |
+| 1.955, 3.603 | li1_width | li.1 | 0.17 | between |
+| 2.935, 3.603 | li1_width | li.1 | 0.17 | between |
 | 0.175, 3.960 | diff_enc_licon | licon.5a | 0.04 | between |
 | 0.393, 3.960 | licon_space_gate | licon.11 | 0.055 | between |
+| 3.288, 3.960 | licon_space_gate | licon.11 | 0.055 | between |
 | 3.505, 3.960 | diff_enc_licon | licon.5a | 0.04 | between |
 | 0.287, 4.140 | diff_ext_gate | poly.7 | 0.265 | between |
+| 3.393, 4.140 | diff_ext_gate | poly.7 | 0.265 | between |
 | 0.175, 4.320 | diff_enc_licon | licon.5a | 0.04 | between |
 | 0.393, 4.320 | licon_space_gate | licon.11 | 0.055 | between |
+| 3.288, 4.320 | licon_space_gate | licon.11 | 0.055 | between |
 | 3.505, 4.320 | diff_enc_licon | licon.5a | 0.04 | between |
 
-## ovis_csc0_4: 90.3% at relaxed (856 of 948; 92 between min and relaxed, 0 below min)
+## ovis_csc0_4: 90.5% at relaxed (874 of 966; 92 between min and relaxed, 0 below min)
 
 | rule | kit | min | relaxed | at relaxed | between | below min |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -190,7 +201,7 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
 | met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
 | npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 72 | 0 | 0 |
-| npc_space_gate | npc.4 | 0.09 | 0.15 | 0 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 18 | 0 | 0 |
 | npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
 | poly_enc_licon | licon.8 | 0.05 | 0.07 | 4 | 32 | 0 |
 | poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 36 | 0 | 0 |
@@ -298,7 +309,7 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | 4.668, 4.665 | licon_space_gate | licon.11 | 0.055 | between |
 | 4.885, 4.665 | diff_enc_licon | licon.5a | 0.04 | between |
 
-## ovis_xgate_1: 96.6% at relaxed (317 of 328; 11 between min and relaxed, 0 below min)
+## ovis_xgate_1: 96.7% at relaxed (323 of 334; 11 between min and relaxed, 0 below min)
 
 | rule | kit | min | relaxed | at relaxed | between | below min |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -328,7 +339,7 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
 | met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
 | npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 24 | 0 | 0 |
-| npc_space_gate | npc.4 | 0.09 | 0.15 | 0 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 6 | 0 | 0 |
 | npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
 | poly_enc_licon | licon.8 | 0.05 | 0.07 | 12 | 0 | 0 |
 | poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 12 | 0 | 0 |
@@ -355,42 +366,42 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | 0.170, 3.960 | diff_enc_licon | licon.5a | 0.04 | between |
 | 0.170, 4.320 | diff_enc_licon | licon.5a | 0.04 | between |
 
-## ovis_xgate_2: 91.5% at relaxed (611 of 668; 57 between min and relaxed, 0 below min)
+## ovis_xgate_2: 93.5% at relaxed (675 of 722; 47 between min and relaxed, 0 below min)
 
 | rule | kit | min | relaxed | at relaxed | between | below min |
 | --- | --- | --- | --- | --- | --- | --- |
-| diff_enc_licon | licon.5a | 0.04 | 0.06 | 40 | 8 | 0 |
+| diff_enc_licon | licon.5a | 0.04 | 0.06 | 48 | 0 | 0 |
 | diff_enc_licon_end | licon.5c | 0.06 | 0.08 | 44 | 4 | 0 |
-| diff_ext_gate | poly.7 | 0.25 | 0.28 | 22 | 2 | 0 |
+| diff_ext_gate | poly.7 | 0.25 | 0.28 | 24 | 0 | 0 |
 | diff_space | difftap.3 | 0.27 | 0.3 | 0 | 0 | 0 |
 | diff_width | difftap.1 | 0.15 | 0.18 | 0 | 0 | 0 |
 | implant_enc_diff | nsd.5a | 0.125 | 0.15 | 8 | 0 | 0 |
 | implant_enc_tap | nsd.5b | 0.125 | 0.15 | 0 | 0 | 0 |
 | implant_width | nsd.1 | 0.38 | 0.42 | 0 | 0 | 0 |
-| li1_area | li.6 | 0.0561 | 0.07 | 11 | 0 | 0 |
+| li1_area | li.6 | 0.0561 | 0.07 | 12 | 0 | 0 |
 | li1_enc_licon_end | li.5 | 0.08 | 0.1 | 72 | 0 | 0 |
-| li1_space | li.3 | 0.17 | 0.2 | 25 | 12 | 0 |
-| li1_width | li.1 | 0.17 | 0.2 | 22 | 11 | 0 |
-| licon_space | licon.2 | 0.17 | 0.19 | 54 | 0 | 0 |
-| licon_space_gate | licon.11 | 0.055 | 0.075 | 32 | 4 | 0 |
-| mcon_space | ct.2 | 0.19 | 0.21 | 18 | 0 | 0 |
+| li1_space | li.3 | 0.17 | 0.2 | 32 | 11 | 0 |
+| li1_width | li.1 | 0.17 | 0.2 | 21 | 11 | 0 |
+| licon_space | licon.2 | 0.17 | 0.19 | 62 | 0 | 0 |
+| licon_space_gate | licon.11 | 0.055 | 0.075 | 36 | 0 | 0 |
+| mcon_space | ct.2 | 0.19 | 0.21 | 21 | 0 | 0 |
 | met1_area | m1.6 | 0.083 | 0.1 | 5 | 0 | 0 |
-| met1_enc_mcon | m1.4 | 0.03 | 0.05 | 52 | 0 | 0 |
-| met1_enc_mcon_end | m1.5 | 0.06 | 0.08 | 52 | 0 | 0 |
+| met1_enc_mcon | m1.4 | 0.03 | 0.05 | 60 | 0 | 0 |
+| met1_enc_mcon_end | m1.5 | 0.06 | 0.08 | 60 | 0 | 0 |
 | met1_enc_via | via.4a | 0.055 | 0.075 | 0 | 0 | 0 |
 | met1_enc_via_end | via.5a | 0.085 | 0.105 | 0 | 0 | 0 |
 | met1_space | m1.2 | 0.14 | 0.17 | 0 | 0 | 0 |
-| met1_width | m1.1 | 0.14 | 0.17 | 11 | 0 | 0 |
+| met1_width | m1.1 | 0.14 | 0.17 | 18 | 0 | 0 |
 | met2_enc_via | m2.4 | 0.055 | 0.075 | 0 | 0 | 0 |
 | met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
 | met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
 | npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 48 | 0 | 0 |
-| npc_space_gate | npc.4 | 0.09 | 0.15 | 0 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 12 | 0 | 0 |
 | npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
-| poly_enc_licon | licon.8 | 0.05 | 0.07 | 12 | 12 | 0 |
+| poly_enc_licon | licon.8 | 0.05 | 0.07 | 8 | 16 | 0 |
 | poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 24 | 0 | 0 |
 | poly_endcap | poly.8 | 0.13 | 0.15 | 24 | 0 | 0 |
-| poly_space | poly.2 | 0.21 | 0.25 | 29 | 4 | 0 |
+| poly_space | poly.2 | 0.21 | 0.25 | 30 | 5 | 0 |
 | poly_space_diff | poly.4 | 0.075 | 0.1 | 0 | 0 | 0 |
 | poly_width | poly.1a | 0.15 | 0.17 | 6 | 0 | 0 |
 | polylicon_space_diff | licon.14 | 0.19 | 0.25 | 0 | 0 | 0 |
@@ -400,65 +411,55 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 
 | x, y (um) | rule | kit | measured | class |
 | --- | --- | --- | --- | --- |
-| 0.280, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
-| 3.400, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
-| 0.175, 0.895 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.393, 0.895 | licon_space_gate | licon.11 | 0.055 | between |
-| 3.505, 0.895 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.287, 1.075 | diff_ext_gate | poly.7 | 0.265 | between |
-| 0.175, 1.255 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.393, 1.255 | licon_space_gate | licon.11 | 0.055 | between |
-| 3.505, 1.255 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.280, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
-| 3.400, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
-| 0.850, 1.525 | li1_width | li.1 | 0.17 | between |
-| 0.943, 1.525 | li1_space | li.3 | 0.17 | between |
-| 1.455, 1.525 | li1_space | li.3 | 0.17 | between |
-| 1.945, 1.525 | li1_space | li.3 | 0.17 | between |
-| 2.425, 1.525 | li1_space | li.3 | 0.17 | between |
-| 2.822, 1.525 | li1_space | li.3 | 0.17 | between |
-| 2.915, 1.525 | li1_width | li.1 | 0.17 | between |
-| 1.883, 1.695 | li1_width | li.1 | 0.17 | between |
-| 1.935, 1.865 | li1_space | li.3 | 0.17 | between |
-| 1.935, 2.035 | li1_width | li.1 | 0.17 | between |
-| 1.028, 2.120 | li1_space | li.3 | 0.185 | between |
-| 1.205, 2.205 | li1_width | li.1 | 0.17 | between |
-| 1.298, 2.205 | li1_space | li.3 | 0.17 | between |
-| 1.945, 2.205 | li1_space | li.3 | 0.17 | between |
-| 2.572, 2.205 | li1_space | li.3 | 0.17 | between |
-| 2.665, 2.205 | li1_width | li.1 | 0.17 | between |
-| 1.595, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 1.815, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.075, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.295, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.555, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.775, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 0.850, 2.520 | li1_width | li.1 | 0.17 | between |
-| 0.680, 2.655 | li1_space | li.3 | 0.17 | between |
-| 1.020, 2.655 | li1_space | li.3 | 0.17 | between |
-| 1.465, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 1.945, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 2.425, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 2.905, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 1.595, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 1.815, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.075, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.295, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.555, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.775, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 1.153, 3.345 | li1_width | li.1 | 0.17 | between |
-| 1.940, 3.345 | li1_width | li.1 | 0.17 | between |
-| 1.455, 3.603 | li1_width | li.1 | 0.17 | between |
-| 2.425, 3.603 | li1_width | li.1 | 0.17 | between |
-| 0.175, 3.960 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.393, 3.960 | licon_space_gate | licon.11 | 0.055 | between |
-| 3.505, 3.960 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.287, 4.140 | diff_ext_gate | poly.7 | 0.265 | between |
-| 0.175, 4.320 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.393, 4.320 | licon_space_gate | licon.11 | 0.055 | between |
-| 3.505, 4.320 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.310, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 3.370, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 0.310, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 3.370, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 0.318, 1.525 | li1_space | li.3 | 0.17 | between |
+| 0.853, 1.525 | li1_space | li.3 | 0.17 | between |
+| 0.945, 1.525 | li1_width | li.1 | 0.17 | between |
+| 1.038, 1.525 | li1_space | li.3 | 0.17 | between |
+| 1.435, 1.525 | li1_space | li.3 | 0.17 | between |
+| 1.915, 1.525 | li1_space | li.3 | 0.17 | between |
+| 2.395, 1.525 | li1_space | li.3 | 0.17 | between |
+| 2.792, 1.525 | li1_space | li.3 | 0.17 | between |
+| 2.885, 1.525 | li1_width | li.1 | 0.17 | between |
+| 0.627, 1.695 | li1_width | li.1 | 0.17 | between |
+| 1.915, 1.695 | li1_width | li.1 | 0.17 | between |
+| 1.915, 1.865 | li1_space | li.3 | 0.17 | between |
+| 1.915, 2.035 | li1_width | li.1 | 0.17 | between |
+| 1.195, 2.205 | li1_width | li.1 | 0.17 | between |
+| 1.288, 2.205 | li1_space | li.3 | 0.17 | between |
+| 1.915, 2.205 | li1_space | li.3 | 0.17 | between |
+| 2.542, 2.205 | li1_space | li.3 | 0.17 | between |
+| 2.635, 2.205 | li1_width | li.1 | 0.17 | between |
+| 1.085, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.305, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.565, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.785, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.045, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.265, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.525, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.745, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.955, 2.655 | poly_space | poly.2 | 0.21 | between |
+| 1.435, 2.655 | poly_space | poly.2 | 0.21 | between |
+| 1.915, 2.655 | poly_space | poly.2 | 0.21 | between |
+| 2.395, 2.655 | poly_space | poly.2 | 0.21 | between |
+| 2.875, 2.655 | poly_space | poly.2 | 0.21 | between |
+| 0.310, 2.777 | li1_width | li.1 | 0.17 | between |
+| 1.085, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.305, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.565, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.785, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.045, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.265, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.525, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.745, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.695, 3.140 | li1_width | li.1 | 0.17 | between |
+| 3.135, 3.140 | li1_width | li.1 | 0.17 | between |
+| 1.915, 3.345 | li1_width | li.1 | 0.17 | between |
 
-## ovis_xgate_4: 91.7% at relaxed (1020 of 1112; 92 between min and relaxed, 0 below min)
+## ovis_xgate_4: 91.9% at relaxed (1038 of 1130; 92 between min and relaxed, 0 below min)
 
 | rule | kit | min | relaxed | at relaxed | between | below min |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -488,7 +489,7 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
 | met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
 | npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 72 | 0 | 0 |
-| npc_space_gate | npc.4 | 0.09 | 0.15 | 0 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 18 | 0 | 0 |
 | npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
 | poly_enc_licon | licon.8 | 0.05 | 0.07 | 0 | 36 | 0 |
 | poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 36 | 0 | 0 |
@@ -596,7 +597,7 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | 5.133, 4.665 | licon_space_gate | licon.11 | 0.055 | between |
 | 5.350, 4.665 | diff_enc_licon | licon.5a | 0.04 | between |
 
-## ovis_xgatec_1: 96.6% at relaxed (309 of 320; 11 between min and relaxed, 0 below min)
+## ovis_xgatec_1: 96.6% at relaxed (315 of 326; 11 between min and relaxed, 0 below min)
 
 | rule | kit | min | relaxed | at relaxed | between | below min |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -626,7 +627,7 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
 | met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
 | npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 24 | 0 | 0 |
-| npc_space_gate | npc.4 | 0.09 | 0.15 | 0 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 6 | 0 | 0 |
 | npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
 | poly_enc_licon | licon.8 | 0.05 | 0.07 | 12 | 0 | 0 |
 | poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 12 | 0 | 0 |
@@ -653,42 +654,42 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | 0.170, 3.960 | diff_enc_licon | licon.5a | 0.04 | between |
 | 0.170, 4.320 | diff_enc_licon | licon.5a | 0.04 | between |
 
-## ovis_xgatec_2: 91.6% at relaxed (613 of 669; 56 between min and relaxed, 0 below min)
+## ovis_xgatec_2: 93.9% at relaxed (678 of 722; 44 between min and relaxed, 0 below min)
 
 | rule | kit | min | relaxed | at relaxed | between | below min |
 | --- | --- | --- | --- | --- | --- | --- |
-| diff_enc_licon | licon.5a | 0.04 | 0.06 | 40 | 8 | 0 |
+| diff_enc_licon | licon.5a | 0.04 | 0.06 | 48 | 0 | 0 |
 | diff_enc_licon_end | licon.5c | 0.06 | 0.08 | 44 | 4 | 0 |
-| diff_ext_gate | poly.7 | 0.25 | 0.28 | 22 | 2 | 0 |
+| diff_ext_gate | poly.7 | 0.25 | 0.28 | 24 | 0 | 0 |
 | diff_space | difftap.3 | 0.27 | 0.3 | 0 | 0 | 0 |
 | diff_width | difftap.1 | 0.15 | 0.18 | 0 | 0 | 0 |
 | implant_enc_diff | nsd.5a | 0.125 | 0.15 | 8 | 0 | 0 |
 | implant_enc_tap | nsd.5b | 0.125 | 0.15 | 0 | 0 | 0 |
 | implant_width | nsd.1 | 0.38 | 0.42 | 0 | 0 | 0 |
-| li1_area | li.6 | 0.0561 | 0.07 | 11 | 0 | 0 |
+| li1_area | li.6 | 0.0561 | 0.07 | 12 | 0 | 0 |
 | li1_enc_licon_end | li.5 | 0.08 | 0.1 | 72 | 0 | 0 |
-| li1_space | li.3 | 0.17 | 0.2 | 27 | 11 | 0 |
-| li1_width | li.1 | 0.17 | 0.2 | 22 | 11 | 0 |
-| licon_space | licon.2 | 0.17 | 0.19 | 54 | 0 | 0 |
-| licon_space_gate | licon.11 | 0.055 | 0.075 | 32 | 4 | 0 |
-| mcon_space | ct.2 | 0.19 | 0.21 | 18 | 0 | 0 |
+| li1_space | li.3 | 0.17 | 0.2 | 35 | 8 | 0 |
+| li1_width | li.1 | 0.17 | 0.2 | 21 | 11 | 0 |
+| licon_space | licon.2 | 0.17 | 0.19 | 62 | 0 | 0 |
+| licon_space_gate | licon.11 | 0.055 | 0.075 | 36 | 0 | 0 |
+| mcon_space | ct.2 | 0.19 | 0.21 | 21 | 0 | 0 |
 | met1_area | m1.6 | 0.083 | 0.1 | 5 | 0 | 0 |
-| met1_enc_mcon | m1.4 | 0.03 | 0.05 | 52 | 0 | 0 |
-| met1_enc_mcon_end | m1.5 | 0.06 | 0.08 | 52 | 0 | 0 |
+| met1_enc_mcon | m1.4 | 0.03 | 0.05 | 60 | 0 | 0 |
+| met1_enc_mcon_end | m1.5 | 0.06 | 0.08 | 60 | 0 | 0 |
 | met1_enc_via | via.4a | 0.055 | 0.075 | 0 | 0 | 0 |
 | met1_enc_via_end | via.5a | 0.085 | 0.105 | 0 | 0 | 0 |
 | met1_space | m1.2 | 0.14 | 0.17 | 0 | 0 | 0 |
-| met1_width | m1.1 | 0.14 | 0.17 | 11 | 0 | 0 |
+| met1_width | m1.1 | 0.14 | 0.17 | 18 | 0 | 0 |
 | met2_enc_via | m2.4 | 0.055 | 0.075 | 0 | 0 | 0 |
 | met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
 | met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
 | npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 48 | 0 | 0 |
-| npc_space_gate | npc.4 | 0.09 | 0.15 | 0 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 12 | 0 | 0 |
 | npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
-| poly_enc_licon | licon.8 | 0.05 | 0.07 | 12 | 12 | 0 |
+| poly_enc_licon | licon.8 | 0.05 | 0.07 | 8 | 16 | 0 |
 | poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 24 | 0 | 0 |
 | poly_endcap | poly.8 | 0.13 | 0.15 | 24 | 0 | 0 |
-| poly_space | poly.2 | 0.21 | 0.25 | 29 | 4 | 0 |
+| poly_space | poly.2 | 0.21 | 0.25 | 30 | 5 | 0 |
 | poly_space_diff | poly.4 | 0.075 | 0.1 | 0 | 0 | 0 |
 | poly_width | poly.1a | 0.15 | 0.17 | 6 | 0 | 0 |
 | polylicon_space_diff | licon.14 | 0.19 | 0.25 | 0 | 0 | 0 |
@@ -698,64 +699,52 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 
 | x, y (um) | rule | kit | measured | class |
 | --- | --- | --- | --- | --- |
-| 0.280, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
-| 3.400, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
-| 0.175, 0.895 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.393, 0.895 | licon_space_gate | licon.11 | 0.055 | between |
-| 3.505, 0.895 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.287, 1.075 | diff_ext_gate | poly.7 | 0.265 | between |
-| 0.175, 1.255 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.393, 1.255 | licon_space_gate | licon.11 | 0.055 | between |
-| 3.505, 1.255 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.280, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
-| 3.400, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
-| 1.363, 1.525 | li1_space | li.3 | 0.17 | between |
-| 1.455, 1.525 | li1_width | li.1 | 0.17 | between |
-| 1.548, 1.525 | li1_space | li.3 | 0.17 | between |
-| 1.945, 1.525 | li1_space | li.3 | 0.17 | between |
-| 2.333, 1.525 | li1_space | li.3 | 0.17 | between |
-| 2.425, 1.525 | li1_width | li.1 | 0.17 | between |
-| 1.153, 1.695 | li1_width | li.1 | 0.17 | between |
-| 1.940, 1.695 | li1_width | li.1 | 0.17 | between |
-| 1.815, 1.865 | li1_space | li.3 | 0.17 | between |
-| 1.935, 2.035 | li1_width | li.1 | 0.17 | between |
-| 1.028, 2.120 | li1_space | li.3 | 0.185 | between |
-| 1.205, 2.205 | li1_width | li.1 | 0.17 | between |
-| 1.298, 2.205 | li1_space | li.3 | 0.17 | between |
-| 1.945, 2.205 | li1_space | li.3 | 0.17 | between |
-| 2.572, 2.205 | li1_space | li.3 | 0.17 | between |
-| 2.665, 2.205 | li1_width | li.1 | 0.17 | between |
-| 1.595, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 1.815, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.075, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.295, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.555, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.775, 2.475 | poly_enc_licon | licon.8 | 0.05 | between |
-| 0.850, 2.520 | li1_width | li.1 | 0.17 | between |
-| 0.680, 2.655 | li1_space | li.3 | 0.17 | between |
-| 1.020, 2.655 | li1_space | li.3 | 0.17 | between |
-| 1.465, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 1.945, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 2.425, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 2.905, 2.655 | poly_space | poly.2 | 0.21 | between |
-| 1.595, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 1.815, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.075, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.295, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.555, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 2.775, 2.835 | poly_enc_licon | licon.8 | 0.05 | between |
-| 1.883, 3.345 | li1_width | li.1 | 0.17 | between |
-| 0.850, 3.603 | li1_width | li.1 | 0.17 | between |
-| 2.915, 3.603 | li1_width | li.1 | 0.17 | between |
-| 0.175, 3.960 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.393, 3.960 | licon_space_gate | licon.11 | 0.055 | between |
-| 3.505, 3.960 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.287, 4.140 | diff_ext_gate | poly.7 | 0.265 | between |
-| 0.175, 4.320 | diff_enc_licon | licon.5a | 0.04 | between |
-| 0.393, 4.320 | licon_space_gate | licon.11 | 0.055 | between |
-| 3.505, 4.320 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.310, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 3.370, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 0.310, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 3.370, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 1.435, 1.525 | li1_space | li.3 | 0.17 | between |
+| 1.915, 1.525 | li1_space | li.3 | 0.17 | between |
+| 2.395, 1.525 | li1_space | li.3 | 0.17 | between |
+| 3.245, 1.525 | li1_space | li.3 | 0.1772 | between |
+| 1.915, 1.695 | li1_width | li.1 | 0.17 | between |
+| 0.695, 1.900 | li1_width | li.1 | 0.17 | between |
+| 3.135, 1.900 | li1_width | li.1 | 0.17 | between |
+| 1.085, 2.205 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.305, 2.205 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.565, 2.205 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.785, 2.205 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.045, 2.205 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.265, 2.205 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.525, 2.205 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.745, 2.205 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.310, 2.350 | li1_width | li.1 | 0.17 | between |
+| 0.955, 2.385 | poly_space | poly.2 | 0.21 | between |
+| 1.435, 2.385 | poly_space | poly.2 | 0.21 | between |
+| 1.915, 2.385 | poly_space | poly.2 | 0.21 | between |
+| 2.395, 2.385 | poly_space | poly.2 | 0.21 | between |
+| 2.875, 2.385 | poly_space | poly.2 | 0.21 | between |
+| 1.085, 2.565 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.305, 2.565 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.565, 2.565 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.785, 2.565 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.045, 2.565 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.265, 2.565 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.525, 2.565 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.745, 2.565 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.195, 2.835 | li1_width | li.1 | 0.17 | between |
+| 1.288, 2.835 | li1_space | li.3 | 0.17 | between |
+| 1.915, 2.835 | li1_space | li.3 | 0.17 | between |
+| 2.542, 2.835 | li1_space | li.3 | 0.17 | between |
+| 2.635, 2.835 | li1_width | li.1 | 0.17 | between |
+| 1.915, 3.005 | li1_width | li.1 | 0.17 | between |
+| 1.915, 3.175 | li1_space | li.3 | 0.17 | between |
+| 0.627, 3.345 | li1_width | li.1 | 0.17 | between |
+| 1.915, 3.345 | li1_width | li.1 | 0.17 | between |
+| 0.945, 3.603 | li1_width | li.1 | 0.17 | between |
+| 2.885, 3.603 | li1_width | li.1 | 0.17 | between |
 
-## ovis_xgatec_4: 92.8% at relaxed (1102 of 1187; 85 between min and relaxed, 0 below min)
+## ovis_xgatec_4: 92.9% at relaxed (1120 of 1205; 85 between min and relaxed, 0 below min)
 
 | rule | kit | min | relaxed | at relaxed | between | below min |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -785,7 +774,7 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
 | met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
 | npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 72 | 0 | 0 |
-| npc_space_gate | npc.4 | 0.09 | 0.15 | 0 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 18 | 0 | 0 |
 | npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
 | poly_enc_licon | licon.8 | 0.05 | 0.07 | 16 | 20 | 0 |
 | poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 36 | 0 | 0 |
