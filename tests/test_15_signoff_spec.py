@@ -141,8 +141,10 @@ def test_sta_used_the_spec(timed, extracted, corner):
 def test_block_meets_the_spec(timed, extracted, corner):
     res = timed[corner]
     cells = [c for _, c in res.setup.path_cells]
-    # the setup path is a longest one: as many library cells as the netlist's depth
-    assert len(cells) == DEPTH and all(c.startswith("ovis_") for c in cells), (DEPTH, res.setup.path_cells)
+    # the setup path runs through the library's cells, more than one and no more
+    # than the netlist is deep (in a carry tree the worst path need not be the
+    # deepest: a long wire or a heavy load on a shorter one can cost more)
+    assert 2 <= len(cells) <= DEPTH and all(c.startswith("ovis_") for c in cells), (DEPTH, res.setup.path_cells)
     assert res.setup.met, f"{corner}: setup slack {res.setup.slack_ns} ns, see {res.report}"
     assert res.hold.met, f"{corner}: hold slack {res.hold.slack_ns} ns, see {res.report}"
     assert res.violations == {"max slew": 0, "max capacitance": 0, "max fanout": 0}, res.violations
