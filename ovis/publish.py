@@ -127,15 +127,36 @@ def _replace(src: Path, dst: Path) -> None:
     os.replace(tmp, dst)
 
 
-def publish(staged: dict[str, Path], target: Path) -> list[Decision]:
+_DECIMAL = re.compile(r"(?<![\w.])-?\d+\.\d+(?![\w.])")
+
+
+def last_digit_only(committed: str, fresh: str) -> bool:
+    """The same text but for decimals that differ by at most one unit of
+    their last printed digit: what a report re-simulated on a fresh Magic
+    extraction (whose coupling capacitors vary in their last digit from run
+    to run) changes by, and no more."""
+    if _DECIMAL.sub("#", committed) != _DECIMAL.sub("#", fresh):
+        return False
+    for a, b in zip(_DECIMAL.findall(committed), _DECIMAL.findall(fresh)):
+        places = len(a.split(".")[1])
+        if places != len(b.split(".")[1]) or abs(float(a) - float(b)) > 10.0 ** -places * (1 + 1e-9):
+            return False
+    return True
+
+
+def publish(staged: dict[str, Path], target: Path, tolerant: bool = False) -> list[Decision]:
     """Write each staged file into target when its text differs (all
-    decisions first, then the writes)."""
+    decisions first, then the writes); with `tolerant`, a file whose
+    decimals moved by one unit of their last digit only is kept."""
     target = Path(target)
     plan = []
     for name, src in sorted(staged.items()):
         dst = target / name
         if not dst.is_file():
             plan.append((src, dst, Decision(name, "new", "")))
+        elif tolerant and dst.read_bytes() != Path(src).read_bytes() and \
+                last_digit_only(dst.read_text(), Path(src).read_text()):
+            plan.append((None, dst, Decision(name, "keep", "decimals moved by one unit of their last digit")))
         elif dst.read_bytes() != Path(src).read_bytes():
             plan.append((src, dst, Decision(name, "rewrite", "text differs")))
         else:
@@ -178,7 +199,7 @@ def refresh(out: Path, views: Path, reports: Path) -> list[Decision]:
     lib_names = {p.name for p in libs.values()}
     decided = {d.name: d for d in lib_decisions}
     out_lines = []
-    for d in publish(again["views"], views) + publish(again["reports"], reports):
+    for d in publish(again["views"], views) + publish(again["reports"], reports, tolerant=True):
         out_lines.append(decided.get(d.name, d) if d.name in lib_names else d)
     for folder, names in ((views, again["views"]), (reports, again["reports"])):
         for extra in sorted(p.name for p in Path(folder).iterdir() if p.is_file()):

@@ -32,10 +32,13 @@ def test_drive_lvs(drives, run_dir, d):
 
 @pytest.mark.parametrize("d", [2, 4])
 def test_drive_contacts(drives, d):
-    """Diffusion and poly nodes keep two licons; the met1 input drops, one
-    mcon each, are listed as single contacts."""
+    """Diffusion and poly nodes keep two licons; the met1 input drops onto
+    the pads, one mcon each, are the only single contacts (one per pad a
+    met1 trunk over the pads lands on)."""
     b, gds = drives[d]
     a = audit(gds, b.name)
     assert not a.errors, a.summary()
-    assert a.singles and all(s.startswith("mcon junction") for s in a.singles), a.summary()
+    drops = sum(len(cols) for pieces in b.notes["routes"].values()
+                for kind, _, _, _, cols in pieces if kind == "padlane")
+    assert len(a.singles) == drops and all(s.startswith("mcon junction") for s in a.singles), (drops, a.summary())
     assert b.width > generator.build("csc0", 1).width

@@ -64,7 +64,8 @@ def test_real_cells_have_no_landing_without_cut(cells):
         a = audit(gds, b.name)
         drops = _drops(gds, b.name, b)
         assert not a.errors, f"{b.name}: {a.summary()}"
-        assert len(a.singles) == len(drops) > 0, f"{b.name}: {len(drops)} drops, {a.summary()}"
+        assert len(a.singles) == len(drops) == sum(len(c) for c in _pad_trunks(b)), \
+            f"{b.name}: {len(drops)} drops, {a.summary()}"
         assert all(s.startswith("mcon junction") and s.endswith(": 1 mcon") for s in a.singles), a.singles
 
 
@@ -139,7 +140,7 @@ def test_every_drop_removed_is_an_error(cells, run_dir, d):
         net = magic.extract_lvs(gds, name, run_dir / "audit" / f"crossing{d}_ext")
         res = lvs.lvs(net, name, [CDL / f"{name}.cdl"], name, run_dir / "audit" / f"crossing{d}_lvs")
         assert not res.match, f"LVS matched {name} with the drop at {c} gone"
-    assert drops
+    assert len(drops) == sum(len(c) for c in _pad_trunks(b))
 
 
 # ------------------------------------------------------------ geometric gates

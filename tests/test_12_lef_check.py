@@ -312,7 +312,8 @@ def gds_half_nm(library, run_dir) -> Path:
     ly = kdb.Layout()
     ly.read(str(out))
     assert ly.dbu == pytest.approx(0.0005)
-    assert ly.cell(CSC0).bbox().width() == round(_size(library["lef"], CSC0)[0] / 0.0005)
+    bnd = kdb.Region(ly.cell(CSC0).shapes(ly.layer(*R.layers["prboundary"]))).bbox()
+    assert bnd.width() == round(_size(library["lef"], CSC0)[0] / 0.0005)
     return out
 
 

@@ -169,3 +169,15 @@ def test_refresh_refuses_a_build_from_other_sources(tmp_path, committed):
     with pytest.raises(RefreshError, match="not from the current sources"):
         refresh(out, views, reports)
     assert snapshot(views, reports) == before
+
+
+@pytest.mark.parametrize("fresh,kept", [
+    ("| a | 0.2951 | 12 |", True),        # one unit of the last digit
+    ("| a | 0.2949 | 12 |", True),
+    ("| a | 0.2952 | 12 |", False),       # two units: a real move
+    ("| a | 0.29510 | 12 |", False),      # another printed form is another text
+    ("| b | 0.2950 | 12 |", False),       # the words changed
+])
+def test_report_kept_only_for_a_last_digit_move(fresh, kept):
+    from ovis.publish import last_digit_only
+    assert last_digit_only("| a | 0.2950 | 12 |", fresh) is kept

@@ -12,6 +12,8 @@ both DRCs on the result.
 """
 from __future__ import annotations
 
+import functools
+
 from pathlib import Path
 
 import klayout.db as kdb
@@ -22,7 +24,20 @@ from ovis.rules import Rules
 from ovis.signoff import klayout_drc, magic, vias
 
 STEP = 0.005
-R = vias.rules()
+class _KitRules:
+    """vias.rules(), read on first use: at import a missing kit would be a
+    collection error instead of each test failing with `nokit`."""
+
+    def __getattr__(self, name):
+        return getattr(_rules(), name)
+
+
+@functools.cache
+def _rules():
+    return vias.rules()
+
+
+R = _KitRules()
 
 
 # ------------------------------------------------------------ drawing helpers
@@ -145,12 +160,13 @@ def _room_case(tmp_path, name: str, layer, gap: float):
     return vias._try(ly2, cut, 0, round(R.pitch / ly2.dbu), *regs, R)
 
 
-@pytest.mark.parametrize("what,layer,limit", [("met1", vias.MET1[0], R.met1_space),
-                                              ("met2", vias.MET2[0], R.met2_space),
-                                              ("cut", vias.CUT, R.space)])
-def test_room_gate_each_side(tmp_path, what, layer, limit):
+@pytest.mark.parametrize("what,layer,key", [("met1", vias.MET1[0], "met1_space"),
+                                            ("met2", vias.MET2[0], "met2_space"),
+                                            ("cut", vias.CUT, "space")])
+def test_room_gate_each_side(tmp_path, what, layer, key):
     """Another net at exactly the spacing limit leaves room; one grid step
     closer does not, and the reason names the rule."""
+    limit = getattr(R, key)
     ok = _room_case(tmp_path, f"{what}_in", layer, limit)
     assert not isinstance(ok, str), ok
     bad = _room_case(tmp_path, f"{what}_past", layer, round(limit - STEP, 3))
