@@ -165,16 +165,26 @@ _CAP_LINE = re.compile(r"^C\d+ (\S+) (\S+) (\S+)$")
 
 def canonical_capacitors(text: str) -> str:
     """The netlist with each run of capacitor lines sorted by nodes and
-    value and numbered again in that order. Magic writes the coupling
-    capacitors in an order that changes from run to run (the same set each
-    time); ngspice's results follow the element order in the last digits,
-    and the committed reports quote them to those digits."""
+    value and numbered again in that order, each value in fF rounded to the
+    aF. Magic writes the coupling capacitors in an order that changes from
+    run to run (the same set each time), and sums some of them in an order
+    that moves their last digit (0.03787f, then 0.03788f); ngspice's results
+    follow both in the last digits, and the committed reports quote them to
+    those digits."""
     lines = text.split("\n")
     out, run = [], []
 
+    def value(v: str) -> str:
+        if v.endswith("f"):
+            try:
+                return f"{round(float(v[:-1]), 3):.3f}f"
+            except ValueError:
+                return v
+        return v
+
     def flush():
-        for k, m in enumerate(sorted(run, key=lambda m: (m.group(1), m.group(2), m.group(3)))):
-            out.append(f"C{len(caps) + k} {m.group(1)} {m.group(2)} {m.group(3)}")
+        for k, m in enumerate(sorted(run, key=lambda m: (m.group(1), m.group(2), value(m.group(3))))):
+            out.append(f"C{len(caps) + k} {m.group(1)} {m.group(2)} {value(m.group(3))}")
         caps.extend(run)
         run.clear()
 

@@ -73,73 +73,73 @@ From our Liberty at input slew 0.05 ns and, for each drive, the load of the kit 
 
 Load 0.009836 pF (FO4 of sky130_fd_sc_hd__o21ai_1). Area 12.5120 um^2, leakage 0.2798 nW, energy per output rise + fall 0.05249 pJ.
 
-Worst over the arcs: cell_rise 0.2032 ns, cell_fall 0.1210 ns, rise_transition 0.2318 ns, fall_transition 0.1134 ns.
+Worst over the arcs: cell_rise 0.2032 ns, cell_fall 0.1210 ns, rise_transition 0.2319 ns, fall_transition 0.1135 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2032 | 0.1112 | 0.2317 | 0.1134 |
-| Y<-C1 | 0.1232 | 0.1210 | 0.1464 | 0.1134 |
-| Y<-CIN | 0.1864 | 0.0981 | 0.2318 | 0.0993 |
+| Y<-C0 | 0.2032 | 0.1111 | 0.2318 | 0.1134 |
+| Y<-C1 | 0.1232 | 0.1210 | 0.1464 | 0.1135 |
+| Y<-CIN | 0.1864 | 0.0981 | 0.2319 | 0.0993 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.003094 | 0.003094 | 0.003095 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.003040 | 0.003053 | 0.003027 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.003418 | 0.003418 | 0.003419 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.003093 | 0.003093 | 0.003093 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.003039 | 0.003052 | 0.003025 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.003418 | 0.003418 | 0.003418 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_xgate_1 at ss_100C_1v60
 
 Load 0.009836 pF (FO4 of sky130_fd_sc_hd__o21ai_1). Area 12.5120 um^2, leakage 1.659 nW, energy per output rise + fall 0.04251 pJ.
 
-Worst over the arcs: cell_rise 0.2632 ns, cell_fall 0.1894 ns, rise_transition 0.3021 ns, fall_transition 0.1839 ns.
+Worst over the arcs: cell_rise 0.2633 ns, cell_fall 0.1894 ns, rise_transition 0.3023 ns, fall_transition 0.1838 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2632 | 0.1722 | 0.3020 | 0.1839 |
+| Y<-C0 | 0.2633 | 0.1722 | 0.3021 | 0.1837 |
 | Y<-C1 | 0.1518 | 0.1894 | 0.1859 | 0.1838 |
-| Y<-CIN | 0.2407 | 0.1513 | 0.3021 | 0.1626 |
+| Y<-CIN | 0.2407 | 0.1513 | 0.3023 | 0.1626 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.003057 | 0.003057 | 0.003056 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.002997 | 0.003012 | 0.002982 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.003378 | 0.003378 | 0.003378 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.003054 | 0.003056 | 0.003052 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.002991 | 0.003007 | 0.002975 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.003377 | 0.003377 | 0.003377 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_xgate_2 at tt_025C_1v80
 
-Load 0.019328 pF (FO4 of sky130_fd_sc_hd__o21ai_2). Area 20.0192 um^2, leakage 0.5596 nW, energy per output rise + fall 0.10627 pJ.
+Load 0.019328 pF (FO4 of sky130_fd_sc_hd__o21ai_2). Area 20.0192 um^2, leakage 0.5596 nW, energy per output rise + fall 0.10626 pJ.
 
-Worst over the arcs: cell_rise 0.2041 ns, cell_fall 0.1241 ns, rise_transition 0.2353 ns, fall_transition 0.1165 ns.
+Worst over the arcs: cell_rise 0.2040 ns, cell_fall 0.1241 ns, rise_transition 0.2353 ns, fall_transition 0.1165 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2041 | 0.1119 | 0.2352 | 0.1162 |
-| Y<-C1 | 0.1261 | 0.1241 | 0.1529 | 0.1165 |
+| Y<-C0 | 0.2040 | 0.1119 | 0.2352 | 0.1162 |
+| Y<-C1 | 0.1261 | 0.1241 | 0.1531 | 0.1165 |
 | Y<-CIN | 0.1888 | 0.1059 | 0.2353 | 0.1110 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.007427 | 0.007448 | 0.007406 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.006186 | 0.006218 | 0.006154 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.007203 | 0.007209 | 0.007197 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.007434 | 0.007447 | 0.007421 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.006181 | 0.006215 | 0.006148 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.007202 | 0.007208 | 0.007195 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_xgate_2 at ss_100C_1v60
 
 Load 0.019328 pF (FO4 of sky130_fd_sc_hd__o21ai_2). Area 20.0192 um^2, leakage 3.318 nW, energy per output rise + fall 0.08586 pJ.
 
-Worst over the arcs: cell_rise 0.2638 ns, cell_fall 0.1936 ns, rise_transition 0.3064 ns, fall_transition 0.1877 ns.
+Worst over the arcs: cell_rise 0.2639 ns, cell_fall 0.1936 ns, rise_transition 0.3063 ns, fall_transition 0.1877 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2638 | 0.1733 | 0.3064 | 0.1876 |
-| Y<-C1 | 0.1549 | 0.1936 | 0.1927 | 0.1877 |
+| Y<-C0 | 0.2639 | 0.1733 | 0.3063 | 0.1876 |
+| Y<-C1 | 0.1548 | 0.1936 | 0.1927 | 0.1877 |
 | Y<-CIN | 0.2434 | 0.1608 | 0.3062 | 0.1763 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.007368 | 0.007374 | 0.007362 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.006097 | 0.006118 | 0.006076 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.007124 | 0.007122 | 0.007126 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.007361 | 0.007373 | 0.007348 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.006091 | 0.006115 | 0.006067 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.007123 | 0.007121 | 0.007124 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_xgate_4 at tt_025C_1v80
 
@@ -149,30 +149,30 @@ Worst over the arcs: cell_rise 0.1885 ns, cell_fall 0.1191 ns, rise_transition 0
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.1885 | 0.1048 | 0.2163 | 0.1087 |
-| Y<-C1 | 0.1247 | 0.1191 | 0.1492 | 0.1108 |
+| Y<-C0 | 0.1885 | 0.1048 | 0.2163 | 0.1088 |
+| Y<-C1 | 0.1247 | 0.1191 | 0.1491 | 0.1108 |
 | Y<-CIN | 0.1739 | 0.0923 | 0.2162 | 0.0938 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.013424 | 0.013418 | 0.013429 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C0 | 0.013424 | 0.013419 | 0.013429 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
 | C1 | 0.012555 | 0.012607 | 0.012503 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.014478 | 0.014479 | 0.014477 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| CIN | 0.014476 | 0.014480 | 0.014473 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_xgate_4 at ss_100C_1v60
 
 Load 0.036576 pF (FO4 of sky130_fd_sc_hd__o21ai_4). Area 30.0288 um^2, leakage 5.03 nW, energy per output rise + fall 0.15903 pJ.
 
-Worst over the arcs: cell_rise 0.2422 ns, cell_fall 0.1813 ns, rise_transition 0.2793 ns, fall_transition 0.1722 ns.
+Worst over the arcs: cell_rise 0.2421 ns, cell_fall 0.1813 ns, rise_transition 0.2794 ns, fall_transition 0.1721 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-C0 | 0.2422 | 0.1575 | 0.2793 | 0.1702 |
-| Y<-C1 | 0.1515 | 0.1813 | 0.1856 | 0.1722 |
-| Y<-CIN | 0.2229 | 0.1385 | 0.2793 | 0.1489 |
+| Y<-C0 | 0.2421 | 0.1575 | 0.2792 | 0.1698 |
+| Y<-C1 | 0.1515 | 0.1813 | 0.1853 | 0.1721 |
+| Y<-CIN | 0.2229 | 0.1385 | 0.2794 | 0.1489 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| C0 | 0.013282 | 0.013290 | 0.013275 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.012374 | 0.012429 | 0.012320 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
-| CIN | 0.014304 | 0.014318 | 0.014290 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
+| C0 | 0.013276 | 0.013290 | 0.013262 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
+| C1 | 0.012382 | 0.012429 | 0.012335 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| CIN | 0.014305 | 0.014319 | 0.014291 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |

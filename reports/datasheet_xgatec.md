@@ -72,106 +72,106 @@ From our Liberty at input slew 0.05 ns and, for each drive, the load of the kit 
 
 Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 0.2097 nW, energy per output rise + fall 0.05239 pJ.
 
-Worst over the arcs: cell_rise 0.2312 ns, cell_fall 0.1003 ns, rise_transition 0.2545 ns, fall_transition 0.0956 ns.
+Worst over the arcs: cell_rise 0.2312 ns, cell_fall 0.1003 ns, rise_transition 0.2546 ns, fall_transition 0.0956 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
 | Y<-CI | 0.1791 | 0.0961 | 0.2258 | 0.0955 |
-| Y<-G | 0.2312 | 0.0794 | 0.2544 | 0.0712 |
-| Y<-P | 0.2035 | 0.1003 | 0.2545 | 0.0956 |
+| Y<-G | 0.2312 | 0.0794 | 0.2543 | 0.0712 |
+| Y<-P | 0.2035 | 0.1003 | 0.2546 | 0.0956 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.003103 | 0.003101 | 0.003104 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.003027 | 0.003044 | 0.003010 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.003416 | 0.003418 | 0.003415 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.003092 | 0.003098 | 0.003086 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.003025 | 0.003043 | 0.003008 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.003415 | 0.003417 | 0.003413 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_1 at ss_100C_1v60
 
 Load 0.009408 pF (FO4 of sky130_fd_sc_hd__a21oi_1). Area 12.5120 um^2, leakage 1.394 nW, energy per output rise + fall 0.04253 pJ.
 
-Worst over the arcs: cell_rise 0.2980 ns, cell_fall 0.1564 ns, rise_transition 0.3273 ns, fall_transition 0.1565 ns.
+Worst over the arcs: cell_rise 0.2981 ns, cell_fall 0.1564 ns, rise_transition 0.3274 ns, fall_transition 0.1565 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
 | Y<-CI | 0.2311 | 0.1483 | 0.2944 | 0.1565 |
-| Y<-G | 0.2980 | 0.1134 | 0.3271 | 0.1089 |
-| Y<-P | 0.2602 | 0.1564 | 0.3273 | 0.1564 |
+| Y<-G | 0.2981 | 0.1134 | 0.3273 | 0.1089 |
+| Y<-P | 0.2602 | 0.1564 | 0.3274 | 0.1564 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.003061 | 0.003060 | 0.003063 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.002986 | 0.003000 | 0.002972 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.003374 | 0.003373 | 0.003376 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.003060 | 0.003059 | 0.003061 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.002985 | 0.002999 | 0.002971 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.003373 | 0.003371 | 0.003375 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_2 at tt_025C_1v80
 
-Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 0.4194 nW, energy per output rise + fall 0.10837 pJ.
+Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 0.4194 nW, energy per output rise + fall 0.10836 pJ.
 
-Worst over the arcs: cell_rise 0.2367 ns, cell_fall 0.1059 ns, rise_transition 0.2659 ns, fall_transition 0.1027 ns.
+Worst over the arcs: cell_rise 0.2367 ns, cell_fall 0.1059 ns, rise_transition 0.2658 ns, fall_transition 0.1027 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-CI | 0.2036 | 0.1008 | 0.2622 | 0.1025 |
-| Y<-G | 0.2367 | 0.0821 | 0.2659 | 0.0770 |
+| Y<-CI | 0.2036 | 0.1008 | 0.2621 | 0.1025 |
+| Y<-G | 0.2367 | 0.0821 | 0.2658 | 0.0769 |
 | Y<-P | 0.2107 | 0.1059 | 0.2645 | 0.1027 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
 | G | 0.006223 | 0.006231 | 0.006215 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.007413 | 0.007448 | 0.007378 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.007216 | 0.007221 | 0.007210 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| P | 0.007412 | 0.007450 | 0.007375 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.007217 | 0.007222 | 0.007212 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_2 at ss_100C_1v60
 
 Load 0.019320 pF (FO4 of sky130_fd_sc_hd__a21oi_2). Area 20.0192 um^2, leakage 2.788 nW, energy per output rise + fall 0.08773 pJ.
 
-Worst over the arcs: cell_rise 0.3052 ns, cell_fall 0.1650 ns, rise_transition 0.3414 ns, fall_transition 0.1668 ns.
+Worst over the arcs: cell_rise 0.3051 ns, cell_fall 0.1650 ns, rise_transition 0.3412 ns, fall_transition 0.1668 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
 | Y<-CI | 0.2591 | 0.1553 | 0.3356 | 0.1666 |
-| Y<-G | 0.3052 | 0.1170 | 0.3414 | 0.1167 |
-| Y<-P | 0.2704 | 0.1650 | 0.3406 | 0.1668 |
+| Y<-G | 0.3051 | 0.1170 | 0.3412 | 0.1167 |
+| Y<-P | 0.2704 | 0.1650 | 0.3407 | 0.1668 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
 | G | 0.006145 | 0.006156 | 0.006134 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.007330 | 0.007353 | 0.007307 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.007137 | 0.007140 | 0.007134 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| P | 0.007332 | 0.007354 | 0.007310 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.007138 | 0.007141 | 0.007135 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_4 at tt_025C_1v80
 
-Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 30.0288 um^2, leakage 0.6872 nW, energy per output rise + fall 0.20670 pJ.
+Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 30.0288 um^2, leakage 0.6872 nW, energy per output rise + fall 0.20669 pJ.
 
-Worst over the arcs: cell_rise 0.2221 ns, cell_fall 0.0996 ns, rise_transition 0.2469 ns, fall_transition 0.0966 ns.
+Worst over the arcs: cell_rise 0.2221 ns, cell_fall 0.0996 ns, rise_transition 0.2467 ns, fall_transition 0.0966 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
 | Y<-CI | 0.1885 | 0.0946 | 0.2415 | 0.0952 |
-| Y<-G | 0.2221 | 0.0798 | 0.2469 | 0.0745 |
-| Y<-P | 0.1952 | 0.0996 | 0.2465 | 0.0966 |
+| Y<-G | 0.2221 | 0.0798 | 0.2467 | 0.0745 |
+| Y<-P | 0.1953 | 0.0996 | 0.2465 | 0.0966 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.012609 | 0.012611 | 0.012606 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.013339 | 0.013397 | 0.013282 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.013195 | 0.013197 | 0.013193 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.012608 | 0.012610 | 0.012605 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.013338 | 0.013396 | 0.013280 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.013196 | 0.013200 | 0.013192 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
 
 ### ovis_xgatec_4 at ss_100C_1v60
 
 Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4). Area 30.0288 um^2, leakage 4.207 nW, energy per output rise + fall 0.16746 pJ.
 
-Worst over the arcs: cell_rise 0.2863 ns, cell_fall 0.1529 ns, rise_transition 0.3174 ns, fall_transition 0.1534 ns.
+Worst over the arcs: cell_rise 0.2864 ns, cell_fall 0.1529 ns, rise_transition 0.3173 ns, fall_transition 0.1534 ns.
 
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
-| Y<-CI | 0.2398 | 0.1426 | 0.3091 | 0.1519 |
-| Y<-G | 0.2863 | 0.1119 | 0.3174 | 0.1104 |
+| Y<-CI | 0.2397 | 0.1426 | 0.3090 | 0.1520 |
+| Y<-G | 0.2864 | 0.1119 | 0.3173 | 0.1104 |
 | Y<-P | 0.2504 | 0.1529 | 0.3173 | 0.1534 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
-| G | 0.012453 | 0.012458 | 0.012448 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
-| P | 0.013178 | 0.013242 | 0.013115 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
-| CI | 0.013041 | 0.013040 | 0.013042 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
+| G | 0.012455 | 0.012457 | 0.012453 | slew 0.122474 ns, load 0.0063473 pF, !P&!CI |
+| P | 0.013200 | 0.013240 | 0.013160 | slew 0.122474 ns, load 0.0063473 pF, !G&CI |
+| CI | 0.013044 | 0.013043 | 0.013046 | slew 0.122474 ns, load 0.0063473 pF, !G&P |
