@@ -541,6 +541,10 @@ def test_extracted_capacitors_come_in_one_order():
     caps = ["C0 A B 0.09f", "C1 A Y 0.01f", "C2 B Y 0.2f"]
     one = head + "\n".join(caps) + "\n.ends\n"
     other = head + "\n".join(["C0 B Y 0.2f", "C1 A B 0.09f", "C2 A Y 0.01f"]) + "\n.ends\n"
-    assert canonical_capacitors(other) == canonical_capacitors(one) == one
+    assert canonical_capacitors(other) == canonical_capacitors(one) == one.replace("0.09f", "0.090f") \
+        .replace("0.01f", "0.010f").replace("0.2f", "0.200f")
     moved = one.replace("0.09f", "0.08f")
     assert canonical_capacitors(moved) != canonical_capacitors(one)
+    # values are rounded to the aF: half an aF either way of a rounding edge
+    assert canonical_capacitors(one.replace("0.09f", "0.0904f")) == canonical_capacitors(one)
+    assert canonical_capacitors(one.replace("0.09f", "0.0906f")) != canonical_capacitors(one)
