@@ -161,7 +161,7 @@ def check_pair(cell: Cell, pair: Pair, drive: int, kit_lib: dict,
     if sorted(theirs.inputs) != sorted(p.kit for p in pair.pins):
         raise CompareError(f"pair {cell.name}: pairs kit pins {sorted(p.kit for p in pair.pins)}, "
                            f"{name} has inputs {sorted(theirs.inputs)}")
-    for v in legal_vectors(cell):
+    for v in cell.vectors():
         mine = cell.evaluate(v)
         kits = theirs.evaluate({p.kit: v[p.ours] for p in pair.pins})
         if mine != kits:
@@ -187,15 +187,6 @@ def _output_of(lcell: dict) -> str:
 
 def _vec(v: dict) -> str:
     return " ".join(f"{k}={x}" for k, x in v.items())
-
-
-def legal_vectors(cell: Cell) -> list[dict[str, int]]:
-    out = []
-    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
-        v = dict(zip(cell.inputs, bits))
-        if cell.legal(v):
-            out.append(v)
-    return out
 
 
 # ---- netlists: devices, places, switch level ----------------------------------------
@@ -580,7 +571,7 @@ def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> 
     for d in drives:
         check_pair(cell, pair, d, kit_liberty(point().corner))
     n = 2 ** len(cell.inputs)
-    legal = legal_vectors(cell)
+    legal = cell.vectors()
     lines = []
     devs = {d: subckt_devices(CDL_DIR / f"{cell.lib_name(d)}.cdl", cell.lib_name(d)) for d in drives}
     table = {d: switch_table(devs[d], cell) for d in drives}
@@ -611,7 +602,7 @@ def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> 
             continue
         if sorted(other.inputs) != sorted(cell.inputs) or other.output != cell.output:
             continue
-        theirs = legal_vectors(other)
+        theirs = other.vectors()
         if all(cell.evaluate(v) == other.evaluate(v) for v in theirs):
             lines.append(f"- **Equals {PREFIX}_{other.name} on its legal vectors:** on the"
                          f" {len(theirs)} vectors where {', '.join(f'`{x}`' for x in other.never)} does not hold,"
