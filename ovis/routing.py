@@ -147,7 +147,7 @@ class _Board:
         self.li: dict = {}
         self.m1: list = []       # (kind, lane, c0, c1, net)
 
-    def fixed(self, nets: dict):
+    def fixed(self):
         g = self.g
         for c, net in g.n_contacts.items():
             self.li[(0, c)] = net
@@ -260,7 +260,7 @@ def plan(cell: Cell, pl: Placement, g: Grid, budget: int = MAX_STATES) -> Plan:
         return sum(v == n for d in (g.p_contacts, g.n_contacts, g.pads) for v in d.values())
     nets.sort(key=lambda n: (-terms(n), n))
     board = _Board(g)
-    board.fixed({})
+    board.fixed()
     opts = {n: sorted(_options(n, g, n in inputs), key=lambda ps: (_links(ps, g), _met1(ps), _length(ps)))
             for n in nets}
     trivial = [n for n in nets if opts[n] == [[]]]
@@ -304,9 +304,10 @@ def plan(cell: Cell, pl: Placement, g: Grid, budget: int = MAX_STATES) -> Plan:
             m1 = [p for p in pieces if p.kind in ("row", "padlane")]
             if not all(board.m1_free(p.kind, p.a, p.b, p.c) for p in m1):
                 continue
-            for t, c in claims:
-                board.li.setdefault((t, c), net)
-            added = [(t, c) for t, c in claims if board.li.get((t, c)) == net]
+            # free() leaves only this net's own contacts and pads among the claims
+            added = [key for key in claims if key not in board.li]
+            for key in added:
+                board.li[key] = net
             for p in m1:
                 board.m1.append((p.kind, p.a, p.b, p.c, net))
             chosen[net] = pieces
@@ -314,10 +315,8 @@ def plan(cell: Cell, pl: Placement, g: Grid, budget: int = MAX_STATES) -> Plan:
             del chosen[net]
             for p in m1:
                 board.m1.remove((p.kind, p.a, p.b, p.c, net))
-            fixed_keys = _fixed(g)
             for key in added:
-                if key not in fixed_keys:
-                    board.li.pop(key, None)
+                del board.li[key]
 
     rec(0, frozenset())
     if best[0] is None:
@@ -349,11 +348,6 @@ def _pins_reachable(chosen: dict, g: Grid, inputs: set) -> bool:
         if any(c0 - 1 <= c <= c1 + 1 for c in cols for c0, c1, other in spans if other != net):
             return False
     return True
-
-
-def _fixed(g: Grid) -> set:
-    keys = {(0, c) for c in g.n_contacts} | {(g.top, c) for c in g.p_contacts} | {(g.pad, c) for c in g.pads}
-    return keys
 
 
 # ------------------------------------------------------------------ draw
