@@ -60,13 +60,22 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
         for row, cont in (("p", g.p_contacts), ("n", g.n_contacts)):
             if c in cont:
                 d[row] = "break" if k in ("L", "R") else ("contact" if d[row] != "break" else "break")
-    wide_slots = {g.cols[c][1] for c in wide}
+    wide_slots = {g.cols[c][1] for c in wide if g.cols[c][0] in ("S", "M")}
+    wide_cols = {g.cols[c] for c in wide}
 
     def head(i):             # half width of gate i's poly head
         return lic / 2 + v("poly_enc_licon", ("gate", i))
 
     def contact_off(j):      # gate centre to licon centre
         return L / 2 + v("licon_space_gate", j) + lic / 2
+
+    def break_off(j, side):
+        """Gate centre to the licon centre of a break's contact; a link on
+        that contact keeps li.3 from the gate's pad."""
+        off = contact_off(j)
+        if not floor_only and (side, j) in wide_cols:
+            off = max(off, pad / 2 + v("li1_space", ("link", j)) + g.wire / 2)
+        return off
 
     def pitch(j):
         needs = []
@@ -75,9 +84,14 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
             if k == "contact":
                 needs.append(2 * contact_off(j))
             elif k == "break":
-                needs.append(2 * contact_off(j) + 2 * (lic / 2 + v("diff_enc_licon", j)) + v("diff_space", j))
+                needs.append(break_off(j, "L") + break_off(j, "R") + 2 * (lic / 2 + v("diff_enc_licon", j))
+                             + v("diff_space", j))
             else:
                 needs.append(L + v("poly_space", j))
+            if k != "break" and step(pl, j, row):
+                # the wider device's diffusion runs poly.7 past its gate at
+                # full width; the narrower gate's poly keeps poly.4 from it
+                needs.append(L + v("diff_ext_gate", ("step", j)) + v("poly_space_diff", ("step", j)))
         if not floor_only:
             needs.append(head(j - 1) + head(j) + v("poly_space", ("head", j)))
             needs.append(pad + v("li1_space", ("pad", j)))
@@ -105,9 +119,9 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
                 off = max(off, pad / 2 + v("li1_space", ("link", ng)) + g.wire / 2)
             xs.append(r.snap(gx[-1] + off))
         elif k == "L":
-            xs.append(r.snap(gx[j - 1] + contact_off(j)))
+            xs.append(r.snap(gx[j - 1] + break_off(j, "L")))
         elif k == "R":
-            xs.append(r.snap(gx[j] - contact_off(j)))
+            xs.append(r.snap(gx[j] - break_off(j, "R")))
         else:
             xs.append(r.snap((gx[j - 1] + gx[j]) / 2))
     # outline: diffusion, heads and li1 keep half their spacing from each side edge
@@ -122,11 +136,20 @@ def _layout(pl: Placement, g: Grid, wide: frozenset, r: Rules, v: _Values, floor
     return xs, min(lo), max(hi)
 
 
+def step(pl: Placement, j: int, row: str) -> bool:
+    """The devices on both sides of slot j share diffusion at different widths."""
+    if j <= 0 or j >= len(pl.columns):
+        return False
+    a, b = getattr(pl.columns[j - 1], row), getattr(pl.columns[j], row)
+    return a[1] == b[0] and abs(a[2] - b[2]) > 1e-9
+
+
 def _place(name, place) -> str:
     if isinstance(place, tuple):
         what, j = place
         return {"gate": f"the head of gate {j}", "head": f"the heads beside slot {j}",
-                "pad": f"the pads beside slot {j}", "link": f"the link at slot {j}"}[what]
+                "pad": f"the pads beside slot {j}", "link": f"the link at slot {j}",
+                "step": f"the diffusion step at slot {j}"}[what]
     return f"slot {place}"
 
 

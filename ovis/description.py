@@ -11,6 +11,8 @@ VGND. A network is a series-parallel tree of devices:
 A gate is a cell input or the output of an earlier stage. A stage may say
 `branch_based = true` (parallel branches of series devices, no node shared
 between branches: Neve et al.'s BBL) and the parser checks that it is. A
+stage with `scales_with_drive = false` keeps its x1 widths at every drive
+(a cell whose drive is its output stages only). A
 stage with `clocked = true` may leave its node floating (it holds its
 charge); every other stage must be complementary: on every legal vector
 exactly one of its networks conducts.
@@ -73,6 +75,10 @@ class Stage:
     pulldown: Network
     branch_based: bool = False
     clocked: bool = False
+    scales: bool = True           # widths grow with the drive (False: the x1 widths at every drive)
+
+    def drive_scale(self, drive: int) -> int:
+        return drive if self.scales else 1
 
 
 @dataclass(frozen=True)
@@ -313,7 +319,7 @@ def _stages(data: dict, outputs: tuple[str, ...], path: Path) -> tuple[Stage, ..
         where = f"stage {i + 1}"
         if not isinstance(s, dict) or not isinstance(s.get("output"), str):
             raise DescriptionError(f"{path.name}: {where} needs an output node name")
-        extra = set(s) - {"output", "pullup", "pulldown", "branch_based", "clocked", "doc"}
+        extra = set(s) - {"output", "pullup", "pulldown", "branch_based", "clocked", "scales_with_drive", "doc"}
         if extra:
             raise DescriptionError(f"{path.name}: {where} ({s['output']}) has unknown keys {sorted(extra)}")
         where = f"stage {i + 1} ({s['output']})"
@@ -321,8 +327,16 @@ def _stages(data: dict, outputs: tuple[str, ...], path: Path) -> tuple[Stage, ..
             raise DescriptionError(f"{path.name}: {where} needs a pullup and a pulldown network")
         out.append(Stage(s["output"], _network(s["pullup"], f"{where} pullup", path),
                          _network(s["pulldown"], f"{where} pulldown", path),
-                         bool(s.get("branch_based", False)), bool(s.get("clocked", False))))
+                         bool(s.get("branch_based", False)), bool(s.get("clocked", False)),
+                         _flag(s, "scales_with_drive", True, where, path)))
     return tuple(out)
+
+
+def _flag(s: dict, key: str, default: bool, where: str, path: Path) -> bool:
+    value = s.get(key, default)
+    if not isinstance(value, bool):
+        raise DescriptionError(f"{path.name}: {where}: {key} must be true or false, not {value!r}")
+    return value
 
 
 def _expressions(head: dict, key: str, outputs: tuple[str, ...], path: Path) -> tuple[tuple[str, str], ...]:

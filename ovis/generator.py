@@ -14,6 +14,7 @@ not fit, it lowers rules one by one to their minimum and reports which.
 """
 from __future__ import annotations
 
+import dataclasses
 import itertools
 from dataclasses import dataclass, field
 from functools import cache
@@ -98,6 +99,9 @@ def _check_plan(r: Rules):
 # (n-side li1 lanes, p-side li1 lanes, met1 heights over the pads)
 LANE_SPLITS = tuple((n, p, m) for m in (1, 2) for n, p in ((1, 1), (2, 1), (1, 2), (2, 0), (0, 2), (0, 1),
                                                             (1, 0), (3, 0), (0, 3), (0, 0)))
+# Tried only when no split above routes: each met1 height over the pads
+# lengthens every pad's li1 and lands on each pad with a single mcon.
+MORE_SPLITS = tuple((n, p, m) for m in (3, 4) for n, p in ((0, 0), (1, 0), (0, 1)))
 MAX_PLACEMENTS = 48
 
 
@@ -127,27 +131,54 @@ def choose(cell: Cell, drive: int, r: Rules) -> Choice:
         # no route can make a placement narrower than its all-minimum width without links
         ranked.append((compaction.floor_sites(pl, routing.grid(pl, cell, 0, 0), r), len(ranked), pl))
     ranked.sort(key=lambda t: t[:2])
+    for splits in (LANE_SPLITS, MORE_SPLITS):
+        if best is None:
+            best = _choose_among(cell, ranked, splits, r, errors)
+    if best is None:
+        # the split where the router got furthest names the net that stopped it
+        why = max(errors)[2] if errors else "no lane split fits the channel"
+        raise FitError(f"{cell.lib_name(drive)}: {why}")
+    best.columns = compaction.compact(best.placement, best.plan, r)
+    return best
+
+
+_PLANS: dict = {}
+
+
+def _plan(cell: Cell, pl: placement.Placement, g: routing.Grid) -> routing.Plan:
+    """The router's plan, once per placement and lane split: it reads only
+    the grid's columns and tracks, not the wire width or the rules, so a
+    tight split and the narrow-li1 pass reuse it."""
+    key = (cell, pl.columns, g.n_lanes, g.p_lanes, g.pad_lanes)
+    if key not in _PLANS:
+        try:
+            _PLANS[key] = routing.plan(cell, pl, g)
+        except FitError as err:
+            _PLANS[key] = err
+    got = _PLANS[key]
+    if isinstance(got, FitError):
+        raise got
+    return dataclasses.replace(got, grid=g)
+
+
+def _choose_among(cell: Cell, ranked: list, splits, r: Rules, errors: list) -> Choice | None:
+    best = None
     for floor, _, pl in ranked:
         if best is not None and floor > best.sites:
             break
-        for (n_l, p_l, m_l), tight in itertools.product(LANE_SPLITS, (False, True)):
+        for (n_l, p_l, m_l), tight in itertools.product(splits, (False, True)):
             ys = routing.lanes(r, n_l, p_l, m_l, tight)
             if ys is None:
                 continue
             g = routing.grid(pl, cell, n_l, p_l, m_l, ys["wire"])
             try:
-                plan = routing.plan(cell, pl, g)
+                plan = _plan(cell, pl, g)
             except FitError as err:
                 errors.append((getattr(err, "depth", 0), len(errors), str(err)))
                 continue
             c = Choice(pl, plan, compaction.compact_sites(pl, plan, r), ys, compaction.bound(pl, g, r))
             if best is None or c.cost() < best.cost():
                 best = c
-    if best is None:
-        # the split where the router got furthest names the net that stopped it
-        why = max(errors)[2] if errors else "no lane split fits the channel"
-        raise FitError(f"{cell.lib_name(drive)}: {why}")
-    best.columns = compaction.compact(best.placement, best.plan, r)
     return best
 
 
@@ -173,10 +204,9 @@ def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
     if "li1_width" in r.at_minimum:
         k = r.rule("li1_width")
         at_min.append(f"li1_width ({k.kit}) = {k.min} at every contact, pad and lane of the cell")
-    if ch.lanes["tight"]:
-        for rule in ("li1_width", "li1_space"):
-            k = r.rule(rule)
-            at_min.append(f"{rule} ({k.kit}) = {k.min} at the channel's li1 lanes")
+    for rule, where in ch.lanes["lowered"]:
+        k = r.rule(rule)
+        at_min.append(f"{rule} ({k.kit}) = {k.min} at {where}")
     pt = r.pitch
     nwin, pwin = pt["ndiff_window_um"], pt["pdiff_window_um"]
     gcol = [g.col("G", i) for i in range(len(pl.columns))]
@@ -197,6 +227,12 @@ def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
             spans[row].append((y0, y1))
             xl = _diff_end(xs, g, cont, slot_cols(i), "left", v, r, i)
             xr = _diff_end(xs, g, cont, slot_cols(i + 1), "right", v, r, i + 1)
+            # beside a narrower device on shared diffusion the wider one runs
+            # on past its gate by poly.7 at its full width
+            if compaction.step(pl, i, row) and getattr(pl.columns[i - 1], row)[2] < w:
+                xl = min(xl, gx[i] - L / 2 - v("diff_ext_gate", ("step", i)))
+            if compaction.step(pl, i + 1, row) and getattr(pl.columns[i + 1], row)[2] < w:
+                xr = max(xr, gx[i] + L / 2 + v("diff_ext_gate", ("step", i + 1)))
             cv.rect("diff", xl, y0, xr, y1)
         for c, net in cont.items():
             j = g.cols[c][1]
@@ -232,6 +268,7 @@ def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
                 b = contacts[(row, c)]
                 cv.rect("li1", b[0], min(b[1], y), b[2], max(b[3], y))
     ys = dict(ch.lanes["bands"])
+    ys["m1_enc"] = ch.lanes["m1_enc"]
     ys.update(_met1_rows(plan, contacts, r))
     pins = routing.draw(cv, plan, xs, ys, contacts, pads)
     for net in cell.inputs + cell.outputs:
@@ -243,11 +280,12 @@ def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
                  notes={"gates": list(pl.gates), "gate_x": gx, "columns": list(g.cols), "x": xs,
                         "p_contacts": {c: n for c, n in g.p_contacts.items()},
                         "n_contacts": {c: n for c, n in g.n_contacts.items()},
-                        "fingers": pl.fingers, "breaks": pl.breaks, "sites": cols.sites, "bound_sites": ch.bound,
+                        "fingers": pl.fingers, "device_w": [(c.p[2], c.n[2]) for c in pl.columns], "breaks": pl.breaks, "sites": cols.sites, "bound_sites": ch.bound,
                         "links": sorted(plan.wide), "met1": plan.met1, "lanes": (g.n_lanes, g.p_lanes),
                         "routes": {n: [(p.kind, p.a, p.b, p.c, p.cols) for p in rt.pieces] for n, rt in plan.routes.items()},
                         "pad_centre": yc, "bands": {k: v for k, v in ch.lanes["bands"].items()
-                                                    if isinstance(k, int)}})
+                                                    if isinstance(k, int)},
+                        "m1pad": {k[1]: v for k, v in ch.lanes["bands"].items() if isinstance(k, tuple) and k[0] == "m1pad"}})
 
 
 def _diff_end(xs, g, cont, cols, side, v, r, j):
@@ -273,12 +311,16 @@ def _diff_end(xs, g, cont, cols, side, v, r, j):
 
 
 def _met1_rows(plan, contacts, r) -> dict:
-    """y span of the mcons under the met1 trunk over each row: the part
-    every contact it lands on shares, clear of the rail, at most two mcons
-    tall."""
+    """y span of the mcons under each met1 trunk over a row, and the height
+    of its line: the span is the part every contact it lands on shares,
+    clear of the rail, at most two mcons tall; the line sits as near its
+    middle as it can while each other net's contact it passes over runs on
+    past it both ways by li1's minimum width (a crossing, not a landing)."""
     out = {}
     clear = r.pitch["rail_width_um"] / 2 + r.met1_space + r.met1_enc_mcon
     two = 2 * r.mcon_size + r.mcon_space
+    lh = max(r.met1_width, r.mcon_size + 2 * r.met1_enc_mcon) / 2
+    beyond = r.rule("li1_width").min
     for route in plan.routes.values():
         for pc in route.pieces:
             if pc.kind != "row":
@@ -295,7 +337,25 @@ def _met1_rows(plan, contacts, r) -> dict:
             if hi - lo > two:
                 mid = (lo + hi) / 2
                 lo, hi = mid - two / 2, mid + two / 2
-            out[("m1row", pc.a)] = (r.snap(lo), r.snap(hi))
+            lo, hi = r.snap(lo), r.snap(hi)
+            crossed = []
+            for (rw, c), box in contacts.items():
+                net = plan.grid.n_contacts.get(c) if rw == "n" else plan.grid.p_contacts.get(c)
+                if rw != row or not pc.b < c < pc.c or net == route.net:
+                    continue
+                # a rail's contact runs on to its rail
+                y0, y1 = (0.0, box[3]) if net == "VGND" else (box[1], r.height) if net == "VPWR" else box[1:4:2]
+                crossed.append((y0, y1))
+            mid = r.snap((lo + hi) / 2)
+            steps = round((hi - lo) / r.grid)
+            heights = sorted((r.snap(lo + k * r.grid) for k in range(steps + 1)), key=lambda y: (abs(y - mid), y))
+            ok = [y for y in heights
+                  if all(y - lh >= y0 + beyond - 1e-9 and y + lh <= y1 - beyond + 1e-9
+                         or y - lh >= y1 - 1e-9 or y + lh <= y0 + 1e-9 for y0, y1 in crossed)]
+            if not ok:
+                raise FitError(f"router: the met1 trunk of {route.net} over the {row} row cannot cross "
+                               "another net's contact cleanly")
+            out[("m1row", pc.a, pc.b)] = (lo, hi, ok[0])
     return out
 
 

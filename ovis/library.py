@@ -51,7 +51,7 @@ def write_cells_gds(out: Path) -> Path:
 
 
 def lef_text(database_microns: int | None = None) -> str:
-    entries = [(b, c.kind, c.inputs, (c.output,) if c.output else ()) for c, _, b in cells()]
+    entries = [(b, c.kind, c.inputs, c.outputs) for c, _, b in cells()]
     return lef.library(entries, Rules(), database_microns)
 
 

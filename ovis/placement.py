@@ -87,20 +87,22 @@ def _expand(net, a: str, b: str, name: str, edges: list, w_scale: float, rules: 
 def fingers(stage: Stage, drive: int, rules: Rules) -> int:
     from .description import leaves
     pw, nw = rules.pitch["pdiff_window_um"], rules.pitch["ndiff_window_um"]
-    need = [math.ceil(d.w * drive / (pw[1] - pw[0]) - 1e-9) for d in leaves(stage.pullup)]
-    need += [math.ceil(d.w * drive / (nw[1] - nw[0]) - 1e-9) for d in leaves(stage.pulldown)]
+    k = stage.drive_scale(drive)
+    need = [math.ceil(d.w * k / (pw[1] - pw[0]) - 1e-9) for d in leaves(stage.pullup)]
+    need += [math.ceil(d.w * k / (nw[1] - nw[0]) - 1e-9) for d in leaves(stage.pulldown)]
     return max(need)
 
 
 def stage_edges(stage: Stage, drive: int, rules: Rules) -> tuple[list[Edge], list[Edge], int]:
     nf = fingers(stage, drive, rules)
+    scale = stage.drive_scale(drive)
     if nf > rules.devices["max_fingers"]:
         raise FitError(f"stage {stage.output} needs {nf} fingers at drive {drive}")
     p: list[Edge] = []
     n: list[Edge] = []
     for k in range(nf):
-        _expand(stage.pullup, "VPWR", stage.output, f"_{stage.output}_p{k}_", p, drive / nf, rules)
-        _expand(stage.pulldown, "VGND", stage.output, f"_{stage.output}_n{k}_", n, drive / nf, rules)
+        _expand(stage.pullup, "VPWR", stage.output, f"_{stage.output}_p{k}_", p, scale / nf, rules)
+        _expand(stage.pulldown, "VGND", stage.output, f"_{stage.output}_n{k}_", n, scale / nf, rules)
     for kind, edges, wmin in (("p", p, rules.devices["pfet_min_w_um"]), ("n", n, rules.devices["nfet_min_w_um"])):
         for e in edges:
             if e.w < wmin - 1e-9:

@@ -195,11 +195,23 @@ def _options(net: str, g: Grid, is_input: bool):
             out.append([Piece("padlane", lane, G[0], G[-1], tuple(G))])
         return out
     pad_sides = [()] if not G else [("p",) * len(G), ("n",) * len(G)]
+    # met1 over the pads: lands on the net's pads and, through a li1 link
+    # at each of its contact columns, on its contacts
+    joins = sorted(set(P) | set(N))
+    if g.pad_lanes and len(G) + len(joins) > 1:
+        for lane in range(g.pad_lanes):
+            pieces = [Piece("v", c, 0 if c in N else g.pad, g.top if c in P else g.pad) for c in joins]
+            cols = tuple(sorted(G + joins))
+            out.append(pieces + [Piece("padlane", lane, cols[0], cols[-1], cols)])
     for sides in pad_sides:
         up = [c for c, s in zip(G, sides) if s == "p"]
         down = [c for c, s in zip(G, sides) if s == "n"]
         p_terms, n_terms = P + up, N + down
-        links = [None] if not (p_terms and n_terms) else slots
+        # a link at a slot's middle, or at one of the net's own contacts
+        # beside a diffusion break (the compactor moves that contact clear
+        # of the gate pad beside it)
+        own = sorted(c for c in set(P) | set(N) if g.cols[c][0] in ("L", "R"))
+        links = [None] if not (p_terms and n_terms) else slots + own
         for link in links:
             for pm in _side_modes("p", P, up, link, g):
                 for nm in _side_modes("n", N, down, link, g):
@@ -240,8 +252,14 @@ def _side_modes(side: str, contacts: list, pads: list, link, g: Grid):
                [Piece("row", 0 if side == "n" else 1, contacts[0], contacts[-1], tuple(contacts))])
 
 
+def _is_link(p: Piece, g: Grid) -> bool:
+    """A li1 vertical at a slot column that reaches the pad track: it passes
+    between two gate pads, so the compactor widens its slot."""
+    return p.kind == "v" and g.cols[p.a][0] != "G" and min(p.b, p.c) <= g.pad <= max(p.b, p.c)
+
+
 def _links(pieces, g: Grid) -> int:
-    return sum(p.kind == "v" and min(p.b, p.c) < g.pad < max(p.b, p.c) for p in pieces)
+    return sum(_is_link(p, g) for p in pieces)
 
 
 def _met1(pieces) -> int:
@@ -291,7 +309,7 @@ def plan(cell: Cell, pl: Placement, g: Grid, budget: int = MAX_STATES) -> Plan:
         for pieces in opts[net]:
             w = set(wide)
             for p in pieces:
-                if p.kind == "v" and min(p.b, p.c) < g.pad < max(p.b, p.c):
+                if _is_link(p, g):
                     w.add(p.a)
             claims = set().union(*(_claims(p) for p in pieces)) if pieces else set()
             # a link's own slot may not sit beside another link's
@@ -420,7 +438,7 @@ def _met1_row(cv: Canvas, pc: Piece, xs, ys, contacts) -> tuple:
     from .devices import cut_column
     r = cv.rules
     half = r.mcon_size / 2
-    y0, y1 = ys[("m1row", pc.a)]
+    y0, y1, ym = ys[("m1row", pc.a, pc.b)]
     row = "n" if pc.a == 0 else "p"
     for c in pc.cols:
         box = contacts[(row, c)]
@@ -430,7 +448,6 @@ def _met1_row(cv: Canvas, pc: Piece, xs, ys, contacts) -> tuple:
             raise FitError(f"router: met1 over the {row} row misses the contact at x={xs[c]:.3f}")
         cv.rect("met1", xs[c] - half - r.met1_enc_mcon, cuts[0] - half - r.met1_enc_mcon_end,
                 xs[c] + half + r.met1_enc_mcon, cuts[-1] + half + r.met1_enc_mcon_end)
-    ym = r.snap((y0 + y1) / 2)
     lh = max(r.met1_width, r.mcon_size + 2 * r.met1_enc_mcon) / 2
     return cv.rect("met1", xs[pc.b] - half - r.met1_enc_mcon, ym - lh, xs[pc.c] + half + r.met1_enc_mcon, ym + lh)
 
@@ -442,7 +459,8 @@ def _met1_pads(cv: Canvas, pc: Piece, xs, ys, pads) -> tuple:
     for c in pc.cols:
         cv.rect("mcon", xs[c] - half, y - half, xs[c] + half, y + half)
     ext = half + r.met1_enc_mcon_end
-    return cv.rect("met1", xs[pc.b] - ext, y - half - r.met1_enc_mcon, xs[pc.c] + ext, y + half + r.met1_enc_mcon)
+    enc = ys.get("m1_enc", r.met1_enc_mcon)
+    return cv.rect("met1", xs[pc.b] - ext, y - half - enc, xs[pc.c] + ext, y + half + enc)
 
 
 def npc_band(r: Rules) -> tuple[float, float]:
@@ -456,11 +474,13 @@ def npc_band(r: Rules) -> tuple[float, float]:
 def lanes(r: Rules, n_lanes: int, p_lanes: int, pad_lanes: int = 1, tight: bool = False) -> dict | None:
     """y bands of the tracks for a split of the channel's lanes, or None
     when it does not fit: {track: (y0, y1)}, the pad centre, met1 heights.
-    With two met1 heights over the pads, the pads' li1 runs on past each
+    With two or more met1 heights over the pads, the pads' li1 runs on past each
     met1 trunk by li1's minimum width, so a trunk crossing another net's
     pad crosses it and does not end on it. `tight` draws the lanes at li1's
     minimum width and spacing (li.1, li.3), for a cell that needs more
-    lanes than the relaxed values give."""
+    lanes than the relaxed values give, and with three or more met1 heights
+    over the pads also met1's minimum spacing and mcon enclosure (m1.2,
+    m1.4) there."""
     pt = r.pitch
     reach = max(r.li1_enc_licon_end - r.rule("diff_enc_licon_end").min, 0)
     n_top = pt["ndiff_window_um"][1] + reach
@@ -471,10 +491,17 @@ def lanes(r: Rules, n_lanes: int, p_lanes: int, pad_lanes: int = 1, tight: bool 
     from . import devices
     _, hh = devices.poly_head_extent(r)
     li_half = hh - r.poly_enc_licon_end + r.li1_enc_licon_end
-    m1_half = r.mcon_size / 2 + r.met1_enc_mcon
-    m1_pitch = 2 * m1_half + r.met1_space
-    if pad_lanes == 2:
-        li_half = max(li_half, r.snap_up(m1_pitch / 2 + m1_half + r.rule("li1_width").min))
+    # three or more met1 heights over the pads fit the channel only at
+    # met1's minimum spacing and mcon enclosure: `tight` lowers those too
+    m1_tight = tight and pad_lanes >= 3
+    m1_enc = r.rule("met1_enc_mcon").min if m1_tight else r.met1_enc_mcon
+    m1_half = r.mcon_size / 2 + m1_enc
+    m1_pitch = 2 * m1_half + (r.rule("met1_space").min if m1_tight else r.met1_space)
+    # met1 heights over the pads, centred on the pad track
+    m1_off = [r.snap_up(abs(k - (pad_lanes - 1) / 2) * m1_pitch) * (1 if k > (pad_lanes - 1) / 2 else -1)
+              for k in range(pad_lanes)]
+    if pad_lanes >= 2:
+        li_half = max(li_half, r.snap_up(max(m1_off) + m1_half + r.rule("li1_width").min))
     lo = n_top + space + n_lanes * step + li_half
     hi = p_bot - space - p_lanes * step - li_half
     # the poly licons stay inside the npc band by licon.15
@@ -497,10 +524,17 @@ def lanes(r: Rules, n_lanes: int, p_lanes: int, pad_lanes: int = 1, tight: bool 
         y1 = p_bot - space - k * step
         bands[pad + p_lanes - k] = (r.snap(y1 - wire), r.snap(y1))
     # met1 over the pads, one mcon on each pad of its net
-    if pad_lanes == 2:
-        bands[("m1pad", 0)] = r.snap(yc - r.snap_up(m1_pitch / 2))
-        bands[("m1pad", 1)] = r.snap(yc + r.snap_up(m1_pitch / 2))
-    else:
-        bands[("m1pad", 0)] = yc
+    for k, off in enumerate(m1_off):
+        bands[("m1pad", k)] = r.snap(yc + off)
     return {"bands": bands, "pad_centre": yc, "li_half": li_half, "pad_lanes": pad_lanes, "wire": wire,
-            "tight": tight}
+            "tight": tight, "m1_enc": m1_enc, "lowered": _lowered(n_lanes + p_lanes, tight, m1_tight)}
+
+
+def _lowered(li_lanes: int, tight: bool, m1_tight: bool) -> list[tuple[str, str]]:
+    """(rule, where) for each rule a tight split draws at its minimum."""
+    out = []
+    if tight and li_lanes:
+        out += [("li1_width", "the channel's li1 lanes"), ("li1_space", "the channel's li1 lanes")]
+    if m1_tight:
+        out += [("met1_space", "the met1 over the pads"), ("met1_enc_mcon", "the met1 over the pads")]
+    return out

@@ -24,7 +24,7 @@ import pytest
 
 from ovis.description import (CELL_DIR, Cell, DescriptionError, Device, Network, Series, Stage, _eval,
                               all_cells, branches, leaves, load, parse)
-from ovis.rules import table
+from ovis.rules import Rules, table
 from ovis.views.lef_check import expected_pins
 from ovis.views.lef_read import read_lef
 from ovis.views.liberty import read_liberty
@@ -178,7 +178,7 @@ def fingers(cell: Cell, drive: int) -> dict[str, int]:
               "n": pitch["ndiff_window_um"][1] - pitch["ndiff_window_um"][0]}
     out = {}
     for s in cell.stages:
-        need = [math.ceil(round(d.w * drive / window[k], 9))
+        need = [math.ceil(round(d.w * s.drive_scale(drive) / window[k], 9))
                 for k, net in (("p", s.pullup), ("n", s.pulldown)) for d in leaves(net)]
         out[s.output] = max(need)
     return out
@@ -280,7 +280,7 @@ def check_cdl(cell: Cell, drive: int, path: Path) -> list[str]:
     nf = fingers(cell, drive)
     for i, s in enumerate(cell.stages):
         where = f"{path.name}: stage {i + 1} ({s.output}) at x{drive}, nf={nf[s.output]}"
-        scale = drive / nf[s.output]
+        scale = s.drive_scale(drive) / nf[s.output]
         mine = [m for m in sub.devices if stage_of.get(m.d if m.d not in RAIL_VALUE else m.s) == s.output]
         internal = {n for m in mine for n in (m.d, m.s)} - set(RAIL_VALUE) - {s.output}
         want_internal = nf[s.output] * (_internal_nodes(s.pullup) + _internal_nodes(s.pulldown))
@@ -297,7 +297,7 @@ def check_cdl(cell: Cell, drive: int, path: Path) -> list[str]:
                     problems.append(f"{where}: {m.name} ({m.g}) w={m.w}, expected one of {sorted(allowed)}")
             for g in sorted({d.gate for d in leaves(net)} | {m.g for m in devs}):
                 total = sum(m.w for m in devs if m.g == g)
-                want = sum(d.w for d in leaves(net) if d.gate == g) * drive
+                want = sum(d.w for d in leaves(net) if d.gate == g) * s.drive_scale(drive)
                 # each finger is off by at most half a grid step
                 if abs(total - want) > nf[s.output] * GRID / 2 + 1e-9:
                     problems.append(f"{where}: {kind}fets on {g} total {total:.4f} um, expected {want:.4f}")
@@ -506,6 +506,8 @@ MALFORMED = [
     ("flop_no_hold", r"flop output Q does not hold 0 with clock 1 when the data go from \{'D': 0\} to \{'D': 1\}",
      None),
     ("unknown_stage_key", r"stage 1 \(Y\) has unknown keys \['drive'\]", lambda t: t.replace("drive = 2\n", "")),
+    ("scales_not_bool", r"stage 1 \(Y\): scales_with_drive must be true or false, not 1",
+     lambda t: t.replace("scales_with_drive = 1", "scales_with_drive = false")),
     ("device_without_w", r"stage 1 \(Y\) pulldown: \{'gate': 'A'\} is neither a device \{gate, w\}",
      lambda t: t.replace('{ gate = "A" }', '{ gate = "A", w = 0.65 }')),
 ]
@@ -524,6 +526,22 @@ def test_malformed_stage_description(tmp_path, case, cause, fix):
     assert fix(text) != text
     fixed.write_text(fix(text))
     assert parse(fixed).stages
+
+
+def test_stage_that_keeps_its_widths():
+    """scales_with_drive = false: the same devices at every drive, and a
+    stage that scales beside it still grows."""
+    from ovis.placement import stage_edges
+    fa = load("fa")
+    fixed = [s for s in fa.stages if not s.scales]
+    grows = [s for s in fa.stages if s.scales]
+    assert fixed and grows
+    for s in fixed:
+        widths = [sorted(e.w for e in stage_edges(s, d, Rules())[0]) for d in fa.drives]
+        assert all(w == widths[0] for w in widths), (s.output, widths)
+    for s in grows:
+        total = [sum(e.w for e in stage_edges(s, d, Rules())[0]) for d in fa.drives]
+        assert total[-1] > total[0] * 3.9, (s.output, total)
 
 
 def test_flop_check_limits(tmp_path):

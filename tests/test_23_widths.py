@@ -25,7 +25,8 @@ def _bound_by_hand(b) -> int:
     row need (contacted: licon.11 both sides of a licon; uncontacted:
     poly.2; broken: two contacts, licon.5a and difftap.3), and at each end a
     contact, its diffusion enclosure and half the diffusion spacing."""
-    m = {k: R.rule(k).min for k in ("licon_space_gate", "poly_space", "diff_enc_licon", "diff_space")}
+    m = {k: R.rule(k).min for k in ("licon_space_gate", "poly_space", "diff_enc_licon", "diff_space",
+                                    "diff_ext_gate", "poly_space_diff")}
     L, lic = R.devices["gate_length_um"], R.licon_size
     cols = b.notes["columns"]
     contacted = set(b.notes["p_contacts"]) | set(b.notes["n_contacts"])
@@ -44,6 +45,12 @@ def _bound_by_hand(b) -> int:
                 need.append(contact)
             else:
                 need.append(L + m["poly_space"])
+            # shared diffusion that changes width: the wider device runs poly.7
+            # past its gate, and the narrower gate keeps poly.4 from it
+            k = {"p_contacts": 0, "n_contacts": 1}[row]
+            wa, wc = b.notes["device_w"][gates.index(a)][k], b.notes["device_w"][gates.index(c)][k]
+            if not kinds & {"L", "R"} and abs(wa - wc) > 1e-9:
+                need.append(L + m["diff_ext_gate"] + m["poly_space_diff"])
         total += math.ceil(max(need) / R.grid - 1e-6) * R.grid
     end = L / 2 + m["licon_space_gate"] + lic + m["diff_enc_licon"] + m["diff_space"] / 2
     assert any(k in contacted for k in range(0, gates[0])), "a row end without a contact"

@@ -39,7 +39,14 @@ def test_sequence_holds_every_ordered_pair(pairs):
     for b in seq:
         run = 0.0 if b.name == "ovis_tap_1" else run + b.width
         runs.append(run)
-    assert max(runs) <= REACH + max(b.width for b in built), max(runs)
+    # a tap is inserted before a cell that would take the run past REACH,
+    # and the cell before it repeats after it (no pair lost): a run is at
+    # most REACH or two of the widest cells, and no point of it is farther
+    # than half of it from the taps at its ends
+    from ovis.rules import Rules
+    widest = max(b.width for b in built)
+    assert max(runs) <= max(REACH, 2 * widest) + 1e-9, max(runs)
+    assert max(runs) / 2 <= Rules().pitch["tap_distance_um"], max(runs)
 
 
 @pytest.mark.parametrize("deck", ["magic", "klayout", "rulecheck"])

@@ -22,12 +22,13 @@ CELLS = [(c, d, b.name) for c, d, b in logic_cells()]
 
 
 def _netlist(path: Path, cell, name: str) -> Path:
-    ins = list(cell.inputs)
-    ports = [f"i_{p}" for p in ins]
+    ins, outs = list(cell.inputs), list(cell.outputs)
+    ports = [f"i_{p}" for p in ins] + [f"o_{p}" for p in outs]
+    conns = [f".{p}(i_{p})" for p in ins] + [f".{p}(o_{p})" for p in outs]
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"module one ({', '.join(ports)}, y);\n"
-                    + "".join(f"  input {p};\n" for p in ports) + "  output y;\n"
-                    + f"  {name} u ({', '.join(f'.{p}(i_{p})' for p in ins)}, .{cell.output}(y));\n"
+    path.write_text(f"module one ({', '.join(ports)});\n"
+                    + "".join(f"  input i_{p};\n" for p in ins) + "".join(f"  output o_{p};\n" for p in outs)
+                    + f"  {name} u ({', '.join(conns)});\n"
                     + "endmodule\n")
     return path
 

@@ -53,16 +53,18 @@ def _level(v: float, vdd: float) -> str:
 
 def spice_outputs(cell: Cell, drive: int, netlist: Path, seq: list[dict[str, int]], corner_name: str, workdir: Path,
                   load_pf: float = LOAD_PF, slew_ns: float = SLEW_NS, period_ns: float = PERIOD_NS) -> list[str]:
-    """Y sampled near the end of each period of one transient of `netlist`."""
+    """The outputs sampled near the end of each period of one transient of
+    `netlist`: one string a period, a level per output in `cell.outputs`
+    order, each output loaded with `load_pf`."""
     c = corner(corner_name)
     sub, ports = dut(netlist, cell, drive)
-    nets = {p: p.lower() for p in (*cell.inputs, cell.output)}
+    nets = {p: p.lower() for p in (*cell.inputs, *cell.outputs)}
     nets.update({"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"})
     ramp = slew_ns / (SLEW_HIGH_PCT - SLEW_LOW_PCT) * 100.0
     lines = [f"* OVIS vector test {cell.name} at {c.name}", model_header(c.name),
              f'.include "{Path(netlist).resolve()}"', f"vpwr vpwr 0 {c.vdd:g}",
              "xdut " + " ".join(nets[p] for p in ports) + f" {sub}",
-             f"cload {nets[cell.output]} 0 {load_pf:g}p"]
+             *(f"cload{k} {nets[o]} 0 {load_pf:g}p" for k, o in enumerate(cell.outputs))]
     for pin in cell.inputs:
         pts = [f"0 {seq[0][pin] * c.vdd:g}"]
         for k in range(1, len(seq)):
@@ -73,25 +75,28 @@ def spice_outputs(cell: Cell, drive: int, netlist: Path, seq: list[dict[str, int
     stop = len(seq) * period_ns
     lines.append(f".tran 10p {stop:.6g}n 0 50p")
     for k in range(len(seq)):
-        lines.append(f".meas tran y{k} find v({nets[cell.output]}) at={(k + SAMPLE_AT) * period_ns:.6g}n")
+        for m, o in enumerate(cell.outputs):
+            lines.append(f".meas tran y{k}_{m} find v({nets[o]}) at={(k + SAMPLE_AT) * period_ns:.6g}n")
     lines += [".end", ""]
     r = simulate("\n".join(lines), workdir, f"vectors_{c.name}")
-    return [_level(r[f"y{k}"], c.vdd) for k in range(len(seq))]
+    return ["".join(_level(r[f"y{k}_{m}"], c.vdd) for m in range(len(cell.outputs))) for k in range(len(seq))]
 
 
 def verilog_outputs(cell: Cell, drive: int, verilog: Path, seq: list[dict[str, int]], workdir: Path,
                     period_ns: float = PERIOD_NS) -> list[str]:
-    """Y of the Verilog model (with its specify delays) at the same sample times."""
+    """The outputs of the Verilog model (with its specify delays) at the
+    same sample times, as spice_outputs gives them."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     regs = ", ".join(cell.inputs)
-    conns = ", ".join(f".{p}({p})" for p in (cell.output, *cell.inputs))
+    conns = ", ".join(f".{p}({p})" for p in (*cell.outputs, *cell.inputs))
+    outs = ", ".join(cell.outputs)
     body = []
     for k, v in enumerate(seq):
         body.append("        " + " ".join(f"{p} = 1'b{v[p]};" for p in cell.inputs))
-        body.append(f"        #{SAMPLE_AT * period_ns:g} $display(\"OVIS_Y %0d %b\", {k}, {cell.output});")
+        body.append(f"        #{SAMPLE_AT * period_ns:g} $display(\"OVIS_Y %0d %b\", {k}, {{{outs}}});")
         body.append(f"        #{(1 - SAMPLE_AT) * period_ns:g};")
-    tb = "\n".join(["`timescale 1ns / 1ps", "module ovis_tb;", f"    reg {regs};", f"    wire {cell.output};",
+    tb = "\n".join(["`timescale 1ns / 1ps", "module ovis_tb;", f"    reg {regs};", f"    wire {outs};",
                     f"    {cell.lib_name(drive)} dut ({conns});", "    initial begin", *body,
                     "        $display(\"OVIS_DONE\");", "        $finish;", "    end", "endmodule", ""])
     (workdir / "tb.v").write_text(tb)
@@ -115,9 +120,10 @@ def vector_test(cell: Cell, drive: int, netlist: Path, verilog: Path, corner_nam
     spice = spice_outputs(cell, drive, netlist, seq, corner_name, workdir / f"spice_{corner_name}", load_pf)
     vlog = verilog_outputs(cell, drive, verilog, seq, workdir / "verilog")
     for k, v in enumerate(seq):
-        want = str(cell.evaluate(v))
+        want = "".join(str(cell.evaluate(v, o)) for o in cell.outputs)
         if not (spice[k] == vlog[k] == want):
             prev = f" after {seq[k - 1]}" if k else ""
             raise VectorMismatch(f"{cell.lib_name(drive)} at {corner_name}: vector {k} {v}{prev}: "
-                                 f"function {want}, spice {spice[k]}, verilog {vlog[k]}")
+                                 f"function {want}, spice {spice[k]}, verilog {vlog[k]} "
+                                 f"({', '.join(cell.outputs)})")
     return len(seq)

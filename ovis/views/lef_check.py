@@ -2,14 +2,14 @@
 
 The LEF is read in full (lef_read) and compared, macro by macro, with the
 layout (klayout.db, in the GDS file's own database unit) and with the
-description (kind, inputs, output):
+description (kind, inputs, outputs):
 
   site      the LEF's SITE is the rule table's (name, width x height, CLASS CORE, SYMMETRY Y)
   SIZE      equals the cell's prBoundary, which is whole sites wide and one site high
   SITE      the macro names the rule table's site
   CLASS     CORE for logic, CORE WELLTAP for the tap, CORE SPACER for fill (LEF 5.8, as the kit's hd)
   SYMMETRY  X Y: rows flip about X, cells mirror about Y; no R90
-  pins      the description's inputs + output + supplies of the cell kind, no more, no fewer;
+  pins      the description's inputs + outputs + supplies of the cell kind, no more, no fewer;
             inputs INPUT SIGNAL, outputs OUTPUT SIGNAL, VPWR/VPB INOUT POWER,
             VGND/VNB INOUT GROUND, SHAPE ABUTMENT on the rails only
   shapes    each LEF pin shape lies on one drawn shape that carries its own label (pwell:
@@ -52,8 +52,7 @@ def described() -> dict[str, Cell]:
 def expected_pins(cell: Cell) -> dict[str, tuple[str, str]]:
     """Pin -> (DIRECTION, USE) the description asks for."""
     pins = {p: ("INPUT", "SIGNAL") for p in cell.inputs}
-    if cell.output:
-        pins[cell.output] = ("OUTPUT", "SIGNAL")
+    pins.update({o: ("OUTPUT", "SIGNAL") for o in cell.outputs})
     pins.update({s: SUPPLY[s] for s in cell.supplies})
     return pins
 

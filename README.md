@@ -82,6 +82,7 @@ Each logic cell at drives 1, 2 and 4 (`ovis_<cell>_<drive>`), all on the one
 | `ovis_csc0_{1,2,4}` | CS-C0, one-stage BBL carry select (Fig. 2(a)): `Y = !(C0 \| (C1 & CIN))` |
 | `ovis_xgate_{1,2,4}` | X-gate, the OAI21 form of CS-C0 (Fig. 2(b)): `Y = !(C1 & (C0 \| CIN))`; its pull-down shares a node between the series C1 device and the parallel C0 \|\| CIN pair |
 | `ovis_xgatec_{1,2,4}` | complementary X-gate, the AOI21 that ends the FA+X-BBL lookahead (Fig. 10): `Y = !(G \| (P & CI))`; pins named for that role: a generate term G, a propagate term P and the carry CI it lets through |
+| `ovis_fa_{1,2,4}` | the 28-transistor mirror full adder of the paper's 4-bit ripple blocks (Section V-A): `COUT = majority(A, B, CIN)`, `SUM = A ^ B ^ CIN`; a carry mirror drives COUT_N, a sum mirror (stack height three) SUM_N, two inverters give COUT and SUM. Widths from the power-delay sweep of `ovis/sizing.py` (`reports/sizing_fa.md`); the drive scales the output inverters only, so A, B and CIN load a chain alike at every drive |
 | `ovis_tap_1` | nwell to VPWR, substrate to VGND |
 | `ovis_fill_1` | one-site filler: rails, nwell, implants |
 
@@ -91,7 +92,8 @@ Test vectors exclude it, the Verilog model gives X for it, and the
 datasheet (`reports/datasheet_csc0.md`) states it. The X-gate equals CS-C0 on
 every legal vector and is a complete OAI21 on every vector, so its model and
 Liberty need no exclusion; the complementary X-gate has no never-happening
-pair (G=1 does not imply P=1). Their datasheets say so.
+pair (G=1 does not imply P=1). Their datasheets say so. The full adder has
+none either: every input vector is legal.
 
 ### Descriptions
 
@@ -102,14 +104,15 @@ drives; each `[[stage]]` gives its output node and its `pullup` and
 `{ parallel = [...] }` of devices `{ gate = "C1", w = 1.00 }` (W in um at
 drive 1). A gate is an input or an earlier stage's output. A stage may say
 `branch_based = true` (checked: no node shared between branches) or
-`clocked = true` (may float); a flop names its `clock` and its
+`clocked = true` (may float) or `scales_with_drive = false` (its x1 widths
+at every drive, e.g. the full adder's mirrors); a flop names its `clock` and its
 `[cell.next_state]`. The parser checks that every other stage is
 complementary on every legal vector and that the stages compute the
 function (or, for a flop, take and hold the next state over a clock cycle),
 and names the file, stage and vector of any error. The older form
 (`[[pullup]]` / `[[pulldown]]` branch lists) still reads as one branch-based
-stage. `tests/cases/descriptions/mirror_fa.toml` (the 28-transistor mirror
-adder, four stages) and `tspc_dff.toml` (a TSPC flop) are parse-only cases.
+stage. `tests/cases/descriptions/mirror_fa.toml` (an earlier sizing of the
+mirror adder) and `tspc_dff.toml` (a TSPC flop) are parse-only cases.
 
 ### The generator
 
@@ -119,16 +122,31 @@ is drawn as nf parallel copies of both networks (the hand CDL follows the
 same convention), then every common Euler path of the two networks with the
 fewest diffusion breaks (a bounded, deterministic search) — stages left to
 right, sharing a rail region where one ends and the next begins; (3) route
-each placement for each split of the channel into li1 lanes (relaxed, then
-minimum li1 width and spacing); (4) compact: each gate pitch is the largest
-need of the rows' slots (contacted, shared, broken), the poly heads and any
-routing link; (5) keep the narrowest, then least met1, fewest links, relaxed
-lanes, shortest wire; (6) draw devices, contacts, poly heads, routes, rails,
+each placement for each split of the channel into li1 lanes and met1 heights
+over the pads (relaxed, then minimum li1 width and spacing; three or four met1
+heights only where no split of one or two routes, at met1's minimum spacing
+and mcon enclosure, listed); (4) compact: each gate pitch is the largest
+need of the rows' slots (contacted, shared, broken, or a diffusion that
+changes width, where the wider device runs poly.7 past its gate and the
+narrower gate keeps poly.4 from it), the poly heads and any routing link;
+(5) keep the narrowest, then least met1, fewest links, relaxed lanes,
+shortest wire; (6) draw devices, contacts, poly heads, routes, rails,
 wells, implants, npc, pins. Rules are relaxed wherever that costs no site:
 the compactor lowers single rule instances to their minimum only while the
 cell is wider than at all-minimum, and a contact takes the minimum end
 enclosure only where two licons would not fit otherwise; each lowered
 instance is listed by place in `reports/contacts.md`.
+
+**Routes.** A net is li1 where it can: a trunk in a channel lane, stubs to
+its contacts and pads, and a vertical link through the pad track at a slot
+(or at one of its own contacts beside a diffusion break: the compactor then
+moves that contact clear of the gate pad next to it). Where li1 is full a net
+takes met1: a trunk over a diffusion row landing on its contacts (two mcons
+each), or a trunk at one of the met1 heights over the pads landing on its
+pads and on the li1 links of its contacts (one mcon each, listed in
+`reports/contacts.md`). The full adder needs the latter for A, B, CIN,
+COUT_N and SUM_N: in one Euler row its inputs run the whole cell while the
+links of COUT_N, SUM_N, COUT and SUM must cross the channel.
 `ovis/signoff/relaxed.py` measures the drawn GDS (not the generator's log)
 and `reports/widths.md` gives per cell the share of rule instances at
 relaxed.
