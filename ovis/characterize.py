@@ -7,23 +7,61 @@ delay at 50% of VDD on input and output, transition 20%-80%,
 slew_derate_from_library 1.0 (an index value is the 20-80 time itself, so a
 linear ramp spans slew / 0.6 from rail to rail).
 
+Several outputs. A cell may have several outputs (the full adder: COUT and
+SUM). Every input -> output arc of every output is characterized, over every
+side-input state that sensitizes that arc and edge. At a table point
+(slew, load) EVERY output carries that load, the measured one and the others
+alike, so an instance serves every output it toggles and the tables of one
+output were taken with its siblings loaded as heavily as itself.
+
+Timing groups per sense. Where an input is positive unate into an output
+under some side states and negative under others (SUM of the full adder in
+every input), the arc gets one positive_unate and one negative_unate timing
+group, each the worst over the side states that give its sense, each with a
+`when` naming those states, as the kit's sky130_fd_sc_hd__fa_1 does, rather
+than one non_unate group: with a sense STA knows which output edge follows
+which input edge (input rise -> output rise under positive_unate), while
+non_unate pairs every input edge with both output edges, which is
+pessimistic (the slower of the two output edges for both) and cannot be
+checked against a simulation edge by edge.
+
 Internal power (energy per transition, pJ) follows the kit's hd convention:
 the energy drawn from VPWR (and VPB, on the same source) over the edge's
-window, minus C_load * VDD^2 / 2 on BOTH edges. A tool adds the load's
-switching energy (C V^2 / 2 per toggle) itself; over a full cycle the two
-edges then sum to exactly what VPWR delivered. With this convention falling
-edges into large loads are negative, as in the kit.
+window, minus C_load * VDD^2 / 2 on BOTH edges for every output that the
+edge toggles. A tool adds each toggling load's switching energy
+(C V^2 / 2 per toggle) itself; over a full cycle the two edges then sum to
+exactly what VPWR delivered. With this convention falling edges into large
+loads are negative, as in the kit.
+
+One edge, several toggling outputs. A single input edge may toggle several
+outputs (A rising with B=1, CIN=0 toggles COUT and SUM), and a tool adds
+the internal power of every output that toggles. The edge's internal
+energy (supply energy minus C V^2 / 2 of every toggling output) is
+therefore booked ONCE: on the arc of the first output, in the cell's output
+order, that the edge toggles; the arcs of the other outputs that the same
+edge toggles carry 0 for that state (their load's C V^2 / 2 is still added
+by the tool). For the full adder the states in which an input toggles
+COUT are exactly those in which it is negative unate into SUM, so
+COUT's groups hold the whole energy of those edges and SUM's negative_unate
+internal_power groups are 0; SUM's positive_unate groups hold the energy of
+the edges that toggle SUM alone. A group's comment names the states whose
+energy is booked on another output. Any other split (half each, by stage)
+would need supply currents the extracted netlist does not separate.
 
 Every table holds, entry by entry, the WORST (largest) value over all the
 side-input states that sensitize the arc and edge: one timing and one
-internal_power group per (pin, timing sense), whose comment lists the states.
+internal_power group per (output, pin, timing sense), whose comment lists
+the states.
 
-Input-pin internal power (pJ, 1-D over input slew, output load loads[CAP_POINT[1]])
-is the energy drawn from VPWR (and VPB) over the window of an input edge that
-leaves every output still, entry-wise max over every legal side state in
-which the pin toggles between two legal vectors and the output does not
-change. Nothing is subtracted: no load switches. "rise_power" is the
-input's rising edge.
+Input-pin internal power (pJ, 1-D over input slew, every output loaded
+with loads[CAP_POINT[1]]) is the energy drawn from VPWR (and VPB) over the
+window of an input edge that leaves EVERY output still, entry-wise max over
+every legal side state in which the pin toggles between two legal vectors
+and no output changes. Nothing is subtracted: no load switches.
+"rise_power" is the input's rising edge. A pin with no such state (every
+input of the full adder: each edge toggles SUM) gets no table: all its
+energy is in the output arcs, and a table measured in any other state would
+count an output's switching twice.
 
 The window of every edge, output arc or input-only, is the same: it opens
 when the input ramp starts (START_NS for the rising edge, START_NS + half
@@ -32,12 +70,14 @@ the edge's own slew. Ramps start at 0 V (rising) or VDD (falling) at the
 window's start and are linear over slew / 0.6.
 
 Pin capacitance (rise / fall, pF) is the magnitude of the charge the input
-source delivers over the rising / falling edge's window, divided by VDD, at input slew
-slews[CAP_POINT[0]] and output load loads[CAP_POINT[1]], in the FIRST
-sensitizing state of Cell.sensitizations(pin) (side inputs in binary order of
-the other inputs, first input most significant); a pin with none uses the
-first output-still state instead. The Liberty states the slew, load and state
-in a comment.
+source delivers over the rising / falling edge's window, divided by VDD, at
+input slew slews[CAP_POINT[0]] and load loads[CAP_POINT[1]] on every
+output, in the FIRST side state (binary order of the other inputs, first
+input most significant) under which the pin toggles some output; a pin that
+toggles no output in any legal state uses the first output-still state
+instead. For a one-output cell that is the first state of
+Cell.sensitizations(pin). The Liberty states the slew, load and state in a
+comment.
 
 Leakage (nW) is VDD * I(VPWR) at the DC operating point of each legal input
 state, with gmin lowered: ngspice's default 1e-12 S across every junction
@@ -86,14 +126,17 @@ class Arc:
     fall_transition: list[list[float]]
     rise_power: list[list[float]]   # pJ per output rise, convention in the module doc
     fall_power: list[list[float]]
+    output: str = ""                # the output this arc drives
+    # States whose internal energy is booked on another output's arc (0 here), with that output.
+    booked: list[tuple[dict[str, int], str]] = field(default_factory=list)
 
 
 @dataclass
 class InputPower:
-    """Energy of an input edge that leaves the output still (pJ per slew)."""
+    """Energy of an input edge that leaves every output still (pJ per slew)."""
     pin: str
     states: list[dict[str, int]]    # side inputs of every output-still toggle; values hold their max
-    load: float                     # pF on the output meanwhile
+    load: float                     # pF on every output meanwhile
     rise_power: list[float]         # input rising edge
     fall_power: list[float]
 
@@ -106,8 +149,8 @@ class Characterization:
     temperature_c: float
     slews: tuple[float, ...]
     loads: tuple[float, ...]
-    function: str
-    output: str
+    function: str                   # of the first output
+    output: str                     # the first output
     inputs: tuple[str, ...]
     never: tuple[str, ...]
     arcs: list[Arc] = field(default_factory=list)
@@ -115,6 +158,14 @@ class Characterization:
     capacitance_at: dict[str, tuple[float, float, dict[str, int]]] = field(default_factory=dict)  # slew, load, side
     input_power: dict[str, InputPower] = field(default_factory=dict)
     leakage: list[tuple[dict[str, int], float]] = field(default_factory=list)  # (state, nW)
+    outputs: tuple[str, ...] = ()                   # every output, in the description's order
+    functions: tuple[tuple[str, str], ...] = ()     # (output, function)
+
+    def __post_init__(self):
+        if not self.outputs:
+            self.outputs = (self.output,)
+        if not self.functions:
+            self.functions = ((self.output, self.function),)
 
     @property
     def leakage_avg(self) -> float:
@@ -133,7 +184,7 @@ def dut(netlist: Path, cell: Cell, drive: int) -> tuple[str, list[str]]:
         if len(names) != 1:
             raise
         name, ports = subckt_ports(netlist, names[0])
-    need = {p.upper(): p for p in (*cell.inputs, cell.output, *SUPPLIES)}
+    need = {p.upper(): p for p in (*cell.inputs, *cell.outputs, *SUPPLIES)}
     got = [p.upper() for p in ports]
     missing = sorted(set(need) - set(got))
     extra = sorted(set(got) - set(need))
@@ -151,17 +202,27 @@ def _side(value: int) -> str:
     return "vhi" if value else "0"
 
 
-def still_states(cell: Cell, pin: str) -> list[dict[str, int]]:
-    """Side-input values under which `pin` toggles between two legal
-    vectors and the output stays where it is (input-pin power)."""
-    found = []
+def _toggles(cell: Cell, pin: str):
+    """(side, {output: (lo value, hi value)}) for every side state under
+    which `pin` toggles between two legal vectors, binary order."""
     others = [p for p in cell.inputs if p != pin]
     for bits in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, bits))
         lo, hi = {**side, pin: 0}, {**side, pin: 1}
-        if cell.legal(lo) and cell.legal(hi) and cell.evaluate(lo) == cell.evaluate(hi):
-            found.append(side)
-    return found
+        if cell.legal(lo) and cell.legal(hi):
+            yield side, {o: (cell.evaluate(lo, o), cell.evaluate(hi, o)) for o in cell.outputs}
+
+
+def sensitizations(cell: Cell, pin: str, output: str) -> list[dict[str, int]]:
+    """Side-input values under which `pin` alone toggles `output`, both end
+    vectors legal (Cell.sensitizations for any output)."""
+    return [side for side, v in _toggles(cell, pin) if v[output][0] != v[output][1]]
+
+
+def still_states(cell: Cell, pin: str) -> list[dict[str, int]]:
+    """Side-input values under which `pin` toggles between two legal
+    vectors and every output stays where it is (input-pin power)."""
+    return [side for side, v in _toggles(cell, pin) if all(lo == hi for lo, hi in v.values())]
 
 
 def _max_grid(grids: list[list[list[float]]]) -> list[list[float]]:
@@ -180,6 +241,8 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
     # CAP_POINT, or the grid's last point on a smaller grid.
     ci, cj = min(CAP_POINT[0], len(slews) - 1), min(CAP_POINT[1], len(loads) - 1)
     cap_load = loads[cj]
+    outs = cell.outputs
+    ynet = {o: f"y{k}_" for k, o in enumerate(outs)}   # output net prefix, instance tag appended
 
     lines = [f"* OVIS characterization {cell.lib_name(drive)} at {c.name}", model_header(c.name),
              f'.include "{Path(netlist).resolve()}"',
@@ -192,63 +255,71 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
     units: list[tuple[list[str], list[str]]] = []   # (netlist lines, .meas lines) per instance
     vin = lambda lv: f"{lv * vdd / 100:.6g}"  # noqa: E731
 
-    # Every sensitization of every pin is simulated; each table entry keeps
-    # the worst state (one arc per pin and sense).
-    plans = []
+    # Every side state under which a pin toggles some output is simulated
+    # once per table point; each output it toggles is measured there, and
+    # each table entry keeps the worst state (one arc per output, pin, sense).
+    plans = []      # (pin, side, {output: sense} of the outputs it toggles)
     for pin in cell.inputs:
-        for side in cell.sensitizations(pin):
-            lo, hi = cell.evaluate({**side, pin: 0}), cell.evaluate({**side, pin: 1})
-            sense = "positive_unate" if hi > lo else "negative_unate"
-            plans.append((pin, side, sense))
+        for side, v in _toggles(cell, pin):
+            moved = {o: "positive_unate" if hi > lo else "negative_unate" for o, (lo, hi) in v.items() if lo != hi}
+            if moved:
+                plans.append((pin, side, moved))
     if not plans:
-        raise SimulationError(f"{cell.name}: no input can toggle the output legally")
-    # Input edges that leave the output still, one load, every slew.
+        raise SimulationError(f"{cell.name}: no input can toggle an output legally")
+    # Input edges that leave every output still, one load, every slew.
     stills = [(pin, side) for pin in cell.inputs for side in still_states(cell, pin)]
-    # Where the pin capacitance is measured: first sensitizing state, else first still one.
+    # Where the pin capacitance is measured: first state toggling an output, else first still one.
     cap_side = {}
     for pin in cell.inputs:
-        sens, still = cell.sensitizations(pin), still_states(cell, pin)
+        sens = [side for p, side, _ in plans if p == pin]
+        still = still_states(cell, pin)
         if not sens and not still:
             raise SimulationError(f"{cell.name}: input {pin} never toggles between two legal vectors")
         cap_side[pin] = ("a", sens[0]) if sens else ("s", still[0])
 
     def bench(t: str, pin: str, side: dict, ramp: float, cl: float) -> None:
         nets = {p: _side(v) for p, v in side.items()}
-        nets.update({pin: f"in{t}", cell.output: f"y{t}", "VPWR": f"vp{t}", "VPB": f"vp{t}",
-                     "VGND": "0", "VNB": "0"})
+        nets.update({pin: f"in{t}", "VPWR": f"vp{t}", "VPB": f"vp{t}", "VGND": "0", "VNB": "0"})
+        nets.update({o: f"{ynet[o]}{t}" for o in outs})
         units.append(([], []))
         units[-1][0].extend([
             f"vp{t} vp{t} 0 {vdd:g}",
             f"vin{t} in{t} 0 pwl(0 0 {t_rise:.6g}n 0 {t_rise + ramp:.6g}n {vdd:g} "
             f"{t_fall:.6g}n {vdd:g} {t_fall + ramp:.6g}n 0)",
             _instance(t, sub, order, nets),
-            f"cl{t} y{t} 0 {cl:.6g}p",
+            # every output carries the table point's load (module doc)
+            *[f"cl{k}_{t} {ynet[o]}{t} 0 {cl:.6g}p" for k, o in enumerate(outs)],
         ])
 
     def window(key: str, what: str, t: str, t0: float) -> str:
         return f".meas tran {key}{t} integ i({what}{t}) from={t0:.6g}n to={t0 + half:.6g}n"
 
-    for a, (pin, side, sense) in enumerate(plans):
-        # Input rising edge first: the output's edge follows the sense.
-        out_first = "rise" if sense == "positive_unate" else "fall"
-        out_second = "fall" if out_first == "rise" else "rise"
+    for a, (pin, side, moved) in enumerate(plans):
         for i, s in enumerate(slews):
             ramp = s / (SLEW_HIGH_PCT - SLEW_LOW_PCT) * 100.0
             for j, cl in enumerate(loads):
                 t = f"{a}_{i}_{j}"
                 bench(t, pin, side, ramp, cl)
                 mid = vin(DELAY_PCT)
-                for iedge, oedge, t0 in (("rise", out_first, t_rise), ("fall", out_second, t_fall)):
-                    o_from, o_to = (SLEW_LOW_PCT, SLEW_HIGH_PCT) if oedge == "rise" else (SLEW_HIGH_PCT, SLEW_LOW_PCT)
-                    meas = units[-1][1]
-                    meas += [
-                        f".meas tran d{oedge}{t} trig v(in{t}) val={mid} {iedge}=1 targ v(y{t}) val={mid} {oedge}=1",
-                        f".meas tran s{oedge}{t} trig v(y{t}) val={vin(o_from)} {oedge}=1 "
-                        f"targ v(y{t}) val={vin(o_to)} {oedge}=1",
-                        window(f"q{oedge}", "vp", t, t0),
-                    ]
+                meas = units[-1][1]
+                for iedge, t0 in (("rise", t_rise), ("fall", t_fall)):
+                    meas.append(window(f"q{iedge}", "vp", t, t0))
                     if (i, j) == (ci, cj) and cap_side[pin] == ("a", side):
                         meas.append(window(f"c{iedge}", "vin", t, t0))
+                for k, o in enumerate(outs):
+                    if o not in moved:
+                        continue
+                    # Input rising edge first: the output's edge follows the sense.
+                    first = "rise" if moved[o] == "positive_unate" else "fall"
+                    second = "fall" if first == "rise" else "rise"
+                    y = f"{ynet[o]}{t}"
+                    for iedge, oedge in (("rise", first), ("fall", second)):
+                        o_from, o_to = (SLEW_LOW_PCT, SLEW_HIGH_PCT) if oedge == "rise" else (SLEW_HIGH_PCT, SLEW_LOW_PCT)
+                        meas += [
+                            f".meas tran d{k}{oedge}{t} trig v(in{t}) val={mid} {iedge}=1 targ v({y}) val={mid} {oedge}=1",
+                            f".meas tran s{k}{oedge}{t} trig v({y}) val={vin(o_from)} {oedge}=1 "
+                            f"targ v({y}) val={vin(o_to)} {oedge}=1",
+                        ]
     for b, (pin, side) in enumerate(stills):
         for i, s in enumerate(slews):
             t = f"s{b}_{i}"
@@ -263,7 +334,8 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
     leak: tuple[list[str], list[str]] = ([], [])
     for m, v in enumerate(states):
         nets = {p: _side(x) for p, x in v.items()}
-        nets.update({cell.output: f"yl{m}", "VPWR": f"vl{m}", "VPB": f"vl{m}", "VGND": "0", "VNB": "0"})
+        nets.update({"VPWR": f"vl{m}", "VPB": f"vl{m}", "VGND": "0", "VNB": "0"})
+        nets.update({o: f"{ynet[o]}l{m}" for o in outs})
         leak[0].extend([f"vl{m} vl{m} 0 {vdd:g}", _instance(f"l{m}", sub, order, nets)])
         # The transient starts from the operating point: its t=0 value is the DC solution.
         leak[1].append(f".meas tran leak{m} find i(vl{m}) at=0")
@@ -284,32 +356,48 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
 
     out = Characterization(cell=cell.lib_name(drive), corner=c.name, vdd=vdd, temperature_c=c.temperature_c,
                            slews=tuple(slews), loads=tuple(loads), function=cell.function,
-                           output=cell.output, inputs=cell.inputs, never=cell.never)
+                           output=cell.output, inputs=cell.inputs, never=cell.never,
+                           outputs=outs, functions=tuple(cell.functions))
     grid = lambda f: [[f(i, j) for j in range(len(loads))] for i in range(len(slews))]  # noqa: E731
     ns, pj = 1e9, 1e12
     # i(v) is the current into the source's + node: a supply delivering is negative.
     energy = lambda q: -vdd * q * pj  # noqa: E731
-    groups: dict[tuple[str, str], list[Arc]] = {}
-    for a, (pin, side, sense) in enumerate(plans):
+    groups: dict[tuple[str, str, str], list[Arc]] = {}
+    for a, (pin, side, moved) in enumerate(plans):
         g = lambda key, i, j, a=a: r[f"{key}{a}_{i}_{j}"]  # noqa: E731
-        half_cv2 = lambda j: 0.5 * loads[j] * vdd * vdd  # noqa: E731
-        groups.setdefault((pin, sense), []).append(Arc(
-            pin=pin, sense=sense, states=[dict(side)],
-            cell_rise=grid(lambda i, j: g("drise", i, j) * ns),
-            cell_fall=grid(lambda i, j: g("dfall", i, j) * ns),
-            rise_transition=grid(lambda i, j: g("srise", i, j) * ns),
-            fall_transition=grid(lambda i, j: g("sfall", i, j) * ns),
-            rise_power=grid(lambda i, j: energy(g("qrise", i, j)) - half_cv2(j)),
-            fall_power=grid(lambda i, j: energy(g("qfall", i, j)) - half_cv2(j)),
-        ))
+        # every toggling output's load switches: C V^2 / 2 each, on both edges
+        half_cv2 = lambda j: 0.5 * loads[j] * vdd * vdd * len(moved)  # noqa: E731
+        # the edge's internal energy goes to the first toggling output only (module doc)
+        owner = next(o for o in outs if o in moved)
+        up = {o: "qrise" if sense == "positive_unate" else "qfall" for o, sense in moved.items()}
+        down = {o: "qfall" if q == "qrise" else "qrise" for o, q in up.items()}
+        for k, o in enumerate(outs):
+            if o not in moved:
+                continue
+            if o == owner:
+                power = lambda q, i, j: energy(g(q, i, j)) - half_cv2(j)  # noqa: E731
+            else:
+                power = lambda q, i, j: 0.0  # noqa: E731
+            groups.setdefault((o, pin, moved[o]), []).append(Arc(
+                pin=pin, sense=moved[o], states=[dict(side)], output=o,
+                booked=[] if o == owner else [(dict(side), owner)],
+                cell_rise=grid(lambda i, j, k=k: g(f"d{k}rise", i, j) * ns),
+                cell_fall=grid(lambda i, j, k=k: g(f"d{k}fall", i, j) * ns),
+                rise_transition=grid(lambda i, j, k=k: g(f"s{k}rise", i, j) * ns),
+                fall_transition=grid(lambda i, j, k=k: g(f"s{k}fall", i, j) * ns),
+                # the window is the input edge's: the one that makes o rise, then fall
+                rise_power=grid(lambda i, j, power=power, q=up[o]: power(q, i, j)),
+                fall_power=grid(lambda i, j, power=power, q=down[o]: power(q, i, j)),
+            ))
         if cap_side[pin] == ("a", side):
             # Charge the ramp pushes into the pin over each edge, per volt.
             out.capacitance[pin] = (abs(r[f"crise{a}_{ci}_{cj}"]) / vdd * pj,
                                     abs(r[f"cfall{a}_{ci}_{cj}"]) / vdd * pj)
     tables = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-    for key in sorted(groups, key=lambda x: (cell.inputs.index(x[0]), x[1])):
+    for key in sorted(groups, key=lambda x: (outs.index(x[0]), cell.inputs.index(x[1]), x[2])):
         arcs = groups[key]
-        out.arcs.append(Arc(pin=key[0], sense=key[1], states=[s for x in arcs for s in x.states],
+        out.arcs.append(Arc(pin=key[1], sense=key[2], output=key[0], states=[s for x in arcs for s in x.states],
+                            booked=[b for x in arcs for b in x.booked],
                             **{t: _max_grid([getattr(x, t) for x in arcs]) for t in tables}))
     for b, (pin, side) in enumerate(stills):
         rise = [energy(r[f"qrises{b}_{i}"]) for i in range(len(slews))]

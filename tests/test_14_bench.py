@@ -90,15 +90,18 @@ def test_bench_imports_nothing_of_the_characterizer():
 
 @pytest.mark.parametrize("corner", corners())
 def test_every_entry_of_every_cell(runs, corner):
+    input_power = 0
     for (name, c), (cell, liberty, run) in runs.items():
         if c != corner:
             continue
         results, findings = evaluate(cell, name, corner, liberty, run)
         # the Liberty carries every contract key now: no finding of any kind
         assert findings == [], "\n".join(map(str, findings))
-        # every input with an output-still toggle: rise and fall input power at 3 points
+        # every input with a toggle that leaves every output still: rise and
+        # fall input power at 3 points (the full adder has none: each edge toggles SUM)
         inputs = [r for r in results if r.table.startswith("internal_power ")]
-        assert len(inputs) == 6 * sum(1 for p in cell.inputs if logic.still(cell, p)) >= 6, len(inputs)
+        assert len(inputs) == 6 * sum(1 for p in cell.inputs if logic.still(cell, p)), len(inputs)
+        input_power += len(inputs)
         # every arc: 6 tables at 3 points; every pin: rise and fall capacitance
         timing = [r for r in results if r.table in TIMING + ("rise_power", "fall_power")]
         assert len(timing) == 18 * len(liberty["cells"][name]["timing"]) >= 18 * len(cell.inputs), len(timing)
@@ -106,6 +109,8 @@ def test_every_entry_of_every_cell(runs, corner):
         assert len(caps) == 2 * len(cell.inputs)
         leaks = [r for r in results if r.table == "leakage_power"]
         assert len(leaks) == len(logic.legal_vectors(cell))
+    # the input-power check ran on some cell, at every point
+    assert input_power >= 6, input_power
 
 
 def test_missing_contract_keys_are_findings_of_their_own(runs):

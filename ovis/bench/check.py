@@ -1,14 +1,21 @@
 """What the bench checks, where, and how close is close enough.
 
 For every Liberty entry type of a logic cell (cell_rise, cell_fall,
-rise_transition, fall_transition, rise_power, fall_power of every arc;
-input-pin internal power; rise/fall capacitance; leakage per `when`) the
-bench simulates an interior point (off the grid, between two interior index
-values) and two grid corners, and compares with its own lookup of the table.
+rise_transition, fall_transition, rise_power, fall_power of every arc of
+every output; input-pin internal power; rise/fall capacitance; leakage per
+`when`) the bench simulates an interior point (off the grid, between two
+interior index values) and two grid corners, and compares with its own
+lookup of the table. Every output carries the point's load.
 
 Where several side states sensitize an arc, each is simulated and the table
 must equal the worst (largest) of them: a table holding the smallest, or the
-first state found, fails.
+first state found, fails. An arc whose output moves against its
+timing_sense in any of its states fails (a `sense` finding).
+
+Energy with several outputs: an edge's supply energy minus C V^2 / 2 of
+every output it toggled counts on the first toggled output (cell order)
+and 0 on the others, judged from what each probe's outputs did; the
+Liberty's list of states booked elsewhere must be the brute-force one.
 
 Tolerances: timing within 5% or 2 ps, whichever is larger (the issue's
 figure). Energy, capacitance and leakage within 10% or a floor, each set
@@ -143,13 +150,15 @@ def points_1d(table: dict) -> list[tuple[str, float]]:
            [(f"corner (slew {x:.6g} ns)", x) for x in (xs[0], xs[-1])]
 
 
-def _arc_parts(key: str, output: str) -> tuple[str, str | None]:
-    """'Y<-A when B&!C' -> ('A', 'B&!C')."""
+def _arc_parts(key: str, outputs: tuple[str, ...]) -> tuple[str, str, str | None]:
+    """'Y<-A when B&!C' -> ('Y', 'A', 'B&!C'); a key that read_liberty told
+    apart by sense ('SUM<-A negative_unate') gives its pin too."""
     head, _, cond = key.partition(" when ")
     out, _, pin = head.partition("<-")
-    if out != output or not pin:
-        raise BenchError(f"timing key {key!r} is not {output}<-PIN")
-    return pin, (cond or None)
+    pin = pin.split(" ")[0]
+    if out not in outputs or not pin:
+        raise BenchError(f"timing key {key!r} is not OUTPUT<-PIN with OUTPUT one of {', '.join(outputs)}")
+    return out, pin, (cond or None)
 
 
 @dataclass
@@ -187,21 +196,25 @@ def plan(cell, name: str, corner: Corner, liberty: dict) -> tuple[list[_Entry], 
             F("corner", "operating_conditions", table=what, simulated=want, table_value=oc.get(what),
               detail=f"{corner.name} means {what} {want:g}")
 
-    # timing and output power: one arc per pin and sense, or per `when`
-    covered: dict[tuple[str, str], set] = {}
+    # timing and output power: one arc per output, pin and sense, or per `when`
+    covered: dict[tuple[str, str, str], set] = {}
     for key, arc in sorted(lcell["timing"].items()):
-        pin, cond = _arc_parts(key, cell.output)
+        try:
+            out, pin, cond = _arc_parts(key, cell.outputs)
+        except BenchError as e:
+            F("coverage", key, detail=str(e))
+            continue
         sense = arc.get("timing_sense")
         if pin not in cell.inputs:
             F("coverage", key, detail=f"{pin} is not an input")
             continue
-        states = logic.sensitizing(cell, pin).get(sense, [])
+        states = logic.sensitizing(cell, pin, out).get(sense, [])
         if cond:
-            want = logic.parse_when(cond, cell.inputs)
-            states = [s for s in states if all(dict(s).get(p, v) == v for p, v in want.items() if p != pin)]
-        covered.setdefault((pin, sense), set()).update(states)
+            cover = logic.parse_cover(cond, cell.inputs)
+            states = [s for s in states if logic.in_cover(cover, dict(s), pin)]
+        covered.setdefault((out, pin, sense), set()).update(states)
         if not states:
-            F("coverage", key, detail=f"no legal side state makes {pin} move {cell.output} {sense}")
+            F("coverage", key, detail=f"no legal side state makes {pin} move {out} {sense}")
             continue
         if "states" not in arc:
             F("missing_key", key, table="states", detail="the Liberty does not list the sensitizing states")
@@ -213,6 +226,17 @@ def plan(cell, name: str, corner: Corner, liberty: dict) -> tuple[list[_Entry], 
         power = lcell.get("power", {}).get(key)
         if power is None:
             F("coverage", key, table="internal_power", detail="no internal_power for this arc")
+        else:
+            # which states' energy the Liberty says is booked on another output
+            listed = {logic.state_of(logic.parse_when(w, cell.inputs), cell.inputs, pin): o
+                      for w, o in power.get("booked", {}).items()}
+            owners = {s: logic.moved(cell, pin, s)[0] for s in states}
+            want = {s: o for s, o in owners.items() if o != out}
+            if listed != want:
+                F("states", key, table="internal_power booked",
+                  detail=f"Liberty books {sorted((logic.when_text(s), o) for s, o in listed.items())} "
+                         f"on other outputs, first toggling outputs give "
+                         f"{sorted((logic.when_text(s), o) for s, o in want.items())}")
         out_first = sense == "positive_unate"     # output edge caused by the input's rise
         for table in TIMING + POWER:
             src = power if table in POWER else arc
@@ -227,13 +251,14 @@ def plan(cell, name: str, corner: Corner, liberty: dict) -> tuple[list[_Entry], 
                 entries.append(_Entry(
                     Result(key, table, label, value_at(src[table], x, y), (x, y)),
                     [(s, Probe(pin, s, x, y)) for s in states],
-                    _timing_measure(table, edge, out_rise, y)))
-    for pin in cell.inputs:
-        for sense, states in logic.sensitizing(cell, pin).items():
-            left = set(states) - covered.get((pin, sense), set())
-            if left:
-                F("coverage", f"{cell.output}<-{pin}", table=sense,
-                  detail=f"no arc for side states {sorted(map(logic.when_text, left))}")
+                    _timing_measure(table, edge, out_rise, y, out, cell.outputs)))
+    for out in cell.outputs:
+        for pin in cell.inputs:
+            for sense, states in logic.sensitizing(cell, pin, out).items():
+                left = set(states) - covered.get((out, pin, sense), set())
+                if left:
+                    F("coverage", f"{out}<-{pin}", table=sense,
+                      detail=f"no arc for side states {sorted(map(logic.when_text, left))}")
 
     # input pins: internal power of edges that leave the output still, capacitance
     first_arc = next(iter(lcell["timing"].values()), {})
@@ -247,9 +272,10 @@ def plan(cell, name: str, corner: Corner, liberty: dict) -> tuple[list[_Entry], 
         if ip is None:
             if quiet:
                 F("missing_key", f"pin {pin}", table="internal_power",
-                  detail=f"{len(quiet)} legal side state(s) leave {cell.output} still")
+                  detail=f"{len(quiet)} legal side state(s) leave {', '.join(cell.outputs)} still")
         elif not quiet:
-            F("coverage", f"pin {pin}", table="internal_power", detail=f"no legal state leaves {cell.output} still")
+            F("coverage", f"pin {pin}", table="internal_power",
+              detail=f"no legal state leaves {', '.join(cell.outputs)} still")
         else:
             if "states" not in ip:
                 F("missing_key", f"pin {pin}", table="internal_power states")
@@ -273,12 +299,14 @@ def plan(cell, name: str, corner: Corner, liberty: dict) -> tuple[list[_Entry], 
         if at is None:
             F("missing_key", f"pin {pin}", table="capacitance_at",
               detail="checked at the grid's middle point over every sensitizing state instead")
-            ref = next((a for k, a in lcell["timing"].items() if _arc_parts(k, cell.output)[0] == pin), first_arc)
+            ref = next((a for k, a in lcell["timing"].items() if k.partition(" when ")[0].endswith(f"<-{pin}")),
+                       first_arc)
             if "cell_rise" not in ref:
                 continue
             xs, ys = ref["cell_rise"]["index_1"], ref["cell_rise"]["index_2"]
             slew, load = xs[len(xs) // 2], ys[len(ys) // 2]
-            states = [s for ss in logic.sensitizing(cell, pin).values() for s in ss]
+            states = list(dict.fromkeys(s for o in cell.outputs
+                                        for ss in logic.sensitizing(cell, pin, o).values() for s in ss))
         else:
             slew, load = float(at["slew"]), float(at["load"])
             states = [logic.state_of(logic.parse_when(at["when"], cell.inputs), cell.inputs, pin)]
@@ -311,18 +339,25 @@ def plan(cell, name: str, corner: Corner, liberty: dict) -> tuple[list[_Entry], 
     return entries, found
 
 
-def _timing_measure(table: str, edge: int, out_rise: bool, load: float):
+def _timing_measure(table: str, edge: int, out_rise: bool, load: float, out: str, outputs: tuple[str, ...]):
     def m(run: Run, p: Probe) -> float:
         e = run.edges[p][edge]
         if e.problem:
             raise _Bad("problem", e.problem)
-        if e.out_rising is None or e.out_rising != out_rise:
-            moved = "stayed" if e.out_rising is None else ("rose" if e.out_rising else "fell")
-            raise _Bad("sense", f"input {'rise' if e.input_rising else 'fall'}: output {moved}")
+        sw = e.swings[out]
+        if sw.rising is None or sw.rising != out_rise:
+            moved = "stayed" if sw.rising is None else ("rose" if sw.rising else "fell")
+            raise _Bad("sense", f"input {'rise' if e.input_rising else 'fall'}: {out} {moved}")
         if table in POWER:
-            # the load's own C V^2 / 2 is the tool's to add (module doc of the Liberty writer)
-            return e.energy - 0.5 * load * run.vdd ** 2
-        return e.delay if table.startswith("cell_") else e.transition
+            # Every toggling output's own C V^2 / 2 is the tool's to add, and
+            # the rest of the edge's energy counts once, on the first toggling
+            # output in the cell's order (the Liberty writer's module doc):
+            # from what this probe did, not from the function.
+            toggled = [o for o in outputs if e.swings[o].rising is not None]
+            if toggled[0] != out:
+                return 0.0
+            return e.energy - len(toggled) * 0.5 * load * run.vdd ** 2
+        return sw.delay if table.startswith("cell_") else sw.transition
     return m
 
 
@@ -331,8 +366,9 @@ def _input_power_measure(edge: int):
         e = run.edges[p][edge]
         if e.problem:
             raise _Bad("problem", e.problem)
-        if e.out_rising is not None:
-            raise _Bad("sense", "the output moved on an edge meant to leave it still")
+        moved = [o for o, sw in e.swings.items() if sw.rising is not None]
+        if moved:
+            raise _Bad("sense", f"{', '.join(moved)} moved on an edge meant to leave every output still")
         return e.energy
     return m
 
@@ -356,8 +392,8 @@ def _leak_measure(vec):
 def report_probes(cell, slew: float, load: float) -> list[Probe]:
     """Every sensitizing state of every pin at one (slew, load): what the
     reports quote."""
-    return [Probe(pin, s, slew, load) for pin in cell.inputs
-            for states in logic.sensitizing(cell, pin).values() for s in states]
+    return list(dict.fromkeys(Probe(pin, s, slew, load) for pin in cell.inputs for o in cell.outputs
+                              for states in logic.sensitizing(cell, pin, o).values() for s in states))
 
 
 def probes_for(cell, name: str, corner_name: str, liberty: dict) -> list[Probe]:

@@ -1,7 +1,8 @@
 """The figures the reports quote, from the bench: at one (slew, load), the
 worst rise and fall delay and output transition over every arc and
 sensitizing state, each arc's four timing values, the energy of an output
-rise plus fall (worst arc, internal energy plus the load's C*VDD^2), each
+rise plus fall (worst arc, internal energy plus C*VDD^2 of every load its
+edges toggle: both for the full adder's COUT arcs, which toggle SUM too), each
 input pin's capacitance (charge its driver pushes in over an edge / VDD,
 mean of the rising and falling edge, worst sensitizing state), the average
 leakage of the legal states, and the area of the cell's boundary in its
@@ -39,13 +40,13 @@ class Figures:
 
 def cell_from_liberty(name: str, lcell: dict) -> Cell:
     """The logic of a cell known only by its Liberty (the kit's): inputs,
-    the one output and its function; every vector legal."""
+    the outputs (in the file's order) and their functions; every vector legal."""
     outs = [p for p, d in lcell["pins"].items() if d.get("function")]
-    if len(outs) != 1:
-        raise ValueError(f"{name}: expected one output with a function, found {outs}")
+    if not outs:
+        raise ValueError(f"{name}: expected an output with a function, found none")
     ins = tuple(p for p, d in lcell["pins"].items() if d.get("direction") == "input")
-    return Cell(name=name, kind="logic", doc="", inputs=ins, outputs=(outs[0],),
-                functions=((outs[0], lcell["pins"][outs[0]]["function"]),))
+    return Cell(name=name, kind="logic", doc="", inputs=ins, outputs=tuple(outs),
+                functions=tuple((o, lcell["pins"][o]["function"]) for o in outs))
 
 
 def boundary_area(gds: Path, name: str) -> float:
@@ -65,24 +66,33 @@ def at_point(cell: Cell, run: Run, slew: float, load: float) -> Figures:
     """Figures from a run that holds report_probes(cell, slew, load)."""
     f = Figures()
     energies = []
-    for pin in cell.inputs:
-        for sense, states in logic.sensitizing(cell, pin).items():
-            vals: dict[str, float] = {}
-            for s in states:
-                edges = run.edges[next(p for p in report_probes(cell, slew, load) if p.pin == pin and p.side == s)]
-                # the driver pushes charge in on the rise and takes it back on the fall
-                cap = (edges[0].charge - edges[1].charge) / 2 / run.vdd
-                f.caps[pin] = max(f.caps.get(pin, cap), cap)
-                for e in edges:
-                    if e.problem or e.out_rising is None:
-                        raise ValueError(f"{cell.name} {pin} {logic.when_text(s)}: {e.problem or 'output still'}")
-                    d = "rise" if e.out_rising else "fall"
-                    for table, v in ((f"cell_{d}", e.delay), (f"{d}_transition", e.transition),
-                                     (f"{d}_power", e.energy - 0.5 * load * run.vdd ** 2)):
-                        vals[table] = max(vals.get(table, v), v)
-            key = f"{cell.output}<-{pin}" + ("" if len(logic.sensitizing(cell, pin)) == 1 else f" {sense}")
-            f.arcs[key] = vals
-            energies.append(vals["rise_power"] + vals["fall_power"])
+    probes = {(p.pin, p.side): p for p in report_probes(cell, slew, load)}
+    for out in cell.outputs:
+        for pin in cell.inputs:
+            senses = logic.sensitizing(cell, pin, out)
+            for sense, states in senses.items():
+                vals: dict[str, float] = {}
+                for s in states:
+                    edges = run.edges[probes[(pin, s)]]
+                    # the driver pushes charge in on the rise and takes it back on the fall
+                    cap = (edges[0].charge - edges[1].charge) / 2 / run.vdd
+                    f.caps[pin] = max(f.caps.get(pin, cap), cap)
+                    for e in edges:
+                        sw = e.swings.get(out)
+                        if e.problem or sw is None or sw.rising is None:
+                            raise ValueError(f"{cell.name} {pin} {logic.when_text(s)}: {e.problem or out + ' still'}")
+                        toggled = [o for o in cell.outputs if e.swings[o].rising is not None]
+                        # the edge's internal energy counts once, on its first toggled output
+                        own = e.energy - len(toggled) * 0.5 * load * run.vdd ** 2 if toggled[0] == out else 0.0
+                        d = "rise" if sw.rising else "fall"
+                        for table, v in ((f"cell_{d}", sw.delay), (f"{d}_transition", sw.transition),
+                                         (f"{d}_power", own)):
+                            vals[table] = max(vals.get(table, v), v)
+                key = f"{out}<-{pin}" + ("" if len(senses) == 1 else f" {sense}")
+                f.arcs[key] = vals
+                # a cycle of these edges also switches every other load they toggle
+                n = max(len(logic.moved(cell, pin, s)) for s in states)
+                energies.append(vals["rise_power"] + vals["fall_power"] + (n - 1) * load * run.vdd ** 2)
     f.worst_rise = max(a["cell_rise"] for a in f.arcs.values())
     f.worst_fall = max(a["cell_fall"] for a in f.arcs.values())
     f.worst_rise_transition = max(a["rise_transition"] for a in f.arcs.values())
@@ -96,14 +106,32 @@ def from_liberty(lcell: dict, vdd: float, slew: float, load: float) -> Figures:
     """The same figures read from a Liberty cell with the bench's lookup."""
     f = Figures()
     for key, arc in lcell["timing"].items():
-        f.arcs[key] = {t: value_at(arc[t], slew, load) for t in TIMING if t in arc}
+        head, _, cond = key.partition(" when ")
+        # a `when` that splits a pin by sense: named by the sense, as at_point names it
+        name = f"{head} {arc.get('timing_sense')}" if cond else head
+        f.arcs[name] = {t: value_at(arc[t], slew, load) for t in TIMING if t in arc}
     f.worst_rise = max(a["cell_rise"] for a in f.arcs.values())
     f.worst_fall = max(a["cell_fall"] for a in f.arcs.values())
     f.worst_rise_transition = max(a["rise_transition"] for a in f.arcs.values())
     f.worst_fall_transition = max(a["fall_transition"] for a in f.arcs.values())
     f.caps = {p: d["capacitance"] for p, d in lcell["pins"].items() if d.get("direction") == "input"}
     f.energy = max(value_at(p["rise_power"], slew, load) + value_at(p["fall_power"], slew, load)
-                   for p in lcell["power"].values()) + load * vdd ** 2
+                   + _also_toggled(lcell, key) * load * vdd ** 2
+                   for key, p in lcell["power"].items()) + load * vdd ** 2
     f.leakage = lcell["cell_leakage_power"]
     f.area = lcell["area"]
     return f
+
+
+def _also_toggled(lcell: dict, key: str) -> int:
+    """How many other outputs the edges of power group `key` toggle: those
+    whose groups for the same pin book one of its states on its output."""
+    out, _, rest = key.partition("<-")
+    pin = rest.split(" ")[0]
+    states = set(lcell["power"][key].get("states", []))
+    others = set()
+    for k, p in lcell["power"].items():
+        o, _, r = k.partition("<-")
+        if o != out and r.split(" ")[0] == pin and any(p.get("booked", {}).get(w) == out for w in states):
+            others.add(o)
+    return len(others)

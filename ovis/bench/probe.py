@@ -3,9 +3,11 @@ held, and DC states for leakage.
 
 Every probe is its own instance of the cell with its own supply source
 (VPWR and VPB, the supply a tap ties them to), input ramp and load, all in
-one transient: input rises at T0, falls one window later. A window lasts
-the longest ramp plus SETTLE_NS; each probe's output must have settled at
-its window's end, else the probe reports a problem instead of numbers.
+one transient: input rises at T0, falls one window later. Every output of
+the instance carries the probe's load (the Liberty contract: a table point's
+load sits on every output). A window lasts the longest ramp plus SETTLE_NS;
+each probe's outputs must be at a rail at both ends of its windows, else
+the probe reports a problem instead of numbers.
 
 Thresholds come from the Liberty being checked. A table's slew S (library
 units) is a threshold-to-threshold time S * slew_derate_from_library of a
@@ -73,11 +75,17 @@ class Probe:
 
 
 @dataclass
-class Edge:
-    input_rising: bool
-    out_rising: bool | None    # None: the output stayed where it was
+class Swing:
+    """What one output did over one input edge's window."""
+    rising: bool | None        # None: the output stayed where it was
     delay: float | None        # ns
     transition: float | None   # ns, library units
+
+
+@dataclass
+class Edge:
+    input_rising: bool
+    swings: dict               # output -> Swing
     energy: float              # pJ drawn from VPWR+VPB over the window
     charge: float              # pC pushed into the pin by its driver over the window
     problem: str | None = None
@@ -92,7 +100,7 @@ class Run:
 
 def _ports(netlist: Path, subckt: str, cell) -> list[str]:
     ports = subckt_ports(netlist, subckt)
-    need = {p.upper(): p for p in (*cell.inputs, cell.output, *SUPPLIES)}
+    need = {p.upper(): p for p in (*cell.inputs, *cell.outputs, *SUPPLIES)}
     got = [p.upper() for p in ports]
     if sorted(got) != sorted(need):
         raise BenchError(f"{netlist}: .subckt {subckt} ports {ports} are not the cell's "
@@ -106,6 +114,7 @@ def run_probes(cell, subckt: str, netlist: Path, corner: Corner, th: Thresholds,
     to a deck, all with one window, the states in a deck of their own."""
     vdd = corner.vdd
     order = _ports(netlist, subckt, cell)
+    outs = cell.outputs
     probes = list(dict.fromkeys(probes))
     ramps = [max(th.ramp(p.slew, True), th.ramp(p.slew, False)) for p in probes] or [0.0]
     window = max(ramps) + SETTLE_NS
@@ -122,24 +131,25 @@ def run_probes(cell, subckt: str, netlist: Path, corner: Corner, th: Thresholds,
     for k, p in enumerate(probes):
         r, f = th.ramp(p.slew, True), th.ramp(p.slew, False)
         nets = {q: ("hi" if v else "0") for q, v in p.side}
-        nets.update({p.pin: f"in{k}", cell.output: f"y{k}", "VPWR": f"vp{k}", "VPB": f"vp{k}",
-                     "VGND": "0", "VNB": "0"})
+        nets.update({p.pin: f"in{k}", "VPWR": f"vp{k}", "VPB": f"vp{k}", "VGND": "0", "VNB": "0"})
+        nets.update({o: f"y{n}_{k}" for n, o in enumerate(outs)})
         lines += [f"vp{k} vp{k} 0 {vdd:g}",
                   f"vin{k} in{k} 0 pwl(0 0 {t_rise:.9g}n 0 {t_rise + r:.9g}n {vdd:g} "
                   f"{t_fall:.9g}n {vdd:g} {t_fall + f:.9g}n 0)",
-                  inst(f"p{k}", nets), f"cl{k} y{k} 0 {p.load:.9g}p"]
-        tran += [f"v(in{k})", f"v(y{k})", f"i(vp{k})", f"i(vin{k})"]
+                  inst(f"p{k}", nets), *[f"cl{n}_{k} y{n}_{k} 0 {p.load:.9g}p" for n in range(len(outs))]]
+        tran += [f"v(in{k})", *[f"v(y{n}_{k})" for n in range(len(outs))], f"i(vp{k})", f"i(vin{k})"]
     dc = []
     for m, v in enumerate(states):
         nets = {q: ("hi" if x else "0") for q, x in v.items()}
-        nets.update({cell.output: f"yl{m}", "VPWR": f"vl{m}", "VPB": f"vl{m}", "VGND": "0", "VNB": "0"})
+        nets.update({"VPWR": f"vl{m}", "VPB": f"vl{m}", "VGND": "0", "VNB": "0"})
+        nets.update({o: f"y{n}_l{m}" for n, o in enumerate(outs)})
         lines += [f"vl{m} vl{m} 0 {vdd:g}", inst(f"l{m}", nets)]
         dc.append(f"i(vl{m})")
     # Probes run PROBES_PER_DECK to a deck (one deck of all steps every probe at
     # the pace of the fastest edge anywhere); every deck has the same window,
     # so the split changes no number. The DC states run in a deck of their own.
     head, body = lines[:n_head], lines[n_head:]
-    per = 4                                   # lines per probe above
+    per = 3 + len(outs)                       # lines (and waveforms) per probe above
     n_probe = len(probes)
     probe_lines, state_lines = body[:per * n_probe], body[per * n_probe:]
     dcv, _ = run_deck("\n".join(head + state_lines), workdir, f"{name}_dc", dc, [], "") if dc else ({}, {})
@@ -151,40 +161,41 @@ def run_probes(cell, subckt: str, netlist: Path, corner: Corner, th: Thresholds,
         ks = range(k0, min(k0 + PROBES_PER_DECK, n_probe))
         deck = head + [x for k in ks for x in probe_lines[per * k:per * (k + 1)]]
         _, w = run_deck("\n".join(deck), workdir, f"{name}_{k0 // PROBES_PER_DECK}", [],
-                        [x for k in ks for x in tran[4 * k:4 * (k + 1)]], TRAN.format(stop=stop, tmax=TMAX_PS))
+                        [x for k in ks for x in tran[per * k:per * (k + 1)]], TRAN.format(stop=stop, tmax=TMAX_PS))
         t = w["time"] * 1e9
         for k in ks:
             p = probes[k]
-            out.edges[p] = tuple(_edge(t, w, k, rising, t0, window, vdd, th)
+            out.edges[p] = tuple(_edge(t, w, k, outs, rising, t0, window, vdd, th)
                                  for rising, t0 in ((True, t_rise), (False, t_fall)))
     return out
 
 
-def _edge(t, w, k: int, rising: bool, t0: float, window: float, vdd: float, th: Thresholds) -> Edge:
-    vin, vy = w[f"v(in{k})"], w[f"v(y{k})"]
+def _edge(t, w, k: int, outs, rising: bool, t0: float, window: float, vdd: float, th: Thresholds) -> Edge:
+    vin = w[f"v(in{k})"]
     end = t0 + window
     # ns * A = nC; energy in pJ = V * nC * 1e3, charge in pC = nC * 1e3
     energy = -vdd * wave.integral(t, w[f"i(vp{k})"], t0, end) * 1e3
     charge = -wave.integral(t, w[f"i(vin{k})"], t0, end) * 1e3
-    y0, y1 = wave.at(t, vy, t0), wave.at(t, vy, end)
-    edge = Edge(rising, None, None, None, energy, charge)
-    for label, y in (("start", y0), ("end", y1)):
-        if min(abs(y), abs(y - vdd)) > RAIL * vdd:
-            edge.problem = f"output at {y:.3g} V at the window's {label}, not at a rail"
+    edge = Edge(rising, {}, energy, charge)
+    for n, o in enumerate(outs):
+        vy = w[f"v(y{n}_{k})"]
+        y0, y1 = wave.at(t, vy, t0), wave.at(t, vy, end)
+        for label, y in (("start", y0), ("end", y1)):
+            if min(abs(y), abs(y - vdd)) > RAIL * vdd:
+                edge.problem = f"output {o} at {y:.3g} V at the window's {label}, not at a rail"
+                return edge
+        if abs(y1 - y0) < vdd / 2:
+            edge.swings[o] = Swing(None, None, None)
+            continue
+        out_rising = y1 > y0
+        t_in = wave.crossing(t, vin, th.delay_level("input", rising) * vdd, rising, t0, end)
+        t_out = wave.crossing(t, vy, th.delay_level("output", out_rising) * vdd, out_rising, t0, end)
+        lo, hi = th.slew_levels(out_rising)
+        first, second = (lo, hi) if out_rising else (hi, lo)
+        t_a = wave.crossing(t, vy, first * vdd, out_rising, t0, end)
+        t_b = wave.crossing(t, vy, second * vdd, out_rising, t0, end)
+        if None in (t_in, t_out, t_a, t_b):
+            edge.problem = f"a threshold crossing of {o} is missing"
             return edge
-    if abs(y1 - y0) < vdd / 2:
-        return edge
-    out_rising = y1 > y0
-    edge.out_rising = out_rising
-    t_in = wave.crossing(t, vin, th.delay_level("input", rising) * vdd, rising, t0, end)
-    t_out = wave.crossing(t, vy, th.delay_level("output", out_rising) * vdd, out_rising, t0, end)
-    lo, hi = th.slew_levels(out_rising)
-    first, second = (lo, hi) if out_rising else (hi, lo)
-    t_a = wave.crossing(t, vy, first * vdd, out_rising, t0, end)
-    t_b = wave.crossing(t, vy, second * vdd, out_rising, t0, end)
-    if None in (t_in, t_out, t_a, t_b):
-        edge.problem = "a threshold crossing is missing"
-        return edge
-    edge.delay = t_out - t_in
-    edge.transition = (t_b - t_a) / th.pct["slew_derate_from_library"]
+        edge.swings[o] = Swing(out_rising, t_out - t_in, (t_b - t_a) / th.pct["slew_derate_from_library"])
     return edge

@@ -4,6 +4,17 @@ Units follow the kit's hd libraries so the two can be mixed in one flow:
 time 1 ns, capacitance 1 pF, voltage 1 V, current 1 mA, leakage 1 nW;
 internal-power tables are energies per transition in pF * V^2 = pJ.
 Thresholds and slew derate are the kit's (see ovis.characterize).
+
+A cell with several outputs gets one output pin each, with its function,
+max_transition and max_capacitance and its own timing and internal_power
+groups, one per related pin and timing sense (a `when`, the OR of the
+group's states, on the groups of a pin that drives the output in both
+senses). A cell-level comment states the two conventions of such cells
+(every output loaded at the table point; an edge's internal energy booked
+on the first output it toggles) and each internal_power group names the
+states whose energy is booked on another output (read back as "booked").
+An input with no edge that leaves every output still has no input
+internal_power group, and a comment says why.
 """
 from __future__ import annotations
 
@@ -168,6 +179,11 @@ def _cell(c: Characterization, area: float) -> list[str]:
         # Liberty has no attribute for it, so it is stated here for readers
         # (read_liberty returns it) and enforced by the Verilog model's X.
         L.append(f'{P}/* ovis never : "{expr}" */')
+    if len(c.outputs) > 1:
+        # Conventions a reader needs to use the tables right (ovis.characterize).
+        L += [f'{P}/* several outputs: every output carries the table point\'s load while any is measured; */',
+              f'{P}/* an edge toggling several outputs books its internal energy on the first of '
+              f'{", ".join(c.outputs)} it toggles, 0 on the others */']
     L.append(f'{P}area : {_num(area)};')
     for state, p in c.leakage:
         L += [f'{P}leakage_power () {{', f'{P}    value : {_num(p)};',
@@ -193,6 +209,10 @@ def _cell(c: Characterization, area: float) -> list[str]:
               f'{P}    max_transition : {_num(max(c.slews))};',
               f'{P}    related_power_pin : "VPWR";', f'{P}    related_ground_pin : "VGND";']
         ip = c.input_power.get(pin)
+        if not ip:
+            # No table, not a zero one: the lint and the bench both check that no state exists.
+            L.append(f'{P}    /* no internal_power: every legal edge of {pin} toggles an output; '
+                     'its energy is in the output arcs */')
         if ip:
             L += [f'{P}    internal_power () {{',
                   f'{Q}    /* output still: {_states(ip.states, c.inputs)} */',
@@ -201,33 +221,44 @@ def _cell(c: Characterization, area: float) -> list[str]:
                   *_table_1d("fall_power", ei, c.slews, ip.fall_power, Q + "    "),
                   f'{P}    }}']
         L.append(f'{P}}}')
-    L += [f'{P}pin ("{c.output}") {{', f'{P}    direction : "output";',
-          f'{P}    function : "{c.function}";',
-          # Every load and every driven slew stays inside the tables.
-          f'{P}    max_capacitance : {_num(max(c.loads))};',
-          f'{P}    max_transition : {_num(max(c.slews))};',
-          f'{P}    related_power_pin : "VPWR";', f'{P}    related_ground_pin : "VGND";']
-    senses = {}
-    for a in c.arcs:
-        senses.setdefault(a.pin, set()).add(a.sense)
-    for group in ("timing", "internal_power"):
-        for a in c.arcs:
-            # One arc per pin and sense; only a non-unate pin's arcs carry a
-            # `when` (the OR of their states). The tables are the worst of
-            # the states listed in the comment.
-            states = _states(a.states, c.inputs)
-            cond = [f'{Q}    when : "{states.replace(" ", "")}";'] if len(senses[a.pin]) > 1 else []
-            L += [f'{Q}{group} () {{', f'{Q}    /* sensitized by {states} */', f'{Q}    related_pin : "{a.pin}";']
-            if group == "timing":
-                L += [f'{Q}    timing_sense : "{a.sense}";', f'{Q}    timing_type : "combinational";', *cond]
-                for t in TABLES:
-                    L += _table(t, d, c.slews, c.loads, getattr(a, t), Q + "    ")
-            else:
-                L += cond
-                for t in POWER:
-                    L += _table(t, e, c.slews, c.loads, getattr(a, t), Q + "    ")
-            L.append(f'{Q}}}')
-    L += [f'{P}}}', '    }']
+    outputs = c.outputs or (c.output,)
+    functions = dict(c.functions) or {c.output: c.function}
+    for o in outputs:
+        L += [f'{P}pin ("{o}") {{', f'{P}    direction : "output";',
+              f'{P}    function : "{functions[o]}";',
+              # Every load and every driven slew stays inside the tables.
+              f'{P}    max_capacitance : {_num(max(c.loads))};',
+              f'{P}    max_transition : {_num(max(c.slews))};',
+              f'{P}    related_power_pin : "VPWR";', f'{P}    related_ground_pin : "VGND";']
+        arcs = [a for a in c.arcs if (a.output or c.output) == o]
+        senses = {}
+        for a in arcs:
+            senses.setdefault(a.pin, set()).add(a.sense)
+        for group in ("timing", "internal_power"):
+            for a in arcs:
+                # One arc per pin and sense; only a non-unate pin's arcs carry a
+                # `when` (the OR of their states). The tables are the worst of
+                # the states listed in the comment.
+                states = _states(a.states, c.inputs)
+                cond = [f'{Q}    when : "{states.replace(" ", "")}";'] if len(senses[a.pin]) > 1 else []
+                L += [f'{Q}{group} () {{', f'{Q}    /* sensitized by {states} */', f'{Q}    related_pin : "{a.pin}";']
+                if group == "timing":
+                    L += [f'{Q}    timing_sense : "{a.sense}";', f'{Q}    timing_type : "combinational";', *cond]
+                    for t in TABLES:
+                        L += _table(t, d, c.slews, c.loads, getattr(a, t), Q + "    ")
+                else:
+                    owners = {}
+                    for state, owner in a.booked:
+                        owners.setdefault(owner, []).append(state)
+                    for owner, sts in owners.items():
+                        # The edge toggles `owner` too; its energy is counted there once (ovis.characterize).
+                        L.append(f'{Q}    /* energy booked on {owner} for {_states(sts, c.inputs)} */')
+                    L += cond
+                    for t in POWER:
+                        L += _table(t, e, c.slews, c.loads, getattr(a, t), Q + "    ")
+                L.append(f'{Q}}}')
+        L.append(f'{P}}}')
+    L.append('    }')
     return L
 
 
@@ -412,10 +443,26 @@ def read_liberty(path: Path) -> dict:
                         arc = {"timing_sense": t["attrs"].get("timing_sense"),
                                "when": t["attrs"].get("when") or ("|".join(states) or None), "states": states}
                         arc.update({s["name"]: _table_back(s) for s in t["groups"] if s["name"] in TABLES})
-                        cell["timing"][_arc_key(pin, t)] = arc
+                        key = _arc_key(pin, t)
+                        if key in cell["timing"] or f"{key} {arc['timing_sense']}" in cell["timing"]:
+                            # Two groups of one pin told apart by sense only (the kit's fa
+                            # SUM arcs carry no `when`): keep both, each keyed by its sense.
+                            first = cell["timing"].pop(key, None)
+                            if first is not None:
+                                cell["timing"][f"{key} {first['timing_sense']}"] = first
+                            key = f"{key} {arc['timing_sense']}"
+                        cell["timing"][key] = arc
                     elif t["name"] == "internal_power":
-                        cell["power"][_arc_key(pin, t)] = {
-                            "states": states, **{s["name"]: _table_back(s) for s in t["groups"] if s["name"] in POWER}}
+                        entry = {"states": states,
+                                 **{s["name"]: _table_back(s) for s in t["groups"] if s["name"] in POWER}}
+                        booked = {}
+                        for com in t["comments"]:
+                            m = re.match(r"energy booked on (\S+) for (.*)$", com, re.S)
+                            if m:
+                                booked.update({w.strip(): m.group(1) for w in m.group(2).split("|") if w.strip()})
+                        if booked:
+                            entry["booked"] = booked
+                        cell["power"][_arc_key(pin, t)] = entry
         out["cells"][cg["args"][0]] = cell
     return out
 

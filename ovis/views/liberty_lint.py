@@ -18,17 +18,24 @@ Each finding is one line that names the rule, the cell and pin (or
 - function: each output's function equals the description's on every legal
   input vector (our own evaluator of Liberty expressions below, not the
   description's);
-- timing_sense: each arc's sense equals the unateness of the function over
-  legal vector pairs (under the arc's `when`, if any);
-- arcs: a timing and an internal_power group for every input that can
-  toggle the output between legal vectors and for no other pin; the states
-  listed in the group's comment are exactly the sensitizing ones;
+- timing_sense: each arc's sense equals the unateness of its output's
+  function over legal vector pairs (under the arc's `when`, if any); an arc
+  whose `when` selects no sensitizing state has a sense no state gives and
+  is an error; a sense some state gives with no arc of its own is the
+  `arcs` rule's "in no when";
+- arcs: for every output, a timing and an internal_power group for every
+  input that can toggle that output between legal vectors and for no other
+  pin; the states listed in the group's comment are exactly the
+  sensitizing ones (under its `when`); an internal_power group names the
+  states whose energy is booked on another output, and those are exactly
+  its states that also toggle an earlier output, booked on the first such
+  (the convention of ovis.characterize);
 - output_limits: max_transition and max_capacitance on each output, inside
   the index range of its tables;
 - leakage: one leakage_power group per legal input state, each `when`
   selecting a legal state;
 - input_power: an input internal_power group (rise and fall) on every input
-  that has a legal toggle leaving the output still, listing exactly those
+  that has a legal toggle leaving every output still, listing exactly those
   states; none on an input without.
 """
 from __future__ import annotations
@@ -151,24 +158,36 @@ def descriptions() -> dict[str, Cell]:
     return {c.lib_name(d): c for c in all_cells() for d in c.drives}
 
 
-def _pairs(cell: Cell, pin: str):
-    """(side, lo value, hi value) for every legal toggle of `pin`."""
+def _pairs(cell: Cell, pin: str, output: str | None = None):
+    """(side, lo value, hi value) of `output` for every legal toggle of `pin`."""
     others = [p for p in cell.inputs if p != pin]
     for bits in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, bits))
         lo, hi = {**side, pin: 0}, {**side, pin: 1}
         if cell.legal(lo) and cell.legal(hi):
-            yield side, cell.evaluate(lo), cell.evaluate(hi)
+            yield side, cell.evaluate(lo, output), cell.evaluate(hi, output)
 
 
-def _senses(cell: Cell, pin: str, when: str | None) -> set[str]:
+def _senses(cell: Cell, pin: str, when: str | None, output: str | None = None) -> set[str]:
     out = set()
-    for side, lo, hi in _pairs(cell, pin):
+    for side, lo, hi in _pairs(cell, pin, output):
         if when and not evaluate(when, {**side, pin: 0}):
             continue
         if hi != lo:
             out.add("positive_unate" if hi > lo else "negative_unate")
     return out
+
+
+def _owner(cell: Cell, pin: str, side: dict[str, int]) -> str:
+    """The first output (description order) that `pin` toggles under `side`."""
+    lo, hi = {**side, pin: 0}, {**side, pin: 1}
+    return next(o for o in cell.outputs if cell.evaluate(lo, o) != cell.evaluate(hi, o))
+
+
+def _arc_when(key: str) -> str | None:
+    """The `when` of an arc from its key (read_liberty keeps it there for
+    timing and internal_power groups alike)."""
+    return key.partition(" when ")[2] or None
 
 
 def _arc_pin(key: str) -> tuple[str, str]:
@@ -240,6 +259,87 @@ def _float(s) -> float | None:
         return None
 
 
+def _output(name: str, c: dict, cell: Cell, out: str) -> list[str]:
+    """The rules of one output pin: function, senses, arcs, limits."""
+    found: list[str] = []
+    say = found.append
+    y = c["pins"][out]
+    fn = y.get("function")
+    if fn is None:
+        say(f"function: {name}/{out} function: missing")
+    else:
+        for v in cell.vectors():
+            try:
+                got = evaluate(fn, v)
+            except ExpressionError as e:
+                say(f"function: {name}/{out} function: {e}")
+                break
+            if got != cell.evaluate(v, out):
+                at = " ".join(f"{k}={x}" for k, x in v.items())
+                say(f"function: {name}/{out} function {fn!r}: {got} at {at}, description gives {cell.evaluate(v, out)}")
+                break
+
+    sensitizable = {p for p in cell.inputs if _senses(cell, p, None, out)}
+    arcs = {k: a for k, a in c["timing"].items() if _arc_pin(k)[0] == out}
+    power = {k: a for k, a in c["power"].items() if _arc_pin(k)[0] == out}
+    for k, a in sorted(arcs.items()):
+        p = _arc_pin(k)[1]
+        if p not in sensitizable:
+            continue
+        when = _arc_when(k)
+        senses = _senses(cell, p, when, out)
+        expect = senses.pop() if len(senses) == 1 else "non_unate" if senses else None
+        if expect is None:
+            say(f"timing_sense: {name}/{out} timing {k} timing_sense: {a.get('timing_sense')!r}, "
+                f"but its when selects no state in which {p} toggles {out}")
+        elif a.get("timing_sense") != expect:
+            say(f"timing_sense: {name}/{out} timing {k} timing_sense: {a.get('timing_sense')!r}, "
+                f"function gives {expect!r}")
+
+    for group, have in (("timing", arcs), ("internal_power", power)):
+        related = {_arc_pin(k)[1] for k in have}
+        for p in sorted(sensitizable - related):
+            say(f"arcs: {name}/{out} {group} {out}<-{p}: missing, {p} toggles {out} on legal vectors")
+        for p in sorted(related - sensitizable):
+            say(f"arcs: {name}/{out} {group} {out}<-{p}: present, but {p} cannot toggle {out} on legal vectors")
+        for k, a in sorted(have.items()):
+            p = _arc_pin(k)[1]
+            if p not in sensitizable:
+                continue
+            when = _arc_when(k)
+            sides = [s for s, lo, hi in _pairs(cell, p, out) if lo != hi
+                     and (not when or evaluate(when, {**s, p: 0}))]
+            listed = a.get("states", [])
+            expect = [_when(s, cell.inputs) for s in sides]
+            if sorted(listed) != sorted(expect):
+                say(f"arcs: {name}/{out} {group} {k} states: lists {listed}, sensitizing states are {expect}")
+            if group == "internal_power":
+                owners = {_when(s, cell.inputs): _owner(cell, p, s) for s in sides}
+                booked = {w: o for w, o in owners.items() if o != out}
+                if a.get("booked", {}) != booked:
+                    say(f"arcs: {name}/{out} {group} {k} booked: energy of {a.get('booked', {})} said to be "
+                        f"booked on another output, the first toggling output is that of {booked}")
+        for p in sorted(sensitizable & related):
+            # Arcs carrying a `when` must together cover every sensitizing state.
+            keys = [k for k in have if _arc_pin(k)[1] == p]
+            if all("when " in k for k in keys):
+                for s in (s for s, lo, hi in _pairs(cell, p, out) if lo != hi):
+                    if not any(evaluate(_arc_when(k), {**s, p: 0}) for k in keys):
+                        say(f"arcs: {name}/{out} {group} {out}<-{p}: state {_when(s, cell.inputs)} in no when")
+
+    for k in ("max_transition", "max_capacitance"):
+        if k not in y:
+            say(f"output_limits: {name}/{out} {k}: missing")
+            continue
+        axis = "index_1" if k == "max_transition" else "index_2"
+        top = min((max(t[axis]) for a in arcs.values() for t in a.values()
+                   if isinstance(t, dict) and t.get(axis)), default=None)
+        if y[k] <= 0 or (top is not None and y[k] > top + 1e-12):
+            say(f"output_limits: {name}/{out} {k}: {y[k]:g} outside (0, {top:g}] of its tables")
+
+    return found
+
+
 def _cell(name: str, c: dict, cell: Cell) -> list[str]:
     found: list[str] = []
     say = found.append
@@ -254,8 +354,8 @@ def _cell(name: str, c: dict, cell: Cell) -> list[str]:
 
     pins = c["pins"]
     want = {p: "input" for p in cell.inputs}
-    if cell.output:
-        want[cell.output] = "output"
+    for o in cell.outputs:
+        want[o] = "output"
     for p in sorted(set(want) | set(pins)):
         if p not in pins:
             say(f"pins: {name}/{p}: missing")
@@ -272,73 +372,11 @@ def _cell(name: str, c: dict, cell: Cell) -> list[str]:
             elif pg.get(ref, {}).get("pg_type") not in kinds:
                 say(f"related_pins: {name}/{p} {k}: {ref!r} is not a {kinds[0]} pg_pin of the cell")
 
-    if cell.kind != "logic" or cell.output not in pins:
+    if cell.kind != "logic":
         return found
-    out = cell.output
-    y = pins[out]
-    fn = y.get("function")
-    if fn is None:
-        say(f"function: {name}/{out} function: missing")
-    else:
-        for v in cell.vectors():
-            try:
-                got = evaluate(fn, v)
-            except ExpressionError as e:
-                say(f"function: {name}/{out} function: {e}")
-                break
-            if got != cell.evaluate(v):
-                at = " ".join(f"{k}={x}" for k, x in v.items())
-                say(f"function: {name}/{out} function {fn!r}: {got} at {at}, description gives {cell.evaluate(v)}")
-                break
-
-    sensitizable = {p for p in cell.inputs if _senses(cell, p, None)}
-    arcs = {k: a for k, a in c["timing"].items() if _arc_pin(k)[0] == out}
-    power = {k: a for k, a in c["power"].items() if _arc_pin(k)[0] == out}
-    for k, a in sorted(arcs.items()):
-        p = _arc_pin(k)[1]
-        if p not in sensitizable:
-            continue
-        when = a.get("when") if "when " in k else None
-        senses = _senses(cell, p, when)
-        expect = senses.pop() if len(senses) == 1 else "non_unate" if senses else None
-        if expect and a.get("timing_sense") != expect:
-            say(f"timing_sense: {name}/{out} timing {k} timing_sense: {a.get('timing_sense')!r}, "
-                f"function gives {expect!r}")
-
-    for group, have in (("timing", arcs), ("internal_power", power)):
-        related = {_arc_pin(k)[1] for k in have}
-        for p in sorted(sensitizable - related):
-            say(f"arcs: {name}/{out} {group} {out}<-{p}: missing, {p} toggles {out} on legal vectors")
-        for p in sorted(related - sensitizable):
-            say(f"arcs: {name}/{out} {group} {out}<-{p}: present, but {p} cannot toggle {out} on legal vectors")
-        for k, a in sorted(have.items()):
-            p = _arc_pin(k)[1]
-            if p not in sensitizable:
-                continue
-            when = a.get("when") if "when " in k else None
-            sides = [s for s, lo, hi in _pairs(cell, p) if lo != hi
-                     and (not when or evaluate(when, {**s, p: 0}))]
-            listed = a.get("states", [])
-            expect = [_when(s, cell.inputs) for s in sides]
-            if sorted(listed) != sorted(expect):
-                say(f"arcs: {name}/{out} {group} {k} states: lists {listed}, sensitizing states are {expect}")
-        for p in sorted(sensitizable & related):
-            # Arcs carrying a `when` must together cover every sensitizing state.
-            keys = [k for k in have if _arc_pin(k)[1] == p]
-            if all("when " in k for k in keys):
-                for s in (s for s, lo, hi in _pairs(cell, p) if lo != hi):
-                    if not any(evaluate(have[k]["when"], {**s, p: 0}) for k in keys):
-                        say(f"arcs: {name}/{out} {group} {out}<-{p}: state {_when(s, cell.inputs)} in no when")
-
-    for k in ("max_transition", "max_capacitance"):
-        if k not in y:
-            say(f"output_limits: {name}/{out} {k}: missing")
-            continue
-        axis = "index_1" if k == "max_transition" else "index_2"
-        top = min((max(t[axis]) for a in arcs.values() for t in a.values()
-                   if isinstance(t, dict) and t.get(axis)), default=None)
-        if y[k] <= 0 or (top is not None and y[k] > top + 1e-12):
-            say(f"output_limits: {name}/{out} {k}: {y[k]:g} outside (0, {top:g}] of its tables")
+    for out in cell.outputs:
+        if out in pins:
+            found += _output(name, c, cell, out)
 
     # One leakage_power group per legal input state, none for a state that never happens.
     whens = list(c["leakage"])
@@ -358,7 +396,8 @@ def _cell(name: str, c: dict, cell: Cell) -> list[str]:
         if states and (ip is None or not {"rise_power", "fall_power"} <= set(ip)):
             say(f"input_power: {name}/{p} internal_power: missing (rise and fall), output still under {states}")
         elif not states and ip is not None:
-            say(f"input_power: {name}/{p} internal_power: present, but no legal toggle leaves {out} still")
+            say(f"input_power: {name}/{p} internal_power: present, but no legal toggle leaves "
+                f"{', '.join(cell.outputs)} still")
         elif ip is not None and sorted(ip.get("states", [])) != sorted(states):
             say(f"input_power: {name}/{p} internal_power states: lists {ip.get('states')}, "
                 f"output-still states are {states}")

@@ -5,6 +5,14 @@ networks conduct then, and the real output is a ratio fight, not a logic
 value. Path delays are the Liberty tables' values at ONE point, the middle
 input slew and the middle output load (index [n//2][m//2]; for the 7x7 hd
 grid 0.1224740 ns and 0.0063473 pF), from one stated corner.
+
+A cell with several outputs (the full adder's COUT and SUM) gets one port,
+one assign and one path per input for each. Where the Liberty has two
+timing groups for one input and output, one per sense (SUM in every input:
+positive unate under some side states, negative under the others), the
+model has one parallel path without polarity, `(A => SUM) = (rise, fall)`,
+each value the slower of the two groups': a simulator then delays both
+output edges, whichever input edge caused them, no less than STA does.
 """
 from __future__ import annotations
 
@@ -57,33 +65,39 @@ def _model(cell: Cell, drive: int, liberty: dict) -> list[str]:
     if name not in liberty["cells"]:
         raise ValueError(f"{name} is not in {liberty['library']}")
     lc = liberty["cells"][name]
-    y = cell.output
-    ports = [y, *cell.inputs]
+    outs = cell.outputs
+    ports = [*outs, *cell.inputs]
     L = [f"module {name} ({', '.join(ports)}", "`ifdef USE_POWER_PINS",
-         f"    , {', '.join(SUPPLIES)}", "`endif", ");",
-         f"    output {y};"]
+         f"    , {', '.join(SUPPLIES)}", "`endif", ");"]
+    L += [f"    output {y};" for y in outs]
     L += [f"    input {p};" for p in cell.inputs]
     L += ["`ifdef USE_POWER_PINS", *[f"    inout {s};" for s in SUPPLIES], "`endif"]
     never = " | ".join(f"({_expr(n)})" for n in cell.never)
-    logic = _expr(cell.function)
-    L.append(f"    wire {y}_int;")
-    if never:
-        L.append(f"    // never: {', '.join(cell.never)} -> X (both networks conduct)")
-        L.append(f"    assign {y}_int = ({never}) ? 1'bx : ({logic});")
-    else:
-        L.append(f"    assign {y}_int = {logic};")
-    # A primitive drives the port so the specify paths have a driver to delay.
-    L.append(f"    buf ({y}, {y}_int);")
+    functions = dict(cell.functions)
+    for y in outs:
+        logic = _expr(functions[y])
+        L.append(f"    wire {y}_int;")
+        if never:
+            L.append(f"    // never: {', '.join(cell.never)} -> X (both networks conduct)")
+            L.append(f"    assign {y}_int = ({never}) ? 1'bx : ({logic});")
+        else:
+            L.append(f"    assign {y}_int = {logic};")
+        # A primitive drives the port so the specify paths have a driver to delay.
+        L.append(f"    buf ({y}, {y}_int);")
     L.append("    specify")
-    for pin in cell.inputs:
-        arcs = [v for k, v in lc["timing"].items() if k.split(" ")[0] == f"{y}<-{pin}"]
-        if not arcs:
-            continue
-        # A non-unate pin has one arc per sense: the path takes the slower.
-        i, j = delay_point(arcs[0]["cell_rise"])
-        rise = max(a["cell_rise"]["values"][i][j] for a in arcs)
-        fall = max(a["cell_fall"]["values"][i][j] for a in arcs)
-        L.append(f"        ({pin} => {y}) = ({_num(rise)}, {_num(fall)});")
+    for y in outs:
+        for pin in cell.inputs:
+            arcs = [v for k, v in lc["timing"].items() if k.split(" ")[0] == f"{y}<-{pin}"]
+            if not arcs:
+                continue
+            # A pin unate into y in one sense under some states and in the
+            # other under the rest (SUM of the full adder) has one arc per
+            # sense: the parallel path without polarity (=>, not +=> or -=>)
+            # covers both, and takes the slower of them for each output edge.
+            i, j = delay_point(arcs[0]["cell_rise"])
+            rise = max(a["cell_rise"]["values"][i][j] for a in arcs)
+            fall = max(a["cell_fall"]["values"][i][j] for a in arcs)
+            L.append(f"        ({pin} => {y}) = ({_num(rise)}, {_num(fall)});")
     L += ["    endspecify", "endmodule", ""]
     return L
 
