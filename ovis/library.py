@@ -154,6 +154,8 @@ def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
                 {b.name: out / "pex" / b.name / f"{b.name}.rc.spice" for _, _, b in logic_cells()})
         rows = rep.bench_rows(logic, libs, gds, nets, out / "bench", jobs())
         (stage_reports / "compare_kit.md").write_text(rep.compare_kit(logic, libs, rows))
+        from . import ripple
+        ripple.write_report(stage_reports, gds=gds, work=out / "ripple", liberty=libs)
         made.update({f"lib_{k}": views / v.name for k, v in libs.items()})
         made["verilog"] = views / "ovis.v"
         write_manifest(out, {f.name: f for f in sorted(stage_views.iterdir()) if f.is_file()},

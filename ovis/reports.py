@@ -32,6 +32,11 @@ CDL_DIR = Path(__file__).resolve().parents[1] / "cdl"
 LIBERTY, BENCH = "Liberty", "bench"
 NETWORKS = {"pullup": ("p", "VPWR"), "pulldown": ("n", "VGND")}
 PLACES = ("alone", "output side", "rail side")
+# A pin paired by its role alone: a cell of several stages whose function is
+# symmetric in the paired pins (the full adder), where no place in one
+# network tells them apart; the function is still checked.
+ROLE = "role"
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class CompareError(ValueError):
@@ -65,6 +70,7 @@ class Pair:
     why: str
     pins: tuple[PinPair, ...]
     kit_library: str
+    outputs: tuple[tuple[str, str], ...] = ()   # (ours, kit); () pairs the one output of each
 
     def kit_cell(self, drive: int) -> str:
         return f"{self.kit_library}__{self.kit}_{drive}"
@@ -98,6 +104,9 @@ def read_compare(path: Path = COMPARE) -> tuple[Point, dict[str, Pair]]:
         for q in p.get("pins", []):
             if not all(isinstance(q.get(k), str) for k in ("ours", "kit", "network", "place", "why")):
                 raise CompareError(f"{where} ({p['cell']}): pin {q} needs ours, kit, network, place and why")
+            if q["place"] == ROLE and q["network"] == "both":
+                pins.append(PinPair(q["ours"], q["kit"], q["network"], q["place"], q["why"]))
+                continue
             if q["network"] not in NETWORKS:
                 raise CompareError(f"{where} ({p['cell']}): pin {q['ours']} network {q['network']!r} "
                                    f"is not one of {', '.join(NETWORKS)}")
@@ -109,7 +118,12 @@ def read_compare(path: Path = COMPARE) -> tuple[Point, dict[str, Pair]]:
             names = [getattr(q, side) for q in pins]
             if len(set(names)) != len(names):
                 raise CompareError(f"{where} ({p['cell']}): a pin of {side} is paired twice: {names}")
-        pairs[p["cell"]] = Pair(p["cell"], p["kit"], p["shape"], p["why"], tuple(pins), point.kit_library)
+        outs = p.get("outputs", [])
+        if not isinstance(outs, list) or not all(isinstance(o, dict) and isinstance(o.get("ours"), str)
+                                                 and isinstance(o.get("kit"), str) for o in outs):
+            raise CompareError(f"{where} ({p['cell']}): outputs must be a list of {{ ours, kit }}")
+        pairs[p["cell"]] = Pair(p["cell"], p["kit"], p["shape"], p["why"], tuple(pins), point.kit_library,
+                                tuple((o["ours"], o["kit"]) for o in outs))
     return point, pairs
 
 
@@ -131,7 +145,16 @@ def pair_for(cell: Cell, pairs: dict[str, Pair] | None = None) -> Pair:
     if ours != sorted(cell.inputs):
         raise CompareError(f"{COMPARE.name}: pair {cell.name} pairs pins {ours}, the cell's inputs are "
                            f"{sorted(cell.inputs)}")
+    outs = sorted(o for o, _ in pair.outputs) if pair.outputs else list(cell.outputs[:1])
+    if len(cell.outputs) > 1 and outs != sorted(cell.outputs):
+        raise CompareError(f"{COMPARE.name}: pair {cell.name} pairs outputs {outs}, the cell's outputs are "
+                           f"{sorted(cell.outputs)}")
     return pair
+
+
+def output_pairs(cell: Cell, pair: Pair, kit_lcell: dict) -> list[tuple[str, str]]:
+    """(our output, kit output) pairs: as listed, or the one output of each."""
+    return list(pair.outputs) or [(cell.output, _output_of(kit_lcell))]
 
 
 def kit_liberty(corner: str) -> dict:
@@ -162,18 +185,23 @@ def check_pair(cell: Cell, pair: Pair, drive: int, kit_lib: dict,
         raise CompareError(f"pair {cell.name}: pairs kit pins {sorted(p.kit for p in pair.pins)}, "
                            f"{name} has inputs {sorted(theirs.inputs)}")
     for v in cell.vectors():
-        mine = cell.evaluate(v)
-        kits = theirs.evaluate({p.kit: v[p.ours] for p in pair.pins})
-        if mine != kits:
-            raise CompareError(f"pair {cell.name}: at {_vec(v)} {cell.lib_name(drive)} gives {mine}, "
-                               f"{name} gives {kits} under the pairing "
-                               + ", ".join(f"{p.ours}->{p.kit}" for p in pair.pins))
+        for o_ours, o_kit in output_pairs(cell, pair, kit_lib["cells"][name]):
+            mine = cell.evaluate(v, o_ours)
+            kits = theirs.evaluate({p.kit: v[p.ours] for p in pair.pins}, o_kit)
+            if mine != kits:
+                raise CompareError(f"pair {cell.name}: at {_vec(v)} {cell.lib_name(drive)} gives {o_ours}={mine}, "
+                                   f"{name} gives {o_kit}={kits} under the pairing "
+                                   + ", ".join(f"{p.ours}->{p.kit}" for p in pair.pins))
     ours_net = ours_net or CDL_DIR / f"{cell.lib_name(drive)}.cdl"
     kit_net = kit_net or kit_netlist()
     mine_devs = subckt_devices(ours_net, cell.lib_name(drive))
     kit_devs = subckt_devices(kit_net, name)
     out = _output_of(kit_lib["cells"][name])
     for p in pair.pins:
+        if p.place == ROLE:
+            if p.ours != p.kit:
+                raise CompareError(f"pair {cell.name}: {p.ours}/{p.kit} is paired by role, which takes one name")
+            continue
         a = place_of(mine_devs, p.ours, p.network, cell.output)
         b = place_of(kit_devs, p.kit, p.network, out)
         if a != p.place or b != p.place:
@@ -302,16 +330,48 @@ def bilinear(table: dict, x: float, y: float) -> float:
             + (1 - tx) * ty * v[i][j + 1] + tx * ty * v[i + 1][j + 1])
 
 
+def arc_name(key: str, arc: dict) -> str:
+    """An arc as the reports name it: "OUT<-PIN", and its sense where a pin
+    has a group per sense (our `when`-split groups, the kit's twins)."""
+    head, _, cond = key.partition(" when ")
+    return f"{head} {arc.get('timing_sense')}" if cond else key
+
+
 def _worst(lcell: dict, table: str, slew: float, load: float) -> float:
     return max(bilinear(a[table], slew, load) for a in lcell["timing"].values())
 
 
+def _loads(lcell: dict, key: str, group: dict) -> int:
+    """Loads the edges of power group `key` toggle: its output's, and each
+    other output's whose groups for the same pin book one of its states on
+    this output (our convention; the kit's Liberty books nothing)."""
+    out, _, rest = key.partition("<-")
+    pin, states = rest.split(" ")[0], set(group.get("states", []))
+    return 1 + len({k.partition("<-")[0] for k, g in lcell["power"].items()
+                    if k.partition("<-")[0] != out and k.partition("<-")[2].split(" ")[0] == pin
+                    and any(g.get("booked", {}).get(w) == out for w in states)})
+
+
+def _edge_energy(lcell: dict, vdd: float, slew: float, load: float) -> tuple:
+    """(pin, pJ) per input: the worst of its power groups' input rise plus
+    fall, internal energy and every load toggled, halved."""
+    out: dict[str, float] = {}
+    for k, p in lcell["power"].items():
+        pin = k.partition("<-")[2].split(" ")[0]
+        e = (bilinear(p["rise_power"], slew, load) + bilinear(p["fall_power"], slew, load)
+             + _loads(lcell, k, p) * load * vdd * vdd) / 2
+        out[pin] = max(out.get(pin, e), e)
+    return tuple(out.items())
+
+
 def _energy(lcell: dict, vdd: float, slew: float, load: float) -> float:
     """Energy of one output rise plus one fall, pJ: internal energy of the
-    worst arc plus the load's C V^2."""
-    worst = max(bilinear(p["rise_power"], slew, load) + bilinear(p["fall_power"], slew, load)
-                for p in lcell["power"].values())
-    return worst + load * vdd * vdd
+    worst arc plus C V^2 of every load its edges toggle. Our cells book an
+    edge's internal energy on the first output it toggles and say so in the
+    other outputs' groups (`booked`): those outputs' loads switch too. The
+    kit's Liberty does not say how it books, so its arcs count one load."""
+    return max(bilinear(p["rise_power"], slew, load) + bilinear(p["fall_power"], slew, load)
+               + _loads(lcell, k, p) * load * vdd * vdd for k, p in lcell["power"].items())
 
 
 def fo4(kit_lcell: dict, fanout: int | None = None) -> tuple[str, float, float]:
@@ -348,15 +408,19 @@ class Row:
     leakage: float       # nW
     area: float          # um^2
     caps: tuple          # ((pin, pF), ...), the cell's input order
+    arcs: tuple = ()     # ((arc, cell_rise, cell_fall, rise_transition, fall_transition), ...), ns
+    edge_energy: tuple = ()   # ((input pin, pJ per input edge, every load it toggles included), ...)
 
 
 def liberty_row(group: str, name: str, lib: dict, slew: float, load: float) -> Row:
     c = lib["cells"][name]
     vdd = lib["operating_conditions"]["voltage"]
     caps = tuple((p, d["capacitance"]) for p, d in c["pins"].items() if d.get("direction") == "input")
+    arcs = tuple((arc_name(k, a), *(bilinear(a[t], slew, load) for t in TIMING)) for k, a in c["timing"].items())
     return Row(group, name, LIBERTY, _worst(c, "cell_rise", slew, load), _worst(c, "cell_fall", slew, load),
                _worst(c, "rise_transition", slew, load), _worst(c, "fall_transition", slew, load),
-               _energy(c, vdd, slew, load), c["cell_leakage_power"], c["area"], caps)
+               _energy(c, vdd, slew, load), c["cell_leakage_power"], c["area"], caps, arcs,
+               _edge_energy(c, vdd, slew, load))
 
 
 def kit_cell_gds(name: str, folder: Path) -> Path:
@@ -389,7 +453,9 @@ def bench_row(group: str, cell: Cell, name: str, net: Path, liberty: dict, layou
                         extra=report_probes(cell, pt.slew, load), entries=False)
     f = at_point(cell, run, pt.slew, load)
     return Row(group, name, BENCH, f.worst_rise, f.worst_fall, f.worst_rise_transition, f.worst_fall_transition,
-               f.energy, f.leakage, boundary_area(layout, name), tuple((p, f.caps[p]) for p in cell.inputs))
+               f.energy, f.leakage, boundary_area(layout, name), tuple((p, f.caps[p]) for p in cell.inputs),
+               tuple((k, *(a[t] for t in TIMING)) for k, a in f.arcs.items()),
+               tuple((p, f.edge_energy[p]) for p in cell.inputs))
 
 
 def bench_rows(cells: list[tuple[Cell, int]], libs: dict[str, Path], gds: Path, nets: dict[str, Path],
@@ -427,7 +493,8 @@ def bench_rows(cells: list[tuple[Cell, int]], libs: dict[str, Path], gds: Path, 
     for cell, d in cells:
         kit_name, load = load_for(cell, d)
         src = done[(kit_runs[(kit_name, load)], kit_name)]
-        done.setdefault((cell.lib_name(d), kit_name), Row(cell.lib_name(d), *_fields(src)[1:]))
+        done.setdefault((cell.lib_name(d), kit_name), Row(cell.lib_name(d), *_fields(src)[1:], src.arcs,
+                                                                     src.edge_energy))
     return list(done.values())
 
 
@@ -526,12 +593,38 @@ def compare_kit(cells: list[tuple[Cell, int]], libs: dict[str, Path], bench: lis
         for q in pair.pins:
             vals = [dict(r.caps)[q.ours if r.cell == ours else q.kit] for r in rows]
             lines.append(f"| {q.ours} / {q.kit} | " + " | ".join(f"{v:.6f}" for v in vals) + " |")
+        if len(cell.outputs) > 1:
+            lines += _arc_tables(ours, pair, rows)
         lines.append("")
     lines += ["Notes: OVIS cells are 16 tracks (5.44 um) tall and use pfet_01v8; the kit's hd cells use"
               " pfet_01v8_hvt, which leaks far less. The kit's Liberty is not SPICE on the kit's own layout with"
               " the kit's current models: on the same bench the kit cells simulate slower than their Liberty"
               " says, most on rising outputs.", ""]
     return "\n".join(lines)
+
+
+def _arc_tables(ours: str, pair: Pair, rows: list[Row]) -> list[str]:
+    """For a cell of several outputs: every arc's timing, and each input's
+    energy per edge, in all four rows' sources."""
+    out = ["", "Every arc (a pin whose arc to an output is positive unate in some side states and negative in"
+           " others has one per sense), worst over its sensitizing states:", "",
+           "| arc | cell | source | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |",
+           "| --- " * 7 + "|"]
+    arcs = [dict((a[0], a[1:]) for a in r.arcs) for r in rows]
+    for name in sorted(arcs[0]):
+        for r, a in zip(rows, arcs):
+            if name not in a:
+                raise CompareError(f"{r.cell} ({r.source}) has no arc {name} beside {ours}")
+            out.append(f"| {name} | {r.cell} | {r.source} | " + " | ".join(f"{v:.4f}" for v in a[name]) + " |")
+    out += ["", "Energy per input edge (pJ): all the supply gives over an input rise and fall, internal energy and"
+            " every load the edges toggle, halved; the worst side state. The kit's Liberty does not say how it"
+            " shares an edge that toggles both outputs between them, so its figure counts one load.", "",
+            "| energy per input edge, pin (ours / kit) | " + " | ".join(f"{r.cell} {r.source} pJ" for r in rows)
+            + " |", "| --- " * 5 + "|"]
+    for q in pair.pins:
+        vals = [dict(r.edge_energy)[q.ours if r.cell == ours else q.kit] for r in rows]
+        out.append(f"| energy {q.ours} / {q.kit} | " + " | ".join(f"{v:.5f}" for v in vals) + " |")
+    return out
 
 
 _ROW = re.compile(r"^\| (\S+) \| (" + LIBERTY + "|" + BENCH + r") \|((?: \S+ \|){7})$")
@@ -574,7 +667,7 @@ def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> 
     legal = cell.vectors()
     lines = []
     devs = {d: subckt_devices(CDL_DIR / f"{cell.lib_name(d)}.cdl", cell.lib_name(d)) for d in drives}
-    table = {d: switch_table(devs[d], cell) for d in drives}
+    table = {d: switch_table(devs[d], cell) for d in drives} if len(cell.stages) == 1 else {}
     cdls = ", ".join(f"cdl/{cell.lib_name(d)}.cdl" for d in drives)
     if cell.never:
         bad = [v for v in (dict(zip(cell.inputs, b)) for b in itertools.product((0, 1), repeat=len(cell.inputs)))
@@ -588,6 +681,15 @@ def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> 
                      + f" ({', '.join(_vec(v) for v in bad)}: {len(bad)} of {n} vectors). The cell relies on it:"
                      f" {what} (switch level on {cdls}). Test vectors exclude it, the Verilog model drives X, and"
                      f" the Liberty holds leakage for {_leakage_states(cell, drives, libs)} of {n} input states.")
+    elif len(cell.stages) > 1:
+        # gates on inner nodes: no switch table of the CDL's inputs alone
+        states = _leakage_states(cell, drives, libs)
+        funcs = ", ".join(f"`{o} = {e}`" for o, e in cell.functions)
+        lines.append(f"- **No input is excluded:** on all {n} input vectors each of its {len(cell.stages)} stages has"
+                     f" exactly one network conducting and the cell gives {funcs} (switch level on the description,"
+                     f" stage by stage, when it is read; {cdls} match the description device by device), so its"
+                     f" Verilog model and Liberty need no exclusion (the Liberty holds leakage for {states} of {n}"
+                     " input states).")
     else:
         ok = all(up != down and int(up) == cell.evaluate(v) for d in drives for v, up, down in table[d])
         if not ok:
@@ -608,12 +710,14 @@ def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> 
                          f" {len(theirs)} vectors where {', '.join(f'`{x}`' for x in other.never)} does not hold,"
                          f" it computes the same {cell.output} as {PREFIX}_{other.name} (`{other.function}`).")
     kit_cell = kit_liberty(point().corner)["cells"][pair.kit_cell(drives[0])]
-    kit_out = _output_of(kit_cell)
+    outs = output_pairs(cell, pair, kit_cell)
     head = f"A complete {pair.shape}" if len(legal) == n else f"{pair.shape} on its legal vectors"
     span = f"all {n}" if len(legal) == n else f"its {len(legal)} legal"
+    funcs = ", ".join(f"`{k} = {kit_cell['pins'][k]['function']}`" for _, k in outs)
     lines.append(f"- **{head}:** on {span} vectors it computes the kit's {pair.kit} function"
-                 f" `{kit_out} = {kit_cell['pins'][kit_out]['function']}` with pins "
-                 + ", ".join(f"{q.ours} -> {q.kit}" for q in pair.pins) + ".")
+                 f"{'s' if len(outs) > 1 else ''} {funcs} with pins "
+                 + ", ".join(f"{q.ours} -> {q.kit}" for q in pair.pins)
+                 + ("" if len(outs) == 1 else ", " + ", ".join(f"{a} -> {b}" for a, b in outs)) + ".")
     return lines
 
 
@@ -633,7 +737,7 @@ def datasheet(name: str, libs: dict[str, Path]) -> str:
     pt = point()
     drives = cell.drives
     lines = [f"# {name} — datasheet ({', '.join(cell.lib_name(d) for d in drives)})", "", cell.doc, "",
-             f"Function: `{cell.output} = {cell.function}`", "", "## Logic", ""]
+             "Function: " + ", ".join(f"`{o} = {e}`" for o, e in cell.functions), "", "## Logic", ""]
     lines += _logic_facts(cell, drives, libs)
     lines += ["", "## Devices", "",
               "From the hand-written schematics (cdl/), W and L in um.", ""]
@@ -666,8 +770,8 @@ def datasheet(name: str, libs: dict[str, Path]) -> str:
                       " fall_transition {:.4f} ns.".format(*worst), "",
                       "| arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |",
                       "| --- | --- | --- | --- | --- |"]
-            for k, a in sorted(c["timing"].items()):
-                lines.append(f"| {k} | " + " | ".join(f"{bilinear(a[t], pt.slew, fo):.4f}" for t in
+            for k, a in sorted(c["timing"].items(), key=lambda t: arc_name(*t)):
+                lines.append(f"| {arc_name(k, a)} | " + " | ".join(f"{bilinear(a[t], pt.slew, fo):.4f}" for t in
                                                       ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
                              + " |")
             lines += ["", "| pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |",

@@ -9,37 +9,52 @@ from pathlib import Path
 import pytest
 
 from ovis import library as lib
+from ovis.characterize import characterize
 from ovis.description import load
+from ovis.signoff import magic
 from ovis.signoff.ngspice import corners
 from ovis.signoff.sta import time_block
 from ovis.signoff.vectors import vector_test
-from ovis.views.liberty import compare, read_liberty
+from ovis.views.liberty import compare, read_liberty, write_liberty
 from ovis.views.verilog import liberty_delays, read_specify, write_verilog
 
 CASES = Path(__file__).parent / "cases"
 CELL = "ovis_csc0_1"
 
 
-@pytest.fixture(scope="module")
-def fresh(library, run_dir):
-    """Extraction with R and C, then characterization at every corner."""
-    out = run_dir / "liberty"
-    libs = lib.characterize_all(library["gds"], out)
-    nets = {name: out / "pex" / name / f"{name}.rc.spice" for name in (CELL,)}
-    assert all(p.exists() for p in nets.values()), nets
-    return {"libs": libs, "nets": nets, "out": out}
+# Every logic cell and drive at every corner is its own test, so the workers
+# share the characterization (the full adder's arcs take most of it).
+CELLS = [(c, d, b) for c, d, b in lib.logic_cells()]
+IDS = [b.name for _, _, b in CELLS]
+
+
+def _net(library, run_dir, b) -> Path:
+    """The cell's R+C extraction, once per worker."""
+    path = run_dir / "liberty" / "pex" / b.name / f"{b.name}.rc.spice"
+    if not path.exists():
+        magic.extract_rc(library["gds"], b.name, run_dir / "liberty" / "pex" / b.name)
+    return path
 
 
 @pytest.mark.parametrize("corner", corners())
-def test_committed_liberty_matches_fresh(fresh, corner):
-    committed = read_liberty(lib.VIEWS / fresh["libs"][corner].name)
-    problems = compare(committed, read_liberty(fresh["libs"][corner]))
+@pytest.mark.parametrize("cell,drive,b", CELLS, ids=IDS)
+def test_committed_liberty_matches_fresh(library, run_dir, corner, cell, drive, b):
+    """A fresh characterization of the extracted cell gives the committed
+    Liberty's entries for it (and the library's header), within the compare."""
+    ch = characterize(cell, drive, _net(library, run_dir, b), corner, run_dir / "liberty" / "char" / corner / b.name)
+    committed = read_liberty(lib.VIEWS / f"ovis__{corner}.lib")
+    taps = {n: c["area"] for n, c in committed["cells"].items() if not c["timing"]}
+    fresh = read_liberty(write_liberty(run_dir / "liberty" / corner / b.name, corner, [ch],
+                                       {b.name: round(b.width * b.height, 4)}, taps=taps))
+    mine = copy.deepcopy(committed)
+    mine["cells"] = {n: c for n, c in committed["cells"].items() if n == b.name or n in taps}
+    problems = compare(mine, fresh)
     assert problems == [], f"{len(problems)} figures differ: {problems[:5]}"
-    assert CELL in committed["cells"] and committed["cells"][CELL]["timing"], "no timing arcs"
+    assert committed["cells"][b.name]["timing"], "no timing arcs"
 
 
-def test_halved_delay_is_caught(fresh):
-    committed = read_liberty(lib.VIEWS / fresh["libs"]["tt_025C_1v80"].name)
+def test_halved_delay_is_caught():
+    committed = read_liberty(lib.VIEWS / "ovis__tt_025C_1v80.lib")
     bad = copy.deepcopy(committed)
     arc = bad["cells"][CELL]["timing"]["Y<-CIN"]
     arc["cell_fall"]["values"][3][3] /= 2
@@ -48,11 +63,13 @@ def test_halved_delay_is_caught(fresh):
 
 
 @pytest.mark.parametrize("corner", corners())
-def test_vectors_match_verilog_model(fresh, run_dir, corner):
-    """All legal vectors and every transition between them, on the R+C extraction."""
-    n = vector_test(load("csc0"), 1, fresh["nets"][CELL], lib.VIEWS / "ovis.v", corner,
-                    run_dir / "vectors" / corner)
-    legal = len(load("csc0").vectors())
+@pytest.mark.parametrize("cell,drive,b", CELLS, ids=IDS)
+def test_vectors_match_verilog_model(library, run_dir, corner, cell, drive, b):
+    """All legal vectors and every transition between them, on the R+C
+    extraction, every output against the Verilog model and the function."""
+    n = vector_test(cell, drive, _net(library, run_dir, b), lib.VIEWS / "ovis.v", corner,
+                    run_dir / "vectors" / corner / b.name)
+    legal = len(cell.vectors())
     assert n == legal * (legal - 1) + 1, n
 
 

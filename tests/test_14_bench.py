@@ -49,19 +49,26 @@ def nets(library, run_dir):
             for _, _, b in lib.logic_cells()}
 
 
+_RUNS: dict = {}
+CELLS = [(cell, b.name) for cell, _, b in lib.logic_cells()]
+
+
+def _run(nets, run_dir, cell, name, corner):
+    """One bench session per logic cell and corner, once per worker: the
+    committed Liberty's entries and those of its stripped copy."""
+    if (name, corner) not in _RUNS:
+        liberty = read_liberty(lib.VIEWS / f"ovis__{corner}.lib")
+        extra = probes_for(cell, name, corner, _strip(liberty))
+        run = simulate_cell(cell, name, nets[name], corner, liberty, run_dir / "bench" / corner / name, extra=extra)
+        _RUNS[(name, corner)] = (cell, liberty, run)
+    return _RUNS[(name, corner)]
+
+
 @pytest.fixture(scope="module")
 def runs(nets, run_dir):
-    """One bench session per logic cell and corner: the committed Liberty's
-    entries and those of its stripped copy."""
-    out = {}
-    for cell, _, b in lib.logic_cells():
-        for corner in corners():
-            liberty = read_liberty(lib.VIEWS / f"ovis__{corner}.lib")
-            extra = probes_for(cell, b.name, corner, _strip(liberty))
-            run = simulate_cell(cell, b.name, nets[b.name], corner, liberty, run_dir / "bench" / corner / b.name,
-                                extra=extra)
-            out[(b.name, corner)] = (cell, liberty, run)
-    return out
+    """CS-C0 x1 at tt, the cell the gates below damage."""
+    cell = next(c for c, n in CELLS if n == "ovis_csc0_1")
+    return {("ovis_csc0_1", TT): _run(nets, run_dir, cell, "ovis_csc0_1", TT)}
 
 
 def _non_contract(findings):
@@ -89,42 +96,41 @@ def test_bench_imports_nothing_of_the_characterizer():
 # ---- the library -------------------------------------------------------------
 
 @pytest.mark.parametrize("corner", corners())
-def test_every_entry_of_every_cell(runs, corner):
-    input_power = 0
-    for (name, c), (cell, liberty, run) in runs.items():
-        if c != corner:
-            continue
-        results, findings = evaluate(cell, name, corner, liberty, run)
-        # the Liberty carries every contract key now: no finding of any kind
-        assert findings == [], "\n".join(map(str, findings))
-        # every input with a toggle that leaves every output still: rise and
-        # fall input power at 3 points (the full adder has none: each edge toggles SUM)
-        inputs = [r for r in results if r.table.startswith("internal_power ")]
-        assert len(inputs) == 6 * sum(1 for p in cell.inputs if logic.still(cell, p)), len(inputs)
-        input_power += len(inputs)
-        # every arc: 6 tables at 3 points; every pin: rise and fall capacitance
-        timing = [r for r in results if r.table in TIMING + ("rise_power", "fall_power")]
-        assert len(timing) == 18 * len(liberty["cells"][name]["timing"]) >= 18 * len(cell.inputs), len(timing)
-        caps = [r for r in results if r.table.endswith("_capacitance")]
-        assert len(caps) == 2 * len(cell.inputs)
-        leaks = [r for r in results if r.table == "leakage_power"]
-        assert len(leaks) == len(logic.legal_vectors(cell))
-    # the input-power check ran on some cell, at every point
-    assert input_power >= 6, input_power
+@pytest.mark.parametrize("cell,name", CELLS, ids=[n for _, n in CELLS])
+def test_every_entry_of_every_cell(nets, run_dir, cell, name, corner):
+    """Every entry type of the cell's committed Liberty at 3 points, and the
+    contract's keys each missing from a stripped copy."""
+    cell, liberty, run = _run(nets, run_dir, cell, name, corner)
+    results, findings = evaluate(cell, name, corner, liberty, run)
+    # the Liberty carries every contract key now: no finding of any kind
+    assert findings == [], "\n".join(map(str, findings))
+    # every input with a toggle that leaves every output still: rise and
+    # fall input power at 3 points (the full adder has none: each edge toggles SUM)
+    inputs = [r for r in results if r.table.startswith("internal_power ")]
+    assert len(inputs) == 6 * sum(1 for p in cell.inputs if logic.still(cell, p)), len(inputs)
+    # every arc: 6 tables at 3 points; every pin: rise and fall capacitance
+    timing = [r for r in results if r.table in TIMING + ("rise_power", "fall_power")]
+    assert len(timing) == 18 * len(liberty["cells"][name]["timing"]) >= 18 * len(cell.inputs), len(timing)
+    caps = [r for r in results if r.table.endswith("_capacitance")]
+    assert len(caps) == 2 * len(cell.inputs)
+    leaks = [r for r in results if r.table == "leakage_power"]
+    assert len(leaks) == len(logic.legal_vectors(cell))
+    # and the same run against the Liberty without the contract's newer keys:
+    # each missing key is one missing_key finding naming it
+    found = judge(cell, name, corner, _strip(liberty), run)
+    assert _non_contract(found) == [], "\n".join(map(str, _non_contract(found)))
+    got = sorted((f.arc, f.table) for f in found)
+    lc = liberty["cells"][name]
+    want = sorted([(k, "states") for k in lc["timing"]]
+                  + [(f"pin {p}", "internal_power") for p in cell.inputs if logic.still(cell, p)]
+                  + [(f"pin {p}", "capacitance_at") for p in cell.inputs])
+    assert got == want, (got, want)
 
 
-def test_missing_contract_keys_are_findings_of_their_own(runs):
-    """Each missing contract key is one missing_key finding naming it,
-    before and after the Liberty work adds the keys."""
-    for (name, corner), (cell, liberty, run) in runs.items():
-        found = judge(cell, name, corner, _strip(liberty), run)
-        assert _non_contract(found) == [], "\n".join(map(str, _non_contract(found)))
-        got = sorted((f.arc, f.table) for f in found)
-        lc = liberty["cells"][name]
-        want = sorted([(k, "states") for k in lc["timing"]]
-                      + [(f"pin {p}", "internal_power") for p in cell.inputs if logic.still(cell, p)]
-                      + [(f"pin {p}", "capacitance_at") for p in cell.inputs])
-        assert got == want, (got, want)
+def test_input_power_is_checked_on_some_cell():
+    """The per-cell test checks input power where an input can toggle with
+    every output still: some cell of the library must have such an input."""
+    assert any(logic.still(cell, p) for cell, _ in CELLS for p in cell.inputs)
 
 
 def test_wrong_corner_and_sense_are_caught(runs):

@@ -89,6 +89,14 @@ def parse_compare(text: str) -> dict:
         for m in re.finditer(r"^\| (\w+) / (\w+) \|((?: \S+ \|){4})$", sec, re.M):
             for key, v in zip(order, m.group(3).strip(" |").split(" | ")):
                 g["caps"].setdefault(key, {})[m.group(1) if key[0] == ours else m.group(2)] = v
+        # a cell of several outputs: every arc, and each input's energy per edge
+        g["arcs"], g["edge_energy"] = {}, {}
+        for m in re.finditer(r"^\| (\w+<-\w+(?: \w+_unate)?) \| (\S+) \| (Liberty|bench) \|((?: \S+ \|){4})$",
+                             sec, re.M):
+            g["arcs"].setdefault((m.group(2), m.group(3)), {})[m.group(1)] = m.group(4).strip(" |").split(" | ")
+        for m in re.finditer(r"^\| energy (\w+) / (\w+) \|((?: \S+ \|){4})$", sec, re.M):
+            for key, v in zip(order, m.group(3).strip(" |").split(" | ")):
+                g["edge_energy"].setdefault(key, {})[m.group(1) if key[0] == ours else m.group(2)] = v
         out["groups"][ours] = g
     return out
 
@@ -251,7 +259,7 @@ def _liberty_fresh(group: str, cell_name: str, load: float):
     liberty = read_liberty(LIBS[pt.corner]) if cell_name == group else read_liberty(kit().hd_liberty(pt.corner))
     f = from_liberty(liberty["cells"][cell_name], liberty["operating_conditions"]["voltage"], pt.slew, load)
     return (f.worst_rise, f.worst_fall, f.worst_rise_transition, f.worst_fall_transition, f.energy, f.leakage,
-            f.area), f.caps
+            f.area), f.caps, f
 
 
 def compare_problems(text: str, fresh: dict, source: str) -> list[str]:
@@ -263,7 +271,7 @@ def compare_problems(text: str, fresh: dict, source: str) -> list[str]:
         for (cell_name, src), cols in g["rows"].items():
             if src != source:
                 continue
-            values, caps = fresh[(group, cell_name)]
+            values, caps, fig = fresh[(group, cell_name)]
             tols = BENCH_TOL if source == rep.BENCH else (None,) * 7
             for col, printed, value, tol in zip(COLUMNS, cols, values, tols):
                 if not within(printed, value, tol):
@@ -272,6 +280,22 @@ def compare_problems(text: str, fresh: dict, source: str) -> list[str]:
             for pin, printed in g["caps"][(cell_name, src)].items():
                 if not within(printed, caps[pin], tol):
                     bad.append(f"{group} {cell_name} {src} pin {pin}: report {printed}, fresh {caps[pin]:.6g}")
+            # the arc and energy tables of a cell of several outputs
+            if len(rep.load(group.split("_")[1]).outputs) > 1:
+                arcs = g["arcs"].get((cell_name, src), {})
+                if sorted(arcs) != sorted(fig.arcs):
+                    bad.append(f"{group} {cell_name} {src} arcs: report {sorted(arcs)}, fresh {sorted(fig.arcs)}")
+                for name, cols in arcs.items():
+                    for t, printed in zip(("cell_rise", "cell_fall", "rise_transition", "fall_transition"), cols):
+                        value = fig.arcs.get(name, {}).get(t, float("nan"))
+                        if not within(printed, value, TIME if source == rep.BENCH else None):
+                            bad.append(f"{group} {cell_name} {src} {name} {t}: report {printed}, fresh {value:.6g}")
+                for pin, printed in g["edge_energy"].get((cell_name, src), {}).items():
+                    value = fig.edge_energy[pin]
+                    if not within(printed, value, ENERGY if source == rep.BENCH else None):
+                        bad.append(f"{group} {cell_name} {src} energy {pin}: report {printed}, fresh {value:.6g}")
+                if sorted(g["edge_energy"].get((cell_name, src), {})) != sorted(fig.edge_energy):
+                    bad.append(f"{group} {cell_name} {src} energy pins: {sorted(g['edge_energy'])}")
     return bad
 
 
@@ -340,7 +364,6 @@ def test_compare_kit_liberty_rows_are_rederived():
 def datasheet_problems(cell, text: str) -> list[str]:
     """Every figure of a datasheet against our Liberty (bench lookup), every
     device row against the hand CDL's text."""
-    from ovis.bench.lookup import value_at
     bad = []
     pt = rep.point()
     for d in cell.drives:
@@ -379,12 +402,12 @@ def datasheet_problems(cell, text: str) -> list[str]:
                                              f.worst_fall_transition)):
                 if not within(printed, value, None):
                     bad.append(f"{name} {corner} {what}: datasheet {printed}, Liberty {value:.6g}")
-            arcs = re.findall(r"^\| (Y<-\S+) \| (\S+) \| (\S+) \| (\S+) \| (\S+) \|$", sec, re.M)
+            arcs = re.findall(r"^\| (\w+<-\w+(?: \w+_unate)?) \| (\S+) \| (\S+) \| (\S+) \| (\S+) \|$", sec, re.M)
             if sorted(a[0] for a in arcs) != sorted(f.arcs):
                 bad.append(f"{name} {corner} arcs: {[a[0] for a in arcs]}, Liberty {sorted(f.arcs)}")
             for key, *vals in arcs:
                 for t, printed in zip(("cell_rise", "cell_fall", "rise_transition", "fall_transition"), vals):
-                    value = value_at(lc["timing"][key][t], pt.slew, load)
+                    value = f.arcs.get(key, {}).get(t, float("nan"))
                     if not within(printed, value, None):
                         bad.append(f"{name} {corner} {key} {t}: datasheet {printed}, Liberty {value:.6g}")
             pins = re.findall(r"^\| (\w+) \| (\S+) \| (\S+) \| (\S+) \| [^|]+ \|$", sec, re.M)
@@ -488,7 +511,7 @@ def fresh_bench(library, run_dir):
 
 def test_compare_kit_bench_rows_are_rederived(fresh_bench):
     text = (lib.REPORTS / "compare_kit.md").read_text()
-    fresh = {k: v[:2] for k, v in fresh_bench.items()}
+    fresh = fresh_bench
     assert compare_problems(text, fresh, rep.BENCH) == []
     # damaged copies of our bench row: worst fall x2; rise and fall
     # transitions swapped; the fastest arc's rise in place of the slowest
@@ -517,19 +540,21 @@ def test_build_writes_every_report(run_dir):
     lib.build_all(out, liberty=LIBS)
     made = {p.name for p in (out / "reports").iterdir()}
     names = {c.name for c, _ in _logic()}
-    assert made == {"contacts.md", "compare_kit.md", "widths.md", "relaxed.md"} | {f"datasheet_{n}.md" for n in names}
-    for n in sorted(made - {"contacts.md", "compare_kit.md"}):
+    simulated = {"compare_kit.md", "ripple_fa.md"}
+    assert made == {"contacts.md", "widths.md", "relaxed.md"} | simulated | {f"datasheet_{n}.md" for n in names}
+    for n in sorted(made - {"contacts.md"} - simulated):
         assert (out / "reports" / n).read_text() == (lib.REPORTS / n).read_text(), n
-    # the comparison's bench rows are simulated afresh on fresh Magic
-    # extractions, which differ in the last digit of a coupling capacitor
-    # from run to run: the same text with every number masked, and each number
-    # within 0.1% or one unit of its last printed digit
-    fresh, committed = (out / "reports" / "compare_kit.md").read_text(), (lib.REPORTS / "compare_kit.md").read_text()
+    # the comparison's bench rows and the ripple chain are simulated afresh
+    # on fresh Magic extractions, which differ in the last digit of a
+    # coupling capacitor from run to run: the same text with every number
+    # masked, and each number within 0.1% or one unit of its last printed digit
     num = re.compile(r"(?<![\w.])-?\d+\.\d+(?![\w.])")
-    assert num.sub("#", fresh) == num.sub("#", committed)
-    for a, b in zip(num.findall(fresh), num.findall(committed)):
-        unit = 10 ** -len(b.split(".")[1])
-        assert abs(float(a) - float(b)) <= max(1e-3 * abs(float(b)), unit) + 1e-12, (a, b)
+    for n in sorted(simulated):
+        fresh, committed = (out / "reports" / n).read_text(), (lib.REPORTS / n).read_text()
+        assert num.sub("#", fresh) == num.sub("#", committed), n
+        for a, b in zip(num.findall(fresh), num.findall(committed)):
+            unit = 10 ** -len(b.split(".")[1])
+            assert abs(float(a) - float(b)) <= max(1e-3 * abs(float(b)), unit) + 1e-12, (n, a, b)
 
 
 def test_extracted_capacitors_come_in_one_order():

@@ -3,10 +3,8 @@ the characterizer, the Liberty writer, reader, compare and lint, OpenSTA,
 the Verilog model under Icarus, and the independent bench, with damages
 each check must catch.
 
-The netlist is the FA's R+C extraction when its layout builds and matches
-the hand schematic (LVS), else the hand schematic cdl/ovis_fa_1.cdl itself
-(the devices are the kit's subckts either way); the test prints which. A
-4x4 grid keeps it short (four values per axis put the bench's interior
+The netlist is the FA's R+C extraction (its layout must match the hand
+schematic cdl/ovis_fa_1.cdl). A 4x4 grid keeps it short (four values per axis put the bench's interior
 point between two interior ones)."""
 from __future__ import annotations
 
@@ -22,8 +20,7 @@ from ovis.bench import logic
 from ovis.bench.check import TIMING, evaluate, judge, simulate_cell
 from ovis.characterize import characterize, sensitizations, still_states
 from ovis.description import load
-from ovis.generator import generate, write_gds
-from ovis.rules import FitError
+from ovis.generator import build, write_gds
 from ovis.signoff import lvs, magic
 from ovis.signoff.sta_liberty import sta_problems
 from ovis.views.liberty import compare, read_liberty, write_liberty
@@ -39,16 +36,14 @@ POWER = ("rise_power", "fall_power")
 
 
 def fa_netlist(folder: Path) -> tuple[Path, str]:
-    """The extraction when the layout exists and matches the schematic, else the schematic."""
-    try:
-        built = generate(load("fa"), 1)
-    except FitError as e:
-        return CDL, f"schematic (no layout: {e})"
+    """The R+C extraction of the adder's layout, which must match the hand
+    schematic: a layout that does not is a failure here, never a quiet run
+    on the schematic."""
+    built = build("fa", 1)
     gds = folder / "fa.gds"
     write_gds([built], gds)
     res = lvs.lvs(magic.extract_lvs(gds, NAME, folder / "ext"), NAME, [CDL], NAME, folder / "lvs")
-    if not res.match:
-        return CDL, f"schematic (layout does not match it: {res.reasons[:2]})"
+    assert res.match, f"the adder's layout does not match {CDL.name}: {res.summary()}"
     return magic.extract_rc(gds, NAME, folder / "pex"), "R+C extraction of the layout"
 
 

@@ -80,6 +80,102 @@ module ovis_csc0_4 (Y, C0, C1, CIN
     endspecify
 endmodule
 
+module ovis_fa_1 (COUT, SUM, A, B, CIN
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input A;
+    input B;
+    input CIN;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    wire COUT_int;
+    assign COUT_int = (A & B) | (CIN & (A | B));
+    buf (COUT, COUT_int);
+    wire SUM_int;
+    assign SUM_int = (A ^ B) ^ CIN;
+    buf (SUM, SUM_int);
+    specify
+        (A => COUT) = (0.2144327000, 0.2440968000);
+        (B => COUT) = (0.2215315000, 0.2336145000);
+        (CIN => COUT) = (0.1925986000, 0.2228739000);
+        (A => SUM) = (0.3604205000, 0.3881362000);
+        (B => SUM) = (0.3468684000, 0.3938207000);
+        (CIN => SUM) = (0.3299877000, 0.3797482000);
+    endspecify
+endmodule
+
+module ovis_fa_2 (COUT, SUM, A, B, CIN
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input A;
+    input B;
+    input CIN;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    wire COUT_int;
+    assign COUT_int = (A & B) | (CIN & (A | B));
+    buf (COUT, COUT_int);
+    wire SUM_int;
+    assign SUM_int = (A ^ B) ^ CIN;
+    buf (SUM, SUM_int);
+    specify
+        (A => COUT) = (0.2152107000, 0.2601055000);
+        (B => COUT) = (0.2227356000, 0.2493494000);
+        (CIN => COUT) = (0.1893362000, 0.2391762000);
+        (A => SUM) = (0.4239689000, 0.4667150000);
+        (B => SUM) = (0.4135015000, 0.4790668000);
+        (CIN => SUM) = (0.3939115000, 0.4653261000);
+    endspecify
+endmodule
+
+module ovis_fa_4 (COUT, SUM, A, B, CIN
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input A;
+    input B;
+    input CIN;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    wire COUT_int;
+    assign COUT_int = (A & B) | (CIN & (A | B));
+    buf (COUT, COUT_int);
+    wire SUM_int;
+    assign SUM_int = (A ^ B) ^ CIN;
+    buf (SUM, SUM_int);
+    specify
+        (A => COUT) = (0.2486569000, 0.3156270000);
+        (B => COUT) = (0.2566947000, 0.3027656000);
+        (CIN => COUT) = (0.2163881000, 0.2953030000);
+        (A => SUM) = (0.5660746000, 0.6519775000);
+        (B => SUM) = (0.5572553000, 0.6592699000);
+        (CIN => SUM) = (0.5369288000, 0.6429924000);
+    endspecify
+endmodule
+
 module ovis_xgate_1 (Y, C0, C1, CIN
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB

@@ -34,6 +34,7 @@ class Figures:
     worst_fall_transition: float = 0.0
     caps: dict = field(default_factory=dict)   # input pin -> pF
     energy: float = 0.0                        # pJ, rise + fall, load's C V^2 included
+    edge_energy: dict = field(default_factory=dict)  # input pin -> pJ per input edge, every load included
     leakage: float = 0.0                       # nW, average of the legal states
     area: float | None = None                  # um^2
 
@@ -77,6 +78,9 @@ def at_point(cell: Cell, run: Run, slew: float, load: float) -> Figures:
                     # the driver pushes charge in on the rise and takes it back on the fall
                     cap = (edges[0].charge - edges[1].charge) / 2 / run.vdd
                     f.caps[pin] = max(f.caps.get(pin, cap), cap)
+                    # all the supply gives over an input rise and fall, halved
+                    per_edge = (edges[0].energy + edges[1].energy) / 2
+                    f.edge_energy[pin] = max(f.edge_energy.get(pin, per_edge), per_edge)
                     for e in edges:
                         sw = e.swings.get(out)
                         if e.problem or sw is None or sw.rising is None:
@@ -118,6 +122,11 @@ def from_liberty(lcell: dict, vdd: float, slew: float, load: float) -> Figures:
     f.energy = max(value_at(p["rise_power"], slew, load) + value_at(p["fall_power"], slew, load)
                    + _also_toggled(lcell, key) * load * vdd ** 2
                    for key, p in lcell["power"].items()) + load * vdd ** 2
+    for key, p in lcell["power"].items():
+        pin = key.partition("<-")[2].split(" ")[0]
+        e = (value_at(p["rise_power"], slew, load) + value_at(p["fall_power"], slew, load)
+             + (1 + _also_toggled(lcell, key)) * load * vdd ** 2) / 2
+        f.edge_energy[pin] = max(f.edge_energy.get(pin, e), e)
     f.leakage = lcell["cell_leakage_power"]
     f.area = lcell["area"]
     return f

@@ -65,9 +65,11 @@ text differs.
 | `ovis/signoff/` | Magic, KLayout, Netgen, ngspice, OpenROAD, OpenRCX, OpenSTA wrappers; `rulecheck.py` (our own rule checks: npc, implant enclosures, vertical plan, prBoundary); `audit.py` (contacts); `relaxed.py` (share of rule instances drawn at relaxed, measured on the GDS); `spec.py` (SDC from the spec, read-back compare) |
 | `ovis/bench/` | the independent re-simulation bench |
 | `ovis/publish.py` | `make views`: refresh of the committed views and reports |
+| `ovis/ripple.py` | the 4-bit ripple chain of the full adder beside the kit's fa_1 (`reports/ripple_fa.md`) |
+| `ovis/sizing.py` | the full adder's width sweep for the lowest CIN -> COUT power-delay product (`reports/sizing_fa.md`) |
 | `cdl/` | hand-written schematics, one per cell (never derived from layout) |
 | `views/` | committed LEF, Liberty and Verilog |
-| `reports/` | committed short reports: contacts, widths, relaxed share, a datasheet per cell, comparison with the kit |
+| `reports/` | committed short reports: contacts, widths, relaxed share, a datasheet per cell, comparison with the kit, the full adder's ripple chain and sizing sweep |
 | `tests/cases/` | inputs the project wrote for its tests |
 | `.ci/run`, `.ci/tools.sh` | CI entry: installs what is missing, checks tool versions, runs `make test` |
 | `FIGURES_NOT_MET.md` | the one list of figures not yet met; CI prints it |
@@ -223,10 +225,20 @@ file's own database unit, and against the descriptions, on every build.
 **Liberty** (`views/ovis__<corner>.lib`, kit hd units and thresholds: 50%
 delay, 20-80% slew, derate 1). Every table holds the worst value over every
 side-input state that sensitizes that arc and edge (the states are listed in
-a comment). Inputs carry internal_power for edges that leave the output
-still (worst over those states); a comment states the state, slew and load
-at which each pin capacitance was measured; outputs carry max_transition and
-max_capacitance. `ovis/views/liberty_lint.py` checks each library against
+a comment). A cell of several outputs has an arc per input and output; an
+arc that is positive unate in some side states and negative in others (the
+full adder's SUM) is two timing groups, one per sense, each the worst over
+the states of its sense and naming them in its `when` (as the kit's fa does;
+non_unate would pair every input edge with both output edges, pessimistic and
+not checkable edge by edge). While one output is measured every output
+carries the table point's load. An input edge that toggles several outputs
+books its internal energy once, on the first output (in the description's
+order) it toggles; the others' groups hold 0 and say so, so a tool that adds
+the internal power of every toggling output counts each edge once. Inputs
+carry internal_power for edges that leave every output still (worst over
+those states; the full adder has none: every input edge toggles SUM); a
+comment states the state, slew and load at which each pin capacitance was
+measured; outputs carry max_transition and max_capacitance. `ovis/views/liberty_lint.py` checks each library against
 the descriptions (units, voltage_map, thresholds, pg_pins, related pins,
 function on every legal vector, timing_sense from the function, every
 sensitizable arc and no other, limits, input power), and OpenSTA must read
@@ -248,32 +260,63 @@ corners, against the WORST of the sensitizing states (timing within 5% or
 `ovis/bench/check.py`), and re-derives every number in `reports/`.
 `reports/compare_kit.md` puts every cell and drive beside the kit cell of
 the same shape and drive (`ovis/tech/kit_compare.toml`: CS-C0 and the
-complementary X-gate beside a21oi, the X-gate beside o21ai). The point is tt,
+complementary X-gate beside a21oi, the X-gate beside o21ai, the full adder
+beside fa, paired by pin role since its functions are symmetric). The point is tt,
 input slew 50 ps, and the kit cell's FO4 load (4 x its largest input-pin
 `capacitance`). Each cell is shown by its Liberty and by the bench on its
 Magic R+C extraction, the kit cells extracted with the same recipe (the kit's
 tt Liberty is about 18-20% faster on rising outputs than that bench says).
-`reports/datasheet_<cell>.md` gives each cell's logic facts, its devices from
-the hand CDL, and its Liberty figures at that load for every drive and
-corner. `tests/test_21_reports.py` re-derives every figure.
+A cell of several outputs also gets every arc (one per sense where a pin's
+arc has both) and each input's energy per edge (all the supply gives over an
+input rise and fall, every toggled load included, halved) in all four
+sources. `reports/datasheet_<cell>.md` gives each cell's logic facts, its
+devices from the hand CDL, and its Liberty figures at that load for every
+drive and corner. `tests/test_21_reports.py` re-derives every figure.
+
+`reports/ripple_fa.md` (`ovis/ripple.py`, part of the build) is the 4-bit
+ripple chain of the x1 full adder at tt and ss: CIN -> COUT3 and CIN -> SUM3
+delay and energy per add, on the bench on our extraction, from our Liberty
+(STA sum), beside four kit fa_1 on the same bench on their extraction and
+the kit Liberty's STA sum; every SUM loaded with the kit mux2_1's data
+input; delays also in FO4 (kit inv_1 driving four, measured on the bench;
+the kit Liberty's 80.9 ps reproduced). `tests/test_29_ripple.py` re-derives
+it, and a chain that does not ripple is an error, not a number.
+`reports/sizing_fa.md` (`python -m ovis.sizing`, an explicit step) is the
+sweep the adder's widths come from.
 
 ## The sign-off block
 
-The spec's block is `csel32` (`tests/cases/csel32.v`, generated by
-`ovis/csel.py`): a 32-bit conditional-carry select network (a Kogge-Stone
-shaped tree of carry-select boxes, CS-C0 and X-gates alternating to keep the
-carry polarity, complementary X-gates where a node is needed in the other
-polarity) of 249 cells, every logic cell at every drive (x4 as output
-drivers), proved against a behavioural reference with Icarus on the
-library's own Verilog models (`tests/test_26_csel.py`, fixed seed, 3100
-vectors). OpenROAD places and routes it on 15 rows with taps; the detailed
+The spec's block is `add32` (`tests/cases/add32.v`, generated by
+`ovis/csel.py`): the carries and half-sums of a 32-bit adder. Full adders
+give every bit's conditional carries, the carry with carry-in 0 (`a & b`)
+and with carry-in 1 (`a | b`), as the COUT of an adder on the bit's
+operands with CIN held at 0 and at 1 (one-bit carry-select blocks; the
+library has no tie cell, so the levels are ports the testbench holds, two
+CIN pins a port, and each operand port drives one adder pin). They feed the
+previous block's network, csel32: a 32-bit conditional-carry select network
+(a Kogge-Stone shaped tree of carry-select boxes, CS-C0 and X-gates
+alternating to keep the carry polarity, complementary X-gates where a node
+is needed in the other polarity), resized here for the longer wires. Where
+the network wants a bit's conditional carries inverted, the adders take the
+inverted operands with the other CIN level (the adder is self-dual), so no
+inverter is needed, and c0 implies c1 by construction: CS-C0's
+never-happening input cannot arise. Each bit's adder with CIN at 0 also
+gives `a ^ b` on SUM, the half-sum output (sum = half-sum XOR carry).
+386 cells: 128 adders (48 x1, 48 x2, 32 x4; x4 where a half-sum port hangs
+on SUM, else by fanout) and 258 network cells, every logic cell at every
+drive; 322 input and 64 output ports. It is proved against behavioural
+addition with Icarus on the library's own Verilog models
+(`tests/test_26_csel.py`, fixed seed, 3200 vectors); swapped pins, swapped
+adder outputs, an adder on the wrong tie and ties driven the wrong way are
+caught. OpenROAD places and routes it on 21 rows with taps (146 x 125 um,
+about 135 s on one thread, 0 violations); the detailed
 router's default met1-met2 via is a two-cut via1 built from the kit's via
 rules (`detailed_route_set_default_via`); after merging, a second cut is
 added to any single via1 where the metal has room, and any connection still
 on one cut is listed by place and net (`ovis/signoff/vias.py`, a gate of
 its own). The merged GDS goes through both DRC decks, our rule checks and
 LVS (Magic extraction + Netgen), and OpenSTA times it at tt and ss from the
-spec. `tests/test_28_pin_access.py` routes every logic cell alone and needs
+spec (once the adder is in the views' Liberty). `tests/test_28_pin_access.py` routes every logic cell alone and needs
 every pin reached.
 
 Every cell also stands beside every other (and itself) in the four

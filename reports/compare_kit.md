@@ -14,6 +14,7 @@ Reported, not passed or failed.
 | our cell | kit cell | shape | why |
 | --- | --- | --- | --- |
 | ovis_csc0_1, ovis_csc0_2, ovis_csc0_4 | sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__a21oi_4 | AOI21 | a21oi, Y = !((A1&A2) | B1), is the AOI21 that CS-C0's !(C0 | (C1&CIN)) is |
+| ovis_fa_1, ovis_fa_2, ovis_fa_4 | sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__fa_2, sky130_fd_sc_hd__fa_4 | full adder | fa, COUT = majority(A, B, CIN) and SUM = A ^ B ^ CIN, is the kit's full adder; it too is a mirror adder with output inverters |
 | ovis_xgate_1, ovis_xgate_2, ovis_xgate_4 | sky130_fd_sc_hd__o21ai_1, sky130_fd_sc_hd__o21ai_2, sky130_fd_sc_hd__o21ai_4 | OAI21 | o21ai, Y = !((A1|A2) & B1), is the OAI21 that the X-gate's !(C1 & (C0|CIN)) is |
 | ovis_xgatec_1, ovis_xgatec_2, ovis_xgatec_4 | sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__a21oi_4 | AOI21 | a21oi, Y = !((A1&A2) | B1), is the AOI21 that the complementary X-gate's !(G | (P&CI)) is |
 
@@ -22,6 +23,9 @@ Reported, not passed or failed.
 | csc0 | C0 | B1 | pulldown | alone | the OR input: one pull-down device of its own |
 | csc0 | CIN | A1 | pulldown | output side | AND input next to Y; CIN is the late carry |
 | csc0 | C1 | A2 | pulldown | rail side | AND input next to VGND |
+| fa | A | A | both | role | an operand bit; both functions are symmetric in the inputs, so only the role pairs them |
+| fa | B | B | both | role | the other operand bit |
+| fa | CIN | CIN | both | role | the carry-in, the late input of a ripple chain in both cells |
 | xgate | C1 | B1 | pullup | alone | the AND input: one pull-up device of its own |
 | xgate | CIN | A2 | pullup | output side | OR input next to Y; CIN is the late carry |
 | xgate | C0 | A1 | pullup | rail side | OR input next to VPWR |
@@ -38,6 +42,9 @@ The pairing makes our function the kit cell's on each of our legal vectors, and 
 | sky130_fd_sc_hd__a21oi_1 | A1 0.002352, A2 0.002321, B1 0.002323 | A1 | 0.009408 |
 | sky130_fd_sc_hd__a21oi_2 | A1 0.004443, A2 0.004830, B1 0.004413 | A2 | 0.019320 |
 | sky130_fd_sc_hd__a21oi_4 | A1 0.008571, A2 0.009238, B1 0.008596 | A2 | 0.036952 |
+| sky130_fd_sc_hd__fa_1 | A 0.006729, B 0.006026, CIN 0.004523 | A | 0.026916 |
+| sky130_fd_sc_hd__fa_2 | A 0.007704, B 0.006954, CIN 0.005090 | A | 0.030816 |
+| sky130_fd_sc_hd__fa_4 | A 0.007700, B 0.006977, CIN 0.005104 | A | 0.030800 |
 | sky130_fd_sc_hd__o21ai_1 | A1 0.002335, A2 0.002459, B1 0.001996 | A2 | 0.009836 |
 | sky130_fd_sc_hd__o21ai_2 | A1 0.004832, A2 0.004422, B1 0.004379 | A1 | 0.019328 |
 | sky130_fd_sc_hd__o21ai_4 | A1 0.009144, A2 0.008474, B1 0.008692 | A1 | 0.036576 |
@@ -94,6 +101,204 @@ Load 0.036952 pF (FO4 of sky130_fd_sc_hd__a21oi_4), input slew 0.05 ns, tt_025C_
 | C0 / B1 | 0.013268 | 0.013299 | 0.008596 | 0.010102 |
 | CIN / A1 | 0.013374 | 0.013395 | 0.008571 | 0.009868 |
 | C1 / A2 | 0.013065 | 0.013085 | 0.009238 | 0.010384 |
+
+### ovis_fa_1 beside sky130_fd_sc_hd__fa_1
+
+Load 0.026916 pF (FO4 of sky130_fd_sc_hd__fa_1), input slew 0.05 ns, tt_025C_1v80.
+
+| cell | source | worst rise ns | worst fall ns | worst rise transition ns | worst fall transition ns | energy rise+fall pJ | leakage nW | area um^2 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ovis_fa_1 | Liberty | 0.4364 | 0.4471 | 0.2198 | 0.1405 | 0.27603 | 1.093 | 47.5456 |
+| ovis_fa_1 | bench | 0.4364 | 0.4494 | 0.2199 | 0.1409 | 0.27610 | 1.093 | 47.5456 |
+| sky130_fd_sc_hd__fa_1 | Liberty | 0.6980 | 0.6101 | 0.2737 | 0.1902 | 0.12647 | 0.007299 | 20.0192 |
+| sky130_fd_sc_hd__fa_1 | bench | 0.7710 | 0.6450 | 0.3537 | 0.2145 | 0.23002 | 0.008719 | 20.0192 |
+
+| pin (ours / kit) | ovis_fa_1 Liberty pF | ovis_fa_1 bench pF | sky130_fd_sc_hd__fa_1 Liberty pF | sky130_fd_sc_hd__fa_1 bench pF |
+| --- | --- | --- | --- | --- |
+| A / A | 0.013644 | 0.013665 | 0.006729 | 0.008684 |
+| B / B | 0.014138 | 0.014491 | 0.006026 | 0.008418 |
+| CIN / CIN | 0.010420 | 0.010431 | 0.004523 | 0.006432 |
+
+Every arc (a pin whose arc to an output is positive unate in some side states and negative in others has one per sense), worst over its sensitizing states:
+
+| arc | cell | source | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
+| --- | --- | --- | --- | --- | --- | --- |
+| COUT<-A | ovis_fa_1 | Liberty | 0.2956 | 0.2893 | 0.2198 | 0.1195 |
+| COUT<-A | ovis_fa_1 | bench | 0.2960 | 0.2906 | 0.2199 | 0.1201 |
+| COUT<-A | sky130_fd_sc_hd__fa_1 | Liberty | 0.3264 | 0.5538 | 0.2704 | 0.1829 |
+| COUT<-A | sky130_fd_sc_hd__fa_1 | bench | 0.3892 | 0.5738 | 0.3523 | 0.2027 |
+| COUT<-B | ovis_fa_1 | Liberty | 0.2995 | 0.2778 | 0.2165 | 0.1246 |
+| COUT<-B | ovis_fa_1 | bench | 0.2999 | 0.2790 | 0.2160 | 0.1253 |
+| COUT<-B | sky130_fd_sc_hd__fa_1 | Liberty | 0.3274 | 0.5258 | 0.2716 | 0.1830 |
+| COUT<-B | sky130_fd_sc_hd__fa_1 | bench | 0.3967 | 0.5771 | 0.3527 | 0.2129 |
+| COUT<-CIN | ovis_fa_1 | Liberty | 0.2720 | 0.2685 | 0.2198 | 0.1258 |
+| COUT<-CIN | ovis_fa_1 | bench | 0.2724 | 0.2698 | 0.2198 | 0.1265 |
+| COUT<-CIN | sky130_fd_sc_hd__fa_1 | Liberty | 0.3223 | 0.5001 | 0.2715 | 0.1824 |
+| COUT<-CIN | sky130_fd_sc_hd__fa_1 | bench | 0.3895 | 0.5378 | 0.3528 | 0.2145 |
+| SUM<-A negative_unate | ovis_fa_1 | Liberty | 0.4364 | 0.4471 | 0.2063 | 0.1405 |
+| SUM<-A negative_unate | ovis_fa_1 | bench | 0.4364 | 0.4494 | 0.2051 | 0.1409 |
+| SUM<-A negative_unate | sky130_fd_sc_hd__fa_1 | Liberty | 0.6980 | 0.5017 | 0.2731 | 0.1623 |
+| SUM<-A negative_unate | sky130_fd_sc_hd__fa_1 | bench | 0.7692 | 0.5404 | 0.3530 | 0.1913 |
+| SUM<-A positive_unate | ovis_fa_1 | Liberty | 0.2817 | 0.3802 | 0.2062 | 0.1300 |
+| SUM<-A positive_unate | ovis_fa_1 | bench | 0.2823 | 0.3819 | 0.2055 | 0.1303 |
+| SUM<-A positive_unate | sky130_fd_sc_hd__fa_1 | Liberty | 0.3235 | 0.6101 | 0.2728 | 0.1895 |
+| SUM<-A positive_unate | sky130_fd_sc_hd__fa_1 | bench | 0.3978 | 0.6450 | 0.3535 | 0.2064 |
+| SUM<-B negative_unate | ovis_fa_1 | Liberty | 0.4168 | 0.4435 | 0.2043 | 0.1399 |
+| SUM<-B negative_unate | ovis_fa_1 | bench | 0.4167 | 0.4452 | 0.2037 | 0.1403 |
+| SUM<-B negative_unate | sky130_fd_sc_hd__fa_1 | Liberty | 0.6674 | 0.5313 | 0.2728 | 0.1637 |
+| SUM<-B negative_unate | sky130_fd_sc_hd__fa_1 | bench | 0.7710 | 0.5689 | 0.3529 | 0.1902 |
+| SUM<-B positive_unate | ovis_fa_1 | Liberty | 0.2779 | 0.3654 | 0.2071 | 0.1299 |
+| SUM<-B positive_unate | ovis_fa_1 | bench | 0.2785 | 0.3671 | 0.2064 | 0.1302 |
+| SUM<-B positive_unate | sky130_fd_sc_hd__fa_1 | Liberty | 0.3179 | 0.5907 | 0.2737 | 0.1902 |
+| SUM<-B positive_unate | sky130_fd_sc_hd__fa_1 | bench | 0.3922 | 0.6263 | 0.3537 | 0.2063 |
+| SUM<-CIN negative_unate | ovis_fa_1 | Liberty | 0.4059 | 0.4349 | 0.2068 | 0.1320 |
+| SUM<-CIN negative_unate | ovis_fa_1 | bench | 0.4060 | 0.4360 | 0.2058 | 0.1315 |
+| SUM<-CIN negative_unate | sky130_fd_sc_hd__fa_1 | Liberty | 0.6426 | 0.5247 | 0.2729 | 0.1636 |
+| SUM<-CIN negative_unate | sky130_fd_sc_hd__fa_1 | bench | 0.7295 | 0.5618 | 0.3527 | 0.1797 |
+| SUM<-CIN positive_unate | ovis_fa_1 | Liberty | 0.2761 | 0.3499 | 0.2062 | 0.1381 |
+| SUM<-CIN positive_unate | ovis_fa_1 | bench | 0.2766 | 0.3516 | 0.2055 | 0.1388 |
+| SUM<-CIN positive_unate | sky130_fd_sc_hd__fa_1 | Liberty | 0.3161 | 0.5714 | 0.2731 | 0.1892 |
+| SUM<-CIN positive_unate | sky130_fd_sc_hd__fa_1 | bench | 0.3883 | 0.6224 | 0.3534 | 0.2064 |
+
+Energy per input edge (pJ): all the supply gives over an input rise and fall, internal energy and every load the edges toggle, halved; the worst side state. The kit's Liberty does not say how it shares an edge that toggles both outputs between them, so its figure counts one load.
+
+| energy per input edge, pin (ours / kit) | ovis_fa_1 Liberty pJ | ovis_fa_1 bench pJ | sky130_fd_sc_hd__fa_1 Liberty pJ | sky130_fd_sc_hd__fa_1 bench pJ |
+| --- | --- | --- | --- | --- |
+| energy A / A | 0.13650 | 0.13653 | 0.06324 | 0.11418 |
+| energy B / B | 0.13801 | 0.13729 | 0.06296 | 0.11491 |
+| energy CIN / CIN | 0.13474 | 0.13464 | 0.06307 | 0.11501 |
+
+### ovis_fa_2 beside sky130_fd_sc_hd__fa_2
+
+Load 0.030816 pF (FO4 of sky130_fd_sc_hd__fa_2), input slew 0.05 ns, tt_025C_1v80.
+
+| cell | source | worst rise ns | worst fall ns | worst rise transition ns | worst fall transition ns | energy rise+fall pJ | leakage nW | area um^2 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ovis_fa_2 | Liberty | 0.4637 | 0.5178 | 0.1397 | 0.1259 | 0.33188 | 1.659 | 50.0480 |
+| ovis_fa_2 | bench | 0.4638 | 0.5189 | 0.1395 | 0.1267 | 0.33167 | 1.659 | 50.0480 |
+| sky130_fd_sc_hd__fa_2 | Liberty | 0.6708 | 0.5593 | 0.1832 | 0.1470 | 0.15457 | 0.006476 | 22.5216 |
+| sky130_fd_sc_hd__fa_2 | bench | 0.6831 | 0.5592 | 0.2192 | 0.1572 | 0.28024 | 0.0096 | 22.5216 |
+
+| pin (ours / kit) | ovis_fa_2 Liberty pF | ovis_fa_2 bench pF | sky130_fd_sc_hd__fa_2 Liberty pF | sky130_fd_sc_hd__fa_2 bench pF |
+| --- | --- | --- | --- | --- |
+| A / A | 0.013801 | 0.013845 | 0.007704 | 0.009422 |
+| B / B | 0.013904 | 0.014295 | 0.006954 | 0.009286 |
+| CIN / CIN | 0.010429 | 0.010438 | 0.005090 | 0.006906 |
+
+Every arc (a pin whose arc to an output is positive unate in some side states and negative in others has one per sense), worst over its sensitizing states:
+
+| arc | cell | source | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
+| --- | --- | --- | --- | --- | --- | --- |
+| COUT<-A | ovis_fa_2 | Liberty | 0.2638 | 0.2921 | 0.1377 | 0.0921 |
+| COUT<-A | ovis_fa_2 | bench | 0.2643 | 0.2929 | 0.1375 | 0.0922 |
+| COUT<-A | sky130_fd_sc_hd__fa_2 | Liberty | 0.2964 | 0.4729 | 0.1758 | 0.1331 |
+| COUT<-A | sky130_fd_sc_hd__fa_2 | bench | 0.3260 | 0.4697 | 0.2111 | 0.1443 |
+| COUT<-B | ovis_fa_2 | Liberty | 0.2681 | 0.2810 | 0.1378 | 0.0962 |
+| COUT<-B | ovis_fa_2 | bench | 0.2686 | 0.2818 | 0.1375 | 0.0964 |
+| COUT<-B | sky130_fd_sc_hd__fa_2 | Liberty | 0.2960 | 0.4451 | 0.1790 | 0.1335 |
+| COUT<-B | sky130_fd_sc_hd__fa_2 | bench | 0.3311 | 0.4666 | 0.2137 | 0.1550 |
+| COUT<-CIN | ovis_fa_2 | Liberty | 0.2340 | 0.2719 | 0.1369 | 0.0976 |
+| COUT<-CIN | ovis_fa_2 | bench | 0.2345 | 0.2727 | 0.1367 | 0.0978 |
+| COUT<-CIN | sky130_fd_sc_hd__fa_2 | Liberty | 0.2912 | 0.4256 | 0.1793 | 0.1320 |
+| COUT<-CIN | sky130_fd_sc_hd__fa_2 | bench | 0.3241 | 0.4446 | 0.2138 | 0.1572 |
+| SUM<-A negative_unate | ovis_fa_2 | Liberty | 0.4637 | 0.5158 | 0.1360 | 0.1259 |
+| SUM<-A negative_unate | ovis_fa_2 | bench | 0.4638 | 0.5170 | 0.1358 | 0.1267 |
+| SUM<-A negative_unate | sky130_fd_sc_hd__fa_2 | Liberty | 0.6708 | 0.4971 | 0.1816 | 0.1173 |
+| SUM<-A negative_unate | sky130_fd_sc_hd__fa_2 | bench | 0.6831 | 0.5217 | 0.2160 | 0.1457 |
+| SUM<-A positive_unate | ovis_fa_2 | Liberty | 0.2697 | 0.4258 | 0.1392 | 0.1152 |
+| SUM<-A positive_unate | ovis_fa_2 | bench | 0.2704 | 0.4268 | 0.1389 | 0.1155 |
+| SUM<-A positive_unate | sky130_fd_sc_hd__fa_2 | Liberty | 0.3095 | 0.5593 | 0.1830 | 0.1462 |
+| SUM<-A positive_unate | sky130_fd_sc_hd__fa_2 | bench | 0.3551 | 0.5592 | 0.2192 | 0.1568 |
+| SUM<-B negative_unate | ovis_fa_2 | Liberty | 0.4493 | 0.5178 | 0.1360 | 0.1251 |
+| SUM<-B negative_unate | ovis_fa_2 | bench | 0.4492 | 0.5189 | 0.1357 | 0.1257 |
+| SUM<-B negative_unate | sky130_fd_sc_hd__fa_2 | Liberty | 0.6409 | 0.5147 | 0.1815 | 0.1184 |
+| SUM<-B negative_unate | sky130_fd_sc_hd__fa_2 | bench | 0.6762 | 0.5360 | 0.2159 | 0.1443 |
+| SUM<-B positive_unate | ovis_fa_2 | Liberty | 0.2659 | 0.4113 | 0.1397 | 0.1134 |
+| SUM<-B positive_unate | ovis_fa_2 | bench | 0.2665 | 0.4123 | 0.1395 | 0.1137 |
+| SUM<-B positive_unate | sky130_fd_sc_hd__fa_2 | Liberty | 0.3040 | 0.5395 | 0.1832 | 0.1460 |
+| SUM<-B positive_unate | sky130_fd_sc_hd__fa_2 | bench | 0.3485 | 0.5406 | 0.2192 | 0.1567 |
+| SUM<-CIN negative_unate | ovis_fa_2 | Liberty | 0.4339 | 0.5065 | 0.1356 | 0.1171 |
+| SUM<-CIN negative_unate | ovis_fa_2 | bench | 0.4340 | 0.5075 | 0.1354 | 0.1174 |
+| SUM<-CIN negative_unate | sky130_fd_sc_hd__fa_2 | Liberty | 0.6292 | 0.5095 | 0.1799 | 0.1185 |
+| SUM<-CIN negative_unate | sky130_fd_sc_hd__fa_2 | bench | 0.6551 | 0.5290 | 0.2145 | 0.1313 |
+| SUM<-CIN positive_unate | ovis_fa_2 | Liberty | 0.2646 | 0.3976 | 0.1390 | 0.1204 |
+| SUM<-CIN positive_unate | ovis_fa_2 | bench | 0.2653 | 0.3986 | 0.1388 | 0.1208 |
+| SUM<-CIN positive_unate | sky130_fd_sc_hd__fa_2 | Liberty | 0.3042 | 0.5114 | 0.1830 | 0.1470 |
+| SUM<-CIN positive_unate | sky130_fd_sc_hd__fa_2 | bench | 0.3475 | 0.5256 | 0.2188 | 0.1568 |
+
+Energy per input edge (pJ): all the supply gives over an input rise and fall, internal energy and every load the edges toggle, halved; the worst side state. The kit's Liberty does not say how it shares an edge that toggles both outputs between them, so its figure counts one load.
+
+| energy per input edge, pin (ours / kit) | ovis_fa_2 Liberty pJ | ovis_fa_2 bench pJ | sky130_fd_sc_hd__fa_2 Liberty pJ | sky130_fd_sc_hd__fa_2 bench pJ |
+| --- | --- | --- | --- | --- |
+| energy A / A | 0.16429 | 0.16418 | 0.07729 | 0.13947 |
+| energy B / B | 0.16594 | 0.16518 | 0.07674 | 0.14012 |
+| energy CIN / CIN | 0.16277 | 0.16268 | 0.07711 | 0.13982 |
+
+### ovis_fa_4 beside sky130_fd_sc_hd__fa_4
+
+Load 0.030800 pF (FO4 of sky130_fd_sc_hd__fa_4), input slew 0.05 ns, tt_025C_1v80.
+
+| cell | source | worst rise ns | worst fall ns | worst rise transition ns | worst fall transition ns | energy rise+fall pJ | leakage nW | area um^2 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ovis_fa_4 | Liberty | 0.5861 | 0.6866 | 0.1101 | 0.1289 | 0.41441 | 2.792 | 60.0576 |
+| ovis_fa_4 | bench | 0.5865 | 0.6874 | 0.1100 | 0.1293 | 0.41379 | 2.792 | 60.0576 |
+| sky130_fd_sc_hd__fa_4 | Liberty | 0.8925 | 0.7158 | 0.1336 | 0.1591 | 0.17417 | 0.008068 | 27.5264 |
+| sky130_fd_sc_hd__fa_4 | bench | 0.8663 | 0.7039 | 0.1504 | 0.1641 | 0.32781 | 0.01545 | 27.5264 |
+
+| pin (ours / kit) | ovis_fa_4 Liberty pF | ovis_fa_4 bench pF | sky130_fd_sc_hd__fa_4 Liberty pF | sky130_fd_sc_hd__fa_4 bench pF |
+| --- | --- | --- | --- | --- |
+| A / A | 0.013769 | 0.013842 | 0.007700 | 0.009463 |
+| B / B | 0.013942 | 0.014319 | 0.006977 | 0.009287 |
+| CIN / CIN | 0.010409 | 0.010421 | 0.005104 | 0.006876 |
+
+Every arc (a pin whose arc to an output is positive unate in some side states and negative in others has one per sense), worst over its sensitizing states:
+
+| arc | cell | source | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
+| --- | --- | --- | --- | --- | --- | --- |
+| COUT<-A | ovis_fa_4 | Liberty | 0.2748 | 0.3337 | 0.1018 | 0.0845 |
+| COUT<-A | ovis_fa_4 | bench | 0.2754 | 0.3343 | 0.1016 | 0.0847 |
+| COUT<-A | sky130_fd_sc_hd__fa_4 | Liberty | 0.3041 | 0.5698 | 0.1223 | 0.1315 |
+| COUT<-A | sky130_fd_sc_hd__fa_4 | bench | 0.3204 | 0.5542 | 0.1372 | 0.1354 |
+| COUT<-B | ovis_fa_4 | Liberty | 0.2796 | 0.3211 | 0.1017 | 0.0870 |
+| COUT<-B | ovis_fa_4 | bench | 0.2801 | 0.3217 | 0.1016 | 0.0870 |
+| COUT<-B | sky130_fd_sc_hd__fa_4 | Liberty | 0.3060 | 0.5412 | 0.1277 | 0.1319 |
+| COUT<-B | sky130_fd_sc_hd__fa_4 | bench | 0.3263 | 0.5523 | 0.1418 | 0.1417 |
+| COUT<-CIN | ovis_fa_4 | Liberty | 0.2378 | 0.3143 | 0.0975 | 0.0884 |
+| COUT<-CIN | ovis_fa_4 | bench | 0.2383 | 0.3149 | 0.0972 | 0.0886 |
+| COUT<-CIN | sky130_fd_sc_hd__fa_4 | Liberty | 0.3012 | 0.4991 | 0.1280 | 0.1254 |
+| COUT<-CIN | sky130_fd_sc_hd__fa_4 | bench | 0.3191 | 0.5240 | 0.1421 | 0.1433 |
+| SUM<-A negative_unate | ovis_fa_4 | Liberty | 0.5861 | 0.6828 | 0.1051 | 0.1289 |
+| SUM<-A negative_unate | ovis_fa_4 | bench | 0.5865 | 0.6836 | 0.1049 | 0.1293 |
+| SUM<-A negative_unate | sky130_fd_sc_hd__fa_4 | Liberty | 0.8925 | 0.6600 | 0.1323 | 0.1171 |
+| SUM<-A negative_unate | sky130_fd_sc_hd__fa_4 | bench | 0.8663 | 0.6904 | 0.1459 | 0.1392 |
+| SUM<-A positive_unate | ovis_fa_4 | Liberty | 0.3011 | 0.5348 | 0.1100 | 0.1230 |
+| SUM<-A positive_unate | ovis_fa_4 | bench | 0.3019 | 0.5355 | 0.1097 | 0.1229 |
+| SUM<-A positive_unate | sky130_fd_sc_hd__fa_4 | Liberty | 0.3340 | 0.7158 | 0.1333 | 0.1582 |
+| SUM<-A positive_unate | sky130_fd_sc_hd__fa_4 | bench | 0.3691 | 0.7006 | 0.1504 | 0.1641 |
+| SUM<-B negative_unate | ovis_fa_4 | Liberty | 0.5757 | 0.6866 | 0.1049 | 0.1281 |
+| SUM<-B negative_unate | ovis_fa_4 | bench | 0.5760 | 0.6874 | 0.1047 | 0.1282 |
+| SUM<-B negative_unate | sky130_fd_sc_hd__fa_4 | Liberty | 0.8619 | 0.6829 | 0.1321 | 0.1193 |
+| SUM<-B negative_unate | sky130_fd_sc_hd__fa_4 | bench | 0.8658 | 0.7039 | 0.1458 | 0.1381 |
+| SUM<-B positive_unate | ovis_fa_4 | Liberty | 0.2974 | 0.5180 | 0.1101 | 0.1196 |
+| SUM<-B positive_unate | ovis_fa_4 | bench | 0.2981 | 0.5187 | 0.1100 | 0.1195 |
+| SUM<-B positive_unate | sky130_fd_sc_hd__fa_4 | Liberty | 0.3283 | 0.6948 | 0.1335 | 0.1591 |
+| SUM<-B positive_unate | sky130_fd_sc_hd__fa_4 | bench | 0.3623 | 0.6822 | 0.1503 | 0.1640 |
+| SUM<-CIN negative_unate | ovis_fa_4 | Liberty | 0.5574 | 0.6700 | 0.1048 | 0.1236 |
+| SUM<-CIN negative_unate | ovis_fa_4 | bench | 0.5578 | 0.6708 | 0.1043 | 0.1238 |
+| SUM<-CIN negative_unate | sky130_fd_sc_hd__fa_4 | Liberty | 0.8222 | 0.6778 | 0.1296 | 0.1188 |
+| SUM<-CIN negative_unate | sky130_fd_sc_hd__fa_4 | bench | 0.8472 | 0.6970 | 0.1425 | 0.1292 |
+| SUM<-CIN positive_unate | ovis_fa_4 | Liberty | 0.2965 | 0.5058 | 0.1093 | 0.1245 |
+| SUM<-CIN positive_unate | ovis_fa_4 | bench | 0.2972 | 0.5065 | 0.1095 | 0.1247 |
+| SUM<-CIN positive_unate | sky130_fd_sc_hd__fa_4 | Liberty | 0.3290 | 0.6686 | 0.1336 | 0.1588 |
+| SUM<-CIN positive_unate | sky130_fd_sc_hd__fa_4 | bench | 0.3617 | 0.6693 | 0.1499 | 0.1641 |
+
+Energy per input edge (pJ): all the supply gives over an input rise and fall, internal energy and every load the edges toggle, halved; the worst side state. The kit's Liberty does not say how it shares an edge that toggles both outputs between them, so its figure counts one load.
+
+| energy per input edge, pin (ours / kit) | ovis_fa_4 Liberty pJ | ovis_fa_4 bench pJ | sky130_fd_sc_hd__fa_4 Liberty pJ | sky130_fd_sc_hd__fa_4 bench pJ |
+| --- | --- | --- | --- | --- |
+| energy A / A | 0.20556 | 0.20524 | 0.08708 | 0.16315 |
+| energy B / B | 0.20721 | 0.20657 | 0.08658 | 0.16390 |
+| energy CIN / CIN | 0.20428 | 0.20360 | 0.08682 | 0.16347 |
 
 ### ovis_xgate_1 beside sky130_fd_sc_hd__o21ai_1
 

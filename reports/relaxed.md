@@ -309,6 +309,651 @@ Measured on `ovis.gds`; an instance is at relaxed when its measured value is at 
 | 4.668, 4.665 | licon_space_gate | licon.11 | 0.055 | between |
 | 4.885, 4.665 | diff_enc_licon | licon.5a | 0.04 | between |
 
+## ovis_fa_1: 91.8% at relaxed (1460 of 1590; 130 between min and relaxed, 0 below min)
+
+| rule | kit | min | relaxed | at relaxed | between | below min |
+| --- | --- | --- | --- | --- | --- | --- |
+| diff_enc_licon | licon.5a | 0.04 | 0.06 | 98 | 20 | 0 |
+| diff_enc_licon_end | licon.5c | 0.06 | 0.08 | 116 | 2 | 0 |
+| diff_ext_gate | poly.7 | 0.25 | 0.28 | 52 | 4 | 0 |
+| diff_space | difftap.3 | 0.27 | 0.3 | 0 | 2 | 0 |
+| diff_width | difftap.1 | 0.15 | 0.18 | 0 | 0 | 0 |
+| implant_enc_diff | nsd.5a | 0.125 | 0.15 | 30 | 0 | 0 |
+| implant_enc_tap | nsd.5b | 0.125 | 0.15 | 0 | 0 | 0 |
+| implant_width | nsd.1 | 0.38 | 0.42 | 0 | 0 | 0 |
+| li1_area | li.6 | 0.0561 | 0.07 | 26 | 0 | 0 |
+| li1_enc_licon_end | li.5 | 0.08 | 0.1 | 174 | 0 | 0 |
+| li1_space | li.3 | 0.17 | 0.2 | 49 | 20 | 0 |
+| li1_width | li.1 | 0.17 | 0.2 | 52 | 9 | 0 |
+| licon_space | licon.2 | 0.17 | 0.19 | 104 | 0 | 0 |
+| licon_space_gate | licon.11 | 0.055 | 0.075 | 60 | 10 | 0 |
+| mcon_space | ct.2 | 0.19 | 0.21 | 50 | 0 | 0 |
+| met1_area | m1.6 | 0.083 | 0.1 | 10 | 0 | 0 |
+| met1_enc_mcon | m1.4 | 0.03 | 0.05 | 108 | 26 | 0 |
+| met1_enc_mcon_end | m1.5 | 0.06 | 0.08 | 134 | 0 | 0 |
+| met1_enc_via | via.4a | 0.055 | 0.075 | 0 | 0 | 0 |
+| met1_enc_via_end | via.5a | 0.085 | 0.105 | 0 | 0 | 0 |
+| met1_space | m1.2 | 0.14 | 0.17 | 0 | 3 | 0 |
+| met1_width | m1.1 | 0.14 | 0.17 | 24 | 0 | 0 |
+| met2_enc_via | m2.4 | 0.055 | 0.075 | 0 | 0 | 0 |
+| met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
+| met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
+| npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 112 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 28 | 0 | 0 |
+| npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
+| poly_enc_licon | licon.8 | 0.05 | 0.07 | 28 | 28 | 0 |
+| poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 56 | 0 | 0 |
+| poly_endcap | poly.8 | 0.13 | 0.15 | 56 | 0 | 0 |
+| poly_space | poly.2 | 0.21 | 0.25 | 74 | 6 | 0 |
+| poly_space_diff | poly.4 | 0.075 | 0.1 | 5 | 0 | 0 |
+| poly_width | poly.1a | 0.15 | 0.17 | 14 | 0 | 0 |
+| polylicon_space_diff | licon.14 | 0.19 | 0.25 | 0 | 0 | 0 |
+| tap_enc_licon_end | licon.7 | 0.12 | 0.13 | 0 | 0 | 0 |
+| tap_width | difftap.1 | 0.15 | 0.17 | 0 | 0 | 0 |
+| via_space | via.2 | 0.17 | 0.2 | 0 | 0 | 0 |
+
+| x, y (um) | rule | kit | measured | class |
+| --- | --- | --- | --- | --- |
+| 7.475, 0.720 | diff_enc_licon | licon.5a | 0.04 | between |
+| 7.785, 0.720 | diff_enc_licon | licon.5a | 0.04 | between |
+| 8.348, 0.720 | licon_space_gate | licon.11 | 0.055 | between |
+| 8.565, 0.720 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.280, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 0.175, 0.895 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.393, 0.895 | licon_space_gate | licon.11 | 0.055 | between |
+| 7.630, 0.900 | diff_space | difftap.3 | 0.27 | between |
+| 8.453, 0.900 | diff_ext_gate | poly.7 | 0.265 | between |
+| 0.287, 1.075 | diff_ext_gate | poly.7 | 0.265 | between |
+| 7.475, 1.080 | diff_enc_licon | licon.5a | 0.04 | between |
+| 7.785, 1.080 | diff_enc_licon | licon.5a | 0.04 | between |
+| 8.348, 1.080 | licon_space_gate | licon.11 | 0.055 | between |
+| 8.565, 1.080 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.175, 1.255 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.393, 1.255 | licon_space_gate | licon.11 | 0.055 | between |
+| 0.280, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 2.475, 1.525 | li1_space | li.3 | 0.17 | between |
+| 3.010, 1.525 | li1_space | li.3 | 0.17 | between |
+| 3.515, 1.525 | li1_space | li.3 | 0.17 | between |
+| 4.020, 1.525 | li1_space | li.3 | 0.17 | between |
+| 2.980, 1.695 | li1_width | li.1 | 0.17 | between |
+| 4.510, 1.695 | li1_width | li.1 | 0.17 | between |
+| 2.027, 1.780 | li1_space | li.3 | 0.185 | between |
+| 5.442, 1.780 | li1_space | li.3 | 0.185 | between |
+| 2.205, 1.865 | li1_width | li.1 | 0.17 | between |
+| 2.297, 1.865 | li1_space | li.3 | 0.17 | between |
+| 2.745, 1.865 | li1_space | li.3 | 0.17 | between |
+| 3.275, 1.865 | li1_space | li.3 | 0.17 | between |
+| 3.663, 1.865 | li1_space | li.3 | 0.17 | between |
+| 3.755, 1.865 | li1_width | li.1 | 0.17 | between |
+| 3.848, 1.865 | li1_space | li.3 | 0.17 | between |
+| 4.285, 1.865 | li1_space | li.3 | 0.17 | between |
+| 4.765, 1.865 | li1_space | li.3 | 0.17 | between |
+| 5.173, 1.865 | li1_space | li.3 | 0.17 | between |
+| 5.265, 1.865 | li1_width | li.1 | 0.17 | between |
+| 0.495, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.995, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 3.275, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.285, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.620, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 8.245, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.495, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.995, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 3.275, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.285, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.620, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 8.245, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 2.890, 2.420 | met1_space | m1.2 | 0.14 | between |
+| 6.048, 2.420 | met1_space | m1.2 | 0.14 | between |
+| 0.885, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.105, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.635, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.855, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.165, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.385, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.645, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.865, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.175, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.395, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.655, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.875, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.365, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.585, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.495, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 2.745, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.765, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 6.475, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.620, 2.520 | li1_width | li.1 | 0.17 | between |
+| 7.370, 2.530 | li1_width | li.1 | 0.17 | between |
+| 7.890, 2.530 | li1_width | li.1 | 0.17 | between |
+| 0.755, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 1.235, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 1.680, 2.605 | li1_space | li.3 | 0.17 | between |
+| 2.020, 2.605 | li1_space | li.3 | 0.17 | between |
+| 3.515, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 4.525, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 5.005, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 5.450, 2.605 | li1_space | li.3 | 0.17 | between |
+| 5.790, 2.605 | li1_space | li.3 | 0.17 | between |
+| 6.235, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 7.200, 2.605 | li1_space | li.3 | 0.17 | between |
+| 8.060, 2.605 | li1_space | li.3 | 0.17 | between |
+| 1.850, 2.618 | li1_width | li.1 | 0.17 | between |
+| 1.495, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 2.745, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.765, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 6.475, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.885, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.105, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.635, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.855, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.165, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.385, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.645, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.865, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.175, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.395, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.655, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.875, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.365, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.585, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.162, 2.790 | met1_space | m1.2 | 0.14 | between |
+| 1.850, 2.875 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.975, 2.875 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 7.015, 2.875 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 1.850, 3.075 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.975, 3.075 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 7.015, 3.075 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.175, 3.980 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.393, 3.980 | licon_space_gate | licon.11 | 0.055 | between |
+| 7.475, 3.980 | diff_enc_licon | licon.5a | 0.04 | between |
+| 7.785, 3.980 | diff_enc_licon | licon.5a | 0.04 | between |
+| 8.348, 3.980 | licon_space_gate | licon.11 | 0.055 | between |
+| 8.565, 3.980 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.175, 4.340 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.287, 4.340 | diff_ext_gate | poly.7 | 0.265 | between |
+| 0.393, 4.340 | licon_space_gate | licon.11 | 0.055 | between |
+| 7.475, 4.340 | diff_enc_licon | licon.5a | 0.04 | between |
+| 7.630, 4.340 | diff_space | difftap.3 | 0.27 | between |
+| 7.785, 4.340 | diff_enc_licon | licon.5a | 0.04 | between |
+| 8.348, 4.340 | licon_space_gate | licon.11 | 0.055 | between |
+| 8.453, 4.340 | diff_ext_gate | poly.7 | 0.265 | between |
+| 8.565, 4.340 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.175, 4.700 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.393, 4.700 | licon_space_gate | licon.11 | 0.055 | between |
+| 7.475, 4.700 | diff_enc_licon | licon.5a | 0.04 | between |
+| 7.785, 4.700 | diff_enc_licon | licon.5a | 0.04 | between |
+| 8.348, 4.700 | licon_space_gate | licon.11 | 0.055 | between |
+| 8.565, 4.700 | diff_enc_licon | licon.5a | 0.04 | between |
+
+## ovis_fa_2: 90.8% at relaxed (1582 of 1742; 160 between min and relaxed, 0 below min)
+
+| rule | kit | min | relaxed | at relaxed | between | below min |
+| --- | --- | --- | --- | --- | --- | --- |
+| diff_enc_licon | licon.5a | 0.04 | 0.06 | 118 | 10 | 0 |
+| diff_enc_licon_end | licon.5c | 0.06 | 0.08 | 126 | 2 | 0 |
+| diff_ext_gate | poly.7 | 0.25 | 0.28 | 58 | 6 | 0 |
+| diff_space | difftap.3 | 0.27 | 0.3 | 0 | 0 | 0 |
+| diff_width | difftap.1 | 0.15 | 0.18 | 0 | 0 | 0 |
+| implant_enc_diff | nsd.5a | 0.125 | 0.15 | 18 | 4 | 0 |
+| implant_enc_tap | nsd.5b | 0.125 | 0.15 | 0 | 0 | 0 |
+| implant_width | nsd.1 | 0.38 | 0.42 | 0 | 0 | 0 |
+| li1_area | li.6 | 0.0561 | 0.07 | 28 | 0 | 0 |
+| li1_enc_licon_end | li.5 | 0.08 | 0.1 | 192 | 0 | 0 |
+| li1_space | li.3 | 0.17 | 0.2 | 49 | 22 | 0 |
+| li1_width | li.1 | 0.17 | 0.2 | 58 | 9 | 0 |
+| licon_space | licon.2 | 0.17 | 0.19 | 128 | 0 | 0 |
+| licon_space_gate | licon.11 | 0.055 | 0.075 | 70 | 10 | 0 |
+| mcon_space | ct.2 | 0.19 | 0.21 | 52 | 0 | 0 |
+| met1_area | m1.6 | 0.083 | 0.1 | 10 | 0 | 0 |
+| met1_enc_mcon | m1.4 | 0.03 | 0.05 | 112 | 30 | 0 |
+| met1_enc_mcon_end | m1.5 | 0.06 | 0.08 | 142 | 0 | 0 |
+| met1_enc_via | via.4a | 0.055 | 0.075 | 0 | 0 | 0 |
+| met1_enc_via_end | via.5a | 0.085 | 0.105 | 0 | 0 | 0 |
+| met1_space | m1.2 | 0.14 | 0.17 | 0 | 4 | 0 |
+| met1_width | m1.1 | 0.14 | 0.17 | 24 | 0 | 0 |
+| met2_enc_via | m2.4 | 0.055 | 0.075 | 0 | 0 | 0 |
+| met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
+| met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
+| npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 128 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 32 | 0 | 0 |
+| npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
+| poly_enc_licon | licon.8 | 0.05 | 0.07 | 12 | 52 | 0 |
+| poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 64 | 0 | 0 |
+| poly_endcap | poly.8 | 0.13 | 0.15 | 64 | 0 | 0 |
+| poly_space | poly.2 | 0.21 | 0.25 | 78 | 9 | 0 |
+| poly_space_diff | poly.4 | 0.075 | 0.1 | 3 | 2 | 0 |
+| poly_width | poly.1a | 0.15 | 0.17 | 16 | 0 | 0 |
+| polylicon_space_diff | licon.14 | 0.19 | 0.25 | 0 | 0 | 0 |
+| tap_enc_licon_end | licon.7 | 0.12 | 0.13 | 0 | 0 | 0 |
+| tap_width | difftap.1 | 0.15 | 0.17 | 0 | 0 | 0 |
+| via_space | via.2 | 0.17 | 0.2 | 0 | 0 | 0 |
+
+| x, y (um) | rule | kit | measured | class |
+| --- | --- | --- | --- | --- |
+| 8.822, 0.720 | licon_space_gate | licon.11 | 0.055 | between |
+| 9.040, 0.720 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.265, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 0.160, 0.895 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.378, 0.895 | licon_space_gate | licon.11 | 0.055 | between |
+| 8.928, 0.900 | diff_ext_gate | poly.7 | 0.265 | between |
+| 9.130, 0.900 | implant_enc_diff | nsd.5a | 0.14 | between |
+| 0.070, 1.075 | implant_enc_diff | nsd.5a | 0.14 | between |
+| 0.273, 1.075 | diff_ext_gate | poly.7 | 0.265 | between |
+| 8.822, 1.080 | licon_space_gate | licon.11 | 0.055 | between |
+| 9.040, 1.080 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.160, 1.255 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.378, 1.255 | licon_space_gate | licon.11 | 0.055 | between |
+| 0.265, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 2.420, 1.525 | li1_space | li.3 | 0.17 | between |
+| 2.930, 1.525 | li1_space | li.3 | 0.17 | between |
+| 3.410, 1.525 | li1_space | li.3 | 0.17 | between |
+| 3.890, 1.525 | li1_space | li.3 | 0.17 | between |
+| 2.900, 1.695 | li1_width | li.1 | 0.17 | between |
+| 4.370, 1.695 | li1_width | li.1 | 0.17 | between |
+| 1.972, 1.780 | li1_space | li.3 | 0.185 | between |
+| 5.268, 1.780 | li1_space | li.3 | 0.185 | between |
+| 2.150, 1.865 | li1_width | li.1 | 0.17 | between |
+| 2.243, 1.865 | li1_space | li.3 | 0.17 | between |
+| 2.690, 1.865 | li1_space | li.3 | 0.17 | between |
+| 3.170, 1.865 | li1_space | li.3 | 0.17 | between |
+| 3.558, 1.865 | li1_space | li.3 | 0.17 | between |
+| 3.650, 1.865 | li1_width | li.1 | 0.17 | between |
+| 3.743, 1.865 | li1_space | li.3 | 0.17 | between |
+| 4.130, 1.865 | li1_space | li.3 | 0.17 | between |
+| 4.610, 1.865 | li1_space | li.3 | 0.17 | between |
+| 4.997, 1.865 | li1_space | li.3 | 0.17 | between |
+| 5.090, 1.865 | li1_width | li.1 | 0.17 | between |
+| 1.795, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.800, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 6.820, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 7.530, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 1.795, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.800, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 6.820, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 7.530, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 2.962, 2.420 | met1_space | m1.2 | 0.14 | between |
+| 6.487, 2.420 | met1_space | m1.2 | 0.14 | between |
+| 0.370, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.590, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.850, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.070, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.330, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.550, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.580, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.800, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.060, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.280, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.540, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.760, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.020, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.240, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.500, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.720, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.980, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.200, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.690, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.910, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.170, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.390, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.420, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.640, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.900, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 8.120, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.480, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.960, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 3.170, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.130, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.445, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 8.010, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 8.720, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.445, 2.520 | li1_width | li.1 | 0.17 | between |
+| 7.175, 2.530 | li1_width | li.1 | 0.17 | between |
+| 8.365, 2.530 | li1_width | li.1 | 0.17 | between |
+| 0.720, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 1.200, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 1.625, 2.605 | li1_space | li.3 | 0.17 | between |
+| 1.965, 2.605 | li1_space | li.3 | 0.17 | between |
+| 2.930, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 3.410, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 3.890, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 4.370, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 4.850, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 5.275, 2.605 | li1_space | li.3 | 0.17 | between |
+| 5.615, 2.605 | li1_space | li.3 | 0.17 | between |
+| 6.040, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 7.005, 2.605 | li1_space | li.3 | 0.17 | between |
+| 7.345, 2.605 | li1_space | li.3 | 0.17 | between |
+| 7.770, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 8.195, 2.605 | li1_space | li.3 | 0.17 | between |
+| 8.535, 2.605 | li1_space | li.3 | 0.17 | between |
+| 1.795, 2.618 | li1_width | li.1 | 0.17 | between |
+| 0.480, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.960, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 3.170, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.130, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.445, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 8.010, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 8.720, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.370, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.590, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.850, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.070, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.330, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.550, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.580, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.800, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.060, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.280, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.540, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.760, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.020, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.240, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.500, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.720, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.980, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.200, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.690, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.910, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.170, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.390, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.420, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.640, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.900, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 8.120, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.785, 2.790 | met1_space | m1.2 | 0.14 | between |
+| 5.862, 2.790 | met1_space | m1.2 | 0.14 | between |
+| 1.440, 2.875 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 2.690, 2.875 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.610, 2.875 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 6.280, 2.875 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 1.440, 3.075 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 2.690, 3.075 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.610, 3.075 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 6.280, 3.075 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.160, 3.980 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.378, 3.980 | licon_space_gate | licon.11 | 0.055 | between |
+| 8.822, 3.980 | licon_space_gate | licon.11 | 0.055 | between |
+| 9.040, 3.980 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.070, 4.340 | implant_enc_diff | nsd.5a | 0.14 | between |
+| 0.160, 4.340 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.273, 4.340 | diff_ext_gate | poly.7 | 0.265 | between |
+| 0.378, 4.340 | licon_space_gate | licon.11 | 0.055 | between |
+| 8.822, 4.340 | licon_space_gate | licon.11 | 0.055 | between |
+| 8.928, 4.340 | diff_ext_gate | poly.7 | 0.265 | between |
+| 9.040, 4.340 | diff_enc_licon | licon.5a | 0.04 | between |
+| 9.130, 4.340 | implant_enc_diff | nsd.5a | 0.14 | between |
+| 3.055, 4.365 | poly_space_diff | poly.4 | 0.08 | between |
+| 3.765, 4.365 | poly_space_diff | poly.4 | 0.08 | between |
+| 3.930, 4.465 | diff_ext_gate | poly.7 | 0.25 | between |
+| 2.890, 4.665 | diff_ext_gate | poly.7 | 0.25 | between |
+| 0.160, 4.700 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.378, 4.700 | licon_space_gate | licon.11 | 0.055 | between |
+| 8.822, 4.700 | licon_space_gate | licon.11 | 0.055 | between |
+| 9.040, 4.700 | diff_enc_licon | licon.5a | 0.04 | between |
+
+## ovis_fa_4: 90.5% at relaxed (2077 of 2294; 217 between min and relaxed, 0 below min)
+
+| rule | kit | min | relaxed | at relaxed | between | below min |
+| --- | --- | --- | --- | --- | --- | --- |
+| diff_enc_licon | licon.5a | 0.04 | 0.06 | 158 | 10 | 0 |
+| diff_enc_licon_end | licon.5c | 0.06 | 0.08 | 166 | 2 | 0 |
+| diff_ext_gate | poly.7 | 0.25 | 0.28 | 72 | 8 | 0 |
+| diff_space | difftap.3 | 0.27 | 0.3 | 0 | 0 | 0 |
+| diff_width | difftap.1 | 0.15 | 0.18 | 0 | 0 | 0 |
+| implant_enc_diff | nsd.5a | 0.125 | 0.15 | 18 | 4 | 0 |
+| implant_enc_tap | nsd.5b | 0.125 | 0.15 | 0 | 0 | 0 |
+| implant_width | nsd.1 | 0.38 | 0.42 | 0 | 0 | 0 |
+| li1_area | li.6 | 0.0561 | 0.07 | 34 | 0 | 0 |
+| li1_enc_licon_end | li.5 | 0.08 | 0.1 | 248 | 0 | 0 |
+| li1_space | li.3 | 0.17 | 0.2 | 71 | 28 | 0 |
+| li1_width | li.1 | 0.17 | 0.2 | 74 | 15 | 0 |
+| licon_space | licon.2 | 0.17 | 0.19 | 210 | 0 | 0 |
+| licon_space_gate | licon.11 | 0.055 | 0.075 | 110 | 10 | 0 |
+| mcon_space | ct.2 | 0.19 | 0.21 | 68 | 0 | 0 |
+| met1_area | m1.6 | 0.083 | 0.1 | 12 | 0 | 0 |
+| met1_enc_mcon | m1.4 | 0.03 | 0.05 | 144 | 38 | 0 |
+| met1_enc_mcon_end | m1.5 | 0.06 | 0.08 | 182 | 0 | 0 |
+| met1_enc_via | via.4a | 0.055 | 0.075 | 0 | 0 | 0 |
+| met1_enc_via_end | via.5a | 0.085 | 0.105 | 0 | 0 | 0 |
+| met1_space | m1.2 | 0.14 | 0.17 | 0 | 4 | 0 |
+| met1_width | m1.1 | 0.14 | 0.17 | 34 | 0 | 0 |
+| met2_enc_via | m2.4 | 0.055 | 0.075 | 0 | 0 | 0 |
+| met2_enc_via_end | m2.5 | 0.085 | 0.105 | 0 | 0 | 0 |
+| met2_width | m2.1 | 0.14 | 0.17 | 0 | 0 | 0 |
+| npc_enc_polylicon | licon.15 | 0.1 | 0.13 | 160 | 0 | 0 |
+| npc_space_gate | npc.4 | 0.09 | 0.15 | 40 | 0 | 0 |
+| npc_width | npc.1 | 0.27 | 0.3 | 0 | 0 | 0 |
+| poly_enc_licon | licon.8 | 0.05 | 0.07 | 0 | 80 | 0 |
+| poly_enc_licon_end | licon.8a | 0.08 | 0.1 | 80 | 0 | 0 |
+| poly_endcap | poly.8 | 0.13 | 0.15 | 80 | 0 | 0 |
+| poly_space | poly.2 | 0.21 | 0.25 | 95 | 14 | 0 |
+| poly_space_diff | poly.4 | 0.075 | 0.1 | 1 | 4 | 0 |
+| poly_width | poly.1a | 0.15 | 0.17 | 20 | 0 | 0 |
+| polylicon_space_diff | licon.14 | 0.19 | 0.25 | 0 | 0 | 0 |
+| tap_enc_licon_end | licon.7 | 0.12 | 0.13 | 0 | 0 | 0 |
+| tap_width | difftap.1 | 0.15 | 0.17 | 0 | 0 | 0 |
+| via_space | via.2 | 0.17 | 0.2 | 0 | 0 | 0 |
+
+| x, y (um) | rule | kit | measured | class |
+| --- | --- | --- | --- | --- |
+| 6.545, 0.575 | diff_ext_gate | poly.7 | 0.25 | between |
+| 6.380, 0.675 | poly_space_diff | poly.4 | 0.08 | between |
+| 10.668, 0.720 | licon_space_gate | licon.11 | 0.055 | between |
+| 10.885, 0.720 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.260, 0.780 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 0.155, 0.895 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.372, 0.895 | licon_space_gate | licon.11 | 0.055 | between |
+| 10.773, 0.900 | diff_ext_gate | poly.7 | 0.265 | between |
+| 10.973, 0.900 | implant_enc_diff | nsd.5a | 0.135 | between |
+| 0.068, 1.075 | implant_enc_diff | nsd.5a | 0.135 | between |
+| 0.268, 1.075 | diff_ext_gate | poly.7 | 0.265 | between |
+| 10.668, 1.080 | licon_space_gate | licon.11 | 0.055 | between |
+| 10.885, 1.080 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.155, 1.255 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.372, 1.255 | licon_space_gate | licon.11 | 0.055 | between |
+| 0.260, 1.370 | diff_enc_licon_end | licon.5c | 0.06 | between |
+| 7.100, 1.438 | li1_width | li.1 | 0.17 | between |
+| 8.175, 1.438 | li1_width | li.1 | 0.17 | between |
+| 9.250, 1.438 | li1_width | li.1 | 0.17 | between |
+| 10.325, 1.438 | li1_width | li.1 | 0.17 | between |
+| 2.410, 1.525 | li1_space | li.3 | 0.17 | between |
+| 2.915, 1.525 | li1_space | li.3 | 0.17 | between |
+| 3.395, 1.525 | li1_space | li.3 | 0.17 | between |
+| 3.875, 1.525 | li1_space | li.3 | 0.17 | between |
+| 2.890, 1.695 | li1_width | li.1 | 0.17 | between |
+| 4.355, 1.695 | li1_width | li.1 | 0.17 | between |
+| 7.638, 1.695 | li1_width | li.1 | 0.17 | between |
+| 9.787, 1.695 | li1_width | li.1 | 0.17 | between |
+| 1.968, 1.780 | li1_space | li.3 | 0.185 | between |
+| 5.253, 1.780 | li1_space | li.3 | 0.185 | between |
+| 2.145, 1.865 | li1_width | li.1 | 0.17 | between |
+| 2.237, 1.865 | li1_space | li.3 | 0.17 | between |
+| 2.675, 1.865 | li1_space | li.3 | 0.17 | between |
+| 3.155, 1.865 | li1_space | li.3 | 0.17 | between |
+| 3.542, 1.865 | li1_space | li.3 | 0.17 | between |
+| 3.635, 1.865 | li1_width | li.1 | 0.17 | between |
+| 3.728, 1.865 | li1_space | li.3 | 0.17 | between |
+| 4.115, 1.865 | li1_space | li.3 | 0.17 | between |
+| 4.595, 1.865 | li1_space | li.3 | 0.17 | between |
+| 4.982, 1.865 | li1_space | li.3 | 0.17 | between |
+| 5.075, 1.865 | li1_width | li.1 | 0.17 | between |
+| 7.455, 1.865 | li1_space | li.3 | 0.17 | between |
+| 7.935, 1.865 | li1_space | li.3 | 0.17 | between |
+| 8.287, 1.865 | li1_space | li.3 | 0.178676 | between |
+| 9.605, 1.865 | li1_space | li.3 | 0.17 | between |
+| 10.085, 1.865 | li1_space | li.3 | 0.17 | between |
+| 10.438, 1.865 | li1_space | li.3 | 0.178676 | between |
+| 1.790, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.785, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 6.745, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 7.455, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 7.935, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 8.415, 2.135 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 1.790, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.785, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 6.745, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 7.455, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 7.935, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 8.415, 2.335 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 2.953, 2.420 | met1_space | m1.2 | 0.14 | between |
+| 6.923, 2.420 | met1_space | m1.2 | 0.14 | between |
+| 0.365, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.585, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.845, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.065, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.325, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.545, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.035, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.255, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.565, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.785, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.045, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.265, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.525, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.745, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.005, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.225, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.485, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.705, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.965, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.185, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.675, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.895, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.155, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.375, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.635, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.855, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.345, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.565, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.825, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 8.045, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 8.305, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 8.525, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 8.785, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 9.005, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 9.495, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 9.715, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 9.975, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 10.195, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 10.455, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 10.675, 2.425 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.475, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.955, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 3.155, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.115, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.430, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 8.895, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 9.605, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 10.085, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 10.565, 2.505 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.430, 2.520 | li1_width | li.1 | 0.17 | between |
+| 0.715, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 1.195, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 1.620, 2.605 | li1_space | li.3 | 0.17 | between |
+| 1.960, 2.605 | li1_space | li.3 | 0.17 | between |
+| 2.915, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 3.395, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 3.875, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 4.355, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 4.835, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 5.260, 2.605 | li1_space | li.3 | 0.17 | between |
+| 5.600, 2.605 | li1_space | li.3 | 0.17 | between |
+| 6.025, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 6.505, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 6.930, 2.605 | li1_space | li.3 | 0.17 | between |
+| 7.270, 2.605 | li1_space | li.3 | 0.17 | between |
+| 7.695, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 8.175, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 8.655, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 9.080, 2.605 | li1_space | li.3 | 0.17 | between |
+| 9.420, 2.605 | li1_space | li.3 | 0.17 | between |
+| 9.845, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 10.325, 2.605 | poly_space | poly.2 | 0.21 | between |
+| 1.790, 2.618 | li1_width | li.1 | 0.17 | between |
+| 0.475, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.955, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 3.155, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.115, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 5.430, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 8.895, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 9.605, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 10.085, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 10.565, 2.705 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.365, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.585, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 0.845, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.065, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.325, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 1.545, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.035, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.255, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.565, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 2.785, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.045, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.265, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.525, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 3.745, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.005, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.225, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.485, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.705, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 4.965, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.185, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.675, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 5.895, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.155, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.375, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.635, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 6.855, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.345, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.565, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.825, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 8.045, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 8.305, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 8.525, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 8.785, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 9.005, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 9.495, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 9.715, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 9.975, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 10.195, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 10.455, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 10.675, 2.785 | poly_enc_licon | licon.8 | 0.05 | between |
+| 7.100, 2.788 | li1_width | li.1 | 0.17 | between |
+| 9.250, 2.788 | li1_width | li.1 | 0.17 | between |
+| 2.775, 2.790 | met1_space | m1.2 | 0.14 | between |
+| 5.848, 2.790 | met1_space | m1.2 | 0.14 | between |
+| 1.435, 2.875 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 2.675, 2.875 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.595, 2.875 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 6.265, 2.875 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 1.435, 3.075 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 2.675, 3.075 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 4.595, 3.075 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 6.265, 3.075 | met1_enc_mcon | m1.4 | 0.03 | between |
+| 0.155, 3.980 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.372, 3.980 | licon_space_gate | licon.11 | 0.055 | between |
+| 10.668, 3.980 | licon_space_gate | licon.11 | 0.055 | between |
+| 10.885, 3.980 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.068, 4.340 | implant_enc_diff | nsd.5a | 0.135 | between |
+| 0.155, 4.340 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.268, 4.340 | diff_ext_gate | poly.7 | 0.265 | between |
+| 0.372, 4.340 | licon_space_gate | licon.11 | 0.055 | between |
+| 10.668, 4.340 | licon_space_gate | licon.11 | 0.055 | between |
+| 10.773, 4.340 | diff_ext_gate | poly.7 | 0.265 | between |
+| 10.885, 4.340 | diff_enc_licon | licon.5a | 0.04 | between |
+| 10.973, 4.340 | implant_enc_diff | nsd.5a | 0.135 | between |
+| 3.040, 4.365 | poly_space_diff | poly.4 | 0.08 | between |
+| 3.750, 4.365 | poly_space_diff | poly.4 | 0.08 | between |
+| 6.380, 4.365 | poly_space_diff | poly.4 | 0.08 | between |
+| 3.915, 4.465 | diff_ext_gate | poly.7 | 0.25 | between |
+| 2.875, 4.665 | diff_ext_gate | poly.7 | 0.25 | between |
+| 6.545, 4.665 | diff_ext_gate | poly.7 | 0.25 | between |
+| 0.155, 4.700 | diff_enc_licon | licon.5a | 0.04 | between |
+| 0.372, 4.700 | licon_space_gate | licon.11 | 0.055 | between |
+| 10.668, 4.700 | licon_space_gate | licon.11 | 0.055 | between |
+| 10.885, 4.700 | diff_enc_licon | licon.5a | 0.04 | between |
+
 ## ovis_xgate_1: 96.7% at relaxed (323 of 334; 11 between min and relaxed, 0 below min)
 
 | rule | kit | min | relaxed | at relaxed | between | below min |
