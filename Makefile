@@ -44,10 +44,12 @@ library: tools setup
 views: library
 	$(VENV)/bin/python -m ovis refresh $(BUILD)
 
-# One worker per usable core, one tool run per worker (OVIS_JOBS=1).
+# One worker per usable core, one tool run per worker (OVIS_JOBS=1); tests
+# that share an expensive session fixture (the routed block, the complete
+# build) carry an xdist group and go to one worker (loadgroup).
 # pytest exits 5 when it collects nothing; that fails here like any error.
 test: figures tools setup
-	OVIS_JOBS=1 $(VENV)/bin/python -m pytest -x -ra -n $(JOBS) tests
+	OVIS_JOBS=1 $(VENV)/bin/python -m pytest -x -ra -n $(JOBS) --dist loadgroup tests
 
 clean:
 	rm -rf $(BUILD)

@@ -238,8 +238,10 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
     half = ramp_max + SETTLE_NS
     t_rise, t_fall = START_NS, START_NS + half
     stop = START_NS + 2 * half
-    # CAP_POINT, or the grid's last point on a smaller grid.
-    ci, cj = min(CAP_POINT[0], len(slews) - 1), min(CAP_POINT[1], len(loads) - 1)
+    # CAP_POINT's slew and load wherever they stand in the grid given (a
+    # sub-grid of the full one keeps them), else the grid's last point.
+    ci, cj = (axis.index(full[k]) if full[k] in axis else min(k, len(axis) - 1)
+              for axis, full, k in ((tuple(slews), SLEWS, CAP_POINT[0]), (tuple(loads), LOADS, CAP_POINT[1])))
     cap_load = loads[cj]
     outs = cell.outputs
     ynet = {o: f"y{k}_" for k, o in enumerate(outs)}   # output net prefix, instance tag appended

@@ -7,6 +7,7 @@ reports/ are refreshed from a finished build by `ovis.publish.refresh`
 from __future__ import annotations
 
 import os
+import pickle
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -28,6 +29,7 @@ VIEWS = REPO / "views"
 REPORTS = REPO / "reports"
 CDL = REPO / "cdl"
 LIB_GDS = "ovis.gds"
+SIMULATED = "simulated.pickle"   # the build's simulations of the layout, for its publish pass
 LEF_NAME = "ovis.lef"
 VERILOG_CORNER = "tt_025C_1v80"   # the corner whose delays the Verilog specify blocks carry
 
@@ -117,12 +119,15 @@ def _stage_dirs(out: Path, views: Path | None, reports: Path | None) -> tuple[Pa
 
 
 def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
-              with_liberty: bool = True, liberty: dict[str, Path] | None = None) -> dict:
+              with_liberty: bool = True, liberty: dict[str, Path] | None = None,
+              simulated: dict | None = None) -> dict:
     """Build into `out` only (views and reports into out/views and
     out/reports unless `views`/`reports` name other folders). With
     `liberty` (corner -> .lib) those files are published instead of a new
-    characterization. A complete build ends by writing out/built.json, the
-    list `make views` publishes from."""
+    characterization; with `simulated` (what an earlier build of the same
+    layout kept in its SIMULATED file) the reports take those simulations
+    instead of new ones. A complete build ends by writing out/built.json,
+    the list `make views` publishes from."""
     from . import reports as rep
     from .publish import MANIFEST, write_manifest
     out = Path(out)
@@ -149,18 +154,33 @@ def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
         logic = [(c, d) for c, d, _ in logic_cells()]
         for name in dict.fromkeys(c.name for c, _ in logic):
             (stage_reports / f"datasheet_{name}.md").write_text(rep.datasheet(name, libs))
-        # a fresh characterization has just extracted them; a publish pass has not
-        nets = (extract_rc_all(gds, out) if liberty is not None else
-                {b.name: out / "pex" / b.name / f"{b.name}.rc.spice" for _, _, b in logic_cells()})
-        rows = rep.bench_rows(logic, libs, gds, nets, out / "bench", jobs())
-        (stage_reports / "compare_kit.md").write_text(rep.compare_kit(logic, libs, rows))
-        from . import ripple
-        ripple.write_report(stage_reports, gds=gds, work=out / "ripple", liberty=libs)
+        # what is simulated on the layout alone (not the Liberty): made here
+        # once, and kept for the publish pass and for builds given `simulated`
+        from . import ripple, sizing
+        sims = simulated
+        if sims is None:
+            # a fresh characterization has just extracted them; a build from given Liberty files has not
+            nets = (extract_rc_all(gds, out) if liberty is not None else
+                    {b.name: out / "pex" / b.name / f"{b.name}.rc.spice" for _, _, b in logic_cells()})
+            sims = {"bench": rep.bench_rows(logic, libs, gds, nets, out / "bench", jobs()),
+                    "ripple": ripple.layout_study(gds, out / "ripple"),
+                    "sizing": sizing.study(out / "sizing")}
+        with open(out / SIMULATED, "wb") as f:
+            pickle.dump(sims, f)
+        (stage_reports / "compare_kit.md").write_text(rep.compare_kit(logic, libs, sims["bench"]))
+        (stage_reports / "ripple_fa.md").write_text(ripple.report(ripple.with_liberty(sims["ripple"], libs)))
+        (stage_reports / "sizing_fa.md").write_text(sizing.report(*sims["sizing"]))
         made.update({f"lib_{k}": views / v.name for k, v in libs.items()})
         made["verilog"] = views / "ovis.v"
         write_manifest(out, {f.name: f for f in sorted(stage_views.iterdir()) if f.is_file()},
                        {f.name: f for f in sorted(stage_reports.iterdir()) if f.is_file()}, libs)
     return made
+
+
+def simulated_of(out: Path) -> dict:
+    """The simulations a build kept (bench rows, ripple chain, sizing sweep)."""
+    with open(Path(out) / SIMULATED, "rb") as f:
+        return pickle.load(f)
 
 
 def _staged(lib: Path, folder: Path) -> Path:

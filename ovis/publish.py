@@ -173,18 +173,20 @@ def refresh(out: Path, views: Path, reports: Path) -> list[Decision]:
 
     The Liberty files are chosen first (kept or rewritten); the build's
     views and reports are then made again from the chosen Liberty (no new
-    characterization) in out/publish, and that set is written where it
+    characterization, and the build's own simulations of the layout) in out/publish, and that set is written where it
     differs. Files in views/ or reports/ that the build does not make are
     left alone and named.
     """
-    from .library import build_all
+    from .library import build_all, simulated_of
     out = Path(out).resolve()
     made = read_manifest(out)
     libs, lib_decisions = choose_liberty(views, made["liberty"])
     stage = out / "publish"
     if stage.exists():
         shutil.rmtree(stage)
-    build_all(stage, liberty=libs)
+    # the layout's simulations are the build's (checked below to be of the
+    # current sources); only what follows the Liberty is made again
+    build_all(stage, liberty=libs, simulated=simulated_of(out))
     again = read_manifest(stage)
     if set(again["views"]) != set(made["views"]) or set(again["reports"]) != set(made["reports"]):
         raise RefreshError("publish pass made other files than the build: "

@@ -630,28 +630,40 @@ def _arc_tables(ours: str, pair: Pair, rows: list[Row]) -> list[str]:
 _ROW = re.compile(r"^\| (\S+) \| (" + LIBERTY + "|" + BENCH + r") \|((?: \S+ \|){7})$")
 _CAP = re.compile(r"^\| (\w+) / (\w+) \|((?: \S+ \|){4})$")
 _GROUP = re.compile(r"^### (\S+) beside (\S+)$")
+_ARC = re.compile(r"^\| (\w+<-\w+(?: \w+_unate)?) \| (\S+) \| (" + LIBERTY + "|" + BENCH + r") \|((?: \S+ \|){4})$")
+_EDGE = re.compile(r"^\| energy (\w+) / (\w+) \|((?: \S+ \|){4})$")
 
 
 def read_rows(text: str) -> list[Row]:
-    """The rows of a compare_kit report, back as rows (pin capacitances too)."""
+    """The rows of a compare_kit report, back as rows (pin capacitances, and
+    for a cell of several outputs its arcs and energies per input edge, too)."""
     rows: list[Row] = []
-    group, caps = None, {}
+    group, caps, arcs, energy = None, {}, {}, {}
     for line in text.splitlines():
         if m := _GROUP.match(line):
             group = m.group(1)
             continue
         if group is None:
             continue
+        mine = [r for r in rows if r.group == group]
         if m := _ROW.match(line):
             nums = [float(x) for x in m.group(3).strip(" |").split(" | ")]
             rows.append(Row(group, m.group(1), m.group(2), *nums, ()))
         elif m := _CAP.match(line):
             vals = [float(x) for x in m.group(3).strip(" |").split(" | ")]
-            mine = [r for r in rows if r.group == group]
             for r, v in zip(mine, vals):
                 pin = m.group(1) if r.cell == group else m.group(2)
                 caps.setdefault((group, r.cell, r.source), []).append((pin, v))
-    return [Row(*_fields(r)[:-1], tuple(caps.get((r.group, r.cell, r.source), ()))) for r in rows]
+        elif m := _ARC.match(line):
+            arcs.setdefault((group, m.group(2), m.group(3)), []).append(
+                (m.group(1), *(float(x) for x in m.group(4).strip(" |").split(" | "))))
+        elif m := _EDGE.match(line):
+            vals = [float(x) for x in m.group(3).strip(" |").split(" | ")]
+            for r, v in zip(mine, vals):
+                pin = m.group(1) if r.cell == group else m.group(2)
+                energy.setdefault((group, r.cell, r.source), []).append((pin, v))
+    return [Row(*_fields(r)[:-1], tuple(caps.get(k, ())), tuple(arcs.get(k, ())), tuple(energy.get(k, ())))
+            for r in rows for k in [(r.group, r.cell, r.source)]]
 
 
 # ---- the datasheet -----------------------------------------------------------------------

@@ -65,6 +65,7 @@ ovis.characterize. One ngspice process at a time, one thread.
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import re
 import sys
 from dataclasses import dataclass, field
@@ -534,13 +535,22 @@ def study(work: Path, ours: Path, ours_source: str, corners=CORNERS, our_liberty
         s.ours[corner] = simulate_adder(ours, corner, cap, work / "sim" / corner / "ours")
         s.kit[corner] = simulate_adder(kit_fa, corner, cap, work / "sim" / corner / "kit")
         s.liberty[corner] = liberty_chain(lib, cap)
-        if our_liberty:
-            from .views.liberty import read_liberty
-            s.liberty_ours[corner] = liberty_chain(read_liberty(our_liberty[corner]), cap, OURS, lib)
     s.fo4_bench = fo4_bench(kit_inv, work / "sim" / "fo4")
     s.fo4_schematic = fo4_bench(kit_schematic(KIT_INV, work), work / "sim" / "fo4_schematic")
     s.fo4_liberty = fo4_liberty(kit_liberty(FO4_CORNER))
-    return s
+    return with_liberty(s, our_liberty) if our_liberty else s
+
+
+def with_liberty(s: Study, our_liberty: dict) -> Study:
+    """The study with our Liberty's figure (corner -> Liberty path): the one
+    part of the report that follows the Liberty, not the simulation."""
+    from .reports import kit_liberty
+    from .views.liberty import read_liberty
+    out = dataclasses.replace(s, liberty_ours={})
+    for corner in s.ours:
+        lib = kit_liberty(corner)
+        out.liberty_ours[corner] = liberty_chain(read_liberty(our_liberty[corner]), s.mux[corner][1], OURS, lib)
+    return out
 
 
 # ---- the report ------------------------------------------------------------------------------
@@ -740,6 +750,12 @@ def read_figures(text: str) -> dict:
 
 
 # ---- entry points ----------------------------------------------------------------------------
+
+def layout_study(gds: Path, work: Path) -> Study:
+    """The study of ovis_fa_1's extraction from the library GDS, without our
+    Liberty's figure (with_liberty adds it)."""
+    return study(Path(work), our_netlist(Path(work), gds), LAYOUT_SOURCE)
+
 
 def write_report(out_dir: Path, gds: Path | None = None, netlist: Path | None = None,
                  work: Path | None = None, liberty: dict | None = None) -> Path:

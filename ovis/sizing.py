@@ -49,7 +49,7 @@ from ovis.reports import fo4, kit_liberty
 from ovis.signoff.ngspice import corner, model_header, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-REPORT = ROOT / "reports" / "sizing_fa.md"
+REPORT_NAME = "sizing_fa.md"
 WORKDIR = ROOT / "build" / "sizing"
 
 CORNER = "tt_025C_1v80"
@@ -58,7 +58,6 @@ SLEW_NS = 0.05
 FANOUT = 4
 L_UM = 0.15
 PER_DECK = 7
-PROCESSES = 2            # the machine is shared
 START_NS = 0.5
 # One input edge per slot, long beside any delay here (the levels are
 # checked at each slot's end); an edge's energy window is its whole slot.
@@ -244,7 +243,9 @@ def _results(batch, r: dict[str, float], vdd: float) -> list[Result]:
 
 def run(points: list[tuple[Sizing, int, float]], workdir: Path = WORKDIR, tag: str = "sweep",
         est: Estimate = ESTIMATE) -> list[Result]:
-    """Simulate (sizing, drive, load) points, PER_DECK to a deck, PROCESSES at once."""
+    """Simulate (sizing, drive, load) points, PER_DECK to a deck, as many
+    decks at once as the library's jobs (one thread each)."""
+    from .library import jobs
     vdd = corner(CORNER).vdd
     keyed = [(i, s, d, cl) for i, (s, d, cl) in enumerate(points)]
     batches = [keyed[k:k + PER_DECK] for k in range(0, len(keyed), PER_DECK)]
@@ -253,7 +254,7 @@ def run(points: list[tuple[Sizing, int, float]], workdir: Path = WORKDIR, tag: s
         r = simulate(deck(batches[j], vdd, est), workdir, f"{tag}_{j}")
         return _results(batches[j], r, vdd)
 
-    with ThreadPoolExecutor(PROCESSES) as pool:
+    with ThreadPoolExecutor(jobs()) as pool:
         return [x for part in pool.map(one, range(len(batches))) for x in part]
 
 
@@ -345,7 +346,7 @@ def report(results: list[Result], drives: list[Result], sens: dict[Estimate, lis
     held = [k for k, rs in sens.items() if min(rs, key=lambda x: x.pdp).sizing == s]
     lines = [
         "# Device sizes of the mirror full adder (ovis_fa)", "",
-        "Made by `python -m ovis.sizing` (ovis/sizing.py); the widths in ovis/cells/fa.toml and",
+        "Made by the library build (ovis/sizing.py; alone: `python -m ovis.sizing OUT`); the widths in ovis/cells/fa.toml and",
         "cdl/ovis_fa_{1,2,4}.cdl are the chosen row.", "",
         "## Method", "",
         "- Objective: the lowest power-delay product on the CIN -> COUT path (the path a ripple chain repeats).",
@@ -423,15 +424,28 @@ def report(results: list[Result], drives: list[Result], sens: dict[Estimate, lis
     return "\n".join(lines)
 
 
-def main(argv: list[str] | None = None) -> int:
+def study(workdir: Path = WORKDIR) -> tuple:
+    """The sweep, the sensitivity of its best few and the chosen sizing at
+    each drive: what `report` takes."""
     loads = {d: fo4_load(d) for d in (1, 2, 4)}
-    results = run([(s, 1, loads[1][2]) for s in grid()])
+    results = run([(s, 1, loads[1][2]) for s in grid()], workdir)
     top = [x.sizing for x in sorted(results, key=lambda x: x.pdp)[:TOP]]
-    sens = {e: run([(s, 1, loads[1][2]) for s in top], tag=f"sens{i}", est=e) for i, e in enumerate(SENSITIVITY)}
-    best = top[0]
-    drives = run([(best, d, loads[d][2]) for d in (1, 2, 4)], tag="drives")
-    REPORT.write_text(report(results, drives, sens, loads))
-    print(f"{REPORT}: chosen {best}")
+    sens = {e: run([(s, 1, loads[1][2]) for s in top], workdir, tag=f"sens{i}", est=e)
+            for i, e in enumerate(SENSITIVITY)}
+    drives = run([(top[0], d, loads[d][2]) for d in (1, 2, 4)], workdir, tag="drives")
+    return results, drives, sens, loads
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python -m ovis.sizing [OUT]`: the sweep's report into OUT (default
+    build/reports; the library build makes it too, and `make views`
+    publishes it)."""
+    argv = sys.argv[1:] if argv is None else argv
+    out = Path(argv[0]) if argv else ROOT / "build" / "reports"
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / REPORT_NAME
+    path.write_text(report(*study()))
+    print(path)
     return 0
 
 

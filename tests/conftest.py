@@ -62,6 +62,23 @@ def library(run_dir):
     return {"out": out, "views": views, "reports": reports, **made}
 
 
+@pytest.fixture(scope="session")
+def full_build(run_dir) -> Path:
+    """One complete build (views, every report, the layout's simulations)
+    from the committed Liberty, per worker: the tests that use it carry the
+    xdist group FULL_BUILD, so one worker makes it once."""
+    from ovis import library as lib
+    from ovis.signoff.ngspice import corners
+    out = run_dir / "full_build"
+    lib.build_all(out, liberty={c: lib.VIEWS / f"ovis__{c}.lib" for c in corners()})
+    return out
+
+
+FULL_BUILD = pytest.mark.xdist_group("full_build")
+# The routed block (the `block` fixture below) likewise: its tests on one worker.
+BLOCK = pytest.mark.xdist_group("block")
+
+
 # ---------------------------------------------------------------- shared layouts
 # Built once per worker and used by the files that check them (DRC, LVS and
 # our own rule checks).
@@ -75,11 +92,19 @@ def _block_top() -> str:
 
 BLOCK_TOP = _block_top()   # the sign-off spec names the block
 # Floorplan per block: rows (odd, see TOOLCHAIN.md: well pins sticking out of
-# the outline), utilisation, placement density. csel32: a near-square 15 rows
-# at 0.7 (75 x 92 um die) keeps its spans short enough for the spec's
-# max_capacitance (0 nets past it, against 1-7 at 11-17 rows and 0.5-0.75)
-# and routes in ~80 s on one thread (7 rows at 0.5 took 276 s).
-BLOCK_ROWS, BLOCK_UTIL, BLOCK_DENSITY = {"csc0_chain": (3, 0.5, 0.55), "csel32": (15, 0.7, 0.75)}[BLOCK_TOP]
+# the outline), utilisation, placement density, ports' spacing in tracks (None:
+# place_pins' default), rounds of placing the ports again after the final
+# global placement, and whether by annealing. csel32: a near-square 15 rows
+# at 0.7 (75 x 92 um die) kept its spans short enough for the spec's
+# max_capacitance. add48 has ~500 ports, each on one adder pin (14 fF), so a
+# port's wire to the outline must stay under ~11 fF: the die near square
+# (flatter, 17-19 rows, left 5-7 nets past the limit), the ports one track
+# apart (at place_pins' default they do not fit the outline) and placed again
+# for where their adders ended up. Nets past 25 fF at ss (max RC) on this
+# netlist: 0 at 23 rows, 0.78 / 0.83, pins by annealing; 2 with the default
+# pin matching, 3 at 0.80 / 0.85 (annealing), 14 at 0.80 / 0.85 (default).
+BLOCK_ROWS, BLOCK_UTIL, BLOCK_DENSITY, BLOCK_PIN_TRACKS, BLOCK_REPIN, BLOCK_PIN_ANNEAL = {
+    "csc0_chain": (3, 0.5, 0.55, None, 0, False), "add48": (23, 0.78, 0.83, 1, 1, True)}[BLOCK_TOP]
 
 
 def verilog_cells(path: Path) -> dict[str, int]:
@@ -131,6 +156,7 @@ def block(library, run_dir):
     top = BLOCK_TOP
     work = run_dir / "block"
     pnr = place_and_route(CASES / f"{top}.v", top, library["lef"], work,
-                          BLOCK_ROWS, threads=1, util=BLOCK_UTIL, density=BLOCK_DENSITY)
+                          BLOCK_ROWS, threads=1, util=BLOCK_UTIL, density=BLOCK_DENSITY,
+                          pin_tracks=BLOCK_PIN_TRACKS, repin=BLOCK_REPIN, pin_anneal=BLOCK_PIN_ANNEAL)
     merged = merge(pnr.def_file, top, library["lef"], library["gds"], work)
     return pnr, merged, work

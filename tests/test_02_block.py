@@ -2,9 +2,11 @@
 and routed on an odd number of rows, then DRC and LVS of the merged GDS."""
 from __future__ import annotations
 
-from conftest import BLOCK_ROWS as ROWS, BLOCK_TOP as TOP, CASES, verilog_cells
+from conftest import BLOCK, BLOCK_ROWS as ROWS, BLOCK_TOP as TOP, CASES, verilog_cells
 from ovis.library import cdl_files
 from ovis.signoff import klayout_drc, lvs, magic
+
+pytestmark = BLOCK
 # The `block` fixture (tests/conftest.py) places and routes it once per worker.
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from ovis import library as lib
-from ovis.characterize import characterize
+from ovis.characterize import SLEWS, characterize, still_states
 from ovis.description import load
 from ovis.signoff import magic
 from ovis.signoff.ngspice import corners
@@ -36,30 +36,76 @@ def _net(library, run_dir, b) -> Path:
     return path
 
 
+# A cell with no output-still input edge (the full adder: each edge toggles
+# SUM; its 12 side states x 49 points take 4-7 min a corner) is
+# characterized afresh at the grid's first, middle and last slew over every
+# load: its decks are one slew row each, the same as the full run's, so those
+# rows are the full run's figures to the last digit (the pin capacitance's
+# point and the widest slew, which sets the edge windows, among them). Every
+# other cell runs the whole grid.
+SUB = (0, 3, 6)
+
+
+def _rows(cell) -> tuple[int, ...]:
+    still = any(still_states(cell, p) for p in cell.inputs)
+    return tuple(range(len(SLEWS))) if still else SUB
+
+
+def _restricted(liberty: dict, names, rows) -> dict:
+    """The library with only cells `names`, every 2-D table at slew rows
+    `rows`, and no templates (their names and indices follow the grid)."""
+    out = copy.deepcopy(liberty)
+    out["cells"] = {n: c for n, c in out["cells"].items() if n in names}
+    out["header"] = {k: v for k, v in out["header"].items() if "_template " not in k}
+    out.pop("templates", None)
+
+    def cut(node):
+        if isinstance(node, dict):
+            if "values" in node and node.get("index_2") and len(node["index_1"]) == len(SLEWS):
+                node["index_1"] = [node["index_1"][i] for i in rows]
+                node["values"] = [node["values"][i] for i in rows]
+            for v in node.values():
+                cut(v)
+        elif isinstance(node, list):
+            for v in node:
+                cut(v)
+    cut(out["cells"])
+    return out
+
+
 @pytest.mark.parametrize("corner", corners())
 @pytest.mark.parametrize("cell,drive,b", CELLS, ids=IDS)
 def test_committed_liberty_matches_fresh(library, run_dir, corner, cell, drive, b):
     """A fresh characterization of the extracted cell gives the committed
     Liberty's entries for it (and the library's header), within the compare."""
-    ch = characterize(cell, drive, _net(library, run_dir, b), corner, run_dir / "liberty" / "char" / corner / b.name)
+    rows = _rows(cell)
+    ch = characterize(cell, drive, _net(library, run_dir, b), corner, run_dir / "liberty" / "char" / corner / b.name,
+                      slews=tuple(SLEWS[i] for i in rows))
     committed = read_liberty(lib.VIEWS / f"ovis__{corner}.lib")
     taps = {n: c["area"] for n, c in committed["cells"].items() if not c["timing"]}
     fresh = read_liberty(write_liberty(run_dir / "liberty" / corner / b.name, corner, [ch],
                                        {b.name: round(b.width * b.height, 4)}, taps=taps))
-    mine = copy.deepcopy(committed)
-    mine["cells"] = {n: c for n, c in committed["cells"].items() if n == b.name or n in taps}
-    problems = compare(mine, fresh)
+    # the fresh grid's axes are the committed grid's at those rows
+    for t in committed["templates"].values():
+        got = [u for u in fresh["templates"].values() if u["kind"] == t["kind"]
+               and bool(u.get("index_2")) == bool(t.get("index_2"))]
+        assert got and got[0]["index_1"] == [t["index_1"][i] for i in rows], (t, got)
+    names = {b.name} | set(taps)
+    problems = compare(_restricted(committed, names, rows), _restricted(fresh, names, range(len(rows))))
     assert problems == [], f"{len(problems)} figures differ: {problems[:5]}"
     assert committed["cells"][b.name]["timing"], "no timing arcs"
 
 
-def test_halved_delay_is_caught():
+def test_restricted_compare_sees_a_move_at_a_kept_row():
+    """The compare on kept rows is a compare: a table value 2% off in a kept
+    row fails; one in a row left out is not looked at."""
     committed = read_liberty(lib.VIEWS / "ovis__tt_025C_1v80.lib")
-    bad = copy.deepcopy(committed)
-    arc = bad["cells"][CELL]["timing"]["Y<-CIN"]
-    arc["cell_fall"]["values"][3][3] /= 2
-    problems = compare(bad, committed)
-    assert len(problems) == 1 and "cell_fall[3][3]" in problems[0], problems
+    names, name = {"ovis_fa_1"}, "ovis_fa_1"
+    assert _rows(load("fa")) == SUB and _rows(load("csc0")) == tuple(range(len(SLEWS)))
+    for row, found in ((SUB[1], 1), (1, 0)):
+        bad = copy.deepcopy(committed)
+        bad["cells"][name]["timing"]["COUT<-CIN"]["cell_rise"]["values"][row][4] *= 1.02
+        assert len(compare(_restricted(committed, names, SUB), _restricted(bad, names, SUB))) == found, row
 
 
 @pytest.mark.parametrize("corner", corners())

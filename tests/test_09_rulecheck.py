@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 import damage_rules as D
-from conftest import BLOCK_TOP
+from conftest import BLOCK, BLOCK_TOP
 from ovis.rules import Rules
 from ovis.signoff.rulecheck import RuleCheckError, check, check_masters, check_plan
 
@@ -74,6 +74,7 @@ def test_drive_arrays(drives, d):
         assert p.count == 0, p.summary()
 
 
+@BLOCK
 def test_routed_block(block, library):
     pnr, merged, _ = block
     res = check(merged.gds, BLOCK_TOP)

@@ -16,10 +16,14 @@ from pathlib import Path
 
 import pytest
 
+from conftest import BLOCK
+
 from ovis.signoff import rcx, sta
 from ovis.signoff.ngspice import corners as characterized
 from ovis.signoff.spec import (DERATE_KEYS, IO_KEYS, LIMIT_KEYS, CLOCK_KEYS, Spec, SpecError,
                                rcx_mismatches, sdc_text, sta_mismatches)
+
+pytestmark = BLOCK
 
 CASES = Path(__file__).parent / "cases"
 SPEC = Spec.load()
@@ -28,13 +32,15 @@ TIMED = [c.name for c in SPEC.timed()]
 
 
 def logic_depth(verilog: Path) -> int:
-    """Cells on the longest port-to-port path of a structural netlist
-    (every cell drives its output through pin Y)."""
+    """Cells on the longest port-to-port path of a structural netlist (a
+    cell drives Y, a full adder COUT and SUM; an open pin is no net)."""
     drivers = {}
     for master, pins in re.findall(r"^\s*(ovis_\w+)\s+\S+\s*\((.*)\);", verilog.read_text(), re.M):
-        conn = dict(re.findall(r"\.(\w+)\(([^)]*)\)", pins))
-        y = conn.pop("Y")
-        drivers[y] = list(conn.values())
+        conn = {p: n for p, n in re.findall(r"\.(\w+)\(([^)]*)\)", pins) if n}
+        outs = [conn.pop(p) for p in ("Y", "COUT", "SUM") if p in conn]
+        assert outs, f"{master}: no output pin"
+        for y in outs:
+            drivers[y] = list(conn.values())
     memo: dict[str, int] = {}
 
     def depth(net: str) -> int:
@@ -105,6 +111,19 @@ def test_spec_errors_are_one_line(tmp_path):
         SPEC.replaced("corner.tt_025C_1v80.derate.cell_late", 0.99)
     with pytest.raises(SpecError, match=r"cannot read"):
         Spec.load(tmp_path / "none.toml")
+
+
+def test_open_outputs_are_not_missing_parasitics(tmp_path):
+    """A driver the netlist leaves open (an adder's unused SUM) has no net to
+    annotate; any other unannotated driver still counts, one past is caught."""
+    net = tmp_path / "n.v"
+    net.write_text("module t (a, y);\n  ovis_fa_1 u1 (.A(a), .B(a), .CIN(a), .COUT(y), .SUM());\nendmodule\n")
+    assert sta.open_pins(net) == {"u1/SUM"}
+    report = "Found {n} unannotated drivers.\n{pins}Found 0 partially unannotated drivers.\n"
+    assert sta.unannotated_drivers(report.format(n=1, pins=" u1/SUM\n"), sta.open_pins(net)) == 0
+    assert sta.unannotated_drivers(report.format(n=2, pins=" u1/SUM\n u1/COUT\n"), sta.open_pins(net)) == 1
+    with pytest.raises(Exception, match="listed against"):
+        sta.unannotated_drivers(report.format(n=2, pins=" u1/SUM\n"), sta.open_pins(net))
 
 
 # ---- what the tools used equals the spec ----------------------------------

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import FULL_BUILD
 from ovis import library as lib
 from ovis.__main__ import main
 from ovis.publish import MANIFEST, RefreshError, choose_liberty, liberty_moves, refresh
@@ -93,9 +94,11 @@ def test_structure_or_header_change_rewrites(tmp_path, committed, edit, why):
     assert decisions[0].action == "rewrite" and chosen["tt_025C_1v80"] == fresh
 
 
-def _build_with(tmp_path: Path, factor: float) -> Path:
+def _build_with(tmp_path: Path, factor: float, full_build: Path) -> Path:
     """A complete build whose tt Liberty is the committed one times `factor`
-    (the others as committed): the publish path without characterization."""
+    (the others as committed): the publish path without characterization,
+    and with the layout's simulations of the complete build (the same
+    layout; its Liberty does not enter them)."""
     given = tmp_path / "given"
     given.mkdir()
     libs = {}
@@ -105,16 +108,17 @@ def _build_with(tmp_path: Path, factor: float) -> Path:
         (given / name).write_text(scaled(text, factor) if name == TT else text)
         libs[c] = given / name
     out = tmp_path / "build"
-    lib.build_all(out, liberty=libs)
+    lib.build_all(out, liberty=libs, simulated=lib.simulated_of(full_build))
     assert (out / MANIFEST).is_file()
     return out
 
 
-def test_refresh_within_tolerance_changes_nothing(tmp_path, committed):
+@FULL_BUILD
+def test_refresh_within_tolerance_changes_nothing(tmp_path, committed, full_build):
     views, reports = committed
     before = snapshot(views, reports)
     repo_before = snapshot(lib.VIEWS, lib.REPORTS)
-    out = _build_with(tmp_path, 1.005)
+    out = _build_with(tmp_path, 1.005, full_build)
     assert snapshot(lib.VIEWS, lib.REPORTS) == repo_before, "the build wrote into the repository"
     assert (out / "views" / TT).read_text() != (views / TT).read_text()
     decisions = {d.name: d.action for d in refresh(out, views, reports)}
@@ -123,9 +127,10 @@ def test_refresh_within_tolerance_changes_nothing(tmp_path, committed):
     assert snapshot(views, reports) == before
 
 
-def test_refresh_beyond_tolerance_rewrites_and_derives(tmp_path, committed):
+@FULL_BUILD
+def test_refresh_beyond_tolerance_rewrites_and_derives(tmp_path, committed, full_build):
     views, reports = committed
-    out = _build_with(tmp_path, 1.015)
+    out = _build_with(tmp_path, 1.015, full_build)
     decisions = {d.name: d for d in refresh(out, views, reports)}
     assert decisions[TT].action == "rewrite" and "ovis_csc0_1" in decisions[TT].why, decisions[TT]
     assert (views / TT).read_text() == (out / "views" / TT).read_text()
@@ -160,10 +165,11 @@ def test_build_refuses_to_write_the_committed_views(tmp_path):
     assert snapshot(lib.VIEWS, lib.REPORTS) == before
 
 
-def test_refresh_refuses_a_build_from_other_sources(tmp_path, committed):
+@FULL_BUILD
+def test_refresh_refuses_a_build_from_other_sources(tmp_path, committed, full_build):
     views, reports = committed
     before = snapshot(views, reports)
-    out = _build_with(tmp_path, 1.0)
+    out = _build_with(tmp_path, 1.0, full_build)
     lef = out / "views" / lib.LEF_NAME
     lef.write_text(lef.read_text().replace("SIZE ", "SIZE  ", 1))
     with pytest.raises(RefreshError, match="not from the current sources"):

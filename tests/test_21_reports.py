@@ -19,6 +19,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import FULL_BUILD
 from ovis import library as lib
 from ovis import reports as rep
 from ovis.bench.check import CAPACITANCE, ENERGY, LEAKAGE, TIME, Tolerance, report_probes, simulate_cell
@@ -533,14 +534,14 @@ def test_compare_kit_bench_rows_are_rederived(fresh_bench):
     assert [p.split(":")[0] for p in compare_problems(bad, fresh, rep.BENCH)] == [f"{ours} {kit_name} bench energy"]
 
 
-def test_build_writes_every_report(run_dir):
+@FULL_BUILD
+def test_build_writes_every_report(full_build):
     """`make library` (build_all) writes a datasheet per logic cell and the
     comparison; from the committed Liberty they are the committed reports."""
-    out = run_dir / "r21" / "build"
-    lib.build_all(out, liberty=LIBS)
+    out = full_build
     made = {p.name for p in (out / "reports").iterdir()}
     names = {c.name for c, _ in _logic()}
-    simulated = {"compare_kit.md", "ripple_fa.md"}
+    simulated = {"compare_kit.md", "ripple_fa.md", "sizing_fa.md"}
     assert made == {"contacts.md", "widths.md", "relaxed.md"} | simulated | {f"datasheet_{n}.md" for n in names}
     for n in sorted(made - {"contacts.md"} - simulated):
         assert (out / "reports" / n).read_text() == (lib.REPORTS / n).read_text(), n

@@ -19,9 +19,11 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import BLOCK_TOP as TOP
+from conftest import BLOCK, BLOCK_TOP as TOP
 from ovis.rules import Rules
 from ovis.signoff import klayout_drc, magic, vias
+
+pytestmark = BLOCK
 
 STEP = 0.005
 class _KitRules:

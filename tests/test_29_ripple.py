@@ -16,6 +16,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import FULL_BUILD
 from ovis import library as lib
 from ovis import ripple
 from ovis.bench.lookup import value_at
@@ -27,21 +28,19 @@ UNIT = {"ps": 10 ** -ripple.PS_DIGITS, "fJ": 10 ** -ripple.FJ_DIGITS, "FO4": 10 
         "fJ.ns": 0.01}
 # Float rounding at the last digit's half can flip it; one unit covers that.
 TT = "tt_025C_1v80"
+pytestmark = FULL_BUILD
 # our Liberty: the committed one, which the report of the committed views quotes
 LIBS = {c: lib.VIEWS / f"ovis__{c}.lib" for c in ripple.CORNERS}
 
 
 @pytest.fixture(scope="module")
-def ours(library, run_dir) -> Path:
-    try:
-        return ripple.our_netlist(run_dir / "ripple", library["gds"])
-    except ripple.RippleError as err:
-        pytest.fail(f"no extraction of our adder to study: {err}")
-
-
-@pytest.fixture(scope="module")
-def fresh(ours, run_dir):
-    s = ripple.study(run_dir / "ripple", ours, ripple.LAYOUT_SOURCE, our_liberty=LIBS)
+def fresh(full_build):
+    """The study the complete build made afresh: a new bench run on a fresh
+    extraction of ovis_fa_1 from its own library GDS, with our committed
+    Liberty's figure."""
+    from ovis.library import simulated_of
+    s = ripple.with_liberty(simulated_of(full_build)["ripple"], LIBS)
+    assert s.ours_source == ripple.LAYOUT_SOURCE, s.ours_source
     return s, ripple.report(s)
 
 

@@ -1,8 +1,8 @@
 """The mirror full adder at x1, x2 and x4 (issue 7): each in a 3-row
 abutment array between taps through both DRC decks and our rule checks, LVS
-against its hand CDL, and the contact audit (every diffusion and poly node
-two licons; the only single cuts are the mcons of the met1 trunks over the
-pads, one per pad or link they land on). Damages, each caught by its check:
+against its hand CDL, no kit cell equal to it (XOR), and the contact audit
+(every diffusion and poly node two licons; the only single cuts are the
+mcons of the met1 trunks over the pads, one per pad or link they land on). Damages, each caught by its check:
 A and CIN swapped (LVS), the COUT_N wire into the sum stage cut (LVS), one
 of two licons on COUT_N gone (audit)."""
 from __future__ import annotations
@@ -18,6 +18,7 @@ from ovis.generator import write_gds
 from ovis.rules import Rules
 from ovis.signoff import klayout_drc, lvs, magic, rulecheck
 from ovis.signoff.audit import audit
+from ovis.signoff.xor import equal_kit_cells
 
 CASES = Path(__file__).parent / "cases"
 CDL = Path(__file__).resolve().parents[1] / "cdl"
@@ -67,6 +68,14 @@ def test_fa_contacts(fa, d):
     drops = sum(len(cols) for pieces in b.notes["routes"].values()
                 for kind, _, _, _, cols in pieces if kind == "padlane")
     assert len(a.singles) == drops and all(s.startswith("mcon junction") for s in a.singles), (drops, a.summary())
+
+
+@pytest.mark.parametrize("d", DRIVES)
+def test_fa_equals_no_kit_cell(fa, d):
+    """Drawn by the generator: no kit cell (fa_1/2/4 included) is the same
+    layout on diff, tap, poly, li1 and met1."""
+    b, gds = fa[d]
+    assert equal_kit_cells(gds, b.name) == [], b.name
 
 
 def test_fa_mirrors_keep_their_widths(fa):

@@ -33,6 +33,8 @@ TT = "tt_025C_1v80"
 SLEWS = (0.0230506, 0.0531329, 0.122474, 0.282311)
 LOADS = (0.00116639, 0.00272092, 0.0063473, 0.0148068)
 POWER = ("rise_power", "fall_power")
+# the adder characterized once, on one worker
+pytestmark = pytest.mark.xdist_group("fa_liberty")
 
 
 def fa_netlist(folder: Path) -> tuple[Path, str]:

@@ -65,7 +65,9 @@ def def_components(def_file: Path) -> dict[str, int]:
 def place_and_route(verilog: Path, top: str, lef: Path, workdir: Path, rows: int,
                     threads: int = 1, util: float = 0.5, density: float = 0.55,
                     tap: str = "ovis_tap_1", fill: str = "ovis_fill_1",
-                    site: str = "ovis_core", two_cut: bool = True) -> PnrResult:
+                    site: str = "ovis_core", two_cut: bool = True,
+                    pin_tracks: int | None = None, repin: int = 0,
+                    pin_anneal: bool = False) -> PnrResult:
     if rows < 1 or rows % 2 == 0:
         # An even count puts the same rail on top and bottom edges and hides
         # well pins that stick out of the outline (see TOOLCHAIN.md).
@@ -86,6 +88,13 @@ def place_and_route(verilog: Path, top: str, lef: Path, workdir: Path, rows: int
         "OVIS_VERILOG": str(Path(verilog).resolve()), "OVIS_TOP": top,
         "OVIS_ROWS": str(rows), "OVIS_UTIL": str(util), "OVIS_DENSITY": str(density),
         "OVIS_THREADS": str(threads), "OVIS_SITE": site, "OVIS_TAP": tap, "OVIS_FILL": fill,
+        # ports at least this many routing tracks apart (None: place_pins' default)
+        "OVIS_PIN_TRACKS": "" if pin_tracks is None else str(pin_tracks),
+        # rounds of placing the ports again after the final global placement
+        # (from the second round, each after one more global placement)
+        "OVIS_REPIN": str(repin),
+        # those rounds with place_pins' annealing (its fixed default seed)
+        "OVIS_PIN_ANNEAL": "1" if pin_anneal else "0",
         "OVIS_TRACKS": f"{flow}/platforms/sky130hd/make_tracks.tcl",
         "OVIS_DEF": str(def_file), "OVIS_PWR_V": str(pwr_v),
         # tap distance and rail width come from the rule table, like the cells'

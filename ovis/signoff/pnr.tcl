@@ -104,8 +104,29 @@ stage pdn
 # then the cells again: ports placed before any cell sit anywhere on the
 # outline and pull long wires across the block.
 global_placement -skip_io -density $density
-place_pins -hor_layers met3 -ver_layers met2
+# A block with many ports (add48: ~500, one adder pin each) needs them closer
+# than place_pins' default spacing to fit its outline.
+set pin_tracks [env_or OVIS_PIN_TRACKS ""]
+if {$pin_tracks ne ""} {
+    place_pins -hor_layers met3 -ver_layers met2 -min_distance $pin_tracks -min_distance_in_tracks
+} else {
+    place_pins -hor_layers met3 -ver_layers met2
+}
 global_placement -density $density
+# Ports placed again for where their cells ended up: a port on one adder pin
+# (14 fF) has ~11 fF left for its wire under the spec's max_capacitance.
+# OVIS_REPIN rounds: ports again, and (from the second round) the cells again;
+# OVIS_PIN_ANNEAL: by place_pins' annealing (on add48 its ports' worst wire
+# was shorter than by the default matching: 0 nets past the limit against 2).
+for {set r 0} {$r < [env_or OVIS_REPIN 0]} {incr r} {
+    if {$r > 0} { global_placement -density $density }
+    set extra [expr {[env_or OVIS_PIN_ANNEAL 0] ? "-annealing" : ""}]
+    if {$pin_tracks ne ""} {
+        place_pins -hor_layers met3 -ver_layers met2 -min_distance $pin_tracks -min_distance_in_tracks {*}$extra
+    } else {
+        place_pins -hor_layers met3 -ver_layers met2 {*}$extra
+    }
+}
 detailed_placement
 filler_placement $fill
 # Fillers come after the first global_connect: connect their rails too,

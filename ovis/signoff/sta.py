@@ -60,7 +60,9 @@ exit
 
 _SPEF = r"""if {[catch {read_spef {%(spef)s}} e]} { ovis_fail "read_spef: $e" }
 puts "OVIS_ANNOTATION"
-report_parasitic_annotation"""
+report_parasitic_annotation -report_unannotated
+puts "OVIS_END_ANNOTATION"
+"""
 
 _ARRIVAL = re.compile(r"^\s*(-?[\d.]+)\s+data arrival time\s*$", re.M)
 _REQUIRED = re.compile(r"^\s*(-?[\d.]+)\s+data required time\s*$", re.M)
@@ -70,6 +72,35 @@ _ENDPOINT = re.compile(r"^Endpoint: (\S+)", re.M)
 # A path line: ... <edge> <inst>/<pin> (<cell>)
 _PIN = re.compile(r"[\^v] (\S+)/(\S+) \((\S+)\)\s*$")
 _UNANNOTATED = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers", re.M)
+# an instance pin connected to nothing in a structural netlist: `.SUM()`
+_OPEN_PIN = re.compile(r"\.(\w+)\(\s*\)")
+_INSTANCE = re.compile(r"^\s*\w+\s+(\S+)\s*\((.*)\);", re.M)
+
+
+def open_pins(verilog: Path) -> set[str]:
+    """inst/pin of every pin left open in a structural netlist."""
+    return {f"{inst}/{pin}" for inst, conn in _INSTANCE.findall(Path(verilog).read_text())
+            for pin in _OPEN_PIN.findall(conn)}
+
+
+def unannotated_drivers(report: str, open_: set[str]) -> int:
+    """Drivers without (full) parasitics in report_parasitic_annotation
+    -report_unannotated, less output pins the netlist leaves open (no net,
+    nothing to annotate: a full adder's unused SUM). Every other listed
+    driver counts, so a net the SPEF misses is still caught."""
+    found = {kind: int(n) for n, kind in _UNANNOTATED.findall(report)}
+    if set(found) != {"unannotated", "partially unannotated"}:
+        raise ToolFailed("sta: no parasitic annotation report")
+    listed, part = [], None
+    for line in report.splitlines():
+        m = _UNANNOTATED.match(line)
+        if m:
+            part = m.group(2)
+        elif part and line.strip():
+            listed.append((part, line.strip()))
+    if len(listed) != sum(found.values()):
+        raise ToolFailed(f"sta: {len(listed)} drivers listed against {sum(found.values())} counted")
+    return sum(1 for part, pin in listed if not (part == "unannotated" and pin in open_))
 _WIRE_CAP = re.compile(r"^\s*Wire capacitance: (\S+?)(?:-(\S+))?\s*$", re.M)
 # report_check_types sections, the name each check has in the spec
 CHECKS = {"max slew": "limits.max_transition_ns", "max capacitance": "limits.max_capacitance_pf",
@@ -227,8 +258,6 @@ def time_block(liberty: Path | None, verilog: Path, top: str | None, workdir: Pa
     wire = sum(float(m.group(2) or m.group(1)) for m in _WIRE_CAP.finditer(nets))
     unannotated = None
     if spef:
-        found = {kind: int(n) for n, kind in _UNANNOTATED.findall(text)}
-        if set(found) != {"unannotated", "partially unannotated"}:
-            raise ToolFailed(f"sta: no parasitic annotation report; see {log}")
-        unannotated = sum(found.values())
+        unannotated = unannotated_drivers(_section(text, "OVIS_ANNOTATION", "OVIS_END_ANNOTATION"),
+                                          open_pins(verilog))
     return StaResult(corner, setup, hold, violations, limits, worst, sdc, used_sdc, unannotated, wire, log)

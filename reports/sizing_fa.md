@@ -1,6 +1,6 @@
 # Device sizes of the mirror full adder (ovis_fa)
 
-Made by `python -m ovis.sizing` (ovis/sizing.py); the widths in ovis/cells/fa.toml and
+Made by the library build (ovis/sizing.py; alone: `python -m ovis.sizing OUT`); the widths in ovis/cells/fa.toml and
 cdl/ovis_fa_{1,2,4}.cdl are the chosen row.
 
 ## Method
