@@ -81,7 +81,7 @@ def _liberty_chain(lib: dict, mux_cap: float, cell: str = ripple.KIT_FA, kit_lib
     # picked by sense here without the module's helper: the kit has two SUM<-CIN groups
     carry = c["timing"]["COUT<-CIN"]
     # A=1, B=0: ours has an internal_power group per SUM sense, each naming its states
-    pw = {k.split()[0]: g for k, g in c["power"].items() if "A&!B" in g.get("states", ["A&!B"])}
+    pw = {k.split()[0]: g for k, g in c["power"].items() if not g.get("states") or "A&!B" in g["states"]}
     sarc = [a for k, a in c["timing"].items() if k.split()[0] == "SUM<-CIN" and a["timing_sense"] == "negative_unate"]
     assert len(sarc) == 1 and carry["timing_sense"] == "positive_unate", list(c["timing"])
     sarc = sarc[0]

@@ -16,6 +16,7 @@ from pathlib import Path
 
 import pytest
 
+from ovis import characterize as char
 from ovis.bench import logic
 from ovis.bench.check import TIMING, evaluate, judge, simulate_cell
 from ovis.characterize import characterize, sensitizations, still_states
@@ -96,7 +97,9 @@ def test_no_input_power_and_capacitance_falls_back(fa):
     for pin in cell.inputs:
         slew, load_, side = ch.capacitance_at[pin]
         assert side == {p: 0 for p in cell.inputs if p != pin}, side
-        assert (slew, load_) == (SLEWS[3], LOADS[3])
+        # the full grid's capacitance point, which this smaller grid holds
+        assert (slew, load_) == (char.SLEWS[char.CAP_POINT[0]], char.LOADS[char.CAP_POINT[1]]) \
+            and slew in SLEWS and load_ in LOADS
         rise, fall = ch.capacitance[pin]
         assert 0.001 < rise < 0.05 and 0.001 < fall < 0.05, ch.capacitance
     text = fa["path"].read_text()
