@@ -282,7 +282,9 @@ input; delays also in FO4 (kit inv_1 driving four, measured on the bench;
 the kit Liberty's 80.9 ps reproduced). `tests/test_29_ripple.py` re-derives
 it, and a chain that does not ripple is an error, not a number.
 `reports/sizing_fa.md` (`ovis/sizing.py`, part of the build) is the sweep
-the adder's widths come from.
+the adder's widths come from; `tests/test_32_sizing.py` checks that its
+chosen row is the table's lowest power-delay product and the widths drawn,
+and re-derives its delays and energy with the bench on the same netlist.
 
 ## The sign-off block
 
