@@ -280,12 +280,14 @@ def _logic(cell: Cell, drive: int, r: Rules, strict: bool) -> Built:
                  notes={"gates": list(pl.gates), "gate_x": gx, "columns": list(g.cols), "x": xs,
                         "p_contacts": {c: n for c, n in g.p_contacts.items()},
                         "n_contacts": {c: n for c, n in g.n_contacts.items()},
-                        "fingers": pl.fingers, "device_w": [(c.p[2], c.n[2]) for c in pl.columns], "breaks": pl.breaks, "sites": cols.sites, "bound_sites": ch.bound,
+                        "fingers": pl.fingers, "device_w": [(c.p[2], c.n[2]) for c in pl.columns],
+                        "breaks": pl.breaks, "sites": cols.sites, "bound_sites": ch.bound,
                         "links": sorted(plan.wide), "met1": plan.met1, "lanes": (g.n_lanes, g.p_lanes),
                         "routes": {n: [(p.kind, p.a, p.b, p.c, p.cols) for p in rt.pieces] for n, rt in plan.routes.items()},
                         "pad_centre": yc, "bands": {k: v for k, v in ch.lanes["bands"].items()
                                                     if isinstance(k, int)},
-                        "m1pad": {k[1]: v for k, v in ch.lanes["bands"].items() if isinstance(k, tuple) and k[0] == "m1pad"}})
+                        "m1pad": {k[1]: v for k, v in ch.lanes["bands"].items()
+                                  if isinstance(k, tuple) and k[0] == "m1pad"}})
 
 
 def _diff_end(xs, g, cont, cols, side, v, r, j):

@@ -107,6 +107,12 @@ BLOCK_ROWS, BLOCK_UTIL, BLOCK_DENSITY, BLOCK_PIN_TRACKS, BLOCK_REPIN, BLOCK_PIN_
     "csc0_chain": (3, 0.5, 0.55, None, 0, False), "add48": (23, 0.78, 0.83, 1, 1, True)}[BLOCK_TOP]
 
 
+def cell_lvs(gds: Path, cell: str, cdl: Path, work: Path):
+    """Magic extraction of `cell` in `gds` against the reference `cdl` (Netgen)."""
+    from ovis.signoff import lvs, magic
+    return lvs.lvs(magic.extract_lvs(gds, cell, work / "ext"), cell, [cdl], cell, work / "lvs")
+
+
 def verilog_cells(path: Path) -> dict[str, int]:
     """master -> instances in a structural netlist."""
     import re

@@ -9,11 +9,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import cell_lvs
 from ovis import generator
 from ovis.description import parse
 from ovis.generator import write_gds
 from ovis.rules import Rules
-from ovis.signoff import lvs, magic
 from ovis.signoff.audit import audit
 
 import damage
@@ -33,10 +33,6 @@ def cells(run_dir):
     return {"gds": gds, "xgate": xgate, "and2": and2, "tap": tap}
 
 
-def _lvs(gds: Path, cell: str, cdl: Path, work: Path):
-    net = magic.extract_lvs(gds, cell, work / "ext")
-    return lvs.lvs(net, cell, [cdl], cell, work / "lvs")
-
 
 def _internal_n(b):
     """The X-gate's shared pull-down node: its n-row contacts and its route."""
@@ -49,20 +45,20 @@ def _internal_n(b):
 
 
 def test_undamaged_cells_match(cells, run_dir):
-    assert _lvs(cells["gds"], "ovis_xgate_1", CDL / "ovis_xgate_1.cdl", run_dir / "dmg6" / "x").match
-    assert _lvs(cells["gds"], "ovis_and2case_1", CASES / "ovis_and2case_1.cdl", run_dir / "dmg6" / "a").match
+    assert cell_lvs(cells["gds"], "ovis_xgate_1", CDL / "ovis_xgate_1.cdl", run_dir / "dmg6" / "x").match
+    assert cell_lvs(cells["gds"], "ovis_and2case_1", CASES / "ovis_and2case_1.cdl", run_dir / "dmg6" / "a").match
 
 
-def test_xgate_with_c0_and_c1_swapped_fails_lvs(run_dir):
+def test_xgate_with_c0_and_c1_swapped_failscell_lvs(run_dir):
     swapped = generator.generate(parse(CASES / "descriptions" / "xgate_swapped.toml"), 1)
     assert swapped.name == "ovis_xgate_1"
     gds = run_dir / "dmg6" / "swapped.gds"
     write_gds([swapped], gds)
-    res = _lvs(gds, swapped.name, CDL / "ovis_xgate_1.cdl", run_dir / "dmg6" / "swapped")
+    res = cell_lvs(gds, swapped.name, CDL / "ovis_xgate_1.cdl", run_dir / "dmg6" / "swapped")
     assert not res.match, "LVS matched an X-gate with C0 and C1 swapped"
 
 
-def test_xgate_shared_node_cut_fails_lvs(cells, run_dir):
+def test_xgate_shared_node_cut_failscell_lvs(cells, run_dir):
     b = cells["xgate"]
     net, cols = _internal_n(b)
     xs = b.notes["x"]
@@ -78,11 +74,11 @@ def test_xgate_shared_node_cut_fails_lvs(cells, run_dir):
             cut.append(("li1", (x - 0.05, y0 - 0.01, x + 0.05, y1 + 0.01)))
     assert cut, f"no route piece joins {net}: {route}"
     gds = damage.edit(cells["gds"], b.name, "ovis_tap_1", run_dir / "dmg6" / "node_cut.gds", "ovis_dn", cut=cut)
-    res = _lvs(gds, b.name, CDL / "ovis_xgate_1.cdl", run_dir / "dmg6" / "node_cut")
+    res = cell_lvs(gds, b.name, CDL / "ovis_xgate_1.cdl", run_dir / "dmg6" / "node_cut")
     assert not res.match, "LVS matched an X-gate whose shared pull-down node is cut in two"
 
 
-def test_two_stage_wire_cut_fails_lvs(cells, run_dir):
+def test_two_stage_wire_cut_failscell_lvs(cells, run_dir):
     b = cells["and2"]
     i = b.notes["gates"].index("N")
     col = [c for c, (k, j) in enumerate(b.notes["columns"]) if k == "G"][i]
@@ -90,7 +86,7 @@ def test_two_stage_wire_cut_fails_lvs(cells, run_dir):
     pad = b.notes["bands"][b.notes["lanes"][0] + 1]
     gds = damage.edit(cells["gds"], b.name, "ovis_tap_1", run_dir / "dmg6" / "wire_cut.gds", "ovis_dw",
                       cut=[("li1", (x - 0.1, pad[0] - 0.01, x + 0.1, pad[1] + 0.01))])
-    res = _lvs(gds, b.name, CASES / "ovis_and2case_1.cdl", run_dir / "dmg6" / "wire_cut")
+    res = cell_lvs(gds, b.name, CASES / "ovis_and2case_1.cdl", run_dir / "dmg6" / "wire_cut")
     assert not res.match, "LVS matched a two-stage cell whose stage 1 no longer drives stage 2's gate"
 
 

@@ -12,11 +12,12 @@ from pathlib import Path
 import pytest
 
 import damage
+from conftest import cell_lvs
 from ovis import arrays, generator
 from ovis.description import parse
 from ovis.generator import write_gds
 from ovis.rules import Rules
-from ovis.signoff import klayout_drc, lvs, magic, rulecheck
+from ovis.signoff import klayout_drc, magic, rulecheck
 from ovis.signoff.audit import audit
 from ovis.signoff.xor import equal_kit_cells
 
@@ -38,10 +39,6 @@ def fa(run_dir):
     return out
 
 
-def _lvs(gds: Path, cell: str, cdl: Path, work: Path):
-    net = magic.extract_lvs(gds, cell, work / "ext")
-    return lvs.lvs(net, cell, [cdl], cell, work / "lvs")
-
 
 @pytest.mark.parametrize("d", DRIVES)
 def test_fa_drc_and_rules(fa, run_dir, d):
@@ -54,9 +51,9 @@ def test_fa_drc_and_rules(fa, run_dir, d):
 
 
 @pytest.mark.parametrize("d", DRIVES)
-def test_fa_lvs(fa, run_dir, d):
+def test_facell_lvs(fa, run_dir, d):
     b, gds = fa[d]
-    res = _lvs(gds, b.name, CDL / f"{b.name}.cdl", run_dir / "fa" / f"lvs{d}")
+    res = cell_lvs(gds, b.name, CDL / f"{b.name}.cdl", run_dir / "fa" / f"lvs{d}")
     assert res.match, res.summary()
 
 
@@ -89,12 +86,12 @@ def test_fa_mirrors_keep_their_widths(fa):
 
 
 # ------------------------------------------------------------------ damages
-def test_fa_with_a_and_cin_swapped_fails_lvs(run_dir):
+def test_fa_with_a_and_cin_swapped_failscell_lvs(run_dir):
     swapped = generator.generate(parse(CASES / "descriptions" / "fa_swapped.toml"), 1)
     assert swapped.name == "ovis_fa_1"
     gds = run_dir / "fa" / "swapped.gds"
     write_gds([swapped], gds)
-    res = _lvs(gds, swapped.name, CDL / "ovis_fa_1.cdl", run_dir / "fa" / "swapped")
+    res = cell_lvs(gds, swapped.name, CDL / "ovis_fa_1.cdl", run_dir / "fa" / "swapped")
     assert not res.match, "LVS matched a full adder with A and CIN swapped"
 
 
@@ -104,7 +101,7 @@ def _cout_n(b):
     return lane, cols
 
 
-def test_fa_cout_n_wire_into_sum_stage_cut_fails_lvs(fa, run_dir):
+def test_fa_cout_n_wire_into_sum_stage_cut_failscell_lvs(fa, run_dir):
     b, gds = fa[1]
     lane, cols = _cout_n(b)
     xs, gates = b.notes["x"], b.notes["gates"]
@@ -117,8 +114,8 @@ def test_fa_cout_n_wire_into_sum_stage_cut_fails_lvs(fa, run_dir):
     y = b.notes["m1pad"][lane]
     cut = [("met1", (x - 0.05, y - 0.2, x + 0.05, y + 0.2))]
     bad = damage.edit(gds, b.name, "ovis_tap_1", run_dir / "fa" / "cout_n_cut.gds", "ovis_dc", cut=cut)
-    assert _lvs(gds, b.name, CDL / "ovis_fa_1.cdl", run_dir / "fa" / "cut_twin").match
-    res = _lvs(bad, b.name, CDL / "ovis_fa_1.cdl", run_dir / "fa" / "cut")
+    assert cell_lvs(gds, b.name, CDL / "ovis_fa_1.cdl", run_dir / "fa" / "cut_twin").match
+    res = cell_lvs(bad, b.name, CDL / "ovis_fa_1.cdl", run_dir / "fa" / "cut")
     assert not res.match, "LVS matched a full adder whose COUT_N no longer reaches the sum stage"
 
 

@@ -16,13 +16,14 @@ from pathlib import Path
 
 import pytest
 
+from conftest import cell_lvs
 from ovis import characterize as char
 from ovis.bench import logic
 from ovis.bench.check import TIMING, evaluate, judge, simulate_cell
 from ovis.characterize import characterize, sensitizations, still_states
 from ovis.description import load
 from ovis.generator import build, write_gds
-from ovis.signoff import lvs, magic
+from ovis.signoff import magic
 from ovis.signoff.sta_liberty import sta_problems
 from ovis.views.liberty import compare, read_liberty, write_liberty
 from ovis.views.liberty_lint import lint
@@ -45,7 +46,7 @@ def fa_netlist(folder: Path) -> tuple[Path, str]:
     built = build("fa", 1)
     gds = folder / "fa.gds"
     write_gds([built], gds)
-    res = lvs.lvs(magic.extract_lvs(gds, NAME, folder / "ext"), NAME, [CDL], NAME, folder / "lvs")
+    res = cell_lvs(gds, NAME, CDL, folder)
     assert res.match, f"the adder's layout does not match {CDL.name}: {res.summary()}"
     return magic.extract_rc(gds, NAME, folder / "pex"), "R+C extraction of the layout"
 
