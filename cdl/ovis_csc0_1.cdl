@@ -1,6 +1,6 @@
 * CS-C0 x1, written by hand from the paper's Fig. 2(a); never derived from layout.
 * Y = !(C0 | (C1 & CIN)). Series devices listed from the rail side.
-.subckt ovis_csc0_1 C0 C1 CIN VGND VNB VPB VPWR Y
+.subckt ovis_csc0_1 C0 C1 CIN Y VPWR VGND VPB VNB
 * pull-up branch 1: C1
 XMP0 Y C1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * pull-up branch 2: C0 then CIN

@@ -1,7 +1,7 @@
 * CS-C0 x4, written by hand from the paper's Fig. 2(a) and ovis/cells/csc0.toml; never derived from layout.
 * Y = !(C0 | (C1 & CIN)). Series devices listed from the rail side.
 * 3 copies (fingers) of each network, suffix _0.._2; each copy has its own series node.
-.subckt ovis_csc0_4 C0 C1 CIN VGND VNB VPB VPWR Y
+.subckt ovis_csc0_4 C0 C1 CIN Y VPWR VGND VPB VNB
 XMP0_0 Y C1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
 XMP1_0 pu2_0 C0 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
 XMP2_0 Y CIN pu2_0 VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15

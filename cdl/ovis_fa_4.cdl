@@ -3,7 +3,7 @@
 * COUT = (A & B) | (CIN & (A | B)), SUM = (A ^ B) ^ CIN. Series devices listed from the rail side.
 * Widths: reports/sizing_fa.md. The mirrors keep their x1 widths at every drive; only the output
 * inverters scale, drawn as 4 copies (fingers) each, suffix _0.._3.
-.subckt ovis_fa_4 A B CIN COUT SUM VGND VNB VPB VPWR
+.subckt ovis_fa_4 A B CIN COUT SUM VPWR VGND VPB VNB
 * carry mirror, pull-up: (A || B) then CIN, in parallel with A then B
 XMP0 pc1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.4 l=0.15
 XMP1 pc1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.4 l=0.15

@@ -1,6 +1,6 @@
 * X-gate x1, written by hand from the paper's Fig. 2(b) and ovis/cells/xgate.toml; never derived from layout.
 * Y = !(C1 & (C0 | CIN)). Series devices listed from the rail side.
-.subckt ovis_xgate_1 C0 C1 CIN VGND VNB VPB VPWR Y
+.subckt ovis_xgate_1 C0 C1 CIN Y VPWR VGND VPB VNB
 * pull-up: C1 || (C0 then CIN)
 XMP0 Y C1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMP1 pu2 C0 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15

@@ -1,7 +1,7 @@
 * X-gate x2, written by hand from the paper's Fig. 2(b) and ovis/cells/xgate.toml; never derived from layout.
 * Y = !(C1 & (C0 | CIN)). Series devices listed from the rail side.
 * 2 copies (fingers) of each network, suffix _0.._1; each copy has its own series nodes.
-.subckt ovis_xgate_2 C0 C1 CIN VGND VNB VPB VPWR Y
+.subckt ovis_xgate_2 C0 C1 CIN Y VPWR VGND VPB VNB
 * pull-up: C1 || (C0 then CIN)
 XMP0_0 Y C1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMP1_0 pu2_0 C0 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15

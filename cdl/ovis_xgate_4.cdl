@@ -2,7 +2,7 @@
 * Y = !(C1 & (C0 | CIN)). Series devices listed from the rail side.
 * 3 copies (fingers) of each network, suffix _0.._2; each copy has its own series nodes.
 * pfet 4 x 1.00 / 3 = 1.333 -> 1.335, nfet 4 x 0.65 / 3 = 0.867 -> 0.865 (0.005 grid).
-.subckt ovis_xgate_4 C0 C1 CIN VGND VNB VPB VPWR Y
+.subckt ovis_xgate_4 C0 C1 CIN Y VPWR VGND VPB VNB
 * pull-up: C1 || (C0 then CIN)
 XMP0_0 Y C1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
 XMP1_0 pu2_0 C0 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15

@@ -1,7 +1,7 @@
 * Complementary X-gate x2, written by hand from the paper's Fig. 10 and ovis/cells/xgatec.toml; never derived from layout.
 * Y = !(G | (P & CI)). Series devices listed from the rail side.
 * 2 copies (fingers) of each network, suffix _0.._1; each copy has its own series nodes.
-.subckt ovis_xgatec_2 CI G P VGND VNB VPB VPWR Y
+.subckt ovis_xgatec_2 G P CI Y VPWR VGND VPB VNB
 * pull-up: G from the rail, then (P || CI) to the output
 XMP0_0 pu1_0 G VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMP1_0 Y P pu1_0 VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15

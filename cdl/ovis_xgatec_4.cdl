@@ -2,7 +2,7 @@
 * Y = !(G | (P & CI)). Series devices listed from the rail side.
 * 3 copies (fingers) of each network, suffix _0.._2; each copy has its own series nodes.
 * pfet 4 x 1.00 / 3 = 1.333 -> 1.335, nfet 4 x 0.65 / 3 = 0.867 -> 0.865 (0.005 grid).
-.subckt ovis_xgatec_4 CI G P VGND VNB VPB VPWR Y
+.subckt ovis_xgatec_4 G P CI Y VPWR VGND VPB VNB
 * pull-up: G from the rail, then (P || CI) to the output
 XMP0_0 pu1_0 G VPWR VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15
 XMP1_0 Y P pu1_0 VPB sky130_fd_pr__pfet_01v8 w=1.335 l=0.15

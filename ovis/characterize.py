@@ -105,7 +105,6 @@ SLEW_DERATE = 1.0
 # Input capacitance comes from the input ramp's charge at this table point.
 CAP_POINT = (3, 3)
 
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 START_NS = 0.1        # first edge; the transient begins at the DC point
 # After a ramp ends: long enough for the slowest output to settle. The x4
 # cells then still draw a slow tail from VPWR (internal nodes settling, some
@@ -173,9 +172,10 @@ class Characterization:
 
 
 def dut(netlist: Path, cell: Cell, drive: int) -> tuple[str, list[str]]:
-    """The subckt to simulate and its ports in Magic's order, named as the
-    description names them. The subckt is the cell's Liberty name, or the
-    file's only subckt (a stand-in netlist under another name)."""
+    """The subckt to simulate and its ports, which must be the cell's port
+    order (`Cell.ports`): the decks instantiate it by position. The subckt is
+    the cell's Liberty name, or the file's only subckt (a stand-in netlist
+    under another name)."""
     netlist = Path(netlist)
     try:
         name, ports = subckt_ports(netlist, cell.lib_name(drive))
@@ -184,14 +184,10 @@ def dut(netlist: Path, cell: Cell, drive: int) -> tuple[str, list[str]]:
         if len(names) != 1:
             raise
         name, ports = subckt_ports(netlist, names[0])
-    need = {p.upper(): p for p in (*cell.inputs, *cell.outputs, *SUPPLIES)}
-    got = [p.upper() for p in ports]
-    missing = sorted(set(need) - set(got))
-    extra = sorted(set(got) - set(need))
-    if missing or extra:
-        raise SimulationError(f"{netlist}: subckt {name} ports {ports} do not match the cell "
-                              f"(missing {missing}, unknown {extra})")
-    return name, [need[p] for p in got]
+    if list(ports) != list(cell.ports):
+        raise SimulationError(f"{netlist}: subckt {name} ports {' '.join(ports)} are not the cell's "
+                              f"port order {' '.join(cell.ports)}")
+    return name, list(ports)
 
 
 def _instance(tag: str, sub: str, order: list[str], nets: dict[str, str]) -> str:
@@ -227,6 +223,23 @@ def still_states(cell: Cell, pin: str) -> list[dict[str, int]]:
 
 def _max_grid(grids: list[list[list[float]]]) -> list[list[float]]:
     return [[max(g[i][j] for g in grids) for j in range(len(grids[0][0]))] for i in range(len(grids[0]))]
+
+
+def _max_row(rows: list[list[float]]) -> list[float]:
+    return [max(r[i] for r in rows) for i in range(len(rows[0]))]
+
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def worst_of_states(arcs: list[Arc]) -> Arc:
+    """One arc (output, pin, sense) from one Arc per side state: every table
+    entry the worst (largest) over the states, whichever was found first;
+    the states and the bookings listed in the order given."""
+    a = arcs[0]
+    return Arc(pin=a.pin, sense=a.sense, output=a.output, states=[s for x in arcs for s in x.states],
+               booked=[b for x in arcs for b in x.booked],
+               **{t: _max_grid([getattr(x, t) for x in arcs]) for t in TABLES})
 
 
 def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdir: Path,
@@ -395,20 +408,16 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
             # Charge the ramp pushes into the pin over each edge, per volt.
             out.capacitance[pin] = (abs(r[f"crise{a}_{ci}_{cj}"]) / vdd * pj,
                                     abs(r[f"cfall{a}_{ci}_{cj}"]) / vdd * pj)
-    tables = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
     for key in sorted(groups, key=lambda x: (outs.index(x[0]), cell.inputs.index(x[1]), x[2])):
-        arcs = groups[key]
-        out.arcs.append(Arc(pin=key[1], sense=key[2], output=key[0], states=[s for x in arcs for s in x.states],
-                            booked=[b for x in arcs for b in x.booked],
-                            **{t: _max_grid([getattr(x, t) for x in arcs]) for t in tables}))
+        out.arcs.append(worst_of_states(groups[key]))
     for b, (pin, side) in enumerate(stills):
         rise = [energy(r[f"qrises{b}_{i}"]) for i in range(len(slews))]
         fall = [energy(r[f"qfalls{b}_{i}"]) for i in range(len(slews))]
         if pin in out.input_power:
             ip = out.input_power[pin]
             ip.states.append(dict(side))
-            ip.rise_power = [max(x, y) for x, y in zip(ip.rise_power, rise)]
-            ip.fall_power = [max(x, y) for x, y in zip(ip.fall_power, fall)]
+            ip.rise_power = _max_row([ip.rise_power, rise])
+            ip.fall_power = _max_row([ip.fall_power, fall])
         else:
             out.input_power[pin] = InputPower(pin, [dict(side)], cap_load, rise, fall)
         if cap_side[pin] == ("s", side):

@@ -159,6 +159,17 @@ def compact_sites(pl: Placement, plan: Plan, r: Rules) -> int:
     return r.sites(hi - lo)
 
 
+def greatest_gain(trials) -> tuple[float, object] | None:
+    """(gain, instance) of the rule instance whose lowering narrows the cell
+    most, the first of equal gains (trials in the compactor's order); None
+    when none narrows it."""
+    best = None
+    for inst, gain in trials:
+        if gain > 1e-9 and (best is None or gain > best[0] + 1e-9):
+            best = (gain, inst)
+    return best
+
+
 def compact(pl: Placement, plan: Plan, r: Rules) -> Columns:
     g = plan.grid
 
@@ -173,15 +184,13 @@ def compact(pl: Placement, plan: Plan, r: Rules) -> Columns:
     xs, lo, hi, sites = run(v)
     instances = sorted(v.used, key=str)
     while sites > sites_min:
-        best = None
-        for inst in instances:
-            if inst in lowered or r.rule(inst[0]).min == getattr(r, inst[0]):
-                continue
-            trial = _Values(r, lowered + [inst])
-            _, tlo, thi, _ = run(trial)
-            gain = (hi - lo) - (thi - tlo)
-            if gain > 1e-9 and (best is None or gain > best[0] + 1e-9):
-                best = (gain, inst)
+        def gains():
+            for inst in instances:
+                if inst in lowered or r.rule(inst[0]).min == getattr(r, inst[0]):
+                    continue
+                _, tlo, thi, _ = run(_Values(r, lowered + [inst]))
+                yield inst, (hi - lo) - (thi - tlo)
+        best = greatest_gain(gains())
         if best is None:      # no single instance gains: lower every one still relaxed
             lowered = [i for i in instances]
         else:

@@ -28,6 +28,14 @@ stages is a flop: it names its `clock` and gives `[cell.next_state]`, the
 value each output takes at the rising clock edge; the parser runs a clock
 cycle for every legal data vector, from an unknown state, and checks the
 outputs take it then hold while the clock is high and while it is low.
+
+Port order. Every view and netlist lists a cell's ports in one order,
+`Cell.ports`: the inputs in description order, then the outputs in
+description order, then VPWR VGND VPB VNB (logic cells); a tap or a filler
+has VPWR VGND. The hand CDL's `.subckt` line, the Verilog module header,
+the generator's pin labels (Magic's extracted `.subckt` line follows the
+order of the labels in the GDS) and every deck that instantiates a cell by
+position take it from here; the cell's LVS fails on any other order.
 """
 from __future__ import annotations
 
@@ -43,6 +51,8 @@ CELL_DIR = Path(__file__).parent / "cells"
 PREFIX = "ovis"
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 RAILS = ("VPWR", "VGND")
+# Supply pins in port order: a tap or filler has the rails, a logic cell its wells too.
+SUPPLIES = {"logic": ("VPWR", "VGND", "VPB", "VNB"), "tap": RAILS, "fill": RAILS}
 
 
 class DescriptionError(ValueError):
@@ -125,7 +135,13 @@ class Cell:
 
     @property
     def supplies(self) -> tuple[str, ...]:
-        return ("VGND", "VNB", "VPB", "VPWR") if self.kind == "logic" else ("VGND", "VPWR")
+        """Supply pins in port order."""
+        return SUPPLIES[self.kind]
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        """The one port order of every view and positional netlist (module doc)."""
+        return (*self.inputs, *self.outputs, *self.supplies)
 
     def evaluate(self, values: dict[str, int], output: str | None = None) -> int:
         """Value of an output's function (Liberty syntax: ! & | ^ and parentheses)."""

@@ -6,7 +6,9 @@
   4. set column x positions from the rules and the route plan
   5. draw devices, poly, contacts         (devices)
   6. draw the routes                      (routing.draw)
-  7. finish: rails, wells, implants, npc, pins, boundary
+  7. finish: rails, wells, implants, npc, pins, boundary; the pin labels
+     last, in the cell's port order (Magic's extracted `.subckt` line
+     follows the order of the labels in the GDS)
 
 Each cell is a pure function of (description, drive, rule table). The
 generator first draws with every rule at its relaxed value; when that does
@@ -425,16 +427,32 @@ def generate(cell: Cell, drive: int = 1) -> Built:
         raise FitError(f"{cell.name}: drive {drive} is not among the described drives {list(cell.drives)}")
     if cell.kind == "logic":
         # rules are relaxed or lowered instance by instance inside (compaction, contacts)
-        return _logic(cell, drive, Rules(), False)
+        return _labels_in_port_order(_logic(cell, drive, Rules(), False), cell)
     draw = {"tap": _tap, "fill": _fill}[cell.kind]
     r = Rules()
     try:
-        return r.fit(f"{cell.lib_name(drive)}", lambda rr: draw(cell, drive, rr, True), LOWERABLE)
+        return _labels_in_port_order(
+            r.fit(f"{cell.lib_name(drive)}", lambda rr: draw(cell, drive, rr, True), LOWERABLE), cell)
     except FitError as err:
         if "takes only one licon" not in str(err):
             raise
     # Even at minimum some node takes one contact: draw it and report it.
-    return draw(cell, drive, r, False)
+    return _labels_in_port_order(draw(cell, drive, r, False), cell)
+
+
+def _labels_in_port_order(b: Built, cell: Cell) -> Built:
+    """Write the pin labels again, last and in `cell.ports` order; a net's
+    several labels keep their drawn order. Shapes are left as drawn."""
+    rank = {p: k for k, p in enumerate(cell.ports)}
+    labels = list(b.cell.labels)
+    stray = sorted({lb.text for lb in labels} - set(rank))
+    missing = [p for p in cell.ports if p not in {lb.text for lb in labels}]
+    if stray or missing:
+        raise FitError(f"{b.name}: pin labels {sorted({lb.text for lb in labels})} are not the ports "
+                       f"{list(cell.ports)} (unknown {stray}, missing {missing})")
+    b.cell.remove(*labels)
+    b.cell.add(*sorted(labels, key=lambda lb: rank[lb.text]))
+    return b
 
 
 def write_gds(builts: list[Built], path, top: str | None = None, extra: list[gdstk.Cell] = ()) -> None:

@@ -693,6 +693,7 @@ def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> 
                      + f" ({', '.join(_vec(v) for v in bad)}: {len(bad)} of {n} vectors). The cell relies on it:"
                      f" {what} (switch level on {cdls}). Test vectors exclude it, the Verilog model drives X, and"
                      f" the Liberty holds leakage for {_leakage_states(cell, drives, libs)} of {n} input states.")
+        lines.append(_dont_use_line(cell, drives, libs))
     elif len(cell.stages) > 1:
         # gates on inner nodes: no switch table of the CDL's inputs alone
         states = _leakage_states(cell, drives, libs)
@@ -731,6 +732,19 @@ def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> 
                  + ", ".join(f"{q.ours} -> {q.kit}" for q in pair.pins)
                  + ("" if len(outs) == 1 else ", " + ", ".join(f"{a} -> {b}" for a, b in outs)) + ".")
     return lines
+
+
+def _dont_use_line(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> str:
+    """What the Liberty files say about synthesis using the cell (read back, not assumed)."""
+    marked = {(c, d): read_liberty(p)["cells"][cell.lib_name(d)].get("dont_use", False)
+              for c, p in libs.items() for d in drives}
+    if not all(marked.values()):
+        raise CompareError(f"{cell.name}: has never-happening inputs but no dont_use in "
+                           + ", ".join(f"{cell.lib_name(d)} at {c}" for (c, d), v in marked.items() if not v))
+    return ("- **Not for synthesis:** every drive carries `dont_use : true` in the Liberty at "
+            f"{', '.join(libs)}. A synthesis tool reads only the function and would use the cell wherever it"
+            " fits, including where the inputs above occur and both networks short the supplies; place it by hand"
+            " where they cannot occur (as in a carry-select network).")
 
 
 def _leakage_states(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> int:

@@ -45,6 +45,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ovis.characterize import OPTIONS, SLEW_HIGH_PCT, SLEW_LOW_PCT
+from ovis.description import load
 from ovis.reports import fo4, kit_liberty
 from ovis.signoff.ngspice import corner, model_header, simulate
 
@@ -114,12 +115,12 @@ DEVICES = (
     (13, "SUM", "SUM_N", "{r}", "inv"),
 )
 SERIES_NODES = [f"{x}{n}" for x in "pn" for n in ("c1", "c2", "s1", "s2", "s3")]
-PORTS = "A B CIN COUT SUM VGND VNB VPB VPWR"     # as the CDL: sorted
+PORTS = load("fa").ports     # the adder's port order, as its CDL and layout
 
 
 def subckt(s: Sizing, name: str, drive: int = 1, est: Estimate = ESTIMATE) -> str:
     """The adder with estimated diffusion and wiring (module doc)."""
-    lines = [f".subckt {name} {PORTS}"]
+    lines = [f".subckt {name} {' '.join(PORTS)}"]
     for kind, rail, body, model in (("p", "VPWR", "VPB", "pfet"), ("n", "VGND", "VNB", "nfet")):
         for i, d, g, src, role in DEVICES:
             w = s.w(role, kind, drive)
@@ -174,9 +175,11 @@ def deck(batch: list[tuple[int, Sizing, int, float]], vdd: float, est: Estimate 
     meas = []
     for key, s, drive, load in batch:
         k = f"_{key}"
+        nets = {"A": "a", "B": "b", "CIN": f"cin{k}", "COUT": f"cout{k}", "SUM": f"sum{k}",
+                "VPWR": f"vp{k}", "VGND": "0", "VPB": f"vp{k}", "VNB": "0"}
         out += [subckt(s, f"fa{k}", drive, est),
                 f"vcin{k} cin{k} 0 {_pwl('CIN', vdd, ramp)}", f"vp{k} vp{k} 0 {vdd:g}",
-                f"x{k} a b cin{k} cout{k} sum{k} 0 0 vp{k} vp{k} fa{k}",
+                f"x{k} " + " ".join(nets[p] for p in PORTS) + f" fa{k}",
                 f"clc{k} cout{k} 0 {load:.6g}p", f"cls{k} sum{k} 0 {load:.6g}p"]
         for n, (pin, tag, v) in enumerate(_states()):
             t0, t1 = START_NS + n * SLOT_NS, START_NS + (n + 1) * SLOT_NS

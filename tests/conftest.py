@@ -107,10 +107,23 @@ BLOCK_ROWS, BLOCK_UTIL, BLOCK_DENSITY, BLOCK_PIN_TRACKS, BLOCK_REPIN, BLOCK_PIN_
     "csc0_chain": (3, 0.5, 0.55, None, 0, False), "add48": (23, 0.78, 0.83, 1, 1, True)}[BLOCK_TOP]
 
 
-def cell_lvs(gds: Path, cell: str, cdl: Path, work: Path):
-    """Magic extraction of `cell` in `gds` against the reference `cdl` (Netgen)."""
+def ports_of(cell: str) -> tuple[str, ...]:
+    """The port order of `ovis_<name>_<drive>`, from the library's
+    description of <name> or else the test cases' (tests/cases/descriptions)."""
+    from ovis.description import CELL_DIR, PREFIX, load, parse
+    base = cell.removeprefix(f"{PREFIX}_").rsplit("_", 1)[0]
+    if (CELL_DIR / f"{base}.toml").exists():
+        return load(base).ports
+    return parse(CASES / "descriptions" / f"{base}.toml").ports
+
+
+def cell_lvs(gds: Path, cell: str, cdl: Path, work: Path, ports: tuple[str, ...] | None = None):
+    """Magic extraction of `cell` in `gds` against the reference `cdl`
+    (Netgen), and both `.subckt` lines against the cell's port order
+    (`ports`, else its description's)."""
     from ovis.signoff import lvs, magic
-    return lvs.lvs(magic.extract_lvs(gds, cell, work / "ext"), cell, [cdl], cell, work / "lvs")
+    return lvs.lvs(magic.extract_lvs(gds, cell, work / "ext"), cell, [cdl], cell, work / "lvs",
+                   ports=ports or ports_of(cell))
 
 
 def verilog_cells(path: Path) -> dict[str, int]:

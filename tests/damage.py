@@ -2,16 +2,23 @@
 
 Each function edits the named cell of a GDS in place (klayout.db) and writes
 the result, with the cell placed between two taps under `top`.
+
+KLayout writes a cell's labels layer by layer, while Magic takes a cell's
+port order from the order of its labels in the file: each copy is written
+again with every label where the source had it (by layer and place), so a
+copy differs from its source only by its damage.
 """
 from __future__ import annotations
 
 from pathlib import Path
 
+import gdstk
 import klayout.db as kdb
 
 from ovis.rules import Rules
 
 R = Rules()
+_SOURCE: dict[int, Path] = {}       # id of an open layout -> the GDS it was read from
 
 
 def _um(v: float) -> int:
@@ -21,6 +28,7 @@ def _um(v: float) -> int:
 def _open(gds: Path):
     ly = kdb.Layout()
     ly.read(str(gds))
+    _SOURCE[id(ly)] = Path(gds)
     return ly
 
 
@@ -37,7 +45,29 @@ def _save(ly, cell: str, tap: str, out: Path, top: str) -> Path:
         x += _um(cell_width(ly, inst.name))
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
+    source = _SOURCE.pop(id(ly), None)
+    if source is not None:
+        keep_label_order(source, out)
     return out
+
+
+def _key(lb) -> tuple:
+    return lb.layer, lb.texttype, round(lb.origin[0], 4), round(lb.origin[1], 4)
+
+
+def keep_label_order(source: Path, out: Path) -> None:
+    """Rewrite `out` with each cell's labels in the order `source` has them
+    (a label matched by layer and place, so a renamed label keeps its
+    place; labels the source lacks go last)."""
+    rank = {c.name: {_key(lb): k for k, lb in reversed(list(enumerate(c.labels)))}
+            for c in gdstk.read_gds(str(source)).cells}
+    lib = gdstk.read_gds(str(out))
+    for c in lib.cells:
+        if c.name in rank and c.labels:
+            labels = list(c.labels)
+            c.remove(*labels)
+            c.add(*sorted(labels, key=lambda lb: rank[c.name].get(_key(lb), len(labels) + 10**6)))
+    lib.write_gds(str(out))
 
 
 def cell_width(ly, name) -> float:
@@ -112,6 +142,51 @@ def edit(gds, cell, tap, out, top, add=(), cut=()):
     for name, box in add:
         c.shapes(_layer(ly, name)).insert(_box(box))
     return _save(ly, cell, tap, out, top)
+
+
+def gate(gds, cell, x: float, row: str) -> tuple[tuple[float, float, float, float], tuple[float, float]]:
+    """((x0, y0, x1, y1), (bottom, top)) um: the gate (poly over diffusion)
+    at gate column x in row "p" (the upper one) or "n", and the extent of
+    the poly through it."""
+    ly = _open(gds)
+    _SOURCE.pop(id(ly), None)
+    c = ly.cell(cell)
+    at = kdb.Region(kdb.Box(_um(x) - 1, -10**7, _um(x) + 1, 10**7))
+    poly = kdb.Region(c.shapes(_layer(ly, "poly"))).merged().interacting(at)
+    gates = (poly & kdb.Region(c.shapes(_layer(ly, "diff")))).interacting(at)
+    boxes = sorted((g.bbox() for g in gates.each()), key=lambda b: b.center().y)
+    if len(boxes) != 2:
+        raise AssertionError(f"damage: {len(boxes)} gates at x={x} in {cell}, expected a p and an n gate")
+    b = boxes[1 if row == "p" else 0]
+    return (b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000), \
+        (poly.bbox().bottom / 1000, poly.bbox().top / 1000)
+
+
+# A W edit runs this far past each side of the gate: the gate takes its new
+# W on both source/drain edges, and the contacts (licon.11 keeps them at
+# least 0.055 um from a gate) are left alone.
+SD_REACH = 0.04
+assert SD_REACH < R.rule("licon_space_gate").min
+# A L edit runs from the poly's end past the row's outer edge (no endcap
+# left narrower or wider than the gate) to this far past its channel-side edge.
+L_REACH = 0.05
+
+
+def device_size(gds, cell, tap, x: float, row: str, out, top, dw: float = 0.0, dl: float = 0.0):
+    """One device's W changed by dw (its diffusion's channel-side edge moved,
+    over the gate and SD_REACH each side) or its L by dl (the gate poly's
+    right edge moved, from the poly end over the diffusion to L_REACH past it)."""
+    (x0, y0, x1, y1), (p0, p1) = gate(gds, cell, x, row)
+    edits = {"add": [], "cut": []}
+    if dw:
+        # the p row's channel side is its bottom, the n row's its top
+        y = y0 if row == "p" else y1
+        band = (y - dw, y) if row == "p" else (y, y + dw)
+        edits["add" if dw > 0 else "cut"].append(("diff", (x0 - SD_REACH, min(band), x1 + SD_REACH, max(band))))
+    if dl:
+        span = (y0 - L_REACH, p1) if row == "p" else (p0, y1 + L_REACH)
+        edits["add" if dl > 0 else "cut"].append(("poly", (min(x1, x1 + dl), span[0], max(x1, x1 + dl), span[1])))
+    return edit(gds, cell, tap, out, top, **edits)
 
 
 def remove_shapes(gds, cell, tap, layer: str, window, out, top, keep: int = 0):

@@ -5,6 +5,7 @@ from __future__ import annotations
 import pytest
 
 import damage
+from ovis.description import load
 from ovis.generator import build
 from ovis.library import CDL
 from ovis.rules import Rules
@@ -50,7 +51,7 @@ def test_klayout_drc(layouts, run_dir, top):
 
 def test_lvs_csc0(layouts, run_dir):
     net = magic.extract_lvs(layouts, CELL, run_dir / "cell" / "ext")
-    res = lvs.lvs(net, CELL, [CDL / f"{CELL}.cdl"], CELL, run_dir / "cell" / "lvs")
+    res = lvs.lvs(net, CELL, [CDL / f"{CELL}.cdl"], CELL, run_dir / "cell" / "lvs", ports=load("csc0").ports)
     assert res.match, res.summary()
 
 
@@ -60,7 +61,8 @@ def test_tap_extracts_to_its_cdl(layouts, run_dir, tap):
     heads = [l.split() for l in net.splitlines() if l.startswith(".subckt")]
     devices = [l for l in net.splitlines() if l[:1] and l[0] in "XMxm"]
     ref = [l.split() for l in (CDL / f"{tap.name}.cdl").read_text().splitlines() if l.startswith(".subckt")]
-    assert heads and sorted(heads[0][2:]) == sorted(ref[0][2:]), f"ports {heads} vs {ref}"
+    want = list(load("tap").ports)
+    assert heads and heads[0][2:] == want and ref[0][2:] == want, f"ports {heads} and {ref}, port order {want}"
     assert devices == [], devices
 
 
@@ -100,7 +102,7 @@ def test_damage_spacing_caught_by_both_drcs(layouts, run_dir, csc0):
 
 def _lvs(gds, run_dir, tag):
     net = magic.extract_lvs(gds, CELL, run_dir / "dmg" / f"{tag}_ext")
-    return lvs.lvs(net, CELL, [CDL / f"{CELL}.cdl"], CELL, run_dir / "dmg" / f"{tag}_lvs")
+    return lvs.lvs(net, CELL, [CDL / f"{CELL}.cdl"], CELL, run_dir / "dmg" / f"{tag}_lvs", ports=load("csc0").ports)
 
 
 def test_damage_one_of_two_contacts(layouts, run_dir, csc0):

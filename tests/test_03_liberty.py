@@ -9,8 +9,9 @@ from pathlib import Path
 import pytest
 
 from ovis import library as lib
-from ovis.characterize import SLEWS, characterize, still_states
+from ovis.characterize import SLEWS, characterize
 from ovis.description import load
+from ovis.release import reduced_for
 from ovis.signoff import magic
 from ovis.signoff.ngspice import corners
 from ovis.signoff.sta import time_block
@@ -36,19 +37,21 @@ def _net(library, run_dir, b) -> Path:
     return path
 
 
-# A cell with no output-still input edge (the full adder: each edge toggles
-# SUM; its 12 side states x 49 points take 4-7 min a corner) is
-# characterized afresh at the grid's first, middle and last slew over every
-# load: its decks are one slew row each, the same as the full run's, so those
-# rows are the full run's figures to the last digit (the pin capacitance's
-# point and the widest slew, which sets the edge windows, among them). Every
-# other cell runs the whole grid.
-SUB = (0, 3, 6)
+# A cell whose compare ovis/tech/coverage.toml reduces (the full adder: its
+# 12 side states x 49 points take 4-7 min a corner) is characterized afresh
+# at the slew rows it names, over every load: its decks are one slew row
+# each, the same as the full run's, so those rows are the full run's figures
+# to the last digit. That reduction is a row of FIGURES_NOT_MET.md while it
+# stands (ovis/release.py). Every other cell runs the whole grid.
+CHECK = "fresh-Liberty compare"
 
 
 def _rows(cell) -> tuple[int, ...]:
-    still = any(still_states(cell, p) for p in cell.inputs)
-    return tuple(range(len(SLEWS))) if still else SUB
+    cut = reduced_for(CHECK, cell.name)
+    return tuple(range(len(SLEWS))) if cut is None else tuple(cut["slew_rows"])
+
+
+SUB = _rows(load("fa"))
 
 
 def _restricted(liberty: dict, names, rows) -> dict:
@@ -101,7 +104,7 @@ def test_restricted_compare_sees_a_move_at_a_kept_row():
     row fails; one in a row left out is not looked at."""
     committed = read_liberty(lib.VIEWS / "ovis__tt_025C_1v80.lib")
     names, name = {"ovis_fa_1"}, "ovis_fa_1"
-    assert _rows(load("fa")) == SUB and _rows(load("csc0")) == tuple(range(len(SLEWS)))
+    assert SUB != tuple(range(len(SLEWS))) and _rows(load("csc0")) == tuple(range(len(SLEWS)))
     for row, found in ((SUB[1], 1), (1, 0)):
         bad = copy.deepcopy(committed)
         bad["cells"][name]["timing"]["COUT<-CIN"]["cell_rise"]["values"][row][4] *= 1.02

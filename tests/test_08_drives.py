@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from ovis import generator
+from ovis.description import load
 from ovis.signoff import klayout_drc, lvs, magic
 from ovis.signoff.audit import audit
 
@@ -26,7 +27,8 @@ def test_drive_drc(drives, run_dir, d):
 def test_drive_lvs(drives, run_dir, d):
     b, gds = drives[d]
     net = magic.extract_lvs(gds, b.name, run_dir / "drives" / f"ext{d}")
-    res = lvs.lvs(net, b.name, [CDL / f"{b.name}.cdl"], b.name, run_dir / "drives" / f"lvs{d}")
+    res = lvs.lvs(net, b.name, [CDL / f"{b.name}.cdl"], b.name, run_dir / "drives" / f"lvs{d}",
+                  ports=load("csc0").ports)
     assert res.match, res.summary()
 
 

@@ -181,7 +181,8 @@ def _cdl_with_w(run_dir, device: str, factor: float, tag: str) -> Path:
 @pytest.mark.parametrize("pct,match", [(+1.5, False), (-1.5, False), (+0.5, True), (-0.5, True)])
 def test_lvs_width_tolerance(layout_net, run_dir, device, pct, match):
     cdl = _cdl_with_w(run_dir, device, 1 + pct / 100, f"{device}_{pct:+g}")
-    res = lvs.lvs(layout_net, CELL, [cdl], CELL, run_dir / "gates" / f"lvs_{device}_{pct:+g}")
+    res = lvs.lvs(layout_net, CELL, [cdl], CELL, run_dir / "gates" / f"lvs_{device}_{pct:+g}",
+                  ports=load("csc0").ports)
     assert res.match == match, f"{device} W {pct:+g}%: {res.summary()}"
     if not match:
         assert any("property errors" in r for r in res.reasons), res.reasons

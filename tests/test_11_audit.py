@@ -138,7 +138,8 @@ def test_every_drop_removed_is_an_error(cells, run_dir, d):
     assert len(crossings) == inner, (len(crossings), inner)
     for gds, c in crossings:
         net = magic.extract_lvs(gds, name, run_dir / "audit" / f"crossing{d}_ext")
-        res = lvs.lvs(net, name, [CDL / f"{name}.cdl"], name, run_dir / "audit" / f"crossing{d}_lvs")
+        res = lvs.lvs(net, name, [CDL / f"{name}.cdl"], name, run_dir / "audit" / f"crossing{d}_lvs",
+                      ports=parse(CASES / "csc0_drives.toml").ports)
         assert not res.match, f"LVS matched {name} with the drop at {c} gone"
     assert len(drops) == sum(len(c) for c in _pad_trunks(b))
 

@@ -8,6 +8,7 @@ import re
 
 import pytest
 
+from liberty_text import span
 from ovis import library as lib
 from ovis.signoff.ngspice import corners
 from ovis.signoff.sta_liberty import sta_problems
@@ -21,20 +22,7 @@ LIBS = [lib.VIEWS / f"ovis__{c}.lib" for c in corners()]
 
 # ---- editing the text ---------------------------------------------------------
 
-def _span(text: str, head: str, start: int = 0) -> tuple[int, int]:
-    """Start and end (after the closing brace and newline) of the group whose
-    header line contains `head`, searching from `start`."""
-    i = text.index(head, start)
-    i = text.rindex("\n", 0, i) + 1
-    depth, j = 0, text.index("{", i)
-    while True:
-        if text[j] == "{":
-            depth += 1
-        elif text[j] == "}":
-            depth -= 1
-            if depth == 0:
-                return i, text.index("\n", j) + 1
-        j += 1
+_span = span     # tests/liberty_text.py
 
 
 def _from(text: str, start_at: str | int | None) -> int:
@@ -144,6 +132,12 @@ DAMAGES = {
                         ["leakage:", CELL, "'C0&!C1&!CIN': no legal state"]),
     "input power states": (lambda t: _replace(t, "output still: !C0&!C1 | C0&C1", "output still: !C0&!C1"),
                            ["input_power:", f"{CELL}/CIN", "states"]),
+    # CS-C0 has a never-happening pair: synthesis must not use it (one drive
+    # of three unmarked is enough to fail); the X-gates are complete and stay usable
+    "dont_use missing": (lambda t: _in_group(t, 'cell ("ovis_csc0_4")', "dont_use : true;", ""),
+                         ["dont_use:", "ovis_csc0_4", "missing", "C0 & !C1"]),
+    "dont_use extra": (lambda t: _in_group(t, 'cell ("ovis_xgate_2")', "area :", "dont_use : true;\n        area :"),
+                       ["dont_use:", "ovis_xgate_2", "no never-happening input"]),
 }
 
 
@@ -357,3 +351,21 @@ def test_opensta_reports_damage(damage, word, run_dir, tmp_path):
     bad.write_text(text)
     problems = sta_problems(bad, run_dir / "sta_read" / f"bad_{damage.replace(' ', '_')}")
     assert len(problems) >= 1 and all(p.startswith(word) for p in problems), problems
+
+
+def test_dont_use_exactly_on_cells_with_never_happening_inputs():
+    """Both committed Liberty files: dont_use on every drive of a cell with a
+    never-happening input pair, on no other cell (read back, not from the text)."""
+    described = {c.lib_name(d): c for c in lib.all_cells() for d in c.drives}
+    for path in LIBS:
+        cells = read_liberty(path)["cells"]
+        marked = sorted(n for n, c in cells.items() if c["dont_use"])
+        want = sorted(n for n, c in described.items() if c.never)
+        assert want and marked == want, (path.name, marked, want)
+
+
+def test_compare_sees_dont_use_dropped(tt, tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text(_in_group(TT.read_text(), 'cell ("ovis_csc0_2")', "dont_use : true;", ""))
+    msgs = compare(tt, read_liberty(bad))
+    assert msgs == ["ovis_csc0_2 dont_use: committed True, fresh False"], msgs

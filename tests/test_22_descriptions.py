@@ -8,7 +8,8 @@ networks are drawn as nf parallel copies of the whole network, each device
 W*d/nf wide on the 0.005 um grid, each copy with its own series nodes. The
 CDL is reduced back to series-parallel networks, one per stage, and must
 equal those copies; a switch-level run of the netlist must give the
-function on every legal vector; its ports must be the LEF/Liberty pins.
+function on every legal vector; its ports must be the LEF/Liberty pins,
+in the description's port order (`Cell.ports`).
 
 Malformed descriptions each give one line naming the file and the cause,
 and a one-edit fix of each parses (the check's limit from both sides).
@@ -234,7 +235,7 @@ def check_cdl(cell: Cell, drive: int, path: Path) -> list[str]:
     name = cell.lib_name(drive)
     if sub.name != name:
         problems.append(f"{path.name}: subckt {sub.name}, expected {name}")
-    want_ports = sorted(cell.inputs + cell.outputs + cell.supplies)
+    want_ports = list(cell.ports)
     if sub.ports != want_ports:
         problems.append(f"{path.name}: ports {' '.join(sub.ports)}, expected {' '.join(want_ports)}")
     head = " ".join(sub.comments)
@@ -403,8 +404,8 @@ def _damaged(tmp_path: Path, path: Path, old: str, new: str) -> Path:
     ("xgatec", 1, "ovis_xgatec_1", "XMN0 Y G VGND VNB", "XMN0 Y G VGND VPWR", "body VPWR, expected VNB"),
     ("xgatec", 1, "ovis_xgatec_1", "XMP0 pu1 G VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15",
      "XMP0 pu1 G VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.18", "l=0.18, expected 0.15"),
-    ("xgatec", 2, "ovis_xgatec_2", ".subckt ovis_xgatec_2 CI G P", ".subckt ovis_xgatec_2 G CI P",
-     "ports G CI P VGND VNB VPB VPWR Y, expected CI G P"),
+    ("xgatec", 2, "ovis_xgatec_2", ".subckt ovis_xgatec_2 G P CI", ".subckt ovis_xgatec_2 P G CI",
+     "ports P G CI Y VPWR VGND VPB VNB, expected G P CI Y VPWR VGND VPB VNB"),
     ("xgate", 1, "ovis_xgate_1", "XMN0 pd1 C1 VGND", "XMN0 pd1 C0 VGND",
      "Y=X at {'C0': 0, 'C1': 1, 'CIN': 1}, function gives 0"),
     ("xgate", 1, "ovis_xgate_1", "XMN1 Y C0 pd1 VNB", "XMN1 Y C0 VGND VNB", "pulled to both rails at"),

@@ -2,15 +2,15 @@
 // Path delays: ovis__tt_025C_1v80, middle table point (middle input slew, middle load).
 `timescale 1ns / 1ps
 
-module ovis_csc0_1 (Y, C0, C1, CIN
+module ovis_csc0_1 (C0, C1, CIN, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output Y;
     input C0;
     input C1;
     input CIN;
+    output Y;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
@@ -28,15 +28,15 @@ module ovis_csc0_1 (Y, C0, C1, CIN
     endspecify
 endmodule
 
-module ovis_csc0_2 (Y, C0, C1, CIN
+module ovis_csc0_2 (C0, C1, CIN, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output Y;
     input C0;
     input C1;
     input CIN;
+    output Y;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
@@ -54,15 +54,15 @@ module ovis_csc0_2 (Y, C0, C1, CIN
     endspecify
 endmodule
 
-module ovis_csc0_4 (Y, C0, C1, CIN
+module ovis_csc0_4 (C0, C1, CIN, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output Y;
     input C0;
     input C1;
     input CIN;
+    output Y;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
@@ -80,16 +80,16 @@ module ovis_csc0_4 (Y, C0, C1, CIN
     endspecify
 endmodule
 
-module ovis_fa_1 (COUT, SUM, A, B, CIN
+module ovis_fa_1 (A, B, CIN, COUT, SUM
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output COUT;
-    output SUM;
     input A;
     input B;
     input CIN;
+    output COUT;
+    output SUM;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
@@ -112,16 +112,16 @@ module ovis_fa_1 (COUT, SUM, A, B, CIN
     endspecify
 endmodule
 
-module ovis_fa_2 (COUT, SUM, A, B, CIN
+module ovis_fa_2 (A, B, CIN, COUT, SUM
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output COUT;
-    output SUM;
     input A;
     input B;
     input CIN;
+    output COUT;
+    output SUM;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
@@ -144,16 +144,16 @@ module ovis_fa_2 (COUT, SUM, A, B, CIN
     endspecify
 endmodule
 
-module ovis_fa_4 (COUT, SUM, A, B, CIN
+module ovis_fa_4 (A, B, CIN, COUT, SUM
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output COUT;
-    output SUM;
     input A;
     input B;
     input CIN;
+    output COUT;
+    output SUM;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
@@ -176,15 +176,15 @@ module ovis_fa_4 (COUT, SUM, A, B, CIN
     endspecify
 endmodule
 
-module ovis_xgate_1 (Y, C0, C1, CIN
+module ovis_xgate_1 (C0, C1, CIN, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output Y;
     input C0;
     input C1;
     input CIN;
+    output Y;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
@@ -201,15 +201,15 @@ module ovis_xgate_1 (Y, C0, C1, CIN
     endspecify
 endmodule
 
-module ovis_xgate_2 (Y, C0, C1, CIN
+module ovis_xgate_2 (C0, C1, CIN, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output Y;
     input C0;
     input C1;
     input CIN;
+    output Y;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
@@ -226,15 +226,15 @@ module ovis_xgate_2 (Y, C0, C1, CIN
     endspecify
 endmodule
 
-module ovis_xgate_4 (Y, C0, C1, CIN
+module ovis_xgate_4 (C0, C1, CIN, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output Y;
     input C0;
     input C1;
     input CIN;
+    output Y;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
@@ -251,15 +251,15 @@ module ovis_xgate_4 (Y, C0, C1, CIN
     endspecify
 endmodule
 
-module ovis_xgatec_1 (Y, G, P, CI
+module ovis_xgatec_1 (G, P, CI, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output Y;
     input G;
     input P;
     input CI;
+    output Y;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
@@ -276,15 +276,15 @@ module ovis_xgatec_1 (Y, G, P, CI
     endspecify
 endmodule
 
-module ovis_xgatec_2 (Y, G, P, CI
+module ovis_xgatec_2 (G, P, CI, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output Y;
     input G;
     input P;
     input CI;
+    output Y;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
@@ -301,15 +301,15 @@ module ovis_xgatec_2 (Y, G, P, CI
     endspecify
 endmodule
 
-module ovis_xgatec_4 (Y, G, P, CI
+module ovis_xgatec_4 (G, P, CI, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-    output Y;
     input G;
     input P;
     input CI;
+    output Y;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;

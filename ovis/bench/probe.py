@@ -18,6 +18,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
+from ovis.description import PREFIX
+
 from . import wave
 from .logic import State
 from .spice import BenchError, Corner, model_lines, run_deck, subckt_ports
@@ -99,7 +101,16 @@ class Run:
 
 
 def _ports(netlist: Path, subckt: str, cell) -> list[str]:
+    """The subckt's ports, in the order its line gives them (the instance
+    line follows it). A library cell's (named with the library's prefix)
+    must be its description's port order, `cell.ports`; a kit cell, here
+    only to be compared with, keeps the kit's own order, taken by name."""
     ports = subckt_ports(netlist, subckt)
+    if subckt.startswith(f"{PREFIX}_"):
+        if list(ports) != list(cell.ports):
+            raise BenchError(f"{netlist}: .subckt {subckt} ports {' '.join(ports)} are not the cell's "
+                             f"port order {' '.join(cell.ports)}")
+        return list(ports)
     need = {p.upper(): p for p in (*cell.inputs, *cell.outputs, *SUPPLIES)}
     got = [p.upper() for p in ports]
     if sorted(got) != sorted(need):

@@ -22,8 +22,23 @@ def _bbox(value: rdb.RdbItemValue) -> kdb.DBox | None:
     return None
 
 
+def _to_top(db: rdb.ReportDatabase, cell_id: int, seen: tuple[int, ...] = ()) -> list[kdb.DCplxTrans]:
+    """The placements of a report cell in the top cell that the report
+    records. The deck files a marker it finds inside a subcell under that
+    cell, in the cell's own coordinates (a gap between two cells of one row
+    lands in each of them), and records the cell's placements as references;
+    where several placements share the marker's context it may record only
+    one of them."""
+    refs = [r for r in db.cell_by_id(cell_id).each_reference() if r.parent_cell_id not in seen + (cell_id,)]
+    if not refs:
+        return [kdb.DCplxTrans()]
+    return [up * r.trans for r in refs for up in _to_top(db, r.parent_cell_id, seen + (cell_id,))]
+
+
 def _items(db: rdb.ReportDatabase) -> list[tuple[str, Box]]:
+    """(rule, box in the top cell's um) per marker and placement."""
     out = []
+    placed: dict[int, list[kdb.DCplxTrans]] = {}
     for item in db.each_item():
         name = db.category_by_id(item.category_id()).name()
         box = kdb.DBox()
@@ -31,9 +46,14 @@ def _items(db: rdb.ReportDatabase) -> list[tuple[str, Box]]:
             b = _bbox(v)
             if b is not None:
                 box += b
-        out.append((name, (round(box.left, 3), round(box.bottom, 3),
-                           round(box.right, 3), round(box.top, 3)) if not box.empty()
-                    else (0.0, 0.0, 0.0, 0.0)))
+        if box.empty():
+            out.append((name, (0.0, 0.0, 0.0, 0.0)))
+            continue
+        if item.cell_id() not in placed:
+            placed[item.cell_id()] = _to_top(db, item.cell_id())
+        for t in placed[item.cell_id()]:
+            b = t * box
+            out.append((name, (round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))))
     return out
 
 

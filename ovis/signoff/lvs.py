@@ -1,8 +1,17 @@
-"""Netgen LVS of a Magic-extracted netlist against the reference netlist."""
+"""Netgen LVS of a Magic-extracted netlist against the reference netlist.
+
+netgen pairs ports by name, never by position: a `.subckt` line with two
+ports swapped still matches. A netlist that instantiates the cell by
+position would be wired wrong, so a cell's LVS also compares the port list
+of the reference's and of the extraction's `.subckt` line, position by
+position, with the cell's port order (`lvs(..., ports=...)`), and keeps
+netgen's verdict beside it.
+"""
 from __future__ import annotations
 
 import json
 import re
+from collections.abc import Sequence
 from pathlib import Path
 
 from ovis.kit import kit
@@ -97,8 +106,51 @@ def _json_reasons(path: Path) -> list[str]:
     return reasons
 
 
+def subckt_ports(netlist: Path, name: str) -> list[str] | None:
+    """Ports of `.subckt name` in `netlist` in the order its line gives
+    them (continuation lines joined), or None when it has no such subckt."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
+    for line in text.splitlines():
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+            return [t for t in tok[2:] if "=" not in t]
+    return None
+
+
+def port_order(cell: str, want: Sequence[str], got: Sequence[str], what: str) -> str | None:
+    """One line naming the cell, both orders and the first position where
+    `got` (the ports of `what`) leaves `want`; None when they are equal."""
+    want, got = list(want), list(got)
+    if got == want:
+        return None
+    k = next((i for i, (a, b) in enumerate(zip(got, want)) if a != b), min(len(got), len(want)))
+    have = got[k] if k < len(got) else "nothing"
+    need = want[k] if k < len(want) else "nothing"
+    return (f"port order: {cell}: {what} lists {' '.join(got)}, the cell's port order is "
+            f"{' '.join(want)}; position {k + 1} holds {have}, not {need}")
+
+
+def _port_reasons(layout_spice: Path, layout_top: str, ref_spice: list[Path], ref_top: str,
+                  ports: Sequence[str]) -> list[str]:
+    reasons = []
+    got = subckt_ports(layout_spice, layout_top)
+    if got is None:
+        reasons.append(f"port order: {layout_top}: the extraction {Path(layout_spice).name} has no .subckt {layout_top}")
+    else:
+        reasons.append(port_order(layout_top, ports, got, f"the extraction ({Path(layout_spice).name})"))
+    refs = [(p, subckt_ports(p, ref_top)) for p in ref_spice]
+    refs = [(p, r) for p, r in refs if r is not None]
+    if not refs:
+        reasons.append(f"port order: {ref_top}: no reference netlist has a .subckt {ref_top}")
+    for p, r in refs[:1]:
+        reasons.append(port_order(ref_top, ports, r, f"the reference's .subckt line ({Path(p).name})"))
+    return [r for r in reasons if r]
+
+
 def lvs(layout_spice: Path, layout_top: str, ref_spice: list[Path], ref_top: str,
-        workdir: Path, ref_verilog: Path | None = None) -> LvsResult:
+        workdir: Path, ref_verilog: Path | None = None, ports: Sequence[str] | None = None) -> LvsResult:
+    """netgen's verdict; with `ports` (a cell's port order) also the order of
+    the reference's and the extraction's `.subckt` line, position by position."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     inputs = [Path(layout_spice), *map(Path, ref_spice)] + ([Path(ref_verilog)] if ref_verilog else [])
@@ -133,6 +185,12 @@ def lvs(layout_spice: Path, layout_top: str, ref_spice: list[Path], ref_top: str
         if "(no matching pin)" in text:
             reasons.append("a pin has no matching pin")
         reasons += _json_reasons(report_json)
+    if ports is None and ref_verilog is None:
+        # a cell's LVS without its port order would pass a .subckt line with
+        # two ports swapped (netgen pairs by name): not a verdict to give
+        reasons.append(f"port order: {layout_top}: no port order given for the cell's LVS")
+    elif ports is not None:
+        reasons += _port_reasons(Path(layout_spice), layout_top, [Path(p) for p in ref_spice], ref_top, ports)
     # Keep the reasons distinct but in order.
     reasons = list(dict.fromkeys(reasons))
     return LvsResult(not reasons, reasons, report)

@@ -409,6 +409,23 @@ def _grade(value: float, lo: int, hi: int) -> int:
     return 2 if value < lo else 1 if value < hi else 0
 
 
+def _end_axis(got: dict[str, float], end_lim: tuple[int, int],
+              side_lim: tuple[int, int]) -> tuple[tuple[str, ...], tuple[str, ...]]:
+    """(end sides, other sides) of a cut whose four sides `got` (name ->
+    enclosure) are held to an end rule and a side rule: the axis that serves
+    the cut better, the one with the fewest errors, then the fewest sides
+    below relaxed, then the least total shortfall from relaxed."""
+    options = []
+    for end_axis in (("bottom", "top"), ("left", "right")):
+        side_axis = tuple(k for k in got if k not in end_axis)
+        held = [(got[k], end_lim) for k in end_axis] + [(got[k], side_lim) for k in side_axis]
+        grades = [_grade(v, *lim) for v, lim in held]
+        short = sum(max(0, lim[1] - v) for v, lim in held)
+        options.append(((grades.count(2), grades.count(1), short), end_axis, side_axis))
+    _, end_axis, side_axis = min(options, key=lambda o: o[0])
+    return end_axis, side_axis
+
+
 def _cut_enclosure(lay: _Layout, t: _Tally, polylicon, difflicon, taplicon):
     for outer_name, cuts, end, side in _cut_pairs(lay, polylicon, difflicon, taplicon):
         for rule in (end, side):
@@ -426,14 +443,7 @@ def _cut_enclosure(lay: _Layout, t: _Tally, polylicon, difflicon, taplicon):
                 for v, place in got.values():
                     t.add(side, "enclosure", v, place)
                 continue
-            options = []
-            for end_axis in (("bottom", "top"), ("left", "right")):
-                side_axis = tuple(k for k in got if k not in end_axis)
-                held = [(got[k][0], end_lim) for k in end_axis] + [(got[k][0], side_lim) for k in side_axis]
-                grades = [_grade(v, *lim) for v, lim in held]
-                short = sum(max(0, lim[1] - v) for v, lim in held)
-                options.append(((grades.count(2), grades.count(1), short), end_axis, side_axis))
-            _, end_axis, side_axis = min(options, key=lambda o: o[0])
+            end_axis, side_axis = _end_axis({k: v for k, (v, _) in got.items()}, end_lim, side_lim)
             for k in end_axis:
                 t.add(end, "enclosure", got[k][0], got[k][1])
             for k in side_axis:

@@ -169,6 +169,17 @@ def _section(text: str, start: str, end: str) -> str:
 
 
 def _path(text: str, kind: str, log: Path) -> PathReport:
+    """The path of least slack in a report_checks section: it holds one
+    path per path group, listed group by group (without -sort_by_slack),
+    so the first is not always the worst."""
+    starts = [m.start() for m in _STARTPOINT.finditer(text)]
+    if len(starts) > 1:
+        paths = [_one_path(text[a:b], kind, log) for a, b in zip(starts, starts[1:] + [len(text)])]
+        return min(paths, key=lambda p: p.slack_ns)
+    return _one_path(text, kind, log)
+
+
+def _one_path(text: str, kind: str, log: Path) -> PathReport:
     arr, req, slack = _ARRIVAL.search(text), _REQUIRED.search(text), _SLACK.search(text)
     if not arr or not req or not slack or "No paths found" in text or "Startpoint:" not in text:
         raise ToolFailed(f"sta: no {kind} path reported; see {log}")
@@ -205,6 +216,14 @@ def _limits(text: str) -> tuple[dict[str, list], dict[str, float]]:
         if seen:
             worst[name] = max(float(v) for v in seen)
     return limits, worst
+
+
+def _violations(violators: dict[str, str], verbose: str) -> dict[str, int]:
+    """Violating pins per check: those -violators lists, and at least one
+    where the verbose report flags the worst pin (see time_block)."""
+    worst_bad = {name: "(VIOLATED)" in body for name, body in _by_check(verbose).items()}
+    return {name: max(violators.get(name, "").count("(VIOLATED)"), int(worst_bad.get(name, False)))
+            for name in CHECKS}
 
 
 def time_block(liberty: Path | None, verilog: Path, top: str | None, workdir: Path,
@@ -251,9 +270,7 @@ def time_block(liberty: Path | None, verilog: Path, top: str | None, workdir: Pa
     # than OpenSTA's fuzzy tolerance of 1e-15 in SI units: a max_capacitance
     # overshoot under 1 fF is not listed. The verbose report flags the worst
     # pin on its exact slack, so a check with any violation counts at least one.
-    worst_bad = {name: "(VIOLATED)" in body for name, body in _by_check(verbose).items()}
-    violations = {name: max(violators.get(name, "").count("(VIOLATED)"), int(worst_bad.get(name, False)))
-                  for name in CHECKS}
+    violations = _violations(violators, verbose)
     nets = _section(text, "OVIS_NETS", "OVIS_END_NETS")
     wire = sum(float(m.group(2) or m.group(1)) for m in _WIRE_CAP.finditer(nets))
     unannotated = None

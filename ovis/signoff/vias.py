@@ -76,6 +76,14 @@ def _num(body: str, pattern: str, what: str) -> tuple[float, ...]:
     return tuple(float(g) for g in m.groups())
 
 
+def _overhangs(via: str, where: str) -> tuple[float, float]:
+    """(sides, ends) of a via ENCLOSURE: LEF's two overhangs hold on either
+    pair of opposite sides and come in no set order; the smaller goes to
+    the sides, the larger to the ends."""
+    pair = _num(via, rf"^\s*ENCLOSURE\s+{where}\s+([\d.]+)\s+([\d.]+)\s*;", f"via ENCLOSURE {where}")
+    return min(pair), max(pair)
+
+
 @cache
 def rules(tlef: Path | None = None) -> ViaRules:
     text = Path(tlef or kit().hd_tlef).read_text()
@@ -85,8 +93,8 @@ def rules(tlef: Path | None = None) -> ViaRules:
     return ViaRules(
         cut=_num(via, r"^\s*WIDTH\s+([\d.]+)\s*;", "via WIDTH")[0],
         space=_num(via, r"^\s*SPACING\s+([\d.]+)\s*;", "via SPACING")[0],
-        enc1=_num(via, r"^\s*ENCLOSURE\s+BELOW\s+([\d.]+)\s+([\d.]+)\s*;", "via ENCLOSURE BELOW"),
-        enc2=_num(via, r"^\s*ENCLOSURE\s+ABOVE\s+([\d.]+)\s+([\d.]+)\s*;", "via ENCLOSURE ABOVE"),
+        enc1=_overhangs(via, "BELOW"),
+        enc2=_overhangs(via, "ABOVE"),
         met1_space=_num(m1, sp, "met1 SPACINGTABLE")[0],
         met2_space=_num(m2, sp, "met2 SPACINGTABLE")[0],
         met1_width=_num(m1, r"^\s*WIDTH\s+([\d.]+)\s*;", "met1 WIDTH")[0],

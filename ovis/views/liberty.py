@@ -179,6 +179,13 @@ def _cell(c: Characterization, area: float) -> list[str]:
         # Liberty has no attribute for it, so it is stated here for readers
         # (read_liberty returns it) and enforced by the Verilog model's X.
         L.append(f'{P}/* ovis never : "{expr}" */')
+    if c.never:
+        # A synthesis tool reads only the function: it would use the cell
+        # wherever that function fits, including on the pair above, where
+        # both networks conduct from VPWR to VGND. Placed by hand only.
+        L += [f'{P}/* dont_use: a never-happening input pair (above) shorts the supplies; */',
+              f'{P}/* instantiate by hand where that pair cannot occur */',
+              f'{P}dont_use : true;']
     if len(c.outputs) > 1:
         # Conventions a reader needs to use the tables right (ovis.characterize).
         L += [f'{P}/* several outputs: every output carries the table point\'s load while any is measured; */',
@@ -420,6 +427,7 @@ def read_liberty(path: Path) -> dict:
                 **{k: _floats(rows[0][0]) for k, rows in g["complex"].items() if k.startswith("index_")}}
     for cg in (g for g in lib["groups"] if g["name"] == "cell"):
         cell = {"area": float(cg["attrs"]["area"]), "never": [], "leakage": {},
+                "dont_use": str(cg["attrs"].get("dont_use", "false")).strip('"').lower() == "true",
                 "cell_leakage_power": float(cg["attrs"].get("cell_leakage_power", 0.0)),
                 "pg_pins": [], "pg_pin_attrs": {}, "pins": {}, "timing": {}, "power": {}}
         for com in cg["comments"]:
@@ -548,6 +556,8 @@ def compare(committed: dict, fresh: dict, rel: float = 0.01, abs_ns: float = 0.0
         num("area", a["area"], b["area"], 1e-6)
         if a["never"] != b["never"]:
             msgs.append(f"{name} never: committed {a['never']}, fresh {b['never']}")
+        if a.get("dont_use") != b.get("dont_use"):
+            msgs.append(f"{name} dont_use: committed {a.get('dont_use')}, fresh {b.get('dont_use')}")
         num("cell_leakage_power", a["cell_leakage_power"], b["cell_leakage_power"], abs_nw)
         for w in sorted(set(a["leakage"]) | set(b["leakage"])):
             if w not in a["leakage"] or w not in b["leakage"]:

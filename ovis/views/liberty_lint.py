@@ -372,6 +372,13 @@ def _cell(name: str, c: dict, cell: Cell) -> list[str]:
             elif pg.get(ref, {}).get("pg_type") not in kinds:
                 say(f"related_pins: {name}/{p} {k}: {ref!r} is not a {kinds[0]} pg_pin of the cell")
 
+    # A cell with a never-happening input pair is for hand placement only
+    # (synthesis would use it where the pair occurs); every other cell stays usable.
+    if cell.never and not c.get("dont_use"):
+        say(f"dont_use: {name}: missing, but the cell has never-happening inputs {list(cell.never)}")
+    elif c.get("dont_use") and not cell.never:
+        say(f"dont_use: {name}: set, but the cell has no never-happening input")
+
     if cell.kind != "logic":
         return found
     for out in cell.outputs:

@@ -13,6 +13,9 @@ positive unate under some side states, negative under the others), the
 model has one parallel path without polarity, `(A => SUM) = (rise, fall)`,
 each value the slower of the two groups': a simulator then delays both
 output edges, whichever input edge caused them, no less than STA does.
+
+Module ports follow the cell's port order (`Cell.ports`: inputs, outputs,
+then the supplies, which stay inside `ifdef USE_POWER_PINS`).
 """
 from __future__ import annotations
 
@@ -20,8 +23,6 @@ import re
 from pathlib import Path
 
 from ovis.description import Cell
-
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
 def _expr(function: str) -> str:
@@ -51,8 +52,8 @@ def write_verilog(folder: Path, cells: list[Cell], liberty: dict, taps: list[Cel
     for tap in taps:
         for drive in tap.drives:
             name = tap.lib_name(drive)
-            L += [f"module {name} (", "`ifdef USE_POWER_PINS", "    VPWR, VGND", "`endif", ");",
-                  "`ifdef USE_POWER_PINS", "    inout VPWR;", "    inout VGND;", "`endif",
+            L += [f"module {name} (", "`ifdef USE_POWER_PINS", f"    {', '.join(tap.supplies)}", "`endif", ");",
+                  "`ifdef USE_POWER_PINS", *[f"    inout {s};" for s in tap.supplies], "`endif",
                   "endmodule", ""]
     path = Path(folder) / "ovis.v"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -66,12 +67,12 @@ def _model(cell: Cell, drive: int, liberty: dict) -> list[str]:
         raise ValueError(f"{name} is not in {liberty['library']}")
     lc = liberty["cells"][name]
     outs = cell.outputs
-    ports = [*outs, *cell.inputs]
-    L = [f"module {name} ({', '.join(ports)}", "`ifdef USE_POWER_PINS",
-         f"    , {', '.join(SUPPLIES)}", "`endif", ");"]
-    L += [f"    output {y};" for y in outs]
+    signals = [p for p in cell.ports if p not in cell.supplies]
+    L = [f"module {name} ({', '.join(signals)}", "`ifdef USE_POWER_PINS",
+         f"    , {', '.join(cell.supplies)}", "`endif", ");"]
     L += [f"    input {p};" for p in cell.inputs]
-    L += ["`ifdef USE_POWER_PINS", *[f"    inout {s};" for s in SUPPLIES], "`endif"]
+    L += [f"    output {y};" for y in outs]
+    L += ["`ifdef USE_POWER_PINS", *[f"    inout {s};" for s in cell.supplies], "`endif"]
     never = " | ".join(f"({_expr(n)})" for n in cell.never)
     functions = dict(cell.functions)
     for y in outs:

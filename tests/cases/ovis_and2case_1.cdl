@@ -1,6 +1,6 @@
 * AND2 test case x1, written by hand from tests/cases/descriptions/and2case.toml; never derived from layout.
 * Y = A & B: a NAND2 stage drives N, an inverter stage drives Y. Series devices listed from the rail side.
-.subckt ovis_and2case_1 A B VGND VNB VPB VPWR Y
+.subckt ovis_and2case_1 A B Y VPWR VGND VPB VNB
 * stage N pull-up: A || B
 XMP0 N A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMP1 N B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15

@@ -58,6 +58,9 @@ text differs.
 | `ovis/compaction.py` | column x positions from the rules, relaxed or minimum per instance; the width lower bound |
 | `ovis/generator.py` | the numbered steps from description to GDS |
 | `ovis/widths.py` | cell widths against their bound, and the rows they owe FIGURES_NOT_MET.md |
+| `ovis/tech/release.toml` | the release manifest: the first and the next release's cells with their drives, blocks, tests, reports, corners, options, and the views every cell owes (data; never whether an item is built) |
+| `ovis/release.py` | which items of the manifest the build does not produce yet, and the rows they owe FIGURES_NOT_MET.md (`python -m ovis.release [--write]`) |
+| `ovis/tech/coverage.toml` | checks CI runs on less than their whole ground, with what is kept and why (read by the tests that run them; each owes a row of FIGURES_NOT_MET.md) |
 | `ovis/tech/kit_compare.toml` | which kit cell each cell is compared with, and the pairing of their pins |
 | `ovis/tech/signoff.toml` | the one sign-off spec: STA corners with their Liberty and RC pairs, clock, I/O delays, slew, load, derates, limits |
 | `ovis/views/` | LEF writer, reader and check against the GDS; Liberty writer, reader, compare and lint; Verilog writer |
@@ -90,8 +93,9 @@ Each logic cell at drives 1, 2 and 4 (`ovis_<cell>_<drive>`), all on the one
 
 **Never-happening input:** CS-C0 assumes C0=1 with C1=0 never occurs (a carry
 with carry-in 0 implies one with carry-in 1). With it both networks conduct.
-Test vectors exclude it, the Verilog model gives X for it, and the
-datasheet (`reports/datasheet_csc0.md`) states it. The X-gate equals CS-C0 on
+Test vectors exclude it, the Verilog model gives X for it, the Liberty
+marks every drive `dont_use` (synthesis would use it as a general AOI21),
+and the datasheet (`reports/datasheet_csc0.md`) states both. The X-gate equals CS-C0 on
 every legal vector and is a complete OAI21 on every vector, so its model and
 Liberty need no exclusion; the complementary X-gate has no never-happening
 pair (G=1 does not imply P=1). Their datasheets say so. The full adder has
@@ -203,11 +207,145 @@ and the contact audit `ovis/signoff/audit.py`.
 | off-grid shapes | — (m): snaps, only a log warning; the OVIS Magic wrapper fails on that warning | ✓ (m) | — | — |
 | two contacts per node; a landing (li1/met1, met1/met2) with no cut | — | — | — | ✓ (m) |
 | LEF against the layout (SIZE = prBoundary, SITE, CLASS, SYMMETRY, pins, OBS) | — | — | `ovis/views/lef_check.py` | — |
+| port order: the hand CDL's and the extraction's `.subckt` lines against `Cell.ports`, position by position (netgen pairs ports by name) | — | — | the cell's LVS, `ovis/signoff/lvs.py` (m) | — |
+| device W and L against the hand CDL (netgen's kit setup: 1% each) | ✓ (m) L = 0.145 (poly.1a), the flow's first check; W is no DRC rule | ✓ (m) L = 0.145 (poly.1a) | LVS, netgen's property compare (m) | — |
 
-\* A wrong prBoundary is seen by the decks only through the gap or overlap it
-leaves between abutted cells, never in a cell alone.
+\* A wrong prBoundary is seen by the decks only through the gap it leaves
+between abutted cells, or through an overlap where a neighbouring row shares
+the rail (an overlap of one grid step in a row that shares no rail breaks no
+rule), never in a cell alone; our plan check sees it in every cell.
+
+**LVS.** A cell's LVS (`ovis.signoff.lvs.lvs`, for the tests `cell_lvs` in
+`tests/conftest.py`) passes on netgen's verdict (the last "Final result",
+no property errors, every pin paired) and on the port order (Views): the
+hand CDL's and the extraction's `.subckt` lines must list `Cell.ports`
+position by position; a failure names the cell, both orders and the first
+position that differs. Damaged copies that netgen alone passes, each
+failing the cell's LVS (`tests/test_36_ports.py`): in the CDL's `.subckt`
+line two inputs swapped, the last input swapped with the first output, and
+VPWR with VGND, for CS-C0, the X-gate, the complementary X-gate and the full
+adder; and the GDS with its labels written in another order (reversed;
+B before A; VGND before VPWR). Device sizes (`tests/test_38_lvs_properties.py`):
+one device's W drawn on the 5 nm grid just past 1% each way fails and just
+inside each way passes, against the unchanged CDL (CS-C0's C0 nfet 0.65 ->
+0.66/0.64 fail, 0.655/0.645 pass; the X-gate's C1 pfet 1.00 -> 1.015/0.985
+fail, 1.005/0.995 pass; the full adder's SUM inverter pfet 1.40 -> 1.415/1.385 fail,
+1.41/1.39 pass). No legal L lies within 1% of 0.15 um (one grid step is
+3.3%), so L is drawn one step each way: 0.155 and 0.145 both fail LVS, and
+0.145 breaks poly.1a, which Magic DRC, the flow's first check, catches
+first (KLayout's deck flags it too).
+
+## Single-item cases
+
+A check that runs over many items (cells, corners, pins, tables, entries,
+orientations, layers, connections) is shown to fail when exactly one item
+fails while the rest pass: the item moved is the last one the check meets
+(or a middle one), one step past its limit on each side and for each term
+of the verdict, and the same item just inside passes; where two items are
+moved, both are reported. Every case is a patch on a copy (a Liberty text or
+dict, a LEF text, a report, a GDS, a spec or SDC), never an option of the product.
+
+| check | items it runs over | the planted case(s) (test) |
+| --- | --- | --- |
+| Liberty compare (`ovis.views.liberty.compare`: 1% or the floor of the figure's kind: 0.5 ps, 1e-4 pJ, 1e-5 pF, 1e-5 nW, 1e-6 um2) | cells, tables, table entries, pins, leakage states (one corner per call) | last entry of the last arc's delay, transition and output-power tables and of the last input's input-power table of the last cell, at tt and at ss: +-1.1% one message naming it, +-0.9% none; the same entry set small in both copies, +-1.2 floors one message, +-0.8 floors none (delay, output and input power); last pin's rise/fall capacitance, the output's max_capacitance, the last leakage state, cell_leakage_power, area: +-1.1% / +-0.9% at both corners and +-1.2 / +-0.8 floors; the last cell missing: one message; the first cell's first entry and the last cell's last entry 2% off: two messages (`tests/test_33_single_item.py::test_compare_*`). First-cell gates: `tests/test_13_liberty_lint.py::test_compare_table_gate`, `test_compare_figure_gate`, `test_compare_floor_on_small_delay` |
+| Liberty compare over both corners (`ovis.publish.choose_liberty` / `liberty_moves`, `make views`) | corners (each corner's file), then every figure of it | a fresh pair where only one corner's file (tt in one case, ss in the other) has the last cell's last table entry moved: +-1.1% that corner alone is rewritten, its reason the one message naming the entry, the other corner "same"; +-0.9% that corner "keep" (`tests/test_33_single_item.py::test_compare_over_both_corners_one_file_differs`) |
+| Liberty lint (`ovis.views.liberty_lint.lint`) | both committed files (corners), cells, pins, arcs (per output), tables (index ranges under output_limits), leakage states, input-power groups | on a copy of each committed file, one damage adds exactly one finding naming the item: the last cell missing; the last cell's pin P direction; its last input CI's related_ground_pin; its arc Y<-P's timing_sense and its sensitizing states; one COUT arc of the adder ovis_fa_2 dropped; the adder's SUM function; CI's input-power group dropped and its output-still states; the last leakage state dropped; Y's max_capacitance and max_transition one printed digit (1e-10) past the tables' range, and one table's last load and last slew one digit short of them (the committed, equal values pass); the first cell's first input and the last cell's last input both damaged: two findings (`tests/test_33_single_item.py::test_lint_*`). First-cell damages: `tests/test_13_liberty_lint.py::test_lint_finds_damage` |
+| Independent bench (`ovis.bench.check`: timing 5% or 2 ps; energy, capacitance, leakage 10% or 0.2 fJ, 0.01 fF, 0.05 pW) | per cell and corner: arcs, tables, entries (3 points each), pins (capacitance, input power), leakage states, cell leakage, operating conditions | one fresh simulation of ovis_xgatec_4 at ss: the last on-grid entry of each kind where the relative term governs (timing Y<-P fall_transition [6][6], output energy Y<-P fall_power [6][6], input energy of CI, CI fall_capacitance, leakage G&P&CI, cell_leakage_power) set 6% / 11% off either way: one finding naming it; 4% / 9%: none; the floor of each tolerance on one entry (the real Y<-P fall_power at the smallest slew and load; timing, capacitance and leakage with the bench's measurement of the last entry set small in a copy of the run): +-1.2 floors one finding, +-0.8 none; voltage and temperature each 2e-6 off either way: one `corner` finding, 0.5e-6: none; every other cell of the Liberty doubled: the cell still passes; the first and the last entry both off: two findings (`tests/test_33_single_item.py::test_bench_*`). First-cell gates at tt: `tests/test_14_bench.py::test_relative_limit_fails_just_past_and_passes_just_inside`, `test_floor_fails_just_past_and_passes_just_inside` |
+| LEF check (`ovis.views.lef_check.check_lef`) | macros, pins, pin layers (li1, met1, nwell, pwell), OBS per layer (li1, met1) | one pin of one macro one grid step (0.005 um) short on each side — ovis_xgatec_4's Y (li1), P (met1), VPWR (met1 rail) and ovis_fa_2's SUM: one finding naming macro, pin and layer; the same pins one step longer on each side: one finding where the step leaves the drawn metal, none where the pin's own metal goes on; ovis_xgatec_4's VNB one step into nwell: one finding; one li1 and one met1 OBS rect of the last macro removed: one finding on that layer at that rect; one li1 and one met1 OBS rect one step past the metal: one finding on that layer; an li1 OBS rect repeated on met1 where only li1 is drawn: one finding on met1, none on li1; the first macro's first pin and the last macro's last pin both short: two findings (`tests/test_33_single_item.py::test_lef_*`). First-macro damages: `tests/test_12_lef_check.py` |
+| abutment: Magic DRC, KLayout DRC, our rule checks (`tests/test_25_abutment.py`, `ovis/arrays.py`) | every ordered pair of the library's cells, each in R0, MX, MY and R180, with rows sharing rails | The layout is smaller than the full one: every ordered pair of 6 cells (tap, fill, csc0_1, xgate_2, xgatec_4, fa_1: 36 pairs) in 4 rows, one row per orientation. Intact, all three checks are clean. One logic cell in one row is moved one grid step right or left, once in each orientation: both decks fail, and every marker lies at that cell. Our rule checks stay clean, because they judge enclosures and each cell's own plan, not where a cell stands (`test_one_instance_moved_one_step`, `test_one_instance_moved_is_not_a_rulecheck_fault`). In a single row, one seam opened by one step (a gap) fails in both decks at that seam only, and abutted exactly it passes. Closed by one step (an overlap), it passes both decks: the merged shapes break no rule. Only the rail contacts of a row that shares the rail show the overlap, as in the case before (`test_one_seam_of_a_single_row`). |
+| our rule checks, enclosures (`ovis.signoff.rulecheck.check`) | every poly licon, gate, diffusion and tap of the flattened layout | In the 6-cell layout, one csc0_1 (or one tap) among its 8 or more copies is replaced by a copy with one enclosure cut one step under the kit minimum on one side. The rules are licon.15 (npc around a poly licon), npc.4 (npc to a gate), nsd.5a (nsdm and psdm around diffusion) and nsd.5b (nsdm and psdm around a tap). This is done once in each orientation: only that rule fails, and only at that instance. At exactly the minimum it passes (`test_rulecheck_one_instance`). |
+| our rule checks, plan and prBoundary (`ovis.signoff.rulecheck.check_masters`) | every library cell an array places (all 14), each plan line, the prBoundary | One plan line of one cell is moved one step down or up: nwell bottom and overhang, implant edge, nsdm and psdm overhangs, met1 and li1 rails (edge and shift), and both edges of the npc band. The cell is a logic cell (a different one for each line), the tap or the fill. Only that cell fails, on that line's rule; unmoved, all 14 pass (`test_plan_one_master`). One cell's prBoundary is one step wider, narrower, taller or shorter, or one step off the origin: only that cell fails, on the prBoundary rule (`test_prboundary_one_master`). |
+| via census (`ovis.signoff.vias.count`, `vias.gate`) | every met1-met2 connection in the layout (the routed add48: 1785, of which 1771 have two cuts and 14 have one, all listed) | In 400 drawn connections, one connection has one cut: the first, one in the middle, or the last. Not listed, the gate fails and names that place alone. With two or three cuts it passes. Listed at its place it passes; listed one grid step off, it fails (the connection is unlisted and the entry is stale). With two one-cut connections and only the first listed, the other is named. One via1 cut on met1 alone fails and is named (`test_census_*`). On the routed block, one cut dropped from one of the router's two-cut vias fails and is named; listed, it passes (`tests/test_27_vias.py::test_block_unlisted_single_fails`). |
+| STA over corners (`ovis.signoff.sta.time_block`, at each corner the spec times) | the corners tt_025C_1v80 and ss_100C_1v60; the terms setup, hold, max slew, max capacitance and max fanout; every path end and pin | On a copy of one corner's OpenSTA report, one value is set one report unit past its limit: slack -0.000001 ns, the worst pin's slew or capacitance 1e-6 over, or its fanout one over. That corner fails on that term alone and the other corner passes; at the limit both pass. This covers 5 terms at each of the 2 corners (`test_report_copy_one_corner_one_term`). In real runs, one spec copy is set one step past the limit at the corner with the least margin: setup and ss (period 1 ps short), hold and tt, max slew and ss, max capacitance and ss (1e-6 pF under its worst pin). That corner fails alone; one step inside, both pass (`test_one_spec_fails_one_corner`). In other real runs, only one corner's SDC is changed. The worst path is made 1 ps short for setup or for hold. Or one port (rb_7) gets a limit of its own one step under its slew (0.099 ns against 0.1), its capacitance (1e-6 pF under) or its fanout (0.999 against 1). That corner fails on that term alone, with one pin, and the other corner passes. At the limit or one step inside, both pass (`test_one_corner_sdc_one_item`). |
+
+Abutment coverage: an overlap of one grid step in a row that shares no rail
+breaks no rule, and both decks pass it; it is seen only where a neighbouring
+row shares the rail (its rail contacts no longer line up). Cells are placed
+on the site grid by the arrays and by OpenROAD's legalizer, which is what keeps
+such an overlap out.
+
+## Worst, least and greatest values
+
+Every worst, least or greatest value the project judges, reports or writes
+to a view, where it is computed, which way it goes, and the test that
+fails when min and max change places. `tests/test_35_min_max.py` calls each
+reduction on small unequal inputs in both orders (no simulation); a
+reduction written as an expression inside a longer function was moved
+into a small function of its own with the same behaviour (marked *).
+"Both orders" means: the extreme item first, then last (or the two
+orientations of a geometric case).
+Set-up values, neither judged nor reported: the characterizer's and the
+bench's edge window is the longest ramp plus the settling time
+(`ovis/characterize.py`, `ovis/bench/probe.py`: max); the bench checks that
+every probe's outputs sit at a rail at both ends of its windows.
+Every row with a test in `tests/test_35_min_max.py` was checked by
+swapping its min and max (or taking the first item) in a copy of the
+source: each of the 72 swaps fails its test.
+
+| value | where it is computed | which way | test (tests/test_35_min_max.py unless named) |
+| --- | --- | --- | --- |
+| each timing and internal_power table entry of an arc (output, pin, sense) | `ovis/characterize.py` `worst_of_states`* (`_max_grid`) | max over the arc's sensitizing side states, entry by entry | `test_liberty_table_is_the_worst_state_whichever_is_found_first` (two states that cross entry by entry, both orders, written and read back); also `test_19_worst_state.py` (ngspice, per-state runs) |
+| input-pin internal_power (edges that leave every output still) | `ovis/characterize.py` `_max_row`* | max over the still states, entry by entry | `test_input_power_is_the_worst_still_state` |
+| `max_transition` of every pin, `max_capacitance` of every output | `ovis/views/liberty.py` `_cell` | max of the slew / load index | `test_liberty_limits_leakage_and_pin_capacitance` (index in both orders: the largest, not the last) |
+| `cell_leakage_power` | `ovis/characterize.py` `Characterization.leakage_avg` | mean of the legal states | same test |
+| pin `capacitance` | `ovis/views/liberty.py` `_cell` | mean of rise and fall | same test |
+| Liberty compare tolerance (fresh against committed) | `ovis/views/liberty.py` `_close` | 1% of the larger of the two values; the larger of that and the floor | `test_compare_tolerance_is_relative_to_the_larger_value` (committed and fresh swapped), `test_compare_tolerance_is_the_larger_of_relative_and_floor` |
+| the top of an output's tables that its `max_transition` / `max_capacitance` may not pass | `ovis/views/liberty_lint.py` `_output` | min over the output's tables of their top index | `test_lint_limit_is_held_to_the_smallest_table_top` (the first timing group cut, then the last) |
+| Verilog path delay of a pin with one timing group per sense (the adder's SUM) | `ovis/views/verilog.py` `_model`, `liberty_delays` | max of the two groups, per output edge | `test_verilog_path_is_the_slower_sense`; also `test_31_fa_liberty.py` |
+| the bench's simulated value for each Liberty entry | `ovis/bench/check.py` `evaluate` | max over the sensitizing states | `test_bench_judges_the_table_against_the_worst_state` (slowest state first, then last; at the table passes, 6% past fails); also `test_14_bench.py`, `test_31_fa_liberty.py` (fastest-state tables fail, one order) |
+| the bench's figure for `cell_leakage_power` | `ovis/bench/check.py` `evaluate` | mean of the legal states | same test |
+| load of the bench's output-still probes | `ovis/bench/check.py` `_side_load` | min of the tables' first load | `test_bench_input_power_load_is_the_smallest` |
+| bench tolerance | `ovis/bench/check.py` `Tolerance.ok` | the larger of the relative tolerance and the floor | `test_bench_tolerance_is_the_larger_of_relative_and_floor` (each kind, each side, each term governing) |
+| bench rows of `reports/compare_kit.md`: each arc's figure, worst rise/fall and transitions, pin capacitance, energy per input edge, energy, leakage | `ovis/bench/figures.py` `at_point` | max over states; max over arcs; max over states; max over states; max over arcs; mean of the states | `test_bench_report_figures_are_the_worst` (states in two orders, the slowest arc first and last) |
+| the same figures from a Liberty (bench lookup) | `ovis/bench/figures.py` `from_liberty` | max over arcs / power groups | `test_bench_liberty_figures_are_the_worst` |
+| Liberty rows of `reports/compare_kit.md` and the datasheets: worst cell_rise/fall and transitions, energy, energy per input edge | `ovis/reports.py` `_worst`, `_energy`, `_edge_energy` (`liberty_row`) | max over arcs / power groups | `test_report_rows_are_the_worst_arc_and_group`; also `test_21_reports.py` (fastest arc quoted as worst, one order) |
+| FO4 load of the kit comparison and of the sizing sweep | `ovis/reports.py` `fo4` | max input capacitance (tie: first pin by name) | `test_fo4_load_is_the_heaviest_input`; also `test_21_reports.py` (min, mean, 2x, 8x fail) |
+| `reports/ripple_fa.md` "worst" rows (bench, our Liberty, kit bench, kit Liberty) | `ovis/ripple.py` `report` | max of the rising and falling CIN edge | `test_ripple_report_worst_is_the_slower_edge` |
+| "worst CIN->COUT3 x energy per add"; the claim section's worst delay | `ovis/ripple.py` `report`, `_claim` | max of the two edges | same test |
+| "energy, CIN edge mean" | `ovis/ripple.py` `report` | mean of the two edges | same test |
+| SUM load of the ripple chain | `ovis/ripple.py` `mux_load` | max of mux2_1's A0 and A1 | `test_ripple_mux_load_is_the_larger_data_input` |
+| FO4 from the kit Liberty | `ovis/ripple.py` `fo4_liberty` | mean of cell_rise and cell_fall | `test_fo4_is_the_mean_of_rise_and_fall` (either edge slower) |
+| FO4 on the bench | `ovis/ripple.py` `fo4_bench`, `fo4_mean` | mean of rise and fall (the same function as the Liberty's) | `test_fo4_is_the_mean_on_the_bench_and_in_the_liberty` (either edge slower); `test_29_ripple.py` holds it within 0.5-2x of the Liberty FO4 and above the schematic's |
+| sizing: CIN->COUT delay, COUT rise and fall, A->SUM delay | `ovis/sizing.py` `_results` | max over (edge, side state) | `test_sizing_delays_are_the_worst_edge_and_state` |
+| sizing: energy per CIN edge, CIN pin capacitance | `ovis/sizing.py` `_results` | mean of the four edges / of the two edges | same test |
+| sizing: the chosen row; the sensitivity rows "stays first" | `ovis/sizing.py` `report` | min PDP | `test_sizing_chooses_the_lowest_pdp`; also `test_32_sizing.py` (committed report) |
+| sizing: "Across the grid" span | `ovis/sizing.py` `report` | min to max | same test |
+| sizing: the best few rerun, and the sizing of the drives table | `ovis/sizing.py` `study` | the TOP least PDP; the least | `test_sizing_study_takes_its_best_few_by_pdp` (sweep returned in both orders) |
+| STA setup and hold path (slack, arrival, cells) | `ovis/signoff/sta.py` `_path`* | min slack over the paths of the section (one per path group) | `test_sta_path_is_the_least_slack` (met and violated cases, both orders) |
+| STA worst slew, net capacitance, fanout | `ovis/signoff/sta.py` `_limits` | max over the pins listed | `test_sta_worst_pin_is_the_largest`; `test_15_signoff_spec.py` limit gates step from it |
+| STA violations per check | `ovis/signoff/sta.py` `_violations`* | max of the pins listed and one if the worst pin is flagged | `test_sta_violations_are_the_larger_count` |
+| each gate pitch | `ovis/compaction.py` `_layout` `pitch` | max of the needs of its slot (both rows, heads, pads, links) | `test_gate_pitch_is_the_largest_need` (contact in the p row, then the n row; a head need over the contact); also `test_23_widths.py` (bound by hand, real cells) |
+| the cell's side edges (its width, and the width bound) | `ovis/compaction.py` `_layout`, `bound` | min of the left terms, max of the right terms | `test_cell_outline_is_the_outermost_shape`; `test_gate_pitch_is_the_largest_need` (bound) |
+| fingers of a stage | `ovis/placement.py` `fingers` | max need over its devices, both networks | `test_fingers_follow_the_widest_device` (widest in the pull-up, then the pull-down) |
+| rule instance lowered first when a cell costs a site | `ovis/compaction.py` `greatest_gain`* | the greatest gain (the first of equals) | `test_compactor_lowers_the_instance_of_greatest_gain_first` (greatest first, then last); also `test_04_lef.py` (committed `reports/contacts.md`) |
+| layout kept (narrowest, least met1, fewest links, shortest wire); router plan; placement (fewest breaks) | `ovis/generator.py` `choose`, `ovis/routing.py` `plan`, `ovis/placement.py` | least cost (searches) | search objectives, not extremes over given items; their result is held by `test_23_widths.py` (width against the bound) and the committed reports |
+| a net's pin shape when routed in li1 | `ovis/routing.py` `draw` | its largest li1 piece | `test_pin_is_the_largest_li1_piece` |
+| the add48 netlist's drives: the user held one drive smaller when a net passes its estimate | `ovis/csel.py` `_size` | the heaviest user (drive, then name) | `test_csel_holds_the_heaviest_user_smaller` (users in both orders) |
+| the full adder's pin capacitances in the load estimate (`FA_PIN_FF`) | `ovis/csel.py` (data) | the largest over drives and corners | `test_26_csel.py` `test_adder_pins_are_the_liberty_ones` (no lower than the largest Liberty value, at most 0.3 fF above) |
+| enclosure of one side of a cut or a diffusion (relaxed share) | `ovis/signoff/relaxed.py` `_enclose` | min over the side | `test_enclosure_is_the_least_over_the_side` (the nearer step on either half) |
+| which axis of a cut takes the end rule | `ovis/signoff/relaxed.py` `_end_axis`* | the axis of least (errors, sides below relaxed, shortfall) | `test_end_axis_is_the_one_that_serves_the_cut` (both orientations) |
+| corner-to-corner spacing | `ovis/signoff/relaxed.py` `_closest` | the closest pair of end points | `test_corner_to_corner_is_the_closest_pair` (each edge either way) |
+| class of a rule instance, and the share at relaxed | `ovis/signoff/relaxed.py` `_Tally.add`, `Result.share` | at relaxed when at least the relaxed value, an error below the minimum | `test_relaxed_share_counts_against_min_and_relaxed` |
+| the two-cut via's enclosures | `ovis/signoff/vias.py` `_overhangs`* | the smaller LEF overhang at the sides, the larger at the ends | `test_via_overhangs_small_at_the_sides_whichever_the_lef_lists_first` |
+| cuts per met1-met2 connection | `ovis/signoff/vias.py` `ViaCount.single`, `gate` | at least two (the least count) | `test_via_gate_holds_every_connection_to_two_cuts`; also `test_27_vias.py` |
+| contacts per node | `ovis/signoff/audit.py` `audit` | at least two | `test_11_audit.py` (one and none kept, per kind) |
+| name of a plan difference touching no plan line | `ovis/signoff/rulecheck.py` `_xor` | the nearest line | `test_plan_finding_names_the_nearest_line` |
+| a LEF RECT read back | `ovis/views/lef_read.py` `_geometry` | (least x, least y), (greatest x, greatest y) | `test_lef_rect_reads_least_and_greatest_corner` |
+| read-back tolerance of the sign-off spec | `ovis/signoff/spec.py` `_agrees` | 1e-6 of the larger of 1 and the spec value | `test_spec_readback_tolerance_is_the_larger_of_one_and_the_value` |
 
 ## Views
+
+**Port order.** Every view and every netlist that instantiates a cell by
+position lists its ports in one order, `Cell.ports` (`ovis/description.py`):
+the inputs in description order, then the outputs in description order,
+then VPWR VGND VPB VNB; a tap or a filler has VPWR VGND. The hand CDL's
+`.subckt` line and the Verilog module header (supplies last, inside
+`ifdef USE_POWER_PINS`) keep it, and the generator writes the pin labels
+last in that order (Magic's extracted `.subckt` line follows the order of
+the labels in the GDS). The characterizer and the vector test, the bench,
+the ripple chain and the sizing sweep instantiate our cells by position and
+refuse a subckt in any other order; the kit's cells, on the bench and in
+the ripple chain for comparison only, keep the kit's order, taken by name.
 
 **LEF** (`views/ovis.lef`) defines its own site, `ovis_core` (CLASS CORE,
 SYMMETRY Y, 0.460 x 5.440: the rule table's site width and 16-track height).
@@ -238,10 +376,17 @@ the internal power of every toggling output counts each edge once. Inputs
 carry internal_power for edges that leave every output still (worst over
 those states; the full adder has none: every input edge toggles SUM); a
 comment states the state, slew and load at which each pin capacitance was
-measured; outputs carry max_transition and max_capacitance. `ovis/views/liberty_lint.py` checks each library against
+measured; outputs carry max_transition and max_capacitance. A cell with a
+never-happening input pair (CS-C0, at every drive) carries `dont_use : true`
+with a comment why: a synthesis tool reads only the function and would use
+CS-C0 as a general AOI21, where C0=1, C1=0 occurs and both networks conduct
+from VPWR to VGND; such a cell is placed by hand where the pair cannot occur
+(the carry-select network). The X-gates are complete OAI21/AOI21 and stay
+usable. `ovis/views/liberty_lint.py` checks each library against
 the descriptions (units, voltage_map, thresholds, pg_pins, related pins,
 function on every legal vector, timing_sense from the function, every
-sensitizable arc and no other, limits, input power), and OpenSTA must read
+sensitizable arc and no other, limits, input power, `dont_use` on every cell
+with a never-happening input and on no other), and OpenSTA must read
 every library without a Warning or Error line.
 
 ## Independent bench
@@ -359,6 +504,43 @@ nets +-3%). `ovis/signoff/spec.py` writes the SDC from it and the OpenRCX
 and OpenSTA scripts take their values from it; `tests/test_15_signoff_spec.py`
 reads back what OpenRCX (its log) and OpenSTA (`write_sdc`,
 `report_check_types`) actually used and compares every value with the spec.
+
+## Release manifest and the list of figures not met
+
+`ovis/tech/release.toml` lists the first release (the cells of Neve et al.,
+TVLSI 2004, re-sized for SKY130, with the rest of the cell set, the routed
+sign-off block, the 8-bit carry-select slice, the TSPC tests at ss, the
+comparisons with the kit and the paper's Table V gains, the corners) and the
+next (the pulsed latch, its pulse generator and their pulse-width test at
+ss, the 8-bit pre-sum carry network, the hvt options), each cell with its
+drives, and the views every cell owes (GDS, LEF, Liberty at every built
+corner, Verilog, CDL). It never says whether an item is built:
+`ovis/release.py` derives that from the repository and the build's committed
+outputs by one criterion per kind, stated in the manifest's header (a cell:
+its description parses, has the drives, and each view holds it; a block: the
+sign-off spec's top with its netlist, or its generator's function; a test: a
+test function of that name; a report: its file holds the given text; a
+corner: characterized, with its Liberty; an option: a built cell whose hand
+CDL uses the model). Each item not built is one row of `FIGURES_NOT_MET.md`,
+`| <kind> <name> (<what>) | <release> release | not built: <reasons> |
+ovis/tech/release.toml |`, beside the width rows `ovis/widths.py` owes.
+`tests/test_37_release.py` fails while the list and the build disagree
+either way: an item not built with no row, a row for an item that is built,
+a row whose reasons are not the build's, a cell description the manifest
+does not list. A row leaves the list by building the item so that the
+derivation sees it (description, views, test, report, generator), then
+regenerating the rows with `python -m ovis.release --write`; nothing else
+removes it.
+
+A check that CI runs on less than its whole ground is listed in
+`ovis/tech/coverage.toml` (today: the fresh-Liberty compare of the full
+adder, slew rows 0, 3 and 6 of 7). The test that runs the check reads its
+reduction from there, so the file says exactly what is checked, and each
+entry owes a row `| check <check> of <cells> | <whole ground> | reduced:
+<what is kept>; <reason> | ovis/tech/coverage.toml |`. The row leaves when
+the check runs in full and its entry is deleted. Every row of the list is
+owned by one of these derivations or by the width check; a row typed in by
+hand fails the test.
 
 ## Packages
 

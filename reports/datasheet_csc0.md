@@ -7,6 +7,7 @@ Function: `Y = !(C0 | (C1 & CIN))`
 ## Logic
 
 - **Inputs that never happen:** `C0 & !C1` (C0=1 C1=0 CIN=0, C0=1 C1=0 CIN=1: 2 of 8 vectors). The cell relies on it: with such an input both networks conduct (switch level on cdl/ovis_csc0_1.cdl, cdl/ovis_csc0_2.cdl, cdl/ovis_csc0_4.cdl). Test vectors exclude it, the Verilog model drives X, and the Liberty holds leakage for 6 of 8 input states.
+- **Not for synthesis:** every drive carries `dont_use : true` in the Liberty at tt_025C_1v80, ss_100C_1v60. A synthesis tool reads only the function and would use the cell wherever it fits, including where the inputs above occur and both networks short the supplies; place it by hand where they cannot occur (as in a carry-select network).
 - **AOI21 on its legal vectors:** on its 6 legal vectors it computes the kit's a21oi function `Y = (!A1&!B1) | (!A2&!B1)` with pins C0 -> B1, CIN -> A1, C1 -> A2.
 
 ## Devices
