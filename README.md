@@ -220,7 +220,8 @@ rule), never in a cell alone; our plan check sees it in every cell.
 no property errors, every pin paired) and on the port order (Views): the
 hand CDL's and the extraction's `.subckt` lines must list `Cell.ports`
 position by position; a failure names the cell, both orders and the first
-position that differs. Damaged copies that netgen alone passes, each
+position that differs; called without the port order, a cell's LVS gives
+no pass. Damaged copies that netgen alone passes, each
 failing the cell's LVS (`tests/test_36_ports.py`): in the CDL's `.subckt`
 line two inputs swapped, the last input swapped with the first output, and
 VPWR with VGND, for CS-C0, the X-gate, the complementary X-gate and the full
