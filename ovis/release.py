@@ -49,6 +49,13 @@ _KEYS = {
 }
 
 
+def lib_names(cell: str, drives) -> str:
+    """A cell's library names in a row: ovis_<cell>_<d>, or ovis_<cell>_{1,2,4}."""
+    if len(drives) == 1:
+        return f"{PREFIX}_{cell}_{drives[0]}"
+    return f"{PREFIX}_{cell}_{{{','.join(str(d) for d in drives)}}}"
+
+
 class ReleaseError(ValueError):
     """A malformed manifest: one line naming the cause."""
 
@@ -64,12 +71,7 @@ class Item:
     @property
     def name(self) -> str:
         """The item's name in a row: a cell by its library names."""
-        if self.kind != "cell":
-            return self.id
-        drives = self.data["drives"]
-        if len(drives) == 1:
-            return f"{PREFIX}_{self.id}_{drives[0]}"
-        return f"{PREFIX}_{self.id}_{{{','.join(str(d) for d in drives)}}}"
+        return lib_names(self.id, self.data["drives"]) if self.kind == "cell" else self.id
 
     @property
     def figure(self) -> str:
@@ -412,11 +414,7 @@ class Reduced:
     data: dict = field(default_factory=dict, compare=False)
 
     def figure(self, root: Path) -> str:
-        names = []
-        for c in self.cells:
-            drives = parse(Path(root) / "ovis/cells" / f"{c}.toml").drives
-            names.append(f"{PREFIX}_{c}_{{{','.join(map(str, drives))}}}" if len(drives) > 1
-                         else f"{PREFIX}_{c}_{drives[0]}")
+        names = [lib_names(c, parse(Path(root) / "ovis/cells" / f"{c}.toml").drives) for c in self.cells]
         return f"check {self.check} of {', '.join(names)}"
 
 

@@ -736,8 +736,8 @@ def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> 
 
 def _dont_use_line(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> str:
     """What the Liberty files say about synthesis using the cell (read back, not assumed)."""
-    marked = {(c, d): read_liberty(p)["cells"][cell.lib_name(d)].get("dont_use", False)
-              for c, p in libs.items() for d in drives}
+    read = {c: read_liberty(p)["cells"] for c, p in libs.items()}
+    marked = {(c, d): read[c][cell.lib_name(d)].get("dont_use", False) for c in libs for d in drives}
     if not all(marked.values()):
         raise CompareError(f"{cell.name}: has never-happening inputs but no dont_use in "
                            + ", ".join(f"{cell.lib_name(d)} at {c}" for (c, d), v in marked.items() if not v))

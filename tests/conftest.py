@@ -107,14 +107,19 @@ BLOCK_ROWS, BLOCK_UTIL, BLOCK_DENSITY, BLOCK_PIN_TRACKS, BLOCK_REPIN, BLOCK_PIN_
     "csc0_chain": (3, 0.5, 0.55, None, 0, False), "add48": (23, 0.78, 0.83, 1, 1, True)}[BLOCK_TOP]
 
 
-def ports_of(cell: str) -> tuple[str, ...]:
-    """The port order of `ovis_<name>_<drive>`, from the library's
-    description of <name> or else the test cases' (tests/cases/descriptions)."""
+def description_of(cell: str):
+    """The description of `ovis_<name>_<drive>`: the library's <name>, or
+    else the test cases' (tests/cases/descriptions)."""
     from ovis.description import CELL_DIR, PREFIX, load, parse
     base = cell.removeprefix(f"{PREFIX}_").rsplit("_", 1)[0]
     if (CELL_DIR / f"{base}.toml").exists():
-        return load(base).ports
-    return parse(CASES / "descriptions" / f"{base}.toml").ports
+        return load(base)
+    return parse(CASES / "descriptions" / f"{base}.toml")
+
+
+def ports_of(cell: str) -> tuple[str, ...]:
+    """The port order of `ovis_<name>_<drive>` (its description's)."""
+    return description_of(cell).ports
 
 
 def cell_lvs(gds: Path, cell: str, cdl: Path, work: Path, ports: tuple[str, ...] | None = None):

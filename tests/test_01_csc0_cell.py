@@ -5,11 +5,12 @@ from __future__ import annotations
 import pytest
 
 import damage
+from conftest import cell_lvs
 from ovis.description import load
 from ovis.generator import build
 from ovis.library import CDL
 from ovis.rules import Rules
-from ovis.signoff import klayout_drc, lvs, magic
+from ovis.signoff import klayout_drc, magic
 from ovis.signoff.audit import audit
 from ovis.signoff.xor import cells_equal, equal_kit_cells
 
@@ -50,8 +51,7 @@ def test_klayout_drc(layouts, run_dir, top):
 
 
 def test_lvs_csc0(layouts, run_dir):
-    net = magic.extract_lvs(layouts, CELL, run_dir / "cell" / "ext")
-    res = lvs.lvs(net, CELL, [CDL / f"{CELL}.cdl"], CELL, run_dir / "cell" / "lvs", ports=load("csc0").ports)
+    res = cell_lvs(layouts, CELL, CDL / f"{CELL}.cdl", run_dir / "cell")
     assert res.match, res.summary()
 
 
@@ -101,8 +101,7 @@ def test_damage_spacing_caught_by_both_drcs(layouts, run_dir, csc0):
 
 
 def _lvs(gds, run_dir, tag):
-    net = magic.extract_lvs(gds, CELL, run_dir / "dmg" / f"{tag}_ext")
-    return lvs.lvs(net, CELL, [CDL / f"{CELL}.cdl"], CELL, run_dir / "dmg" / f"{tag}_lvs", ports=load("csc0").ports)
+    return cell_lvs(gds, CELL, CDL / f"{CELL}.cdl", run_dir / "dmg" / tag)
 
 
 def test_damage_one_of_two_contacts(layouts, run_dir, csc0):

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from conftest import cell_lvs
 from ovis import generator
-from ovis.description import load
-from ovis.signoff import klayout_drc, lvs, magic
+from ovis.signoff import klayout_drc, magic
 from ovis.signoff.audit import audit
 
 CDL = Path(__file__).resolve().parents[1] / "cdl"
@@ -26,9 +26,7 @@ def test_drive_drc(drives, run_dir, d):
 @pytest.mark.parametrize("d", [2, 4])
 def test_drive_lvs(drives, run_dir, d):
     b, gds = drives[d]
-    net = magic.extract_lvs(gds, b.name, run_dir / "drives" / f"ext{d}")
-    res = lvs.lvs(net, b.name, [CDL / f"{b.name}.cdl"], b.name, run_dir / "drives" / f"lvs{d}",
-                  ports=load("csc0").ports)
+    res = cell_lvs(gds, b.name, CDL / f"{b.name}.cdl", run_dir / "drives" / f"lvs{d}")
     assert res.match, res.summary()
 
 

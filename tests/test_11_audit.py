@@ -10,10 +10,10 @@ import klayout.db as kdb
 import pytest
 
 import damage
+from conftest import cell_lvs
 from ovis import generator
 from ovis.description import parse
 from ovis.rules import Rules
-from ovis.signoff import lvs, magic
 from ovis.signoff.audit import audit
 
 CASES = Path(__file__).parent / "cases"
@@ -137,9 +137,8 @@ def test_every_drop_removed_is_an_error(cells, run_dir, d):
     inner = sum(1 for cols in _pad_trunks(b) for c in cols[1:-1] if c in gates)
     assert len(crossings) == inner, (len(crossings), inner)
     for gds, c in crossings:
-        net = magic.extract_lvs(gds, name, run_dir / "audit" / f"crossing{d}_ext")
-        res = lvs.lvs(net, name, [CDL / f"{name}.cdl"], name, run_dir / "audit" / f"crossing{d}_lvs",
-                      ports=parse(CASES / "csc0_drives.toml").ports)
+        res = cell_lvs(gds, name, CDL / f"{name}.cdl", run_dir / "audit" / f"crossing{d}",
+                       ports=parse(CASES / "csc0_drives.toml").ports)
         assert not res.match, f"LVS matched {name} with the drop at {c} gone"
     assert len(drops) == sum(len(c) for c in _pad_trunks(b))
 

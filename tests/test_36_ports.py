@@ -21,7 +21,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from conftest import CASES, cell_lvs
+from conftest import CASES, cell_lvs, description_of
 from ovis import library, sizing
 from ovis.bench.probe import _ports as bench_ports
 from ovis.bench.spice import BenchError
@@ -40,8 +40,7 @@ FAMILIES = ("ovis_csc0_1", "ovis_xgate_1", "ovis_xgatec_1", "ovis_fa_1")
 LIB_NAMES = [c.lib_name(d) for c in all_cells() for d in c.drives]
 
 
-def _cell(name: str) -> Cell:
-    return load(name.removeprefix("ovis_").rsplit("_", 1)[0])
+_cell = description_of
 
 
 @pytest.fixture(scope="module")
