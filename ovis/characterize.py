@@ -99,6 +99,14 @@ LOADS = (0.0005, 0.00116639, 0.00272092, 0.0063473, 0.0148068, 0.034541, 0.08057
 
 DELAY_PCT = 50.0
 OPTIONS = "gmin=1e-15 chgtol=1e-18 trtol=3"
+# ngspice's KLU sparse solver (compiled in; SPARSE 1.3 is the default): the
+# decks of the full adder run 2.5-3x faster. Measured when the solver
+# changed, against the same decks on SPARSE: every entry of every logic cell
+# at both corners within the Liberty compare (1% or 0.5 ps) but five
+# transitions at the two smallest loads, up to 1.8% (0.8 ps), inside the 2%
+# that OPTIONS held against a 1 ps-step reference, and one leakage state of
+# ovis_csc0_4, 1.1% of 1.0 pW.
+SOLVER = "klu"
 UNITS_PER_RUN = 7        # cell instances per ngspice deck (one slew row of a table)
 SLEW_LOW_PCT, SLEW_HIGH_PCT = 20.0, 80.0
 SLEW_DERATE = 1.0
@@ -265,7 +273,7 @@ def characterize(cell: Cell, drive: int, netlist: Path, corner_name: str, workdi
              # 0.5 fF load's whole charge, so the step control ignored the
              # fast small-load edges; with trtol=3 and a 1 ps-step reference
              # every delay and slew agreed within 2%, at half the steps of tmax=20p.
-             f".option {OPTIONS}",
+             f".option {OPTIONS} {SOLVER}",
              f"vhi vhi 0 {vdd:g}"]
     units: list[tuple[list[str], list[str]]] = []   # (netlist lines, .meas lines) per instance
     vin = lambda lv: f"{lv * vdd / 100:.6g}"  # noqa: E731

@@ -493,21 +493,44 @@ def test_missing_manifest_is_one_line(root):
 # ---- reduced checks (ovis/tech/coverage.toml) ------------------------------------
 
 FA_COMPARE = "check fresh-Liberty compare of ovis_fa_{1,2,4}"
+# A reduction planted in a copy (none stands in the repository today).
+PLANTED = ('\n[[reduced]]\ncheck = "fresh-Liberty compare"\ncells = ["fa"]\nslew_rows = [0, 3, 6]\n'
+           'full = "every entry"\nkept = "slew rows 0, 3 and 6 of 7"\nreason = "budget"\n')
 
 
-def test_reduced_compare_owes_its_row_and_the_test_reads_it():
-    cut = release.reduced_for("fresh-Liberty compare", "fa")
+def _planted(root: Path) -> str:
+    """The copy's coverage file with PLANTED added, and the list with the row it owes."""
+    p = root / release.COVERAGE
+    p.write_text(p.read_text() + PLANTED)
+    (row,) = [r for r in release.owed(root) if r.where == release.COVERAGE]
+    text = (root / FIGURES).read_text() + row.line() + "\n"
+    (root / FIGURES).write_text(text)
+    assert release.check(text, root) == []
+    return text
+
+
+def test_no_check_is_reduced_today():
+    """ovis/tech/coverage.toml names no reduced check, and the list holds no
+    row of one: the full adders' fresh compare runs its whole grid."""
+    assert release.reduced() == []
+    assert release.reduced_for("fresh-Liberty compare", "fa") is None
+    assert [l for l in _committed().splitlines() if l.startswith("| check ")] == []
+
+
+def test_reduced_compare_owes_its_row_and_the_test_reads_it(root):
+    _planted(root)
+    cut = release.reduced_for("fresh-Liberty compare", "fa", root)
     assert cut is not None and cut["slew_rows"] == [0, 3, 6]
-    assert release.reduced_for("fresh-Liberty compare", "csc0") is None
-    row = _row(_committed(), FA_COMPARE)
+    assert release.reduced_for("fresh-Liberty compare", "csc0", root) is None
+    row = _row((root / FIGURES).read_text(), FA_COMPARE)
     assert row.endswith(f"| {release.COVERAGE} |") and "slew rows 0, 3 and 6 of 7" in row, row
 
 
 def test_reduced_check_removed_leaves_a_stale_row(root):
+    text = _planted(root)
     p = root / release.COVERAGE
-    text = p.read_text()
-    p.write_text(text[:text.index("[[reduced]]")])
-    _one(release.check((root / FIGURES).read_text(), root), FA_COMPARE, "names no such reduced check")
+    p.write_text(p.read_text().replace(PLANTED, ""))
+    _one(release.check(text, root), FA_COMPARE, "names no such reduced check")
 
 
 def test_reduced_check_added_demands_a_row(root):
@@ -518,7 +541,7 @@ def test_reduced_check_added_demands_a_row(root):
 
 
 def test_reduced_row_with_other_text_is_wrong(root):
-    text = (root / FIGURES).read_text()
+    text = _planted(root)
     row = _row(text, FA_COMPARE)
     bad = text.replace(row, row.replace("slew rows 0, 3 and 6", "slew rows 0, 3, 5 and 6"))
     _one(release.check(bad, root), FA_COMPARE, "the build gives")

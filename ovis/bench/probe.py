@@ -32,8 +32,11 @@ SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
 # gmin: ngspice's 1e-12 S across every junction is itself pA, the size of
 # a leakage state. chgtol: the default 1e-14 C is more than a 0.5 fF load
 # holds; reltol 1e-4 keeps the steps on small loads short. tmax keeps the
-# quiet parts of the window from being stepped over.
-OPTIONS = ".option gmin=1e-16 reltol=1e-4 chgtol=1e-19 abstol=1e-14"
+# quiet parts of the window from being stepped over. klu: ngspice's KLU
+# solver, 2.5-3x faster than its default SPARSE 1.3 on the full adder's
+# decks, each figure within the bench's tolerances of the same decks on
+# SPARSE; every figure the bench reports is made with it.
+OPTIONS = ".option gmin=1e-16 reltol=1e-4 chgtol=1e-19 abstol=1e-14 klu"
 TRAN = "tran 0.5p {stop:.6g}n 0 {tmax:.6g}p"
 TMAX_PS = 20.0
 PROBES_PER_DECK = 8

@@ -45,5 +45,4 @@ set and the build disagree.
 | block presum8 (8-bit pre-sum carry network with fan-out <= 3, Neve et al., TVLSI 2004, Section V-C) | next release | not built: no generator ovis/presum.py | ovis/tech/release.toml |
 | test pulse_width_ss (the pulse generator's pulse width against the pulsed latch's capture width at ss_100C_1v60) | next release | not built: no test function test_pulse_width_covers_capture_width_ss in tests/test_*.py | ovis/tech/release.toml |
 | option hvt (cells with the kit's high-threshold pfet, for low leakage) | next release | not built: no built cell whose hand CDL at every drive has a sky130_fd_pr__pfet_01v8_hvt device | ovis/tech/release.toml |
-| check fresh-Liberty compare of ovis_fa_{1,2,4} | every entry of every table at both corners re-characterized and compared | reduced: slew rows 0, 3 and 6 of 7 over every load (the first, middle and last slew; the rows hold the pin capacitance's point and the widest slew, which sets the edge windows); the full grid of the three full adders adds about 1240 worker-seconds to a suite already at 37 minutes on 2 cores; an entry moved in a row left out (e.g. slew row 5) is seen by no check | ovis/tech/coverage.toml |
 
