@@ -153,7 +153,7 @@ def build_all(out: Path, views: Path | None = None, reports: Path | None = None,
                       taps=[c for c in all_cells() if c.kind != "logic"])
         logic = [(c, d) for c, d, _ in logic_cells()]
         for name in dict.fromkeys(c.name for c, _ in logic):
-            (stage_reports / f"datasheet_{name}.md").write_text(rep.datasheet(name, libs))
+            (stage_reports / f"datasheet_{name}.md").write_text(rep.datasheet(name, libs, stage_views / "ovis.v"))
         # what is simulated on the layout alone (not the Liberty): made here
         # once, and kept for the publish pass and for builds given `simulated`
         from . import ripple, sizing

@@ -668,10 +668,32 @@ def read_rows(text: str) -> list[Row]:
 
 # ---- the datasheet -----------------------------------------------------------------------
 
-def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> list[str]:
+def _model_line(cell: Cell, drives: tuple[int, ...], verilog: Path) -> str:
+    """What the Verilog model gives on the never-happening vectors, read back
+    from it (Icarus Verilog on every input vector of every drive), never
+    assumed: a model that gives anything but X there, or other than the
+    function elsewhere, is an error naming the drive and the vector."""
+    import tempfile
+    from .signoff.vectors import model_findings
+    bad, applied = [], 0
+    with tempfile.TemporaryDirectory(prefix="ovis_model_") as tmp:
+        for d in drives:
+            n, found = model_findings(cell, d, verilog, Path(tmp) / str(d))
+            applied += n
+            bad += found
+    if bad:
+        raise CompareError(f"{cell.name}: the Verilog model {Path(verilog).name} is not X on the never-happening"
+                           f" vectors or not the function elsewhere: {len(bad)} vector(s), first {bad[0]}")
+    outs = ", ".join(cell.outputs)
+    return (f"the Verilog model gives X on {outs} for each of them at every drive (Icarus Verilog on the model,"
+            f" all {applied // len(drives)} input vectors of each drive)")
+
+
+def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path], verilog: Path) -> list[str]:
     """What the cell's logic is, derived: never-happening inputs and what
-    they would do (switch level on the hand CDL), completeness, equality
-    with the library's other cells on their legal vectors, the kit shape."""
+    they would do (switch level on the hand CDL) and what the Verilog model
+    gives for them (simulated), completeness, equality with the library's
+    other cells on their legal vectors, the kit shape."""
     pair = pair_for(cell)
     for d in drives:
         check_pair(cell, pair, d, kit_liberty(point().corner))
@@ -691,7 +713,7 @@ def _logic_facts(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) -> 
                     for v, up, down in table[drives[0]] if not cell.legal(v)))
         lines.append("- **Inputs that never happen:** " + ", ".join(f"`{x}`" for x in cell.never)
                      + f" ({', '.join(_vec(v) for v in bad)}: {len(bad)} of {n} vectors). The cell relies on it:"
-                     f" {what} (switch level on {cdls}). Test vectors exclude it, the Verilog model drives X, and"
+                     f" {what} (switch level on {cdls}). Test vectors exclude it, {_model_line(cell, drives, verilog)}, and"
                      f" the Liberty holds leakage for {_leakage_states(cell, drives, libs)} of {n} input states.")
         lines.append(_dont_use_line(cell, drives, libs))
     elif len(cell.stages) > 1:
@@ -756,15 +778,16 @@ def _leakage_states(cell: Cell, drives: tuple[int, ...], libs: dict[str, Path]) 
     return counts.pop()
 
 
-def datasheet(name: str, libs: dict[str, Path]) -> str:
+def datasheet(name: str, libs: dict[str, Path], verilog: Path) -> str:
     """The datasheet of cell `name`, all its drives, every corner in `libs`:
-    figures from our Liberty at the point of the kit comparison."""
+    figures from our Liberty at the point of the kit comparison; what the
+    Verilog model `verilog` gives on never-happening inputs, simulated."""
     cell = load(name)
     pt = point()
     drives = cell.drives
     lines = [f"# {name} — datasheet ({', '.join(cell.lib_name(d) for d in drives)})", "", cell.doc, "",
              "Function: " + ", ".join(f"`{o} = {e}`" for o, e in cell.functions), "", "## Logic", ""]
-    lines += _logic_facts(cell, drives, libs)
+    lines += _logic_facts(cell, drives, libs, verilog)
     lines += ["", "## Devices", "",
               "From the hand-written schematics (cdl/), W and L in um.", ""]
     for d in drives:

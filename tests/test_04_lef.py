@@ -56,7 +56,7 @@ def test_committed_reports_follow_the_liberty():
     logic = [(c, d) for c, d, _ in logic_cells()]
     names = list(dict.fromkeys(c.name for c, _ in logic))
     for name in names:
-        assert datasheet(name, libs) == (REPORTS / f"datasheet_{name}.md").read_text(), name
+        assert datasheet(name, libs, VIEWS / "ovis.v") == (REPORTS / f"datasheet_{name}.md").read_text(), name
     # the bench rows are simulations: tests/test_21_reports.py re-derives them
     compare = (REPORTS / "compare_kit.md").read_text()
     assert compare_kit(logic, libs, [r for r in read_rows(compare) if r.source == BENCH]) == compare

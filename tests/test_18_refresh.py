@@ -138,7 +138,7 @@ def test_refresh_beyond_tolerance_rewrites_and_derives(tmp_path, committed, full
     assert decisions["ovis.v"].action == "rewrite" and decisions["datasheet_csc0.md"].action == "rewrite"
     assert read_specify(views / "ovis.v")["ovis_csc0_1"] == liberty_delays(read_liberty(views / TT), "ovis_csc0_1")
     libs = {c: views / f"ovis__{c}.lib" for c in corners()}
-    assert datasheet("csc0", libs) == (reports / "datasheet_csc0.md").read_text()
+    assert datasheet("csc0", libs, views / "ovis.v") == (reports / "datasheet_csc0.md").read_text()
     # the untouched corner and the LEF stay byte for byte
     assert decisions["ovis__ss_100C_1v60.lib"].action == "same" and decisions["ovis.lef"].action == "same"
 

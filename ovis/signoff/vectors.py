@@ -5,9 +5,14 @@ The sequence is an Eulerian circuit of the complete directed graph on the
 legal vectors: each ordered pair (a, b), a != b, is one step, so every
 transition the cell can see in use is applied exactly once, and no illegal
 vector is ever applied (all inputs switch together).
+
+The Verilog model alone is also run on every input vector, legal or not
+(`model_findings`): on a never-happening vector it must give X, as the
+datasheets and the README say; elsewhere the function.
 """
 from __future__ import annotations
 
+import itertools
 import re
 from pathlib import Path
 
@@ -109,6 +114,35 @@ def verilog_outputs(cell: Cell, drive: int, verilog: Path, seq: list[dict[str, i
         raise ToolFailed(f"vvp did not finish, see {workdir / 'vvp.log'}")
     got = {int(k): y.upper() for k, y in re.findall(r"^OVIS_Y (\d+) (\S+)$", text, re.M)}
     return [got[k] for k in range(len(seq))]
+
+
+def every_vector(cell: Cell) -> list[dict[str, int]]:
+    """Every input vector, legal or not, in binary order of `cell.inputs`."""
+    return [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def model_expected(cell: Cell, v: dict[str, int]) -> str:
+    """What the model must give on `v`, a level per output: X on a
+    never-happening vector (both networks conduct), else the function."""
+    if not cell.legal(v):
+        return "X" * len(cell.outputs)
+    return "".join(str(cell.evaluate(v, o)) for o in cell.outputs)
+
+
+def model_findings(cell: Cell, drive: int, verilog: Path, workdir: Path) -> tuple[int, list[str]]:
+    """The Verilog model of `cell` at `drive` on every input vector, legal
+    or not (Icarus Verilog, specify delays on): (vectors applied, one line
+    per vector where an output is not what `model_expected` says, naming
+    the cell, the vector, what the model gave and what it must give)."""
+    seq = every_vector(cell)
+    got = verilog_outputs(cell, drive, verilog, seq, workdir)
+    name = cell.lib_name(drive)
+    outs = ", ".join(cell.outputs)
+    bad = [f"{name}: {' '.join(f'{p}={v[p]}' for p in cell.inputs)}: model gives {outs} = {g}, "
+           f"must give {model_expected(cell, v)}"
+           + ("" if cell.legal(v) else f" (never-happening: {', '.join(cell.never)})")
+           for v, g in zip(seq, got) if g != model_expected(cell, v)]
+    return len(seq), bad
 
 
 def vector_test(cell: Cell, drive: int, netlist: Path, verilog: Path, corner_name: str, workdir: Path,

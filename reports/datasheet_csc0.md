@@ -6,7 +6,7 @@ Function: `Y = !(C0 | (C1 & CIN))`
 
 ## Logic
 
-- **Inputs that never happen:** `C0 & !C1` (C0=1 C1=0 CIN=0, C0=1 C1=0 CIN=1: 2 of 8 vectors). The cell relies on it: with such an input both networks conduct (switch level on cdl/ovis_csc0_1.cdl, cdl/ovis_csc0_2.cdl, cdl/ovis_csc0_4.cdl). Test vectors exclude it, the Verilog model drives X, and the Liberty holds leakage for 6 of 8 input states.
+- **Inputs that never happen:** `C0 & !C1` (C0=1 C1=0 CIN=0, C0=1 C1=0 CIN=1: 2 of 8 vectors). The cell relies on it: with such an input both networks conduct (switch level on cdl/ovis_csc0_1.cdl, cdl/ovis_csc0_2.cdl, cdl/ovis_csc0_4.cdl). Test vectors exclude it, the Verilog model gives X on Y for each of them at every drive (Icarus Verilog on the model, all 8 input vectors of each drive), and the Liberty holds leakage for 6 of 8 input states.
 - **Not for synthesis:** every drive carries `dont_use : true` in the Liberty at tt_025C_1v80, ss_100C_1v60. A synthesis tool reads only the function and would use the cell wherever it fits, including where the inputs above occur and both networks short the supplies; place it by hand where they cannot occur (as in a carry-select network).
 - **AOI21 on its legal vectors:** on its 6 legal vectors it computes the kit's a21oi function `Y = (!A1&!B1) | (!A2&!B1)` with pins C0 -> B1, CIN -> A1, C1 -> A2.
 
@@ -84,7 +84,7 @@ Worst over the arcs: cell_rise 0.1960 ns, cell_fall 0.0993 ns, rise_transition 0
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
 | C0 | 0.003096 | 0.003097 | 0.003094 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.003036 | 0.003050 | 0.003021 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| C1 | 0.003032 | 0.003050 | 0.003014 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
 | CIN | 0.003407 | 0.003410 | 0.003404 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_1 at ss_100C_1v60
@@ -156,7 +156,7 @@ Worst over the arcs: cell_rise 0.1918 ns, cell_fall 0.0969 ns, rise_transition 0
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
 | C0 | 0.013268 | 0.013288 | 0.013249 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.013065 | 0.013126 | 0.013003 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| C1 | 0.013073 | 0.013126 | 0.013020 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
 | CIN | 0.013374 | 0.013387 | 0.013362 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_csc0_4 at ss_100C_1v60

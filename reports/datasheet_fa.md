@@ -143,10 +143,10 @@ Worst over the arcs: cell_rise 0.4364 ns, cell_fall 0.4471 ns, rise_transition 0
 | COUT<-A | 0.2956 | 0.2893 | 0.2198 | 0.1195 |
 | COUT<-B | 0.2995 | 0.2778 | 0.2165 | 0.1246 |
 | COUT<-CIN | 0.2720 | 0.2685 | 0.2198 | 0.1258 |
-| SUM<-A negative_unate | 0.4364 | 0.4471 | 0.2063 | 0.1405 |
+| SUM<-A negative_unate | 0.4364 | 0.4471 | 0.2062 | 0.1405 |
 | SUM<-A positive_unate | 0.2817 | 0.3802 | 0.2062 | 0.1300 |
 | SUM<-B negative_unate | 0.4168 | 0.4435 | 0.2043 | 0.1399 |
-| SUM<-B positive_unate | 0.2779 | 0.3654 | 0.2071 | 0.1299 |
+| SUM<-B positive_unate | 0.2779 | 0.3654 | 0.2071 | 0.1300 |
 | SUM<-CIN negative_unate | 0.4059 | 0.4349 | 0.2068 | 0.1320 |
 | SUM<-CIN positive_unate | 0.2761 | 0.3499 | 0.2062 | 0.1381 |
 
@@ -191,7 +191,7 @@ Worst over the arcs: cell_rise 0.4637 ns, cell_fall 0.5178 ns, rise_transition 0
 | COUT<-A | 0.2638 | 0.2921 | 0.1377 | 0.0921 |
 | COUT<-B | 0.2681 | 0.2810 | 0.1378 | 0.0962 |
 | COUT<-CIN | 0.2340 | 0.2719 | 0.1369 | 0.0976 |
-| SUM<-A negative_unate | 0.4637 | 0.5158 | 0.1360 | 0.1259 |
+| SUM<-A negative_unate | 0.4637 | 0.5158 | 0.1362 | 0.1259 |
 | SUM<-A positive_unate | 0.2697 | 0.4258 | 0.1392 | 0.1152 |
 | SUM<-B negative_unate | 0.4493 | 0.5178 | 0.1360 | 0.1251 |
 | SUM<-B positive_unate | 0.2659 | 0.4113 | 0.1397 | 0.1134 |
@@ -216,7 +216,7 @@ Worst over the arcs: cell_rise 0.6488 ns, cell_fall 0.7832 ns, rise_transition 0
 | COUT<-B | 0.3992 | 0.3896 | 0.1811 | 0.1360 |
 | COUT<-CIN | 0.3392 | 0.3761 | 0.1773 | 0.1380 |
 | SUM<-A negative_unate | 0.6488 | 0.7787 | 0.1783 | 0.1783 |
-| SUM<-A positive_unate | 0.4117 | 0.6040 | 0.1855 | 0.1618 |
+| SUM<-A positive_unate | 0.4117 | 0.6040 | 0.1855 | 0.1617 |
 | SUM<-B negative_unate | 0.6367 | 0.7832 | 0.1779 | 0.1777 |
 | SUM<-B positive_unate | 0.4046 | 0.5811 | 0.1866 | 0.1595 |
 | SUM<-CIN negative_unate | 0.6066 | 0.7483 | 0.1769 | 0.1637 |
@@ -239,8 +239,8 @@ Worst over the arcs: cell_rise 0.5861 ns, cell_fall 0.6866 ns, rise_transition 0
 | COUT<-A | 0.2748 | 0.3337 | 0.1018 | 0.0845 |
 | COUT<-B | 0.2796 | 0.3211 | 0.1017 | 0.0870 |
 | COUT<-CIN | 0.2378 | 0.3143 | 0.0975 | 0.0884 |
-| SUM<-A negative_unate | 0.5861 | 0.6828 | 0.1051 | 0.1289 |
-| SUM<-A positive_unate | 0.3011 | 0.5348 | 0.1100 | 0.1230 |
+| SUM<-A negative_unate | 0.5861 | 0.6828 | 0.1050 | 0.1289 |
+| SUM<-A positive_unate | 0.3011 | 0.5349 | 0.1100 | 0.1231 |
 | SUM<-B negative_unate | 0.5757 | 0.6866 | 0.1049 | 0.1281 |
 | SUM<-B positive_unate | 0.2974 | 0.5180 | 0.1101 | 0.1196 |
 | SUM<-CIN negative_unate | 0.5574 | 0.6700 | 0.1048 | 0.1236 |
@@ -265,7 +265,7 @@ Worst over the arcs: cell_rise 0.8235 ns, cell_fall 1.0404 ns, rise_transition 0
 | COUT<-CIN | 0.3542 | 0.4328 | 0.1339 | 0.1233 |
 | SUM<-A negative_unate | 0.8235 | 1.0348 | 0.1448 | 0.1811 |
 | SUM<-A positive_unate | 0.4712 | 0.7606 | 0.1561 | 0.1699 |
-| SUM<-B negative_unate | 0.8156 | 1.0404 | 0.1439 | 0.1806 |
+| SUM<-B negative_unate | 0.8156 | 1.0404 | 0.1442 | 0.1806 |
 | SUM<-B positive_unate | 0.4644 | 0.7297 | 0.1567 | 0.1646 |
 | SUM<-CIN negative_unate | 0.7826 | 0.9902 | 0.1431 | 0.1704 |
 | SUM<-CIN positive_unate | 0.4606 | 0.7115 | 0.1555 | 0.1763 |

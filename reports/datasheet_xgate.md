@@ -138,7 +138,7 @@ Worst over the arcs: cell_rise 0.2639 ns, cell_fall 0.1936 ns, rise_transition 0
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
 | --- | --- | --- | --- | --- |
 | C0 | 0.007361 | 0.007373 | 0.007348 | slew 0.122474 ns, load 0.0063473 pF, C1&!CIN |
-| C1 | 0.006091 | 0.006115 | 0.006067 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
+| C1 | 0.006096 | 0.006115 | 0.006076 | slew 0.122474 ns, load 0.0063473 pF, !C0&CIN |
 | CIN | 0.007123 | 0.007121 | 0.007124 | slew 0.122474 ns, load 0.0063473 pF, !C0&C1 |
 
 ### ovis_xgate_4 at tt_025C_1v80
@@ -150,7 +150,7 @@ Worst over the arcs: cell_rise 0.1885 ns, cell_fall 0.1191 ns, rise_transition 0
 | arc | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns |
 | --- | --- | --- | --- | --- |
 | Y<-C0 | 0.1885 | 0.1048 | 0.2163 | 0.1088 |
-| Y<-C1 | 0.1247 | 0.1191 | 0.1491 | 0.1108 |
+| Y<-C1 | 0.1247 | 0.1191 | 0.1493 | 0.1108 |
 | Y<-CIN | 0.1739 | 0.0923 | 0.2162 | 0.0938 |
 
 | pin | capacitance pF | rise_capacitance pF | fall_capacitance pF | measured at |
