@@ -159,6 +159,45 @@ def test_kit_rule_at_the_limit(csc0, base, run_dir, kind):
         assert res.count == 0, f"{deck} at the {kind} limit: {res.summary()}"
 
 
+# ------------------------------------------------ coverage facts of the README
+# Rows of the README's rule-coverage table marked (m) for a deck that misses a
+# damage: each such damage is applied here and the deck that misses it must
+# still miss it (else the table is stale), the other must name it.
+def _rail_mcon(base) -> tuple[float, float, float, float]:
+    """The first mcon of the VGND rail (centred on y = 0), um."""
+    ly = kdb.Layout()
+    ly.read(str(base))
+    c = ly.cell(CELL)
+    cuts = sorted(b for b in (p.bbox() for p in kdb.Region(c.shapes(ly.layer(*R.layers["mcon"]))).each())
+                  if b.bottom < 0 < b.top)
+    assert cuts, "no mcon on the VGND rail"
+    b = cuts[0]
+    return b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000
+
+
+def _coverage(csc0, base, what: str, end: float):
+    """(damaged layout, deck that misses it, deck that names it, its name)."""
+    if what == "li.5 pad end":
+        pad = csc0.pins["C0"][0][1]
+        enc = _pad_end(base, pad)
+        return (dict(cut=[("li1", (pad[0], round(pad[3] - (enc - end), 3), pad[2], pad[3]))]),
+                "magic", "klayout", "li.5")
+    x0, y0, x1, y1 = _rail_mcon(base)
+    # the rail's met1 cut back to `end` above the mcon over a window wider than the
+    # cut, so only the top side of its enclosure drops (its sides keep m1.5's 0.06)
+    return (dict(cut=[("met1", (x0 - 0.2, round(y1 + end, 3), x1 + 0.2, 1.0))]), "magic", "klayout", "m1.4")
+
+
+@pytest.mark.parametrize("what,end", [("li.5 pad end", 0.04), ("li.5 pad end", 0.0), ("m1.4", 0.025)])
+def test_deck_coverage_fact(csc0, base, run_dir, what, end):
+    edit, misses, names, rule = _coverage(csc0, base, what, end)
+    tag = f"cover_{rule}_{end:g}".replace(".", "p")
+    gds = damage.edit(base, CELL, TAP, run_dir / "gates" / f"{tag}.gds", "ovis_d", **edit)
+    res = _decks(gds, run_dir, tag)
+    assert res[misses].count == 0, f"{misses} now catches {what} at {end}: update the README table; {res[misses].summary()}"
+    assert res[names].count > 0 and all(rule in i[0] for i in res[names].items), res[names].summary()
+
+
 # ---------------------------------------------------------------- LVS
 @pytest.fixture(scope="module")
 def layout_net(base, run_dir):

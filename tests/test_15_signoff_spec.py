@@ -344,3 +344,57 @@ def test_fanout_gate(timed, extracted, run_dir, side):
     res = _time(SPEC, corner, extracted, run_dir / "signoff" / "fanout_gate" / side, sdc)
     drivers = res.violations["max fanout"]
     assert (drivers >= 1) == (side == "past"), res.violations
+
+
+# ---- the README's figures of the routed block -----------------------------------------
+def _stage_delays(report: Path) -> list[float]:
+    """Delay of each ripple stage CIN -> COUT on the setup path (u_rfa_k,
+    k >= 1), ns, from the report's path listing."""
+    text = Path(report).read_text()
+    body = text[text.index("OVIS_SETUP"):]
+    body = body[:body.index("data arrival time")]
+    rows = re.findall(r"^\s*(?:[\d.]+\s+)?[\d.]+\s+([\d.]+)\s+[\d.]+\s+[v^]\s+(\S+)/(\w+) \(", body, re.M)
+    out = []
+    for k, (delay, inst, pin) in enumerate(rows):
+        if inst.startswith("u_rfa_") and pin == "COUT" and k and rows[k - 1][1:] == (inst, "CIN"):
+            out.append(float(delay))
+    return out
+
+
+def test_readme_block_figures(block, timed):
+    """The README's figures of the routed block are this run's: die,
+    utilization, router verdict, the worst paths, hold, worst net, slew,
+    fanout and the ripple's stage delays (printed to the README's digits)."""
+    from conftest import BLOCK_UTIL
+    from readme_figures import NUM, figures, floats
+    pnr, _, _ = block
+    log = pnr.log.read_text()
+    die = re.search(r"IFP-0100\] Die BBox:\s*\(\s*([\d.]+)\s+([\d.]+)\s*\)\s*\(\s*([\d.]+)\s+([\d.]+)", log)
+    util = re.search(r"IFP-0104\] Effective utilization:\s*([\d.]+)", log)
+    assert die and util, pnr.log
+    w, h = floats(rf"die {NUM} x {NUM} um")
+    assert (w, h) == (float(die.group(3)) - float(die.group(1)), float(die.group(4)) - float(die.group(2))), die.groups()
+    assert floats(rf"asked for a utilization of {NUM}") == [BLOCK_UTIL]
+    assert floats(rf"reports an effective utilization of {NUM}") == [float(util.group(1))]
+    assert int(figures(r"one thread, (\d+) violations")[0]) == pnr.violations
+    tt, ss = (timed[c] for c in TIMED)
+    got = floats(rf"arrives at {NUM} ns at tt \(slack {NUM} ns\) and {NUM} ns at ss \(slack {NUM} ns at the "
+                 rf"{NUM} ns period\)")
+    want = [round(tt.setup.arrival_ns, 2), round(tt.setup.slack_ns, 2), round(ss.setup.arrival_ns, 2),
+            round(ss.setup.slack_ns, 2), SPEC.get("clock.period_ns")]
+    assert got == want, (got, want)
+    assert floats(rf"hold slack {NUM} / {NUM} ns") == [round(tt.hold.slack_ns, 2), round(ss.hold.slack_ns, 2)]
+    net = floats(rf"worst net {NUM} / {NUM} fF \(a carry copy's, against the {NUM} fF limit\)")
+    assert net == [round(tt.worst["max capacitance"] * 1e3, 1), round(ss.worst["max capacitance"] * 1e3, 1),
+                   round(SPEC.get("limits.max_capacitance_pf") * 1e3, 3)], net
+    slew = floats(rf"worst slew {NUM} / {NUM} ns, fanout {NUM}")
+    assert slew == [round(tt.worst["max slew"], 2), round(ss.worst["max slew"], 2),
+                    max(tt.worst["max fanout"], ss.worst["max fanout"])], slew
+    stages = _stage_delays(ss.report)
+    assert len(stages) == 15, stages
+    assert floats(rf"CIN -> COUT {NUM} to {NUM} ns each at ss") == [round(min(stages), 2), round(max(stages), 2)], stages
+    # `ra_0` through the 16 ripple stages, the inverters and five network cells, at both corners
+    for res in (tt, ss):
+        cells = [i for i, _ in res.setup.path_cells]
+        assert res.setup.startpoint == "ra_0" and cells[:16] == [f"u_rfa_{k}" for k in range(16)], cells
+        assert cells[16:18] == ["u_rc16_n", "u_rc16_t"] and len(cells) == 16 + 2 + 5, cells

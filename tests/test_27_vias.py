@@ -225,6 +225,11 @@ def test_block_connections_two_cut_or_listed(block):
     assert fresh.multi >= 0.9 * len(fresh.connections), g.summary()
     assert all(c.net != "?" for c in fresh.connections), [c for c in fresh.connections if c.net == "?"][:5]
     (work / "vias.md").write_text(vias.report(TOP, d, g))
+    # the README's census of the routed block (its single-item table) is this run's
+    from readme_figures import figures
+    total, two, one = (int(x) for x in figures(r"the routed add48: (\d+), of which (\d+) have two cuts and (\d+) have one, all listed"))
+    assert (total, two, one) == (len(fresh.connections), fresh.multi, len(fresh.single)), \
+        f"README: {total}/{two}/{one}; the run: {len(fresh.connections)}/{fresh.multi}/{len(fresh.single)}"
     print(f"\n{g.summary()}; router's two-cut {d.before.multi}, second cuts added {len(d.added)}, "
           f"listed {len(d.no_room)}: {[c.place() + ' ' + why for c, why in d.no_room][:10]}")
 

@@ -12,7 +12,7 @@ and signs each cell off with the kit's own decks and open tools: Magic and
 KLayout DRC, Magic extraction + Netgen LVS, ngspice characterization on the
 extracted netlist, OpenROAD place and route.
 
-## The two commands
+## The two commands, and the refresh
 
 ```sh
 make library   # build cells, views and reports from source into build/ only
@@ -20,7 +20,8 @@ make test      # the sign-off suite; `.ci/run` calls this
 make views     # (explicit) refresh the committed views/ and reports/ from build/
 ```
 
-All three first check the tools that come with the machine image
+A fresh machine needs the first two; the third is the one step that writes
+committed files. All three first check the tools that come with the machine image
 (`.ci/tools.sh`: magic >= 8.3.629, netgen >= 1.5.321, ngspice >= 45,
 klayout >= 0.30, openroad >= 26Q2, sta >= 3.1.0, yosys >= 0.69,
 iverilog/vvp >= 13.0) and print one line for each tool that is missing or too
@@ -74,6 +75,8 @@ text differs.
 | `views/` | committed LEF, Liberty and Verilog |
 | `reports/` | committed short reports: contacts, widths, relaxed share, a datasheet per cell, comparison with the kit, the full adder's ripple chain and sizing sweep |
 | `tests/cases/` | inputs the project wrote for its tests |
+| `tests/fixtures/cases/` | cases with known answers filed with the project's faults, copied as they are from `../shared/cases/`; `tests/test_41_cases.py` names the test that runs each |
+| `ovis/readme.py` | the README's paragraphs that quote reports, written from them (`python -m ovis.readme --write`; `tests/test_40_readme.py` fails while one is stale) |
 | `.ci/run`, `.ci/tools.sh` | CI entry: installs what is missing, checks tool versions, runs `make test` |
 | `FIGURES_NOT_MET.md` | the one list of figures not yet met; CI prints it |
 
@@ -95,7 +98,13 @@ Each logic cell at drives 1, 2 and 4 (`ovis_<cell>_<drive>`), all on the one
 with carry-in 0 implies one with carry-in 1). With it both networks conduct.
 Test vectors exclude it, the Verilog model gives X for it, the Liberty
 marks every drive `dont_use` (synthesis would use it as a general AOI21),
-and the datasheet (`reports/datasheet_csc0.md`) states both. The X-gate equals CS-C0 on
+and the datasheet (`reports/datasheet_csc0.md`) states both. The model's X
+is simulated, not assumed: `tests/test_39_model_vectors.py` runs every model
+of `views/ovis.v` alone under Icarus Verilog on all its input vectors and
+holds each output to X where a never-happening condition holds and to the
+function elsewhere (a model whose never branch drives 0 or 1, or is gone,
+fails, named by cell and vector), and the datasheet's sentence is read
+back from the same simulation when the datasheet is made. The X-gate equals CS-C0 on
 every legal vector and is a complete OAI21 on every vector, so its model and
 Liberty need no exclusion; the complementary X-gate has no never-happening
 pair (G=1 does not imply P=1). Their datasheets say so. The full adder has
@@ -157,14 +166,22 @@ links of COUT_N, SUM_N, COUT and SUM must cross the channel.
 and `reports/widths.md` gives per cell the share of rule instances at
 relaxed.
 
-**Widths.** Each cell takes whole sites; `reports/widths.md` puts its width
-beside a lower bound computed from the rule table and its placement (every
-rule at minimum; devices, contacts and diffusion ends only — no poly heads or
-routing links). Every cell today is one site above its bound, and each is a
-row of `FIGURES_NOT_MET.md` (a test keeps the list and the build equal). What
-the bound leaves out is what costs the site: a row of poly heads at the pad
-height (head pitch 0.48 um against a contacted pitch of 0.43 um) and the li1
-link of the output through the pad track.
+**Widths.**
+<!-- ovis.readme: widths -->
+Each cell takes whole sites; `reports/widths.md` puts its width beside a
+lower bound computed from the rule table and its placement (every rule at
+minimum; devices, contacts and diffusion ends only — no poly heads or
+routing links). Every cell today is above its bound: by one site
+`ovis_csc0_{1,2,4}`, `ovis_xgate_{1,2,4}` and `ovis_xgatec_{1,2,4}`; by
+three sites `ovis_fa_{1,2}`; by four sites `ovis_fa_4`. Each cell above its
+bound is a row of `FIGURES_NOT_MET.md` (a test keeps the list and the build
+equal). What the bound leaves out is what costs those sites: the poly heads
+at the pad height (head pitch 0.48 um against a contacted pitch of 0.43 um,
+each at the rule table's minimum) and the routing links through the pad
+track (`reports/widths.md`, column links: `ovis_csc0_{1,2,4}`,
+`ovis_xgate_{1,2,4}` and `ovis_xgatec_{1,2,4}` one; `ovis_fa_{1,2,4}` four);
+the compactor lowers a rule to its minimum wherever that saves a site.
+<!-- /ovis.readme: widths -->
 
 ## Rule coverage
 
@@ -279,9 +296,10 @@ Set-up values, neither judged nor reported: the characterizer's and the
 bench's edge window is the longest ramp plus the settling time
 (`ovis/characterize.py`, `ovis/bench/probe.py`: max); the bench checks that
 every probe's outputs sit at a rail at both ends of its windows.
-Every row with a test in `tests/test_35_min_max.py` was checked by
-swapping its min and max (or taking the first item) in a copy of the
-source: each of the 72 swaps fails its test.
+Every row with a test in `tests/test_35_min_max.py` was checked once, by
+hand, by swapping its min and max (or taking the first item) in a copy of
+the source: each swap failed its test. CI does not repeat that check; the
+tests themselves run on every build.
 
 | value | where it is computed | which way | test (tests/test_35_min_max.py unless named) |
 | --- | --- | --- | --- |
@@ -390,6 +408,20 @@ sensitizable arc and no other, limits, input power, `dont_use` on every cell
 with a never-happening input and on no other), and OpenSTA must read
 every library without a Warning or Error line.
 
+Every committed figure is compared with a fresh characterization of the
+extracted cell (`tests/test_03_liberty.py`, the Liberty compare: 1% or the
+floor of the figure's kind), every entry of every table of every logic cell
+at both corners; a delay of the full adder halved in any one entry fails,
+named by cell, arc and entry (the case c-fa-delay-halved, and each arc at
+every slew row). The characterizer's decks solve with ngspice's KLU (the
+default SPARSE 1.3 took 2.5-3x as long on the full adders, which is why
+their compare once ran on three slew rows of seven). Measured when the
+solver changed, against the same decks on SPARSE: every entry within the
+compare but five transitions at the two smallest loads, by up to 1.8%
+(0.8 ps), inside the 2% that the characterizer's step control was proven to
+against a 1 ps-step reference, and one leakage state of `ovis_csc0_4`
+(1.1% of 1.0 pW).
+
 ## Independent bench
 
 `ovis/bench/` re-simulates every figure we publish with nothing shared with
@@ -410,8 +442,14 @@ complementary X-gate beside a21oi, the X-gate beside o21ai, the full adder
 beside fa, paired by pin role since its functions are symmetric). The point is tt,
 input slew 50 ps, and the kit cell's FO4 load (4 x its largest input-pin
 `capacitance`). Each cell is shown by its Liberty and by the bench on its
-Magic R+C extraction, the kit cells extracted with the same recipe (the kit's
-tt Liberty is about 18-20% faster on rising outputs than that bench says).
+Magic R+C extraction, the kit cells extracted with the same recipe.
+<!-- ovis.readme: kit-speed -->
+On the worst rising output the kit's tt Liberty against that bench on the
+kit's own extraction (`reports/compare_kit.md`): a21oi_1 -17.3%, a21oi_2
+-9.2%, a21oi_4 -4.3%, fa_1 -9.5%, fa_2 -1.8%, fa_4 +3.0%, o21ai_1 -18.7%,
+o21ai_2 -9.8%, o21ai_4 -3.2%; the Liberty is the faster for 8 of the 9 kit
+cells and the slower for 1.
+<!-- /ovis.readme: kit-speed -->
 A cell of several outputs also gets every arc (one per sense where a pin's
 arc has both) and each input's energy per edge (all the supply gives over an
 input rise and fall, every toggled load included, halved) in all four
@@ -426,7 +464,18 @@ delay and energy per add, on the bench on our extraction, from our Liberty
 the kit Liberty's STA sum; every SUM loaded with the kit mux2_1's data
 input; delays also in FO4 (kit inv_1 driving four, measured on the bench;
 the kit Liberty's 80.9 ps reproduced). `tests/test_29_ripple.py` re-derives
-it, and a chain that does not ripple is an error, not a number.
+it twice: with the module on a fresh extraction (every figure within one
+unit of its last digit), and, since that reproduces any fault of the
+module's own arithmetic, every bench figure (delays, energies per edge and
+per random add, input pins, products, carry stages, leakage, FO4 and the
+sentences made from them) against an independent bench,
+`tests/ripple_independent.py`: its own decks, sources, `.meas` and count of
+adds, run by the characterizer's ngspice runner, sharing with the module
+only the netlists, the models and the experiment's stimulus; each figure
+within 0.2% and one and a half units of its last digit. A report whose
+energy per random add is doubled (the case c-ripple-energy-x2), any figure
+doubled or halved, a rise/fall pair swapped or a worst taken as the better
+edge fails, named. A chain that does not ripple is an error, not a number.
 `reports/sizing_fa.md` (`ovis/sizing.py`, part of the build) is the sweep
 the adder's widths come from; `tests/test_32_sizing.py` checks that its
 chosen row is the table's lowest power-delay product and the widths drawn,
@@ -452,12 +501,14 @@ implies c1 by construction: CS-C0's never-happening input cannot arise. Each
 bit's adder with CIN at 0 also gives `a ^ b` on SUM, the half-sum output
 `h_i` (sum bit 16 + i = `h_i` XOR the carry into it). The network wants the
 carry-in in both polarities and the ripple's COUT is true only: it drives
-one complementary X-gate used as an inverter (G held at 0, P at 1), which
-gives the inverted carry-in; a second from that gives the true one and a
-third the port `c16`, the carry into bit 16. The adder's pins are 10.4 (CIN)
-to 14.1 fF (B) by its Liberty, four times a network input, so every input
-port drives one adder pin (operands split over `<port>_p<k>`, one tie port a
-CIN). 406 cells: 144 adders (48 each at x1, x2, x4; x4 where a port hangs on
+two complementary X-gates used as inverters (G held at 0, P at 1), two
+copies of the inverted carry-in for its load; the first of them drives two
+more, which give the true carry-in of the network and the port `c16`, the
+carry into bit 16. The adder's pins are 10.3 (CIN) to 14.1 fF (B) by its
+Liberty, three to five times a network input (3.0 to 3.4 fF at x1), so
+every input port but four drives one adder pin (operands split over
+`<port>_p<k>`, one tie port a CIN); the four are the ties that hold the
+inverters' G at 0 and P at 1, each on two inverters. 406 cells: 144 adders (48 each at x1, x2, x4; x4 where a port hangs on
 SUM, else by fanout) and 262 network and inverter cells (csc0 69/4/1, xgate
 109/8/1, xgatec 62/7/1 at x1/x2/x4), every logic cell at every drive; 421
 input ports (132 of them ties) and 81 outputs. It is proved against
@@ -466,9 +517,10 @@ behavioural 48-bit addition with Icarus on the library's own Verilog models
 among them a carry rippling through all 48 bits); swapped pins, swapped
 adder outputs, an adder on the wrong tie, two chain adders' CIN and A
 swapped, and ties driven the wrong way are caught. OpenROAD places and
-routes it on 23 rows with taps (130 x 136 um, util 0.78, the ports one track
-apart and placed again, by annealing, once the cells are placed; about
-145 s on one thread, 0 violations); the detailed
+routes it on 23 rows with taps (die 130.180 x 136.000 um; the floorplan is
+asked for a utilization of 0.78 and OpenROAD reports an effective
+utilization of 0.729; the ports one track apart and placed again, by
+annealing, once the cells are placed; one thread, 0 violations); the detailed
 router's default met1-met2 via is a two-cut via1 built from the kit's via
 rules (`detailed_route_set_default_via`); after merging, a second cut is
 added to any single via1 where the metal has room, and any connection still
@@ -476,7 +528,7 @@ on one cut is listed by place and net (`ovis/signoff/vias.py`, a gate of
 its own). The merged GDS goes through both DRC decks, our rule checks and
 LVS (Magic extraction + Netgen), and OpenSTA times it at tt and ss from the
 spec: the worst path, `ra_0` through the 16 ripple stages (CIN -> COUT
-about 0.40 ns each at ss), the inverters and five network cells, arrives at
+0.43 to 0.45 ns each at ss), the inverters and five network cells, arrives at
 7.15 ns at tt (slack 5.30 ns) and 10.13 ns at ss (slack 2.32 ns at the 13 ns
 period); hold slack 0.27 / 0.31 ns; worst net 23.8 / 24.9 fF (a carry
 copy's, against the 25 fF limit), worst slew 0.48 / 0.63 ns, fanout 4.
@@ -484,8 +536,11 @@ copy's, against the 25 fF limit), worst slew 0.48 / 0.63 ns, fanout 4.
 every pin reached.
 
 Every cell also stands beside every other (and itself) in the four
-orientations a row allows, with taps at least every 10 um, through both DRC
-decks and our checks (`tests/test_25_abutment.py`).
+orientations a row allows, through both DRC decks and our checks
+(`tests/test_25_abutment.py`), with a tap before any cell that would take a
+run of cells past 10 um (the cell before the tap repeats after it, so no
+pair is lost): a run is at most 10 um or two of the widest cells, and its
+middle lies within the rule table's tap distance of a tap.
 
 ## Sign-off spec
 
@@ -495,7 +550,7 @@ extraction: tt_025C_1v80 with nominal RC and ss_100C_1v60 with the worst
 (max) RC; ff_100C_1v95 pairs with the best (min) RC and is extracted but not
 timed until an ff Liberty exists. RC comes from the kit's
 `libs.tech/openlane/rules.openrcx.sky130A.{nom,max,min}.calibre` (the
-`.spef_extractor` files give about half the capacitance; ORFS's
+`.spef_extractor` files give much less capacitance; ORFS's
 rcx_patterns.rules has one corner only). The spec also sets the virtual
 clock (13 ns, uncertainty 0.25/0.05 ns), input delays 0.6/0.2 ns and output
 delays 0.3/0.0 ns (max/min), input transition 0.1 ns, output load 0.01 pF,
@@ -534,8 +589,9 @@ regenerating the rows with `python -m ovis.release --write`; nothing else
 removes it.
 
 A check that CI runs on less than its whole ground is listed in
-`ovis/tech/coverage.toml` (today: the fresh-Liberty compare of the full
-adder, slew rows 0, 3 and 6 of 7). The test that runs the check reads its
+`ovis/tech/coverage.toml` (today none: the fresh-Liberty compare of the full
+adders, once cut to slew rows 0, 3 and 6 of 7, runs its whole grid since the
+characterizer's decks use ngspice's KLU solver). The test that runs the check reads its
 reduction from there, so the file says exactly what is checked, and each
 entry owes a row `| check <check> of <cells> | <whole ground> | reduced:
 <what is kept>; <reason> | ovis/tech/coverage.toml |`. The row leaves when
