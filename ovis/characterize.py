@@ -180,10 +180,12 @@ class Characterization:
 
 
 def dut(netlist: Path, cell: Cell, drive: int) -> tuple[str, list[str]]:
-    """The subckt to simulate and its ports, which must be the cell's port
-    order (`Cell.ports`): the decks instantiate it by position. The subckt is
-    the cell's Liberty name, or the file's only subckt (a stand-in netlist
-    under another name)."""
+    """The subckt to simulate and its ports in the order its `.subckt` line
+    gives them, which must be the cell's ports (`Cell.ports`), in any
+    order: the decks wire each port by its name (`_instance`). An extracted
+    line lists them in the order of the GDS's labels, which says nothing of
+    the layout. The subckt is the cell's Liberty name, or the file's only
+    subckt (a stand-in netlist under another name)."""
     netlist = Path(netlist)
     try:
         name, ports = subckt_ports(netlist, cell.lib_name(drive))
@@ -192,13 +194,14 @@ def dut(netlist: Path, cell: Cell, drive: int) -> tuple[str, list[str]]:
         if len(names) != 1:
             raise
         name, ports = subckt_ports(netlist, names[0])
-    if list(ports) != list(cell.ports):
+    if sorted(ports) != sorted(cell.ports):
         raise SimulationError(f"{netlist}: subckt {name} ports {' '.join(ports)} are not the cell's "
-                              f"port order {' '.join(cell.ports)}")
+                              f"ports {' '.join(cell.ports)}")
     return name, list(ports)
 
 
 def _instance(tag: str, sub: str, order: list[str], nets: dict[str, str]) -> str:
+    # `order` is the subckt line's own: each place gets the net of that port's name
     return f"x{tag} " + " ".join(nets[p] for p in order) + f" {sub}"
 
 

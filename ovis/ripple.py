@@ -88,8 +88,6 @@ FO4_CORNER = "tt_025C_1v80"
 FO4_KIT_ISSUE_PS = 80.9          # the issue's figure, reproduced from the Liberty below
 BITS = 4
 PORTS = ("A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM")
-# ours is instantiated in the adder's port order; the kit's fa_1 in its own
-OUR_ORDER = load("fa").ports
 INV_PORTS = ("A", "Y", "VGND", "VNB", "VPB", "VPWR")
 # A=1, B=0 in every bit: each bit propagates and SUM = !CIN.
 PROPAGATE = tuple((1, 0) for _ in range(BITS))
@@ -185,17 +183,14 @@ def kit_schematic(name: str, work: Path) -> Path:
     return path
 
 
-def _subckt(netlist: Path, ports: tuple[str, ...], order: tuple[str, ...] | None = None) -> tuple[str, list[str]]:
-    """(name, port order) of the netlist's subckt with exactly `ports`; with
-    `order` (one of our cells) its line must list them in that order."""
+def _subckt(netlist: Path, ports: tuple[str, ...]) -> tuple[str, list[str]]:
+    """(name, the order its line gives) of the netlist's subckt with exactly
+    `ports`, in any order: instances wire each place by the port's name."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     names = [t.split()[1] for t in text.splitlines() if t.split()[:1] and t.split()[0].lower() == ".subckt"]
     for n in names:
         got = subckt_ports(netlist, n)
         if sorted(p.upper() for p in got) == sorted(ports):
-            if order is not None and list(got) != list(order):
-                raise RippleError(f"{netlist}: .subckt {n} ports {' '.join(got)} are not the cell's "
-                                  f"port order {' '.join(order)}")
             return n, [p.upper() for p in got]
     raise RippleError(f"{netlist}: no .subckt with ports {' '.join(ports)} (found: {', '.join(names) or 'none'})")
 
@@ -229,10 +224,10 @@ class Chain:
 
 
 def simulate_chain(netlist: Path, corner: str, vectors: list, mux_cap: float, workdir: Path,
-                   name: str, ours: bool = False) -> Chain:
+                   name: str) -> Chain:
     """The four-adder chain plus the fifth adder, each vector a window long;
-    `ours`: the netlist is our adder's, which must list OUR_ORDER."""
-    sub, order = _subckt(netlist, PORTS, OUR_ORDER if ours else None)
+    every adder's ports wired by name, ours as the kit's."""
+    sub, order = _subckt(netlist, PORTS)
     c = parse_corner(corner)
     vdd = c.vdd
     window = WINDOW_NS[c.process]
@@ -525,10 +520,10 @@ class Study:
     fo4_liberty: dict = field(default_factory=dict)
 
 
-def simulate_adder(netlist: Path, corner: str, mux_cap: float, workdir: Path, ours: bool = False) -> Result:
-    ch = simulate_chain(netlist, corner, propagate_vectors(), mux_cap, workdir, "edges", ours)
+def simulate_adder(netlist: Path, corner: str, mux_cap: float, workdir: Path) -> Result:
+    ch = simulate_chain(netlist, corner, propagate_vectors(), mux_cap, workdir, "edges")
     edges = ripple_edges(ch)
-    rnd = simulate_chain(netlist, corner, random_vectors(), mux_cap, workdir, "random", ours)
+    rnd = simulate_chain(netlist, corner, random_vectors(), mux_cap, workdir, "random")
     cells, pins = random_energy(rnd)
     return Result(edges, cells, pins, leakage_fj(ch))
 
@@ -545,7 +540,7 @@ def study(work: Path, ours: Path, ours_source: str, corners=CORNERS, our_liberty
         lib = kit_liberty(corner)
         s.mux[corner] = mux_load(lib)
         cap = s.mux[corner][1]
-        s.ours[corner] = simulate_adder(ours, corner, cap, work / "sim" / corner / "ours", ours=True)
+        s.ours[corner] = simulate_adder(ours, corner, cap, work / "sim" / corner / "ours")
         s.kit[corner] = simulate_adder(kit_fa, corner, cap, work / "sim" / corner / "kit")
         s.liberty[corner] = liberty_chain(lib, cap)
     s.fo4_bench = fo4_bench(kit_inv, work / "sim" / "fo4")
@@ -781,7 +776,7 @@ def write_report(out_dir: Path, gds: Path | None = None, netlist: Path | None = 
     work = Path(work) if work else out_dir / "ripple"
     if netlist is not None:
         ours, src = Path(netlist), f"stand-in netlist `{Path(netlist).name}` (not the layout's extraction)"
-        _subckt(ours, PORTS, OUR_ORDER)
+        _subckt(ours, PORTS)
     else:
         ours = our_netlist(work, gds)
         src = LAYOUT_SOURCE

@@ -124,8 +124,9 @@ def ports_of(cell: str) -> tuple[str, ...]:
 
 def cell_lvs(gds: Path, cell: str, cdl: Path, work: Path, ports: tuple[str, ...] | None = None):
     """Magic extraction of `cell` in `gds` against the reference `cdl`
-    (Netgen), and both `.subckt` lines against the cell's port order
-    (`ports`, else its description's)."""
+    (Netgen), the reference's `.subckt` line against the cell's port order
+    and the extraction's ports against the cell's, as a set (`ports`, else
+    its description's)."""
     from ovis.signoff import lvs, magic
     return lvs.lvs(magic.extract_lvs(gds, cell, work / "ext"), cell, [cdl], cell, work / "lvs",
                    ports=ports or ports_of(cell))

@@ -105,14 +105,16 @@ class Run:
 
 def _ports(netlist: Path, subckt: str, cell) -> list[str]:
     """The subckt's ports, in the order its line gives them (the instance
-    line follows it). A library cell's (named with the library's prefix)
-    must be its description's port order, `cell.ports`; a kit cell, here
-    only to be compared with, keeps the kit's own order, taken by name."""
+    line follows it, each place wired by the port's name). A library cell's
+    (named with the library's prefix) must be its description's ports,
+    `cell.ports`, in any order (an extracted line follows the GDS's label
+    order); a kit cell, here only to be compared with, has the kit's pin
+    names in any case, taken by name."""
     ports = subckt_ports(netlist, subckt)
     if subckt.startswith(f"{PREFIX}_"):
-        if list(ports) != list(cell.ports):
+        if sorted(ports) != sorted(cell.ports):
             raise BenchError(f"{netlist}: .subckt {subckt} ports {' '.join(ports)} are not the cell's "
-                             f"port order {' '.join(cell.ports)}")
+                             f"ports {' '.join(cell.ports)}")
         return list(ports)
     need = {p.upper(): p for p in (*cell.inputs, *cell.outputs, *SUPPLIES)}
     got = [p.upper() for p in ports]

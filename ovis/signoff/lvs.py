@@ -2,10 +2,17 @@
 
 netgen pairs ports by name, never by position: a `.subckt` line with two
 ports swapped still matches. A netlist that instantiates the cell by
-position would be wired wrong, so a cell's LVS also compares the port list
-of the reference's and of the extraction's `.subckt` line, position by
-position, with the cell's port order (`lvs(..., ports=...)`), and keeps
-netgen's verdict beside it.
+position from the hand CDL would be wired wrong, so a cell's LVS also
+compares the reference's `.subckt` line with the cell's port order
+(`lvs(..., ports=...)`), position by position, and keeps netgen's verdict
+beside it.
+
+The extraction's `.subckt` line is Magic's: it lists the ports in the order
+the pin labels come in the GDS stream, which a lossless read and write of
+the file may change (KLayout writes labels layer by layer). Its order says
+nothing of the layout, so only its set of ports is held to the cell's:
+every port there, no other. Every deck that instantiates an extracted cell
+wires each port by its name.
 """
 from __future__ import annotations
 
@@ -130,14 +137,28 @@ def port_order(cell: str, want: Sequence[str], got: Sequence[str], what: str) ->
             f"{' '.join(want)}; position {k + 1} holds {have}, not {need}")
 
 
+def port_set(cell: str, want: Sequence[str], got: Sequence[str], what: str) -> str | None:
+    """One line naming the cell and the ports `what` lacks or has besides
+    the cell's (order aside); None when it has exactly the cell's ports."""
+    lack = [p for p in want if p not in got]
+    extra = [p for p in got if p not in want]
+    dup = sorted({p for p in got if list(got).count(p) > 1})
+    if not (lack or extra or dup):
+        return None
+    parts = ([f"lacks {' '.join(lack)}"] if lack else []) + ([f"has besides {' '.join(extra)}"] if extra else []) \
+        + ([f"repeats {' '.join(dup)}"] if dup else [])
+    return (f"ports: {cell}: {what} lists {' '.join(got)}; against the cell's ports {' '.join(want)} it "
+            + ", ".join(parts))
+
+
 def _port_reasons(layout_spice: Path, layout_top: str, ref_spice: list[Path], ref_top: str,
                   ports: Sequence[str]) -> list[str]:
     reasons = []
     got = subckt_ports(layout_spice, layout_top)
     if got is None:
-        reasons.append(f"port order: {layout_top}: the extraction {Path(layout_spice).name} has no .subckt {layout_top}")
+        reasons.append(f"ports: {layout_top}: the extraction {Path(layout_spice).name} has no .subckt {layout_top}")
     else:
-        reasons.append(port_order(layout_top, ports, got, f"the extraction ({Path(layout_spice).name})"))
+        reasons.append(port_set(layout_top, ports, got, f"the extraction ({Path(layout_spice).name})"))
     refs = [(p, subckt_ports(p, ref_top)) for p in ref_spice]
     refs = [(p, r) for p, r in refs if r is not None]
     if not refs:
@@ -149,8 +170,9 @@ def _port_reasons(layout_spice: Path, layout_top: str, ref_spice: list[Path], re
 
 def lvs(layout_spice: Path, layout_top: str, ref_spice: list[Path], ref_top: str,
         workdir: Path, ref_verilog: Path | None = None, ports: Sequence[str] | None = None) -> LvsResult:
-    """netgen's verdict; with `ports` (a cell's port order) also the order of
-    the reference's and the extraction's `.subckt` line, position by position."""
+    """netgen's verdict; with `ports` (a cell's port order) also the
+    reference's `.subckt` line, position by position, and the extraction's
+    ports as a set (module doc)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     inputs = [Path(layout_spice), *map(Path, ref_spice)] + ([Path(ref_verilog)] if ref_verilog else [])

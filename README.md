@@ -224,7 +224,7 @@ and the contact audit `ovis/signoff/audit.py`.
 | off-grid shapes | — (m): snaps, only a log warning; the OVIS Magic wrapper fails on that warning | ✓ (m) | — | — |
 | two contacts per node; a landing (li1/met1, met1/met2) with no cut | — | — | — | ✓ (m) |
 | LEF against the layout (SIZE = prBoundary, SITE, CLASS, SYMMETRY, pins, OBS) | — | — | `ovis/views/lef_check.py` | — |
-| port order: the hand CDL's and the extraction's `.subckt` lines against `Cell.ports`, position by position (netgen pairs ports by name) | — | — | the cell's LVS, `ovis/signoff/lvs.py` (m) | — |
+| port order: the hand CDL's `.subckt` line against `Cell.ports`, position by position (netgen pairs ports by name); the extraction's ports against `Cell.ports` as a set (its order is the GDS's label order) | — | — | the cell's LVS, `ovis/signoff/lvs.py` (m) | — |
 | device W and L against the hand CDL (netgen's kit setup: 1% each) | ✓ (m) L = 0.145 (poly.1a), the flow's first check; W is no DRC rule | ✓ (m) L = 0.145 (poly.1a) | LVS, netgen's property compare (m) | — |
 
 \* A wrong prBoundary is seen by the decks only through the gap it leaves
@@ -235,15 +235,24 @@ rule), never in a cell alone; our plan check sees it in every cell.
 **LVS.** A cell's LVS (`ovis.signoff.lvs.lvs`, for the tests `cell_lvs` in
 `tests/conftest.py`) passes on netgen's verdict (the last "Final result",
 no property errors, every pin paired) and on the port order (Views): the
-hand CDL's and the extraction's `.subckt` lines must list `Cell.ports`
-position by position; a failure names the cell, both orders and the first
-position that differs; called without the port order, a cell's LVS gives
-no pass. Damaged copies that netgen alone passes, each
-failing the cell's LVS (`tests/test_36_ports.py`): in the CDL's `.subckt`
-line two inputs swapped, the last input swapped with the first output, and
-VPWR with VGND, for CS-C0, the X-gate, the complementary X-gate and the full
-adder; and the GDS with its labels written in another order (reversed;
-B before A; VGND before VPWR). Device sizes (`tests/test_38_lvs_properties.py`):
+hand CDL's `.subckt` line must list `Cell.ports` position by position (a
+failure names the cell, both orders and the first position that differs),
+and the extraction's `.subckt` line must hold exactly the ports of
+`Cell.ports`, in any order (a failure names what it lacks, has besides or
+repeats); called without the port order, a cell's LVS gives no pass.
+Magic lists an extraction's ports in the order the pin labels come in the
+GDS stream, which a lossless read and write of the file changes (KLayout
+writes labels layer by layer): that order says nothing of the layout, and
+every deck that instantiates an extracted cell wires its ports by name.
+Damaged copies that netgen alone passes, each failing the cell's LVS
+(`tests/test_36_ports.py`): in the CDL's `.subckt` line two inputs swapped,
+the last input swapped with the first output, and VPWR with VGND, for
+CS-C0, the X-gate, the complementary X-gate and the full adder. The same
+cells with their GDS labels written in another order (reversed; B before A;
+VGND before VPWR) pass, and so does every logic cell of the library GDS
+read and written once by KLayout, where a CDL with two ports swapped still
+fails; the full adder extracted from that file, its `.subckt` line in
+another order, passes the vector test. Device sizes (`tests/test_38_lvs_properties.py`):
 one device's W drawn on the 5 nm grid just past 1% each way fails and just
 inside each way passes, against the unchanged CDL (CS-C0's C0 nfet 0.65 ->
 0.66/0.64 fail, 0.655/0.645 pass; the X-gate's C1 pfet 1.00 -> 1.015/0.985
@@ -361,10 +370,12 @@ then VPWR VGND VPB VNB; a tap or a filler has VPWR VGND. The hand CDL's
 `.subckt` line and the Verilog module header (supplies last, inside
 `ifdef USE_POWER_PINS`) keep it, and the generator writes the pin labels
 last in that order (Magic's extracted `.subckt` line follows the order of
-the labels in the GDS). The characterizer and the vector test, the bench,
-the ripple chain and the sizing sweep instantiate our cells by position and
-refuse a subckt in any other order; the kit's cells, on the bench and in
-the ripple chain for comparison only, keep the kit's order, taken by name.
+the labels in the GDS, an order a re-written file need not keep: LVS holds
+the extraction's ports as a set). The characterizer and the vector test,
+the bench and the ripple chain wire an extracted cell's ports by name, ours
+and the kit's alike, and refuse a subckt that lacks one of the cell's ports
+or has another; the sizing sweep writes its own adder subckt in the port
+order.
 
 **LEF** (`views/ovis.lef`) defines its own site, `ovis_core` (CLASS CORE,
 SYMMETRY Y, 0.460 x 5.440: the rule table's site width and 16-track height).
