@@ -695,8 +695,10 @@ def report(s: Study) -> str:
               "energy of a multi-output cell whose both outputs switch.",
               "- Energies include the leakage of the four adders over each window; in the propagate "
               "state with CIN = 0 it is, per window: " + "; ".join(
-                  f"{c} ({WINDOW_NS[parse_corner(c).process]:g} ns) ours {s.ours[c].leak_fj:.3f} fJ, "
-                  f"kit {s.kit[c].leak_fj:.3f} fJ" for c in s.ours) + ".",
+                  # three significant digits in aJ: the kit's is a tenth of an aJ, which a
+                  # fixed 0.001 fJ would print as 0 (a figure no check could hold)
+                  f"{c} ({WINDOW_NS[parse_corner(c).process]:g} ns) ours {s.ours[c].leak_fj * 1e3:.3g} aJ, "
+                  f"kit {s.kit[c].leak_fj * 1e3:.3g} aJ" for c in s.ours) + ".",
               "- The kit's fa_1 has a positive- and a negative-unate SUM<-CIN timing group with no "
               "`when`; A=1, B=0 makes SUM = !CIN, so the negative-unate one is used (picked by its "
               "sense, an error if it is not there once).",

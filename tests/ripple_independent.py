@@ -472,9 +472,9 @@ def figures(text: str, b: Bench, tol: dict) -> list[Figure]:
     fig("Notes | FO4 sentence | extraction over SPICE netlist", "%", _pct(fx, fs), 0, m and m.group(3),
         points=100 * fx / fs * 2 * td)
     for corner in b.ours:
-        m = re.search(rf"{re.escape(corner)} \([\d.]+ ns\) ours (\d+\.\d+) fJ, kit (\d+\.\d+) fJ", notes)
+        m = re.search(rf"{re.escape(corner)} \([\d.]+ ns\) ours (\d+(?:\.\d+)?) aJ, kit (\d+(?:\.\d+)?) aJ", notes)
         for who, r, k in (("ours", b.ours[corner], 1), ("kit", b.kit[corner], 2)):
-            fig(f"Notes | leakage per window | {corner} {who}", "fJ", r.leak, tl, m and m.group(k))
+            fig(f"Notes | leakage per window | {corner} {who}", "aJ", r.leak * 1e3, tl, m and m.group(k))
 
     claim = "\n".join(sec.get(next((s for s in sec if s.startswith("The paper's claim")), ""), []))
     for corner in b.ours:

@@ -18,8 +18,8 @@ and `.meas`, run by the characterizer's ngspice runner; shared with the
 module are only the netlists, the models and the experiment's constants and
 stimulus). The tolerances (DELAY_TOL, ENERGY_TOL, LEAKAGE_TOL below: 0.2 % of the
 figure and one and a half units of its printed last digit) catch a factor
-of 2 on every figure but one (a leakage printed as 0.000 fJ has no digit to
-double), and a swapped rise/fall pair or a worst taken as the better edge
+of 2 on every figure (the leakage per window is printed to three
+significant digits in aJ, so the kit's tenth of an aJ is a figure too), and a swapped rise/fall pair or a worst taken as the better edge
 wherever the pair's two values differ by more than one figure's room: today
 every pair of delays and energies per CIN edge, ours and the kit's at both
 corners (CLOSE_PAIRS, verified against the independent values below, is
@@ -529,8 +529,8 @@ def test_every_pair_apart_is_caught_swapped(independent):
 
 def test_factor_of_two_is_caught_on_every_figure(independent):
     """Each compared figure of the committed report doubled, and halved, at
-    its printed digits: each fails alone. Only a figure printed as zero
-    (the kit's leakage, 0.000 fJ) has nothing to double (the module doc)."""
+    its printed digits: each fails alone; no figure is printed as zero
+    (which would leave nothing to double)."""
     missed, zero = [], []
     for f in ri.figures(REPORT.read_text(), independent, TOL):
         digits = len(f.committed.split(".")[1]) if "." in f.committed else 0
@@ -543,4 +543,4 @@ def test_factor_of_two_is_caught_on_every_figure(independent):
             if ri.Figure(f.where, f.unit, f.independent, f.allowed, printed).failure() is None:
                 missed.append(f"{f.where}: {f.committed} x {factor} = {printed} {f.unit} passes")
     assert not missed, "\n".join(missed)
-    assert sorted(zero) == [f"Notes | leakage per window | {c} kit" for c in sorted(ripple.CORNERS)], zero
+    assert zero == [], zero

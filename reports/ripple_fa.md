@@ -19,7 +19,7 @@ Issue 7, item 3: a 4-bit ripple chain of the x1 adder beside four kit `sky130_fd
 | source | rise | fall | mean | input slew 20-80 % at output rise / fall |
 | --- | --- | --- | --- | --- |
 | bench, inv_1 extraction | 135.3 ps | 98.8 ps | 117.1 ps | 51.4 ps / 145.7 ps |
-| bench, inv_1 kit SPICE netlist (no layout parasitics) | 93.2 ps | 67.3 ps | 80.3 ps | 36.8 ps / 98.6 ps |
+| bench, inv_1 kit SPICE netlist (no layout parasitics) | 93.2 ps | 67.3 ps | 80.3 ps | 36.8 ps / 98.7 ps |
 | kit Liberty | 90.0 ps | 71.8 ps | 80.9 ps | 51.9 ps / 88.2 ps |
 
 The issue quotes 80.9 ps from the kit Liberty; the recipe above gives 80.9 ps (loads 9.560 fF rising, 8.856 fF falling).
@@ -70,7 +70,7 @@ Carry stages on a rising CIN (CIN0->COUT0 / ... / COUT2->COUT3, ps): ours 270.4 
 
 - FO4: the bench on the kit's own SPICE netlist of inv_1 gives 80.3 ps against the Liberty's 80.9 ps; on the Magic R+C extraction of the kit's layout 117.1 ps (+46 %): the kit's Liberty does not carry the layout parasitics our recipe extracts. Bench and Liberty delays are therefore each given in their own FO4.
 - The kit's Liberty figures sit beside its own layout's extraction on the same bench; TOOLCHAIN.md already measured kit cells simulating slower on rising outputs than their Liberty says. The Liberty energy (internal power plus C V^2) is well below the bench's energy of the same chain: the kit's internal power tables do not add up to the supply energy of a multi-output cell whose both outputs switch.
-- Energies include the leakage of the four adders over each window; in the propagate state with CIN = 0 it is, per window: tt_025C_1v80 (4 ns) ours 0.015 fJ, kit 0.000 fJ; ss_100C_1v60 (6 ns) ours 0.143 fJ, kit 0.000 fJ.
+- Energies include the leakage of the four adders over each window; in the propagate state with CIN = 0 it is, per window: tt_025C_1v80 (4 ns) ours 15.4 aJ, kit 0.115 aJ; ss_100C_1v60 (6 ns) ours 143 aJ, kit 0.385 aJ.
 - The kit's fa_1 has a positive- and a negative-unate SUM<-CIN timing group with no `when`; A=1, B=0 makes SUM = !CIN, so the negative-unate one is used (picked by its sense, an error if it is not there once).
 
 ## The paper's claim (Neve et al., TVLSI 2004, Section V-A, Table V)
