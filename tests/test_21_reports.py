@@ -574,3 +574,56 @@ def test_extracted_capacitors_come_in_one_order():
     # values are rounded to the aF: half an aF either way of a rounding edge
     assert canonical_capacitors(one.replace("0.09f", "0.0904f")) == canonical_capacitors(one)
     assert canonical_capacitors(one.replace("0.09f", "0.0906f")) != canonical_capacitors(one)
+
+
+# ---- our bench rows against our Liberty rows ---------------------------------------------------
+
+def _bench_against_liberty(text: str) -> list[str]:
+    """Every figure of our cells' bench rows against the same cell's Liberty
+    row (the characterizer's tables, which the bench checks entry by entry),
+    within the bench's tolerances: one line per figure past them."""
+    rows = {(r.group, r.cell, r.source): r for r in rep.read_rows(text)}
+    out = []
+    for (group, cell, source), b in sorted(rows.items()):
+        if source != rep.BENCH or cell != group:
+            continue
+        lib_row = rows[(group, cell, rep.LIBERTY)]
+        for col, tol in zip(COLUMNS, BENCH_TOL):
+            if tol is not None and not tol.ok(getattr(b, _FIELD[col]), getattr(lib_row, _FIELD[col])):
+                out.append(f"{cell} {col}: bench {getattr(b, _FIELD[col])}, Liberty {getattr(lib_row, _FIELD[col])}")
+        for (pin, v), (_, w) in zip(b.caps, lib_row.caps):
+            if not CAPACITANCE.ok(v, w):
+                out.append(f"{cell} pin {pin} capacitance: bench {v}, Liberty {w}")
+        for arc, arc_l in zip(b.arcs, lib_row.arcs):
+            for k, t in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition"), 1):
+                if not TIME.ok(arc[k], arc_l[k]):
+                    out.append(f"{cell} {arc[0]} {t}: bench {arc[k]}, Liberty {arc_l[k]}")
+        for (pin, v), (_, w) in zip(b.edge_energy, lib_row.edge_energy):
+            if not ENERGY.ok(v, w):
+                out.append(f"{cell} energy per {pin} edge: bench {v}, Liberty {w}")
+    return out
+
+
+_FIELD = {"rise": "rise", "fall": "fall", "rise_tr": "rise_tr", "fall_tr": "fall_tr", "energy": "energy",
+          "leakage": "leakage", "area": "area"}
+
+
+def test_our_bench_rows_agree_with_our_liberty_rows():
+    """The bench rows of the report come from ovis.bench.figures, which also
+    makes the kit's bench rows; its fresh run (above) shares that code. Our
+    cells' bench rows are held to our Liberty rows, which the characterizer
+    made by other code, within the bench's tolerances: a fault of the figure
+    code (an energy doubled, rise for fall, the fastest arc for the worst)
+    shows in our rows and fails here, named."""
+    text = (lib.REPORTS / "compare_kit.md").read_text()
+    rows = rep.read_rows(text)
+    ours = sorted({r.group for r in rows})
+    assert len(ours) == 12 and all(any(r.cell == g and r.source == rep.BENCH for r in rows) for g in ours), ours
+    assert _bench_against_liberty(text) == []
+    cell = "ovis_fa_2"
+    for col, how in ((6, lambda c: _set(c, 6, f"{2 * float(c[6]):.5f}")), (3, lambda c: _set(c, 3, f"{float(c[3]) / 2:.4f}"))):
+        line = _row_line(text, cell, rep.BENCH, group=cell)
+        cols = [c.strip() for c in line.strip("|").split("|")]
+        bad = text.replace(line, "| " + " | ".join(how(cols)) + " |", 1)
+        found = _bench_against_liberty(bad)
+        assert len(found) == 1 and found[0].startswith(f"{cell} {COLUMNS[col - 2]}:"), found

@@ -466,7 +466,10 @@ arc has both) and each input's energy per edge (all the supply gives over an
 input rise and fall, every toggled load included, halved) in all four
 sources. `reports/datasheet_<cell>.md` gives each cell's logic facts, its
 devices from the hand CDL, and its Liberty figures at that load for every
-drive and corner. `tests/test_21_reports.py` re-derives every figure.
+drive and corner. `tests/test_21_reports.py` re-derives every figure (the bench
+rows with a fresh run of the same bench, and, since that shares the bench's
+figure code, our cells' bench rows against our Liberty rows, made by the
+characterizer, within the bench's tolerances).
 
 `reports/ripple_fa.md` (`ovis/ripple.py`, part of the build) is the 4-bit
 ripple chain of the x1 full adder at tt and ss: CIN -> COUT3 and CIN -> SUM3
