@@ -48,8 +48,9 @@ views: library
 # that share an expensive session fixture (the routed block, the complete
 # build) carry an xdist group and go to one worker (loadgroup).
 # pytest exits 5 when it collects nothing; that fails here like any error.
+# The slowest 25 tests close the log: where CI's time goes.
 test: figures tools setup
-	OVIS_JOBS=1 $(VENV)/bin/python -m pytest -x -ra -n $(JOBS) --dist loadgroup tests
+	OVIS_JOBS=1 $(VENV)/bin/python -m pytest -x -ra -n $(JOBS) --dist loadgroup --durations=25 tests
 
 clean:
 	rm -rf $(BUILD)

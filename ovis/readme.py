@@ -13,9 +13,11 @@ and `check` (run by tests/test_40_readme.py) fails while a block differs
 from what its report gives, while a block is missing, or while the README
 states outside a block what a block states (a phrase of `OUTSIDE`).
 `python -m ovis.readme --write` writes the blocks again. Figures the README
-quotes from the routed block's tools (STA, the router's log) are held to a
-run of those tools by the tests that run them (tests/test_40_readme.py reads
-them back); figures of the block's netlist are held to tests/cases/add48.v.
+quotes from the routed block's tools (STA, the router's log, the via
+census) are held to a run of those tools by the tests that run them
+(tests/test_15_signoff_spec.py, tests/test_27_vias.py); figures of the
+block's netlist and of the Liberty are held to tests/cases/add48.v and
+views/ by tests/test_40_readme.py.
 """
 from __future__ import annotations
 
@@ -23,6 +25,8 @@ import re
 import sys
 from collections.abc import Callable
 from pathlib import Path
+
+from .rules import Rules
 
 REPO = Path(__file__).resolve().parents[1]
 README = "README.md"
@@ -85,7 +89,6 @@ def widths_block(root: Path = REPO) -> str:
         parts.append("At its bound: " + _series([_names(f, ds) for f, ds in sorted(at.items())]) + ".")
     link_text = "; ".join(_series([_names(f, ds) for f, ds in sorted(v.items())]) + f" {_WORDS.get(k, k)}"
                           for k, v in sorted(links.items()))
-    from .rules import Rules
     r = Rules()
     lic, m = r.rule("licon_size").min, lambda n: r.rule(n).min  # noqa: E731
     head = lic + 2 * m("poly_enc_licon") + m("poly_space")
