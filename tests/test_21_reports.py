@@ -311,8 +311,8 @@ def _row_line(text: str, cell_name: str, source: str, group: str = "ovis_csc0_1"
     return next(line for line in sec.splitlines() if line.startswith(f"| {cell_name} | {source} |"))
 
 
-def _damage_row(text: str, cell_name: str, source: str, change) -> str:
-    line = _row_line(text, cell_name, source)
+def _damage_row(text: str, cell_name: str, source: str, change, group: str = "ovis_csc0_1") -> str:
+    line = _row_line(text, cell_name, source, group)
     cols = line.strip("|").split("|")
     cols = [c.strip() for c in cols]
     new = "| " + " | ".join(change(cols)) + " |"
@@ -589,8 +589,8 @@ def _bench_against_liberty(text: str) -> list[str]:
             continue
         lib_row = rows[(group, cell, rep.LIBERTY)]
         for col, tol in zip(COLUMNS, BENCH_TOL):
-            if tol is not None and not tol.ok(getattr(b, _FIELD[col]), getattr(lib_row, _FIELD[col])):
-                out.append(f"{cell} {col}: bench {getattr(b, _FIELD[col])}, Liberty {getattr(lib_row, _FIELD[col])}")
+            if tol is not None and not tol.ok(getattr(b, col), getattr(lib_row, col)):
+                out.append(f"{cell} {col}: bench {getattr(b, col)}, Liberty {getattr(lib_row, col)}")
         for (pin, v), (_, w) in zip(b.caps, lib_row.caps):
             if not CAPACITANCE.ok(v, w):
                 out.append(f"{cell} pin {pin} capacitance: bench {v}, Liberty {w}")
@@ -602,10 +602,6 @@ def _bench_against_liberty(text: str) -> list[str]:
             if not ENERGY.ok(v, w):
                 out.append(f"{cell} energy per {pin} edge: bench {v}, Liberty {w}")
     return out
-
-
-_FIELD = {"rise": "rise", "fall": "fall", "rise_tr": "rise_tr", "fall_tr": "fall_tr", "energy": "energy",
-          "leakage": "leakage", "area": "area"}
 
 
 def test_our_bench_rows_agree_with_our_liberty_rows():
@@ -622,8 +618,6 @@ def test_our_bench_rows_agree_with_our_liberty_rows():
     assert _bench_against_liberty(text) == []
     cell = "ovis_fa_2"
     for col, how in ((6, lambda c: _set(c, 6, f"{2 * float(c[6]):.5f}")), (3, lambda c: _set(c, 3, f"{float(c[3]) / 2:.4f}"))):
-        line = _row_line(text, cell, rep.BENCH, group=cell)
-        cols = [c.strip() for c in line.strip("|").split("|")]
-        bad = text.replace(line, "| " + " | ".join(how(cols)) + " |", 1)
+        bad = _damage_row(text, cell, rep.BENCH, how, group=cell)
         found = _bench_against_liberty(bad)
         assert len(found) == 1 and found[0].startswith(f"{cell} {COLUMNS[col - 2]}:"), found
