@@ -431,8 +431,8 @@ def kit_cell_gds(name: str, folder: Path) -> Path:
     on that warning, so the cell under test is read alone and only its own
     off-grid shapes can fail it."""
     import klayout.db as kdb
-    layout = kdb.Layout()
-    layout.read(str(kit().hd_gds))
+    from .stream import read_layout
+    layout = read_layout(kit().hd_gds, "kit cell")
     if not layout.has_cell(name):
         raise ValueError(f"{name} is not in {kit().hd_gds}")
     opts = kdb.SaveLayoutOptions()

@@ -141,8 +141,8 @@ def our_netlist(work: Path, gds: Path | None = None) -> Path:
     """Magic R+C extraction of ovis_fa_1 from the library's GDS (written
     here when `gds` is None). No layout is an error naming the cause; there
     is no fall-back to the schematic."""
-    import klayout.db as kdb
     from .signoff.magic import extract_rc
+    from .stream import read_layout
     work = Path(work)
     if gds is None:
         from .library import write_cells_gds
@@ -154,8 +154,7 @@ def our_netlist(work: Path, gds: Path | None = None) -> Path:
     gds = Path(gds)
     if not gds.exists():
         raise RippleError(f"{gds} does not exist: no library GDS to take {OURS} from")
-    layout = kdb.Layout()
-    layout.read(str(gds))
+    layout = read_layout(gds, "ripple")
     if not layout.has_cell(OURS):
         raise RippleError(f"{OURS} is not in the library GDS {gds}: the adder's layout is not in "
                           "the library yet, so there is no extraction of ours to simulate")

@@ -22,6 +22,9 @@ SHARED = TESTS.parent.parent / "shared" / "cases"
 # case -> the tests that run it (file, function)
 CASES = {
     "c-fa-delay-halved": [("test_03_liberty.py", "test_case_fa_delay_halved")],
+    "c-gds-truncated": [("test_42_stream.py", "test_case_gds_truncated"),
+                        ("test_42_stream.py", "test_every_magic_step_fails_on_a_cut_stream"),
+                        ("test_42_stream.py", "test_every_other_gds_reader_fails_on_the_cut_stream")],
     "c-lvs-label-order": [("test_36_ports.py", "test_case_lvs_label_order"),
                           ("test_36_ports.py", "test_case_rewritten_adder_simulates_by_name")],
     "c-ripple-energy-x2": [("test_29_ripple.py", "test_case_ripple_energy_x2")],

@@ -51,7 +51,10 @@ def cell_from_liberty(name: str, lcell: dict) -> Cell:
 
 
 def boundary_area(gds: Path, name: str) -> float:
-    lib = gdstk.read_gds(str(gds))
+    try:
+        lib = gdstk.read_gds(str(gds))
+    except OSError as e:     # gdstk refuses a stream cut short (and only warns on the rest)
+        raise ValueError(f"bench area: {Path(gds).resolve()} does not read: {e}") from None
     cells = [c for c in lib.cells if c.name == name]
     if not cells:
         raise ValueError(f"{gds}: no cell {name}")

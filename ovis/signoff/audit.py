@@ -27,6 +27,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..rules import Rules
+from ..stream import read_layout
 
 
 @dataclass
@@ -49,8 +50,7 @@ def _where(poly: kdb.Polygon) -> str:
 
 def audit(gds: Path, top: str, rules: Rules | None = None) -> Audit:
     r = rules or Rules()
-    ly = kdb.Layout()
-    ly.read(str(gds))
+    ly = read_layout(gds, "audit")
     if not ly.has_cell(top):
         raise ValueError(f"audit: no cell {top} in {gds}")
     cell = ly.cell(top)

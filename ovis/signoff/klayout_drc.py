@@ -8,6 +8,7 @@ import klayout.db as kdb
 import klayout.rdb as rdb
 
 from ovis.kit import kit
+from ovis.stream import read_layout
 from ovis.signoff.results import Box, DrcResult
 from ovis.signoff.tools import ToolFailed, run, thread_budget
 
@@ -72,8 +73,7 @@ def drc(gds: Path, top: str, workdir: Path) -> DrcResult:
     if not gds.is_file():
         raise ToolFailed(f"klayout drc: cannot read {gds}")
     # The deck runs on any top name without complaint: check it exists.
-    layout = kdb.Layout()
-    layout.read(str(gds))
+    layout = read_layout(gds, "klayout drc")
     if not layout.has_cell(top):
         raise ToolFailed(f"klayout drc: cell {top} is not in {gds}")
     # Absolute path: a relative one is resolved against the GDS folder.

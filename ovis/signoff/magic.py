@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 from ovis.kit import kit
+from ovis.stream import fault
 from ovis.signoff.results import DrcResult
 from ovis.signoff.tools import ToolFailed, run
 
@@ -94,6 +95,20 @@ _ITEM = re.compile(r"^OVIS_ITEM\t(.*)\t(\S+) (\S+) (\S+) (\S+)$", re.M)
 # than was drawn.
 _OFF_GRID = re.compile(r"^.*(off lambda grid|snapped to grid|grid redefined).*$", re.M | re.I)
 _READING = re.compile(r'^Reading "([^"]+)"\.$', re.M)
+# Magic's GDS reader reports what it could not read and reads on: a stream
+# cut short ("Unexpected EOF."), a record it did not expect, a layer it has
+# no type for, a structure placed but never defined (read as an empty cell).
+# The indented line after some of them is part of the message.
+_READ_ERROR = re.compile(r"^(Error while reading cell .*(?:\n[ \t]+\S.*)*"
+                         r"|Cell .* is used but not defined.*"
+                         r"|Cannot open .* to read GDS-II stream input.*"
+                         r"|Don't know how to read GDS-II.*"
+                         r"|Cannot read GDS.*)$", re.M)
+
+
+def read_errors(text: str) -> list[str]:
+    """Magic's GDS read errors in a log, each on one line."""
+    return [" ".join(m.group(0).split()) for m in _READ_ERROR.finditer(text)]
 
 
 def off_grid(text: str) -> str | None:
@@ -115,6 +130,13 @@ def _magic(script: str, gds: Path, top: str, workdir: Path, name: str, out: str 
     # cwd is the output folder so .ext and spice land there (no `extract path`).
     text = run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit().magicrc), tcl.name],
                workdir, f"{name}.log", env=env)
+    # What Magic could not read decides before anything it then did: a cell
+    # cut off may still load, check and extract, only smaller.
+    said, broken = read_errors(text), fault(gds)
+    if said or broken:
+        parts = [f"Magic: {said[0]}" + (f" (+{len(said) - 1} more)" if len(said) > 1 else "")] if said else []
+        parts += [f"stream: {broken}"] if broken else []
+        raise ToolFailed(f"magic {name}: {Path(gds).resolve()} does not read cleanly: {'; '.join(parts)}")
     err = re.search(r"^OVIS_ERROR: (.*)$", text, re.M)
     if err:
         raise ToolFailed(f"magic {name}: {err.group(1)}")

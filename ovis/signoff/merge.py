@@ -20,9 +20,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as kdb
-
 from ovis.kit import kit
+from ovis.stream import read_layout
 from ovis.signoff import vias as via_step
 from ovis.signoff.tools import ToolFailed, run
 
@@ -58,8 +57,7 @@ def write_lyt(workdir: Path, lefs: list[Path]) -> Path:
 
 
 def pins_to_drawing(gds: Path, top: str, out: Path) -> Path:
-    layout = kdb.Layout()
-    layout.read(str(gds))
+    layout = read_layout(gds, "merge")
     cell = layout.cell(top)
     if cell is None:
         raise ToolFailed(f"merge: cell {top} not in {gds}")

@@ -81,6 +81,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ovis.rules import Rules
+from ovis.stream import read_layout
 
 _PROJ = kdb.Metrics.Projection
 _EUCLID = kdb.Metrics.Euclidian
@@ -168,8 +169,7 @@ class _Layout:
         gds = Path(gds)
         if not gds.is_file():
             raise RelaxedError(f"relaxed: cannot read {gds}")
-        self.ly = kdb.Layout()
-        self.ly.read(str(gds))
+        self.ly = read_layout(gds, "relaxed")
         if not self.ly.has_cell(cell):
             raise RelaxedError(f"relaxed: cell {cell} is not in {gds}")
         self.top = self.ly.cell(cell)

@@ -29,6 +29,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ovis.rules import Rules
+from ovis.stream import read_layout
 from ovis.signoff.results import Box, DrcResult
 
 KINDS = ("logic", "tap", "fill")
@@ -55,8 +56,7 @@ class _Layout:
         gds = Path(gds)
         if not gds.is_file():
             raise RuleCheckError(f"rulecheck: cannot read {gds}")
-        self.ly = kdb.Layout()
-        self.ly.read(str(gds))
+        self.ly = read_layout(gds, "rulecheck")
         self.gds = gds
         self.r = rules
         self.dbu = self.ly.dbu

@@ -36,6 +36,7 @@ import klayout.db as kdb
 
 from ovis.kit import kit
 from ovis.rules import Rules
+from ovis.stream import read_layout
 from ovis.signoff.tools import ToolFailed
 
 VIA_NAME = "ovis_M1M2_2CUT"
@@ -229,8 +230,7 @@ class ViaCount:
 def _open(gds: Path, top: str) -> tuple[kdb.Layout, kdb.Cell]:
     if not Path(gds).is_file():
         raise ToolFailed(f"vias: cannot read {gds}")
-    layout = kdb.Layout()
-    layout.read(str(gds))
+    layout = read_layout(gds, "vias")
     cell = layout.cell(top)
     if cell is None:
         raise ToolFailed(f"vias: no cell {top} in {gds}")

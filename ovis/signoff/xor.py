@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ovis.kit import kit
+from ovis.stream import read_layout
 
 # The layers that carry a cell's design; implants and wells are too
 # generic to tell cells apart.
@@ -34,9 +35,7 @@ def shapes_equal(a: Shapes, b: Shapes) -> bool:
 
 
 def _read(gds: Path) -> kdb.Layout:
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    return layout
+    return read_layout(gds, "xor")
 
 
 def _cell(layout: kdb.Layout, top: str, gds: Path) -> kdb.Cell:

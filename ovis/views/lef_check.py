@@ -29,6 +29,7 @@ import klayout.db as kdb
 
 from ..description import Cell, all_cells
 from ..rules import Rules
+from ..stream import read_layout
 from .lef_read import Lef, Macro, Pin, Shape, read_lef
 
 
@@ -297,8 +298,7 @@ def check_lef(lef: Path, gds: Path, cells: dict[str, Cell] | None = None, r: Rul
     cells = described() if cells is None else cells
     r = r or Rules()
     parsed = read_lef(lef)
-    ly = kdb.Layout()
-    ly.read(str(gds))
+    ly = read_layout(gds, "lef check")
     ck = _Check(parsed, ly, r)
     ck.site()
     for name in sorted(set(cells) - set(parsed.macros)):

@@ -58,6 +58,7 @@ text differs.
 | `ovis/routing.py` | the channel router: li1 lanes, stubs and links, met1 over the rows and over the pads |
 | `ovis/compaction.py` | column x positions from the rules, relaxed or minimum per instance; the width lower bound |
 | `ovis/generator.py` | the numbered steps from description to GDS |
+| `ovis/stream.py` | the GDSII stream walked record by record before any reader is trusted with it; the KLayout read every gate uses |
 | `ovis/widths.py` | cell widths against their bound, and the rows they owe FIGURES_NOT_MET.md |
 | `ovis/tech/release.toml` | the release manifest: the first and the next release's cells with their drives, blocks, tests, reports, corners, options, and the views every cell owes (data; never whether an item is built) |
 | `ovis/release.py` | which items of the manifest the build does not produce yet, and the rows they owe FIGURES_NOT_MET.md (`python -m ovis.release [--write]`) |
@@ -222,6 +223,7 @@ and the contact audit `ovis/signoff/audit.py`.
 | vertical plan: nwell bottom and overhang, implant edge and overhangs, met1 and li1 rails | — (m) | — (m) | ✓ (m) | — |
 | prBoundary at the origin, pitch height, whole sites | — (m)\* | — (m)\* | ✓ (m) | — |
 | off-grid shapes | — (m): snaps, only a log warning; the OVIS Magic wrapper fails on that warning | ✓ (m) | — | — |
+| a GDS stream that does not read cleanly (cut short, a record of the wrong length or type, a structure placed but never defined, a layer Magic has no type for) | — (m): Magic reads what it can, logs `Error while reading cell ...` (or nothing: a bad record length, a missing ENDEL, bytes after ENDLIB) and checks the rest; the OVIS Magic wrapper fails on both | — (m): KLayout refuses a stream cut short but reads a structure placed and never defined as an empty cell; the OVIS read (`ovis/stream.py`) fails on both | ✓ (m) through the same read | ✓ (m) through the same read |
 | two contacts per node; a landing (li1/met1, met1/met2) with no cut | — | — | — | ✓ (m) |
 | LEF against the layout (SIZE = prBoundary, SITE, CLASS, SYMMETRY, pins, OBS) | — | — | `ovis/views/lef_check.py` | — |
 | port order: the hand CDL's `.subckt` line against `Cell.ports`, position by position (netgen pairs ports by name); the extraction's ports against `Cell.ports` as a set (its order is the GDS's label order) | — | — | the cell's LVS, `ovis/signoff/lvs.py` (m) | — |
@@ -231,6 +233,24 @@ and the contact audit `ovis/signoff/audit.py`.
 between abutted cells, or through an overlap where a neighbouring row shares
 the rail (an overlap of one grid step in a row that shares no rail breaks no
 rule), never in a cell alone; our plan check sees it in every cell.
+
+**A GDS that does not read cleanly.** Every Magic step (DRC, the LVS
+extraction, the R+C extraction for characterization, the bench and the
+ripple chain) fails, naming the file, on Magic's own read errors in its
+log (`Error while reading cell ... Unexpected EOF.`, an unknown record or
+layer, a structure used but not defined) and, on its own, on the stream's
+first fault as `ovis/stream.py` finds it by walking the stream's records
+(record length and data type, library, structure and element syntax, one
+ENDLIB with only zero padding after it, every placed structure defined
+once). Every other reader (KLayout DRC, our rule checks, the contact audit,
+the relaxed share, the via census, the LEF check, the merge, the ripple
+chain, the kit cells cut out for comparison) reads through the same check
+(`read_layout`); the bench, which shares no code with the flow, reads a
+cell's area with gdstk, which refuses a stream cut short itself. Case
+and tests: `tests/test_42_stream.py` (the library stream without ENDLIB,
+the stream cut inside a cell, faults Magic reads silently, a layer only
+Magic refuses, a structure placed but never defined, every cut of a small
+stream).
 
 **LVS.** A cell's LVS (`ovis.signoff.lvs.lvs`, for the tests `cell_lvs` in
 `tests/conftest.py`) passes on netgen's verdict (the last "Final result",
