@@ -3,6 +3,13 @@
 Each function edits the named cell of a GDS in place (klayout.db) and writes
 the result, with the cell placed between two taps under `top`.
 
+A copy stands for a layout a fab could make, with less (or more) of a
+layer: a cut into a conductor cuts every GDS layer that Magic's tech reads
+as that conductor (its pin purpose, 67/16 over a pad, 68/16 over a rail, is
+metal to Magic and nothing to the fab), and every copy is checked for a
+shape Magic reads as a conductor that lies off the drawn layer
+(`conductor_faults`) before it is written.
+
 KLayout writes a cell's labels layer by layer, while Magic takes a cell's
 port order from the order of its labels in the file: each copy is written
 again with every label where the source had it (by layer and place), so a
@@ -10,15 +17,103 @@ copy differs from its source only by its damage.
 """
 from __future__ import annotations
 
+import re
+from functools import cache
 from pathlib import Path
 
 import gdstk
 import klayout.db as kdb
 
+from ovis.kit import kit
 from ovis.rules import Rules
 
 R = Rules()
 _SOURCE: dict[int, Path] = {}       # id of an open layout -> the GDS it was read from
+
+
+@cache
+def conductor_layers() -> dict[str, tuple[tuple[int, int], ...]]:
+    """Rule-table layer -> every GDS (layer, datatype) that Magic's kit tech
+    reads as the same conductor: the names of each cifinput `layer` statement
+    (first style) that starts with the drawing layer's name, as the tech's
+    `calma` lines place them (li1: LI, LITXT, LIPIN -> 67/20, 67/5, 67/16)."""
+    text = (kit().tech / "magic" / f"{kit().name}.tech").read_text()
+    body = text[text.index("\ncifinput"):]
+    body = body[:re.search(r"^end\s*$", body, re.M).start()]
+    starts = [m.start() for m in re.finditer(r"^\s*style\s", body, re.M)] + [len(body)]
+    first = body[starts[0]:starts[1]]
+    calma = {m.group(1): (int(m.group(2)), int(m.group(3)))
+             for m in re.finditer(r"^\s*calma\s+(\w+)\s+(\d+)\s+(\d+)", first, re.M)}
+    by_gds = {v: k for k, v in calma.items()}
+    drawn = {n: g for n, g in R.layers.items() if not n.endswith(("_pin", "_label"))}
+    out = {}
+    for name, gds in drawn.items():
+        own = by_gds.get(gds)
+        if own is None:
+            continue
+        names = {own}
+        for m in re.finditer(r"^\s*layer\s+\S+\s+([\w,]+)\s*$", first, re.M):
+            parts = m.group(1).split(",")
+            if parts[0] == own:
+                names |= {n for n in parts if n in calma}
+        # another drawn layer in the list (TAP,DIFF) is a layer of its own
+        out[name] = tuple(sorted(calma[n] for n in names
+                                 if calma[n] == gds or calma[n] not in drawn.values()))
+    return out
+
+
+def _polygons(shapes) -> kdb.Region:
+    reg = kdb.Region()
+    for s in shapes.each():
+        if s.is_polygon() or s.is_box() or s.is_path():
+            reg.insert(s.polygon)
+    return reg
+
+
+def _cut_layer(cell, li: int, hole: kdb.Region) -> bool:
+    """Cut `hole` out of the polygons of one layer, keeping its texts; True if
+    there was something to cut."""
+    shapes = cell.shapes(li)
+    reg = _polygons(shapes)
+    if (reg & hole).is_empty():
+        return False
+    for s in [s for s in shapes.each() if not s.is_text()]:
+        shapes.erase(s)
+    shapes.insert(reg - hole)
+    return True
+
+
+def cut_conductor(ly, cell, name: str, hole: kdb.Region) -> bool:
+    """Cut `hole` out of the rule-table layer `name` and of every layer Magic
+    reads as the same conductor; True if the drawn layer had something there."""
+    drawn = _cut_layer(cell, _layer(ly, name), hole)
+    for gds in conductor_layers().get(name, ()):
+        if gds != R.layers[name] and ly.find_layer(*gds) is not None:
+            _cut_layer(cell, ly.find_layer(*gds), hole)
+    return drawn
+
+
+def conductor_faults(ly) -> list[str]:
+    """Shapes that Magic reads as a conductor lying off that conductor's drawn
+    layer, in any cell: metal to Magic that the fab would not make."""
+    out = []
+    for name, layers in conductor_layers().items():
+        drawn_li = ly.find_layer(*R.layers[name])
+        for gds in layers:
+            if gds == R.layers[name] or ly.find_layer(*gds) is None:
+                continue
+            for c in ly.each_cell():
+                extra = _polygons(c.shapes(ly.find_layer(*gds)))
+                if extra.is_empty():
+                    continue
+                # the drawn layer of the cell and of all it places (a top
+                # cell's pin shape over a placed cell's metal is on metal)
+                drawn = kdb.Region(c.begin_shapes_rec(drawn_li)) if drawn_li is not None else kdb.Region()
+                for piece in (extra - drawn).each_merged():
+                    b = piece.bbox()
+                    out.append(f"{c.name}: {gds[0]}/{gds[1]} off drawn {name} at "
+                               f"({b.left / 1000:.3f}, {b.bottom / 1000:.3f}; {b.right / 1000:.3f}, {b.top / 1000:.3f})")
+    return out
 
 
 def _um(v: float) -> int:
@@ -43,6 +138,9 @@ def _save(ly, cell: str, tap: str, out: Path, top: str) -> Path:
     for inst in (t, c, t):
         tc.insert(kdb.CellInstArray(inst.cell_index(), kdb.Trans(x, 0)))
         x += _um(cell_width(ly, inst.name))
+    faults = conductor_faults(ly)
+    if faults:
+        raise AssertionError(f"damage: {out.name} holds conductor Magic reads and the fab would not make: {faults[:3]}")
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     source = _SOURCE.pop(id(ly), None)
@@ -133,12 +231,8 @@ def edit(gds, cell, tap, out, top, add=(), cut=()):
     ly = _open(gds)
     c = ly.cell(cell)
     for name, box in cut:
-        shapes = c.shapes(_layer(ly, name))
-        reg, hole = kdb.Region(shapes), kdb.Region(_box(box))
-        if (reg & hole).is_empty():
+        if not cut_conductor(ly, c, name, kdb.Region(_box(box))):
             raise AssertionError(f"damage: no {name} to cut at {box}")
-        shapes.clear()
-        shapes.insert(reg - hole)
     for name, box in add:
         c.shapes(_layer(ly, name)).insert(_box(box))
     return _save(ly, cell, tap, out, top)
@@ -199,6 +293,8 @@ def remove_shapes(gds, cell, tap, layer: str, window, out, top, keep: int = 0):
                   key=lambda s: (s.bbox().center().x, s.bbox().center().y))
     if len(hits) <= keep:
         raise AssertionError(f"damage: found {len(hits)} {layer} shapes in {window}, cannot remove any")
+    gone = kdb.Region([s.polygon for s in hits[keep:]])
     for s in hits[keep:]:
         shapes.erase(s)
+    cut_conductor(ly, ly.cell(cell), layer, gone)
     return _save(ly, cell, tap, out, top), len(hits) - keep

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from damage import conductor_faults, cut_conductor
 from ovis.rules import Rules
 
 R = Rules()
@@ -52,6 +53,9 @@ def save(ly: kdb.Layout, cell: str, out: Path, top: str, tap: str = "ovis_tap_1"
     for inst in (t, c, t):
         tc.insert(kdb.DCellInstArray(inst.cell_index(), kdb.DTrans(x, 0)))
         x += width(ly, inst.name)
+    faults = conductor_faults(ly)
+    if faults:
+        raise AssertionError(f"damage: {out.name} holds conductor Magic reads and the fab would not make: {faults[:3]}")
     out.parent.mkdir(parents=True, exist_ok=True)
     opt = kdb.SaveLayoutOptions()
     if dbu is not None:
@@ -82,6 +86,9 @@ def edit(ly: kdb.Layout, cell: str, name: str, add=(), sub=(), replace: kdb.DBox
         reg -= kdb.Region(b.to_itype(ly.dbu))
     shapes.clear()
     shapes.insert(reg.merged())
+    # what is cut from a conductor goes from every layer Magic reads as it
+    for b in sub:
+        cut_conductor(ly, ly.cell(cell), name, kdb.Region(b.to_itype(ly.dbu)))
 
 
 # ------------------------------------------------------------ features
@@ -133,7 +140,9 @@ def remove_layer(gds, cell, layer: str, out, top):
     ly = open_gds(gds)
     if region(ly, cell, layer).is_empty():
         raise AssertionError(f"damage: {cell} has no {layer} to remove")
+    gone = kdb.Region(ly.cell(cell).shapes(_idx(ly, layer)))
     ly.cell(cell).shapes(_idx(ly, layer)).clear()
+    cut_conductor(ly, ly.cell(cell), layer, gone)
     return save(ly, cell, out, top)
 
 

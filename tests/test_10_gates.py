@@ -16,6 +16,7 @@ import klayout.db as kdb
 import pytest
 
 import damage
+import damage_rules
 from ovis import library as lib
 from ovis.description import load
 from ovis.generator import build, write_gds
@@ -100,8 +101,9 @@ def _kinds(csc0, base):
         "spacing": ("li1_space", ("li1_gap", R.rule("li1_space").min - R.grid), ("li1_gap", R.rule("li1_space").min),
                     {"magic": "(li.3)", "klayout": "li.3"}),
         # the C0 pad's li1 end 0.005 short of its licon's 0.08 end enclosure
+        # (the li1 pin shape over the pad cut with it: Magic reads it as li1)
         "enclosure": ("li1_enc_licon_end", trim_pad(li5 - R.grid), trim_pad(li5) if enc > li5 else None,
-                      {"magic": None, "klayout": "li.5"}),
+                      {"magic": "(li.5)", "klayout": "li.5"}),
         # the gate poly's end beyond the n diffusion: 0.125, then 0.13
         "extension": ("poly_endcap", trim_end(R.rule("poly_endcap").min - R.grid),
                       trim_end(R.rule("poly_endcap").min) if endcap > R.rule("poly_endcap").min else None,
@@ -160,9 +162,10 @@ def test_kit_rule_at_the_limit(csc0, base, run_dir, kind):
 
 
 # ------------------------------------------------ coverage facts of the README
-# Rows of the README's rule-coverage table marked (m) for a deck that misses a
-# damage: each such damage is applied here and the deck that misses it must
-# still miss it (else the table is stale), the other must name it.
+# Rows of the README's rule-coverage table marked (m): each damage is applied
+# here, with the metal gone from every layer Magic reads as that conductor
+# (damage.cut_conductor), and each deck must give the row's verdict (else the
+# table is stale).
 def _rail_mcon(base) -> tuple[float, float, float, float]:
     """The first mcon of the VGND rail (centred on y = 0), um."""
     ly = kdb.Layout()
@@ -176,26 +179,159 @@ def _rail_mcon(base) -> tuple[float, float, float, float]:
 
 
 def _coverage(csc0, base, what: str, end: float):
-    """(damaged layout, deck that misses it, deck that names it, its name)."""
+    """(damage, the name each deck reports it under, or None where it misses it)."""
     if what == "li.5 pad end":
         pad = csc0.pins["C0"][0][1]
         enc = _pad_end(base, pad)
         return (dict(cut=[("li1", (pad[0], round(pad[3] - (enc - end), 3), pad[2], pad[3]))]),
-                "magic", "klayout", "li.5")
+                {"magic": "(li.5)", "klayout": "li.5"})
     x0, y0, x1, y1 = _rail_mcon(base)
     # the rail's met1 cut back to `end` above the mcon over a window wider than the
     # cut, so only the top side of its enclosure drops (its sides keep m1.5's 0.06)
-    return (dict(cut=[("met1", (x0 - 0.2, round(y1 + end, 3), x1 + 0.2, 1.0))]), "magic", "klayout", "m1.4")
+    return (dict(cut=[("met1", (x0 - 0.2, round(y1 + end, 3), x1 + 0.2, 1.0))]),
+            {"magic": "(met1.4)", "klayout": "m1.4"})
 
 
-@pytest.mark.parametrize("what,end", [("li.5 pad end", 0.04), ("li.5 pad end", 0.0), ("m1.4", 0.025)])
+@pytest.mark.parametrize("what,end", [("li.5 pad end", 0.075), ("li.5 pad end", 0.04), ("li.5 pad end", 0.0),
+                                      ("m1.4", 0.025)])
 def test_deck_coverage_fact(csc0, base, run_dir, what, end):
-    edit, misses, names, rule = _coverage(csc0, base, what, end)
-    tag = f"cover_{rule}_{end:g}".replace(".", "p")
+    """README: li.5 on a pad's end (cut to 0.075, 0.04 or 0) and m1.4 at
+    0.025 are caught by both decks, by that rule only."""
+    edit, names = _coverage(csc0, base, what, end)
+    tag = f"cover_{what.split()[0]}_{end:g}".replace(".", "p")
     gds = damage.edit(base, CELL, TAP, run_dir / "gates" / f"{tag}.gds", "ovis_d", **edit)
-    res = _decks(gds, run_dir, tag)
-    assert res[misses].count == 0, f"{misses} now catches {what} at {end}: update the README table; {res[misses].summary()}"
-    assert res[names].count > 0 and all(rule in i[0] for i in res[names].items), res[names].summary()
+    for deck, res in _decks(gds, run_dir, tag).items():
+        if names[deck] is None:
+            assert res.count == 0, f"{deck} now catches {what} at {end}: update the README table; {res.summary()}"
+            continue
+        assert res.count > 0 and all(names[deck] in i[0] for i in res.items), f"{deck}: {res.summary()}"
+
+
+# The README's row "vertical plan": each plan line of the cell moved one grid
+# step each way (damage_rules.move_line: what leaves a conductor leaves its
+# pin shape too). Neither deck knows the plan; the one thing they see is a
+# li1 rail cut back, which opens a slit under the li1 that joins the rail
+# (li.3 in both).
+_P = R.pitch
+PLAN_LINES = [
+    ("nwell bottom", [("nwell", _P["nwell_bottom_um"], False)]),
+    ("nwell overhang", [("nwell", R.height + _P["nwell_overhang_um"], True)]),
+    ("implant edge", [("nsdm", _P["implant_edge_um"], True), ("psdm", _P["implant_edge_um"], False)]),
+    ("nsdm overhang", [("nsdm", -_P["implant_overhang_um"], False)]),
+    ("psdm overhang", [("psdm", R.height + _P["implant_overhang_um"], True)]),
+    ("VGND rail edge", [("met1", _P["rail_width_um"] / 2, True)]),
+    ("VPWR rail shift", [("met1", R.height + _P["rail_width_um"] / 2, True),
+                         ("met1", R.height - _P["rail_width_um"] / 2, False)]),
+    ("VGND li1 rail edge", [("li1", _P["li1_rail_width_um"] / 2, True)]),
+    ("VPWR li1 rail shift", [("li1", R.height + _P["li1_rail_width_um"] / 2, True),
+                             ("li1", R.height - _P["li1_rail_width_um"] / 2, False)]),
+    ("npc band bottom", [("npc", _P["ndiff_window_um"][1] + R.npc_space_gate, False)]),
+    ("npc band top", [("npc", _P["pdiff_window_um"][0] - R.npc_space_gate, True)]),
+]
+# (line, step) -> the rules each deck names (the first of them always);
+# every other move passes both. Magic adds its core li1 spacing (li.c2).
+_SLIT = {"magic": ("(li.3)", "(li.c2)"), "klayout": ("li.3",)}
+PLAN_SEEN = {("VGND li1 rail edge", -R.grid): _SLIT, ("VPWR li1 rail shift", R.grid): _SLIT}
+
+
+@pytest.mark.parametrize("d", [-R.grid, R.grid], ids=["down", "up"])
+@pytest.mark.parametrize("what", [w for w, _ in PLAN_LINES])
+def test_plan_line_coverage_fact(base, run_dir, what, d):
+    moves = dict(PLAN_LINES)[what]
+    tag = f"plan_{what}_{'up' if d > 0 else 'down'}".replace(" ", "_")
+    gds = damage_rules.move_plan(base, CELL, moves, d, run_dir / "gates" / f"{tag}.gds", "ovis_d")
+    seen = PLAN_SEEN.get((what, d), {})
+    for deck, res in _decks(gds, run_dir, tag).items():
+        if deck not in seen:
+            assert res.count == 0, f"{deck} now catches {what} moved {d:+g}: update the README table; {res.summary()}"
+            continue
+        names = seen[deck]
+        assert res.count > 0 and any(names[0] in i[0] for i in res.items), f"{deck}: {res.summary()}"
+        assert all(any(n in i[0] for n in names) for i in res.items), f"{deck}: {res.summary(30)}"
+
+
+# Case c-pin-shape-under-cut: a cut on the drawing layer alone leaves the
+# pin-purpose shape over the place, which Magic reads as the same metal.
+PIN_CASE = Path(__file__).parent / "fixtures" / "cases" / "c-pin-shape-under-cut"
+
+
+def _drawing_only(base, layer: str, box, out: Path) -> Path:
+    """The old damage, kept here only to show what it did: `box` cut from
+    the drawing layer alone, the cell between two taps."""
+    ly = kdb.Layout()
+    ly.read(str(base))
+    c = ly.cell(CELL)
+    shapes = c.shapes(ly.layer(*R.layers[layer]))
+    reg = kdb.Region(shapes) - kdb.Region(kdb.Box(*(round(v * 1000) for v in box)))
+    shapes.clear()
+    shapes.insert(reg)
+    assert damage.conductor_faults(ly), "the drawing-only cut left no pin shape off the metal"
+    top = ly.create_cell("ovis_d")
+    x = 0
+    for inst in (TAP, CELL, TAP):
+        top.insert(kdb.CellInstArray(ly.cell(inst).cell_index(), kdb.Trans(x, 0)))
+        x += round(damage.cell_width(ly, inst) * 1000)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def test_case_pin_shape_under_cut_cell(csc0, base, run_dir):
+    """The case's four rows: csc0_1 between taps, the C0 pad's li1 cut 0.04
+    at its top end, and the VGND rail's met1 cut back to 0.025 above its
+    first mcon; on the drawing layer alone Magic passes both (the pin shape
+    is still metal to it), on every layer Magic reads as that metal it
+    flags li.5 four times and met1.4 once; KLayout flags each once either way."""
+    assert (PIN_CASE / "README.md").is_file()
+    pad = csc0.pins["C0"][0][1]
+    x0, y0, x1, y1 = _rail_mcon(base)
+    rows = {"li1": ((pad[0], round(pad[3] - 0.04, 3), pad[2], pad[3]), "(li.5)", 4, "li.5"),
+            "met1": ((x0 - 0.2, round(y1 + 0.025, 3), x1 + 0.2, 1.0), "(met1.4)", 1, "m1.4")}
+    for layer, (box, mname, mcount, kname) in rows.items():
+        tag = f"pincase_{layer}"
+        only = _drawing_only(base, layer, box, run_dir / "gates" / f"{tag}_drawing.gds")
+        whole = damage.edit(base, CELL, TAP, run_dir / "gates" / f"{tag}_both.gds", "ovis_d", cut=[(layer, box)])
+        assert not damage.conductor_faults(_layout(whole))
+        drawing, both = _decks(only, run_dir, f"{tag}_drawing"), _decks(whole, run_dir, f"{tag}_both")
+        assert drawing["magic"].count == 0, drawing["magic"].summary()
+        assert both["magic"].count == mcount and all(mname in i[0] for i in both["magic"].items), \
+            both["magic"].summary()
+        for res in (drawing["klayout"], both["klayout"]):
+            assert res.count == 1 and kname in res.items[0][0], res.summary()
+
+
+def _layout(gds: Path) -> kdb.Layout:
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return ly
+
+
+def _flagged(res, xs: list[float]) -> list[float]:
+    """The structures (each from its x, 5 um or more apart, rightwards) that
+    hold a marker: a marker belongs to the last structure starting left of it
+    (a pad is centred on its x, hence 1 um of slack)."""
+    return sorted({max(x for x in xs if x <= (b[0] + b[2]) / 2 + 1.0) for _, b in res.items})
+
+
+def test_case_pin_shape_under_cut_structures(run_dir):
+    """The case's stand-alone structures: a pad end cut to 0.04 or 0, a rail
+    met1 cut to 0.025 over an mcon; each deck flags each cut, except Magic
+    where an uncut pin shape still covers it. The copy check names exactly
+    the structures whose pin shape lies off the drawn metal."""
+    pads, rails = PIN_CASE / "pads_li5.gds", PIN_CASE / "rail_m14.gds"
+    px, rx = [0.0, 5.0, 10.0, 15.0, 20.0], [0.0, 10.0, 20.0]
+    m = magic.drc(pads, "li5", run_dir / "gates" / "pincase_pads_magic")
+    k = klayout_drc.drc(pads, "li5", run_dir / "gates" / "pincase_pads_klayout")
+    assert all("(li.5)" in i[0] for i in m.items) and all("li.5" in i[0] for i in k.items)
+    assert _flagged(m, px) == [5.0, 10.0] and _flagged(k, px) == [5.0, 10.0, 15.0, 20.0]
+    m = magic.drc(rails, "m14b", run_dir / "gates" / "pincase_rails_magic")
+    k = klayout_drc.drc(rails, "m14b", run_dir / "gates" / "pincase_rails_klayout")
+    assert all("(met1.4)" in i[0] for i in m.items) and all("m1.4" in i[0] for i in k.items)
+    assert _flagged(m, rx) == [10.0] and _flagged(k, rx) == [10.0, 20.0]
+    off = damage.conductor_faults(_layout(pads))
+    assert len(off) == 2 and all("67/16 off drawn li1" in f for f in off), off
+    off = damage.conductor_faults(_layout(rails))
+    assert len(off) == 1 and "68/16 off drawn met1" in off[0], off
 
 
 # ---------------------------------------------------------------- LVS

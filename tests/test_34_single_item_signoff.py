@@ -338,6 +338,8 @@ def every_master(run_dir):
 
 
 def _save(ly: kdb.Layout, out: Path) -> Path:
+    faults = D.conductor_faults(ly)
+    assert not faults, f"{out.name}: conductor Magic reads that the fab would not make: {faults[:3]}"
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return out

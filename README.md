@@ -190,7 +190,13 @@ Which check catches a broken rule in our cells (they sit outside areaid.sc
 and areaid.core). Rules are named as in `ovis/tech/sky130a.toml`. ✓ = caught;
 — = not caught; (m) = established by a damaged copy, the rest from the deck
 text. Our own checks are `ovis/signoff/rulecheck.py` (limit: the kit minimum)
-and the contact audit `ovis/signoff/audit.py`.
+and the contact audit `ovis/signoff/audit.py`. A damaged copy stands for a
+layout with less metal: what it cuts from a conductor it cuts from every
+GDS layer that Magic's tech reads as that conductor (its `cifinput` reads
+the pin purpose as metal: 67/16 as li1, 68/16 as met1, 64/16 as nwell), and
+no copy is written with such a shape off its drawn layer
+(`tests/damage.py`). A cut of the drawing layer alone, under a pin shape,
+is no cut to Magic, while the fab makes only the drawing layer.
 
 | rule (kit) | Magic DRC (full) | KLayout sky130A_mr.drc (feol, beol, offgrid) | OVIS rulecheck | OVIS contact audit |
 | --- | --- | --- | --- | --- |
@@ -211,16 +217,16 @@ and the contact audit `ovis/signoff/audit.py`.
 | npc_width (npc.1) | — | ✓ | — | — |
 | npc_space_gate (npc.4) | — (m) | — (m) | ✓ (m) | — |
 | li1_width (li.1), li1_space (li.3), li1_area (li.6) | ✓ | ✓ | — | — |
-| li1_enc_licon_end (li.5) | ✓ (m) on a contact's sides; — (m) on a pad's end (cut to 0.075, 0.04 or 0: Magic's li.5 is directional) | ✓ (m) | — | — |
+| li1_enc_licon_end (li.5) | ✓ (m) on a contact's sides and on a pad's end (cut to 0.075, 0.04 or 0) | ✓ (m) | — | — |
 | mcon_size (ct.1), mcon_space (ct.2) | ✓ | ✓ | — | — |
 | met1_width (m1.1), met1_space (m1.2), met1_area (m1.6) | ✓ | ✓ | — | — |
-| met1_enc_mcon (m1.4) | — (m): 0.025 passes | ✓ (m) | — | — |
+| met1_enc_mcon (m1.4) | ✓ (m) 0.025 over a rail mcon (met1.4) | ✓ (m) | — | — |
 | met1_enc_mcon_end (m1.5) | ✓ | ✓ | — | — |
 | via_size, via_space, met1_enc_via, met1_enc_via_end, met2_enc_via, met2_enc_via_end (via.1a, 2, 4a, 5a, m2.4, 5) | ✓ | ✓ | — | — |
 | implant_enc_diff (nsd.5a) | — (m): only across butted junctions | — (m): only when a cut also breaks nsdm/psdm width or spacing | ✓ (m) | — |
 | implant_enc_tap (nsd.5b) | — (m) | — (m) | ✓ (m) | — |
 | implant_width (nsd.1) | — | ✓ (m) | — | — |
-| vertical plan: nwell bottom and overhang, implant edge and overhangs, met1 and li1 rails | — (m) | — (m) | ✓ (m) | — |
+| vertical plan: nwell bottom and overhang, implant edge and overhangs, npc band, met1 and li1 rails | — (m), but a li1 rail cut back one step: the slit under the li1 that joins the rail (li.3, li.c2) | — (m), but the same slit (li.3) | ✓ (m) | — |
 | prBoundary at the origin, pitch height, whole sites | — (m)\* | — (m)\* | ✓ (m) | — |
 | off-grid shapes | — (m): snaps, only a log warning; the OVIS Magic wrapper fails on that warning | ✓ (m) | — | — |
 | a GDS stream that does not read cleanly (cut short, a record of the wrong length or type, a structure placed but never defined, a layer Magic has no type for) | — (m): Magic reads what it can, logs `Error while reading cell ...` (or nothing: a bad record length, a missing ENDEL, bytes after ENDLIB) and checks the rest; the OVIS Magic wrapper fails on both | — (m): KLayout refuses a stream cut short but reads a structure placed and never defined as an empty cell; the OVIS read (`ovis/stream.py`) fails on both | ✓ (m) through the same read | ✓ (m) through the same read |
