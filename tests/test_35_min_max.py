@@ -13,6 +13,7 @@ import copy
 import dataclasses
 import math
 import re
+from pathlib import Path
 
 import gdstk
 import klayout.db as kdb
@@ -371,6 +372,68 @@ def test_bench_report_figures_are_the_worst(c1_delays, slowest):
     # the worst arc's rise + fall internal energy (each less its load's C V^2 / 2) plus C V^2
     assert f.energy == pytest.approx(2 * 0.006)
     assert f.leakage == pytest.approx(sum(leak.values()) / len(leak)) and min(leak.values()) < f.leakage
+
+
+# Case c-minmax-moved-outputs: an arc whose side states toggle one and two
+# outputs. Y = A&B, Z = A&C (or A&!C): Y<-A is sensitized by B, and C decides
+# whether the edge also toggles Z; the state that toggles both comes last
+# (A&C) or first (A&!C).
+MOVED_CASE = Path(__file__).parent / "fixtures" / "cases" / "c-minmax-moved-outputs"
+
+
+def _two_outputs(order: str) -> Cell:
+    z = "A&C" if order == "as given" else "A&!C"
+    return Cell(name="two_out", kind="logic", doc="", inputs=("A", "B", "C"), outputs=("Y", "Z"),
+                functions=(("Y", "A&B"), ("Z", z)))
+
+
+@BOTH
+def test_most_moved_is_the_greatest_count(order):
+    """logic.most_moved over Y<-A's two states, 1 and 2 outputs toggled, in
+    the order the cell gives them and reversed: 2 either way."""
+    cell = _two_outputs(order)
+    (states,) = logic.sensitizing(cell, "A", "Y").values()
+    counts = [len(logic.moved(cell, "A", s)) for s in states]
+    assert sorted(counts) == [1, 2] and counts == ([1, 2] if order == "as given" else [2, 1])
+    assert logic.most_moved(cell, "A", states) == 2
+    assert logic.most_moved(cell, "A", list(reversed(states))) == 2
+    assert [logic.most_moved(cell, "A", [s]) for s in states] == counts
+
+
+@BOTH
+def test_case_minmax_moved_outputs(order):
+    """The case's numbers through bench.figures.at_point: load 0.026916 pF,
+    VDD 1.80 V, every edge drawing 0.2 pJ. The worst arc's energy counts the
+    second output's load once more, (2 - 1) x 0.026916 x 1.80^2 = 0.08721 pJ;
+    with the least count the term is 0 and the energy 0.08721 pJ lower."""
+    assert (MOVED_CASE / "README.md").is_file()
+    cell = _two_outputs(order)
+    load_pf, e = 0.026916, 0.2
+    run = _run(cell, report_probes(cell, 0.05, load_pf), lambda p, o, rising: (0.1, 0.05, e, 0.0))
+    assert run.vdd == 1.8
+    term = (2 - 1) * load_pf * run.vdd ** 2
+    assert term == pytest.approx(0.08721, abs=5e-6)
+    f = figures.at_point(cell, run, 0.05, load_pf)
+    # the worst arc's rise + fall internal energy (each edge's 0.2 pJ less its
+    # loads' C V^2 / 2 where it toggles one output) plus the extra load, plus C V^2
+    assert f.energy == pytest.approx(2 * e + term), f.energy
+    assert f.energy - 2 * e > 0.08
+
+
+@BOTH
+def test_liberty_energy_counts_an_output_booked_in_any_state(order):
+    """The Liberty side of the same count (reports._loads for compare_kit's
+    Liberty rows and the datasheets, bench.figures._also_toggled): Y<-A's
+    group has two states, Z's group books only B&C on Y (the last of them,
+    then the first); Z's load counts with Y's either way."""
+    states = ["B&!C", "B&C"] if order == "as given" else ["B&C", "B&!C"]
+    flat = {"rise_power": _flat(0.001), "fall_power": _flat(0.001)}
+    lcell = {"power": {"Y<-A": {**flat, "states": states},
+                       "Z<-A": {**flat, "states": states, "booked": {"B&C": "Y"}}}}
+    assert rep._loads(lcell, "Y<-A", lcell["power"]["Y<-A"]) == 2
+    assert figures._also_toggled(lcell, "Y<-A") == 1
+    lcell["power"]["Z<-A"]["booked"] = {}
+    assert rep._loads(lcell, "Y<-A", lcell["power"]["Y<-A"]) == 1 and figures._also_toggled(lcell, "Y<-A") == 0
 
 
 def _lcell(order: str) -> dict:

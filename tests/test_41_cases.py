@@ -27,6 +27,8 @@ CASES = {
                         ("test_42_stream.py", "test_every_other_gds_reader_fails_on_the_cut_stream")],
     "c-lvs-label-order": [("test_36_ports.py", "test_case_lvs_label_order"),
                           ("test_36_ports.py", "test_case_rewritten_adder_simulates_by_name")],
+    "c-minmax-moved-outputs": [("test_35_min_max.py", "test_case_minmax_moved_outputs"),
+                               ("test_35_min_max.py", "test_most_moved_is_the_greatest_count")],
     "c-pin-shape-under-cut": [("test_10_gates.py", "test_case_pin_shape_under_cut_cell"),
                               ("test_10_gates.py", "test_case_pin_shape_under_cut_structures"),
                               ("test_10_gates.py", "test_deck_coverage_fact")],

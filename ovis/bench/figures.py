@@ -98,7 +98,7 @@ def at_point(cell: Cell, run: Run, slew: float, load: float) -> Figures:
                 key = f"{out}<-{pin}" + ("" if len(senses) == 1 else f" {sense}")
                 f.arcs[key] = vals
                 # a cycle of these edges also switches every other load they toggle
-                n = max(len(logic.moved(cell, pin, s)) for s in states)
+                n = logic.most_moved(cell, pin, states)
                 energies.append(vals["rise_power"] + vals["fall_power"] + (n - 1) * load * run.vdd ** 2)
     f.worst_rise = max(a["cell_rise"] for a in f.arcs.values())
     f.worst_fall = max(a["cell_fall"] for a in f.arcs.values())

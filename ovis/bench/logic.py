@@ -53,6 +53,12 @@ def moved(cell, pin: str, side: State) -> list[str]:
     return [o for o in cell.outputs if cell.evaluate(lo, o) != cell.evaluate(hi, o)]
 
 
+def most_moved(cell, pin: str, states: list[State]) -> int:
+    """The most outputs an edge on `pin` toggles over `states`: a cycle of
+    an arc's edges switches that many loads in its worst state."""
+    return max(len(moved(cell, pin, s)) for s in states)
+
+
 def when_text(state: State) -> str:
     return "&".join(p if v else f"!{p}" for p, v in state)
 

@@ -351,6 +351,8 @@ tests themselves run on every build.
 | load of the bench's output-still probes | `ovis/bench/check.py` `_side_load` | min of the tables' first load | `test_bench_input_power_load_is_the_smallest` |
 | bench tolerance | `ovis/bench/check.py` `Tolerance.ok` | the larger of the relative tolerance and the floor | `test_bench_tolerance_is_the_larger_of_relative_and_floor` (each kind, each side, each term governing) |
 | bench rows of `reports/compare_kit.md`: each arc's figure, worst rise/fall and transitions, pin capacitance, energy per input edge, energy, leakage | `ovis/bench/figures.py` `at_point` | max over states; max over arcs; max over states; max over states; max over arcs; mean of the states | `test_bench_report_figures_are_the_worst` (states in two orders, the slowest arc first and last) |
+| outputs an input edge toggles, in the bench rows' energy: the arc's rise + fall internal energy plus (n - 1) x load x VDD^2 | `ovis/bench/logic.py` `most_moved`* (`ovis/bench/figures.py` `at_point`) | max over the arc's states | `test_most_moved_is_the_greatest_count`, `test_case_minmax_moved_outputs` (two outputs, the state that toggles both last, then first: 0.08721 pJ at 0.026916 pF, 1.80 V) |
+| outputs an input edge toggles, in the Liberty rows' energy | `ovis/reports.py` `_loads`, `ovis/bench/figures.py` `_also_toggled` | another output counts when its group books any of the group's states on this output | `test_liberty_energy_counts_an_output_booked_in_any_state` (the booked state last, then first) |
 | the same figures from a Liberty (bench lookup) | `ovis/bench/figures.py` `from_liberty` | max over arcs / power groups | `test_bench_liberty_figures_are_the_worst` |
 | Liberty rows of `reports/compare_kit.md` and the datasheets: worst cell_rise/fall and transitions, energy, energy per input edge | `ovis/reports.py` `_worst`, `_energy`, `_edge_energy` (`liberty_row`) | max over arcs / power groups | `test_report_rows_are_the_worst_arc_and_group`; also `test_21_reports.py` (fastest arc quoted as worst, one order) |
 | FO4 load of the kit comparison and of the sizing sweep | `ovis/reports.py` `fo4` | max input capacitance (tie: first pin by name) | `test_fo4_load_is_the_heaviest_input`; also `test_21_reports.py` (min, mean, 2x, 8x fail) |
