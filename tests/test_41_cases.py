@@ -22,6 +22,8 @@ SHARED = TESTS.parent.parent / "shared" / "cases"
 # case -> the tests that run it (file, function)
 CASES = {
     "c-fa-delay-halved": [("test_03_liberty.py", "test_case_fa_delay_halved")],
+    "c-filler-dc": [("test_05_tap.py", "test_case_filler_dc"),
+                    ("test_05_tap.py", "test_filler_without_nwell_fails_the_body_term")],
     "c-gds-truncated": [("test_42_stream.py", "test_case_gds_truncated"),
                         ("test_42_stream.py", "test_every_magic_step_fails_on_a_cut_stream"),
                         ("test_42_stream.py", "test_every_other_gds_reader_fails_on_the_cut_stream")],

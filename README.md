@@ -95,6 +95,18 @@ Each logic cell at drives 1, 2 and 4 (`ovis_<cell>_<drive>`), all on the one
 | `ovis_tap_1` | nwell to VPWR, substrate to VGND |
 | `ovis_fill_1` | one-site filler: rails, nwell, implants |
 
+**Cells with no logic** get a stated DC test instead of the vector test
+(`tests/test_05_tap.py`, Magic extraction of a row, flattened, with ngspice
+at tt). The tap: in [tap, CS-C0, tap] every pfet body lands on VPWR and
+every nfet body on VGND, and at each legal vector Y sits within 1% of its
+rail with VPWR drawing under 10 nA; CS-C0 with no tap fails the body check.
+The filler: in [tap, fill, fill, CS-C0] the tap's n-tap reaches CS-C0's
+pfet bodies through both fillers' nwell, the nfet bodies sit on VGND,
+VPWR and VGND stay two nets, Y sits within 1% of its rail and VPWR draws
+what CS-C0 draws beside a tap (within 1% or 1 pA). A filler drawn without
+its nwell leaves the pfet bodies on CS-C0's own floating VPB; a filler
+whose met1 joins the rails leaves no VGND port: each fails.
+
 **Never-happening input:** CS-C0 assumes C0=1 with C1=0 never occurs (a carry
 with carry-in 0 implies one with carry-in 1). With it both networks conduct.
 Test vectors exclude it, the Verilog model gives X for it, the Liberty
