@@ -70,12 +70,12 @@ def test_without_taps_the_body_check_fails(run_dir):
     assert any(b[1] != ("VPWR" if b[0] == "p" else "VGND") for b in bodies), bodies
 
 
-def test_tap_dc_levels_and_leakage(run_dir):
-    name, net = _row(run_dir, True)
-    sub, ports = subckt_ports(net, name)
-    cell = load("csc0")
-    vdd = 1.8
-    lines = ["* tap DC test", model_header("tt_025C_1v80"), f'.include "{net}"',
+def _dc(folder, net, sub, ports, tag) -> dict[str, float]:
+    """Every legal vector of CS-C0 on its own copy of the netlist, VPWR =
+    1.80 V and VGND = 0 V (tt): Y per vector (y<k>) and VPWR's total
+    current (ivdd)."""
+    cell, vdd = load("csc0"), 1.8
+    lines = [f"* {tag}", model_header("tt_025C_1v80"), f'.include "{net}"',
              f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", "VSWEEP sweep 0 0"]
     vectors = cell.vectors()
     for k, v in enumerate(vectors):
@@ -87,9 +87,15 @@ def test_tap_dc_levels_and_leakage(run_dir):
     lines.append(".dc VSWEEP 0 1 1")
     lines += [f".meas dc y{k} find v(Y_{k}) at=0" for k in range(len(vectors))]
     lines += [".meas dc ivdd find i(VPWR) at=0", ".end"]
-    deck = "\n".join(lines) + "\n"
-    res = simulate(deck, run_dir / "tap" / "dc", "tapdc")
-    for k, v in enumerate(vectors):
+    return simulate("\n".join(lines) + "\n", folder, tag)
+
+
+def test_tap_dc_levels_and_leakage(run_dir):
+    name, net = _row(run_dir, True)
+    sub, ports = subckt_ports(net, name)
+    cell, vdd = load("csc0"), 1.8
+    res = _dc(run_dir / "tap" / "dc", net, sub, ports, "tapdc")
+    for k, v in enumerate(cell.vectors()):
         want = vdd * cell.evaluate(v)
         got = res[f"y{k}"]
         assert abs(got - want) <= 0.01 * vdd, f"vector {v}: Y = {got:.4f} V, want {want} V"
@@ -152,10 +158,10 @@ def _fill_findings(run_dir, name: str, gds: Path, tag: str) -> dict[str, list[st
     if missing:
         found["supplies"].append(f"ports {missing} are gone: joined to another net ({ports})")
         return found
-    here = _dc(run_dir, net, sub, ports, f"{tag}_dc")
+    here = _dc(run_dir / "fill" / f"{tag}_dc", net, sub, ports, f"{tag}_dc")
     _, ref_net = _row(run_dir, True)
     ref_sub, ref_ports = subckt_ports(ref_net, "ovis_t_tapdc")
-    ref = _dc(run_dir, ref_net, ref_sub, ref_ports, "ref_dc")
+    ref = _dc(run_dir / "fill" / "ref_dc", ref_net, ref_sub, ref_ports, "ref_dc")
     vdd = 1.8
     for k, v in enumerate(load("csc0").vectors()):
         want = vdd * load("csc0").evaluate(v)
@@ -165,24 +171,6 @@ def _fill_findings(run_dir, name: str, gds: Path, tag: str) -> dict[str, list[st
     if abs(i - i_ref) > max(0.01 * i_ref, 1e-12):
         found["supplies"].append(f"VPWR draws {i:.4e} A, CS-C0 beside a tap {i_ref:.4e} A")
     return found
-
-
-def _dc(run_dir, net, sub, ports, tag) -> dict[str, float]:
-    """Every legal vector of CS-C0 on its own copy of the netlist, VPWR =
-    1.80 V and VGND = 0 V (tt): Y per vector and VPWR's total current."""
-    cell, vdd = load("csc0"), 1.8
-    lines = [f"* {tag}", model_header("tt_025C_1v80"), f'.include "{net}"',
-             f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", "VSWEEP sweep 0 0"]
-    vectors = cell.vectors()
-    for k, v in enumerate(vectors):
-        nodes = {p: f"{p}_{k}" for p in ports}
-        nodes.update({"VPWR": "VPWR", "VGND": "VGND"})
-        lines += [f"V{pin}_{k} {pin}_{k} 0 {vdd * val}" for pin, val in v.items()]
-        lines.append(f"X{k} " + " ".join(nodes[p] for p in ports) + f" {sub}")
-    lines.append(".dc VSWEEP 0 1 1")
-    lines += [f".meas dc y{k} find v(Y_{k}) at=0" for k in range(len(vectors))]
-    lines += [".meas dc ivdd find i(VPWR) at=0", ".end"]
-    return simulate("\n".join(lines) + "\n", run_dir / "fill" / tag, tag)
 
 
 def test_case_filler_dc(run_dir):
