@@ -79,8 +79,9 @@ def test_case_gds_truncated(lib_gds, truncated, run_dir):
     that file now fails naming the file and Magic's error; the whole stream
     still matches."""
     assert (CASE / "README.md").is_file()
-    names = [s for s in gdstk.read_rawcells(str(lib_gds))]
-    assert LAST in names
+    data = lib_gds.read_bytes()
+    names = [data[p + 4:p + n].rstrip(b"\0").decode() for p, n, t in _records(data) if t == 0x06]
+    assert names[-1] == LAST, names
     work = run_dir / "stream" / "case"
     good = cell_lvs(lib_gds, LAST, CDL / f"{LAST}.cdl", work / "whole")
     assert good.match, good.reasons

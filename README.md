@@ -208,7 +208,11 @@ GDS layer that Magic's tech reads as that conductor (its `cifinput` reads
 the pin purpose as metal: 67/16 as li1, 68/16 as met1, 64/16 as nwell), and
 no copy is written with such a shape off its drawn layer
 (`tests/damage.py`). A cut of the drawing layer alone, under a pin shape,
-is no cut to Magic, while the fab makes only the drawing layer.
+is no cut to Magic, while the fab makes only the drawing layer. The rows
+li.5, m1.4 and the vertical plan are held by `tests/test_10_gates.py`
+(`test_deck_coverage_fact`, `test_plan_line_coverage_fact`, and the case
+c-pin-shape-under-cut: the same cuts with the pin shape left, and the
+case's stand-alone structures).
 
 | rule (kit) | Magic DRC (full) | KLayout sky130A_mr.drc (feol, beol, offgrid) | OVIS rulecheck | OVIS contact audit |
 | --- | --- | --- | --- | --- |
