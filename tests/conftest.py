@@ -132,6 +132,17 @@ def cell_lvs(gds: Path, cell: str, cdl: Path, work: Path, ports: tuple[str, ...]
                    ports=ports or ports_of(cell))
 
 
+def case_gds(name: Path, work: Path) -> Path:
+    """A case's GDS input, kept in tests/fixtures as `<name>.hex` (its bytes
+    in hex, 32 a line: the project commits no GDS), written byte for byte
+    into `work`."""
+    hexed = name.with_name(name.name + ".hex")
+    out = Path(work) / name.name
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_bytes(bytes.fromhex(hexed.read_text()))
+    return out
+
+
 def verilog_cells(path: Path) -> dict[str, int]:
     """master -> instances in a structural netlist."""
     import re

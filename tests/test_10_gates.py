@@ -17,6 +17,7 @@ import pytest
 
 import damage
 import damage_rules
+from conftest import case_gds
 from ovis import library as lib
 from ovis.description import load
 from ovis.generator import build, write_gds
@@ -318,7 +319,7 @@ def test_case_pin_shape_under_cut_structures(run_dir):
     met1 cut to 0.025 over an mcon; each deck flags each cut, except Magic
     where an uncut pin shape still covers it. The copy check names exactly
     the structures whose pin shape lies off the drawn metal."""
-    pads, rails = PIN_CASE / "pads_li5.gds", PIN_CASE / "rail_m14.gds"
+    pads, rails = (case_gds(PIN_CASE / f"{n}.gds", run_dir / "gates") for n in ("pads_li5", "rail_m14"))
     px, rx = [0.0, 5.0, 10.0, 15.0, 20.0], [0.0, 10.0, 20.0]
     m = magic.drc(pads, "li5", run_dir / "gates" / "pincase_pads_magic")
     k = klayout_drc.drc(pads, "li5", run_dir / "gates" / "pincase_pads_klayout")

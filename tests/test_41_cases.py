@@ -2,7 +2,9 @@
 
 The cases filed with the project's faults sit in `../shared/cases/` beside
 the project; each is copied as it is into tests/fixtures/cases/ (a fixture
-from elsewhere), so that a clone without `../shared` runs them too. Each has
+from elsewhere), so that a clone without `../shared` runs them too; a GDS
+input is kept as its bytes in hex (`<name>.gds.hex`, `conftest.case_gds`),
+since the project commits no GDS. Each has
 a test that reads its copy and checks its answer (CASES below). A case
 without a test, a test that does not read its case, or a copy that differs
 from the shared case (where `../shared/cases` stands beside the project)
@@ -75,4 +77,10 @@ def test_fixture_copies_are_the_shared_cases():
     for c in shared:
         for f in sorted(p for p in (SHARED / c).rglob("*") if p.is_file()):
             mine = FIXTURES / c / f.relative_to(SHARED / c)
+            if f.suffix == ".gds":
+                # kept as its bytes in hex (conftest.case_gds): the project commits no GDS
+                hexed = mine.with_name(mine.name + ".hex")
+                assert hexed.is_file() and bytes.fromhex(hexed.read_text()) == f.read_bytes(), \
+                    f"{hexed} does not decode to {f}"
+                continue
             assert mine.is_file() and mine.read_bytes() == f.read_bytes(), f"{mine} differs from {f}"

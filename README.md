@@ -76,7 +76,7 @@ text differs.
 | `views/` | committed LEF, Liberty and Verilog |
 | `reports/` | committed short reports: contacts, widths, relaxed share, a datasheet per cell, comparison with the kit, the full adder's ripple chain and sizing sweep |
 | `tests/cases/` | inputs the project wrote for its tests |
-| `tests/fixtures/cases/` | cases with known answers filed with the project's faults, copied as they are from `../shared/cases/`; `tests/test_41_cases.py` names the test that runs each |
+| `tests/fixtures/cases/` | cases with known answers filed with the project's faults, copied as they are from `../shared/cases/` (a GDS input as its bytes in hex, `<name>.gds.hex`, written back byte for byte by `conftest.case_gds`: the project commits no GDS); `tests/test_41_cases.py` names the test that runs each |
 | `ovis/readme.py` | the README's paragraphs that quote reports, written from them (`python -m ovis.readme --write`; `tests/test_40_readme.py` fails while one is stale) |
 | `.ci/run`, `.ci/tools.sh` | CI entry: installs what is missing, checks tool versions, runs `make test` |
 | `FIGURES_NOT_MET.md` | the one list of figures not yet met; CI prints it |
