@@ -127,6 +127,15 @@ def _open(gds: Path):
     return ly
 
 
+def require_fab_metal(ly, out: Path) -> None:
+    """Fail before `out` is written while it would hold a conductor shape
+    Magic reads and the fab would not make (`conductor_faults`)."""
+    faults = conductor_faults(ly)
+    if faults:
+        raise AssertionError(f"damage: {Path(out).name} holds conductor Magic reads and the fab "
+                             f"would not make: {faults[:3]}")
+
+
 def _layer(ly, name):
     return ly.layer(*R.layers[name])
 
@@ -138,9 +147,7 @@ def _save(ly, cell: str, tap: str, out: Path, top: str) -> Path:
     for inst in (t, c, t):
         tc.insert(kdb.CellInstArray(inst.cell_index(), kdb.Trans(x, 0)))
         x += _um(cell_width(ly, inst.name))
-    faults = conductor_faults(ly)
-    if faults:
-        raise AssertionError(f"damage: {out.name} holds conductor Magic reads and the fab would not make: {faults[:3]}")
+    require_fab_metal(ly, out)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     source = _SOURCE.pop(id(ly), None)

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from damage import conductor_faults, cut_conductor
+from damage import cut_conductor, require_fab_metal
 from ovis.rules import Rules
 
 R = Rules()
@@ -53,9 +53,7 @@ def save(ly: kdb.Layout, cell: str, out: Path, top: str, tap: str = "ovis_tap_1"
     for inst in (t, c, t):
         tc.insert(kdb.DCellInstArray(inst.cell_index(), kdb.DTrans(x, 0)))
         x += width(ly, inst.name)
-    faults = conductor_faults(ly)
-    if faults:
-        raise AssertionError(f"damage: {out.name} holds conductor Magic reads and the fab would not make: {faults[:3]}")
+    require_fab_metal(ly, out)
     out.parent.mkdir(parents=True, exist_ok=True)
     opt = kdb.SaveLayoutOptions()
     if dbu is not None:
@@ -82,8 +80,6 @@ def edit(ly: kdb.Layout, cell: str, name: str, add=(), sub=(), replace: kdb.DBox
         reg = kdb.Region(replace.to_itype(ly.dbu))
     for b in add:
         reg += kdb.Region(b.to_itype(ly.dbu))
-    for b in sub:
-        reg -= kdb.Region(b.to_itype(ly.dbu))
     shapes.clear()
     shapes.insert(reg.merged())
     # what is cut from a conductor goes from every layer Magic reads as it
@@ -144,6 +140,31 @@ def remove_layer(gds, cell, layer: str, out, top):
     ly.cell(cell).shapes(_idx(ly, layer)).clear()
     cut_conductor(ly, ly.cell(cell), layer, gone)
     return save(ly, cell, out, top)
+
+
+# The cell's plan lines: what -> moves as (layer, y of its edge, the layer
+# lies below the line), from the rule table's pitch plan.
+_P, _H = R.pitch, R.height
+_NW0, _NOV = _P["nwell_bottom_um"], _P["nwell_overhang_um"]
+_IE, _IOV = _P["implant_edge_um"], _P["implant_overhang_um"]
+_RW, _LW = _P["rail_width_um"] / 2, _P["li1_rail_width_um"] / 2
+PLAN_MOVES = {
+    "nwell bottom": [("nwell", _NW0, False)],
+    "nwell overhang": [("nwell", _H + _NOV, True)],
+    "implant edge": [("nsdm", _IE, True), ("psdm", _IE, False)],
+    "nsdm overhang": [("nsdm", -_IOV, False)],
+    "psdm overhang": [("psdm", _H + _IOV, True)],
+    "VGND rail edge": [("met1", _RW, True)],
+    "VPWR rail edge": [("met1", _H - _RW, False)],
+    "VGND rail shift": [("met1", _RW, True), ("met1", -_RW, False)],
+    "VPWR rail shift": [("met1", _H + _RW, True), ("met1", _H - _RW, False)],
+    "VGND li1 rail edge": [("li1", _LW, True)],
+    "VPWR li1 rail edge": [("li1", _H - _LW, False)],
+    "VGND li1 rail shift": [("li1", _LW, True), ("li1", -_LW, False)],
+    "VPWR li1 rail shift": [("li1", _H + _LW, True), ("li1", _H - _LW, False)],
+    "npc band bottom": [("npc", _P["ndiff_window_um"][1] + R.npc_space_gate, False)],
+    "npc band top": [("npc", _P["pdiff_window_um"][0] - R.npc_space_gate, True)],
+}
 
 
 def move_line(ly, cell, layer: str, y: float, d: float, below: bool):

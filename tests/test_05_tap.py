@@ -17,6 +17,7 @@ import klayout.db as kdb
 import pytest
 
 import damage
+import damage_rules
 
 from ovis import arrays
 from ovis.description import load
@@ -128,15 +129,14 @@ def _damaged_fill(gds: Path, out: Path, what: str) -> Path:
     """The row with the filler master damaged: "no nwell" (its nwell gone
     from every layer Magic reads as nwell), or "rails joined" (a met1 strap
     from the VGND rail to the VPWR rail)."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
+    ly = damage_rules.open_gds(gds)
     cell = ly.cell(FILL)
     if what == "no nwell":
         nwell = kdb.Region(cell.shapes(ly.layer(*R.layers["nwell"])))
         assert not nwell.is_empty() and damage.cut_conductor(ly, cell, "nwell", nwell)
     else:
         cell.shapes(ly.layer(*R.layers["met1"])).insert(kdb.Box(160, 0, 300, round(R.height * 1000)))
-    assert not damage.conductor_faults(ly)
+    damage.require_fab_metal(ly, out)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     damage.keep_label_order(gds, out)

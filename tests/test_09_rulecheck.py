@@ -219,21 +219,21 @@ NW0, NOV = PT["nwell_bottom_um"], PT["nwell_overhang_um"]
 IE, IOV = PT["implant_edge_um"], PT["implant_overhang_um"]
 RW, LW = PT["rail_width_um"] / 2, PT["li1_rail_width_um"] / 2
 # (what, moves as (layer, y, layer lies below the line), rule, y of the damage)
-PLAN = [
-    ("nwell bottom", [("nwell", NW0, False)], "nwell_bottom_um", NW0),
-    ("nwell overhang", [("nwell", H + NOV, True)], "nwell_overhang_um", H + NOV),
-    ("implant edge", [("nsdm", IE, True), ("psdm", IE, False)], "implant_edge_um", IE),
-    ("nsdm overhang", [("nsdm", -IOV, False)], "implant_overhang_um", -IOV),
-    ("psdm overhang", [("psdm", H + IOV, True)], "implant_overhang_um", H + IOV),
-    ("VGND rail edge", [("met1", RW, True)], "rail_width_um", RW),
-    ("VPWR rail edge", [("met1", H - RW, False)], "rail_width_um", H - RW),
-    ("VGND rail shift", [("met1", RW, True), ("met1", -RW, False)], "rail_width_um", 0.0),
-    ("VPWR rail shift", [("met1", H + RW, True), ("met1", H - RW, False)], "rail_width_um", H),
-    ("VGND li1 rail edge", [("li1", LW, True)], "li1_rail_width_um", LW),
-    ("VPWR li1 rail edge", [("li1", H - LW, False)], "li1_rail_width_um", H - LW),
-    ("VGND li1 rail shift", [("li1", LW, True), ("li1", -LW, False)], "li1_rail_width_um", 0.0),
-    ("VPWR li1 rail shift", [("li1", H + LW, True), ("li1", H - LW, False)], "li1_rail_width_um", H),
-]
+PLAN = [(what, D.PLAN_MOVES[what], rule, y) for what, rule, y in (
+    ("nwell bottom", "nwell_bottom_um", NW0),
+    ("nwell overhang", "nwell_overhang_um", H + NOV),
+    ("implant edge", "implant_edge_um", IE),
+    ("nsdm overhang", "implant_overhang_um", -IOV),
+    ("psdm overhang", "implant_overhang_um", H + IOV),
+    ("VGND rail edge", "rail_width_um", RW),
+    ("VPWR rail edge", "rail_width_um", H - RW),
+    ("VGND rail shift", "rail_width_um", 0.0),
+    ("VPWR rail shift", "rail_width_um", H),
+    ("VGND li1 rail edge", "li1_rail_width_um", LW),
+    ("VPWR li1 rail edge", "li1_rail_width_um", H - LW),
+    ("VGND li1 rail shift", "li1_rail_width_um", 0.0),
+    ("VPWR li1 rail shift", "li1_rail_width_um", H),
+)]
 PLAN_CASES = [pytest.param(cell, *p, id=f"{cell}-{p[0]}") for cell in KINDS for p in PLAN
               if not (KINDS[cell] == "fill" and p[2] == "li1_rail_width_um")]
 

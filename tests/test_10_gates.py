@@ -213,22 +213,9 @@ def test_deck_coverage_fact(csc0, base, run_dir, what, end):
 # pin shape too). Neither deck knows the plan; the one thing they see is a
 # li1 rail cut back, which opens a slit under the li1 that joins the rail
 # (li.3 in both).
-_P = R.pitch
-PLAN_LINES = [
-    ("nwell bottom", [("nwell", _P["nwell_bottom_um"], False)]),
-    ("nwell overhang", [("nwell", R.height + _P["nwell_overhang_um"], True)]),
-    ("implant edge", [("nsdm", _P["implant_edge_um"], True), ("psdm", _P["implant_edge_um"], False)]),
-    ("nsdm overhang", [("nsdm", -_P["implant_overhang_um"], False)]),
-    ("psdm overhang", [("psdm", R.height + _P["implant_overhang_um"], True)]),
-    ("VGND rail edge", [("met1", _P["rail_width_um"] / 2, True)]),
-    ("VPWR rail shift", [("met1", R.height + _P["rail_width_um"] / 2, True),
-                         ("met1", R.height - _P["rail_width_um"] / 2, False)]),
-    ("VGND li1 rail edge", [("li1", _P["li1_rail_width_um"] / 2, True)]),
-    ("VPWR li1 rail shift", [("li1", R.height + _P["li1_rail_width_um"] / 2, True),
-                             ("li1", R.height - _P["li1_rail_width_um"] / 2, False)]),
-    ("npc band bottom", [("npc", _P["ndiff_window_um"][1] + R.npc_space_gate, False)]),
-    ("npc band top", [("npc", _P["pdiff_window_um"][0] - R.npc_space_gate, True)]),
-]
+PLAN_LINES = ["nwell bottom", "nwell overhang", "implant edge", "nsdm overhang", "psdm overhang",
+              "VGND rail edge", "VPWR rail shift", "VGND li1 rail edge", "VPWR li1 rail shift",
+              "npc band bottom", "npc band top"]
 # (line, step) -> the rules each deck names (the first of them always);
 # every other move passes both. Magic adds its core li1 spacing (li.c2).
 _SLIT = {"magic": ("(li.3)", "(li.c2)"), "klayout": ("li.3",)}
@@ -236,9 +223,9 @@ PLAN_SEEN = {("VGND li1 rail edge", -R.grid): _SLIT, ("VPWR li1 rail shift", R.g
 
 
 @pytest.mark.parametrize("d", [-R.grid, R.grid], ids=["down", "up"])
-@pytest.mark.parametrize("what", [w for w, _ in PLAN_LINES])
+@pytest.mark.parametrize("what", PLAN_LINES)
 def test_plan_line_coverage_fact(base, run_dir, what, d):
-    moves = dict(PLAN_LINES)[what]
+    moves = damage_rules.PLAN_MOVES[what]
     tag = f"plan_{what}_{'up' if d > 0 else 'down'}".replace(" ", "_")
     gds = damage_rules.move_plan(base, CELL, moves, d, run_dir / "gates" / f"{tag}.gds", "ovis_d")
     seen = PLAN_SEEN.get((what, d), {})
@@ -292,19 +279,13 @@ def test_case_pin_shape_under_cut_cell(csc0, base, run_dir):
         tag = f"pincase_{layer}"
         only = _drawing_only(base, layer, box, run_dir / "gates" / f"{tag}_drawing.gds")
         whole = damage.edit(base, CELL, TAP, run_dir / "gates" / f"{tag}_both.gds", "ovis_d", cut=[(layer, box)])
-        assert not damage.conductor_faults(_layout(whole))
+        assert not damage.conductor_faults(damage_rules.open_gds(whole))
         drawing, both = _decks(only, run_dir, f"{tag}_drawing"), _decks(whole, run_dir, f"{tag}_both")
         assert drawing["magic"].count == 0, drawing["magic"].summary()
         assert both["magic"].count == mcount and all(mname in i[0] for i in both["magic"].items), \
             both["magic"].summary()
         for res in (drawing["klayout"], both["klayout"]):
             assert res.count == 1 and kname in res.items[0][0], res.summary()
-
-
-def _layout(gds: Path) -> kdb.Layout:
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    return ly
 
 
 def _flagged(res, xs: list[float]) -> list[float]:
@@ -329,9 +310,9 @@ def test_case_pin_shape_under_cut_structures(run_dir):
     k = klayout_drc.drc(rails, "m14b", run_dir / "gates" / "pincase_rails_klayout")
     assert all("(met1.4)" in i[0] for i in m.items) and all("m1.4" in i[0] for i in k.items)
     assert _flagged(m, rx) == [10.0] and _flagged(k, rx) == [10.0, 20.0]
-    off = damage.conductor_faults(_layout(pads))
+    off = damage.conductor_faults(damage_rules.open_gds(pads))
     assert len(off) == 2 and all("67/16 off drawn li1" in f for f in off), off
-    off = damage.conductor_faults(_layout(rails))
+    off = damage.conductor_faults(damage_rules.open_gds(rails))
     assert len(off) == 1 and "68/16 off drawn met1" in off[0], off
 
 

@@ -294,25 +294,20 @@ def test_rulecheck_one_instance(few, run_dir, term, past, row):
 
 
 # ================================================================ rule checks: one master
-NW0, NOV = PT["nwell_bottom_um"], PT["nwell_overhang_um"]
-IE, IOV = PT["implant_edge_um"], PT["implant_overhang_um"]
-RW, LW = PT["rail_width_um"] / 2, PT["li1_rail_width_um"] / 2
-NPC0 = PT["ndiff_window_um"][1] + R.npc_space_gate
-NPC1 = PT["pdiff_window_um"][0] - R.npc_space_gate
 # (what, moves as (layer, y, layer lies below the line), the rule items carry)
-PLAN = [
-    ("nwell bottom", [("nwell", NW0, False)], plan("nwell_bottom_um")),
-    ("nwell overhang", [("nwell", H + NOV, True)], plan("nwell_overhang_um")),
-    ("implant edge", [("nsdm", IE, True), ("psdm", IE, False)], plan("implant_edge_um")),
-    ("nsdm overhang", [("nsdm", -IOV, False)], plan("implant_overhang_um")),
-    ("psdm overhang", [("psdm", H + IOV, True)], plan("implant_overhang_um")),
-    ("VGND rail edge", [("met1", RW, True)], plan("rail_width_um")),
-    ("VPWR rail shift", [("met1", H + RW, True), ("met1", H - RW, False)], plan("rail_width_um")),
-    ("VGND li1 rail edge", [("li1", LW, True)], plan("li1_rail_width_um")),
-    ("VPWR li1 rail shift", [("li1", H + LW, True), ("li1", H - LW, False)], plan("li1_rail_width_um")),
-    ("npc band bottom", [("npc", NPC0, False)], "npc band (plan: ndiff window + npc_space_gate)"),
-    ("npc band top", [("npc", NPC1, True)], "npc band (plan: pdiff window - npc_space_gate)"),
-]
+PLAN = [(what, D.PLAN_MOVES[what], rule) for what, rule in (
+    ("nwell bottom", plan("nwell_bottom_um")),
+    ("nwell overhang", plan("nwell_overhang_um")),
+    ("implant edge", plan("implant_edge_um")),
+    ("nsdm overhang", plan("implant_overhang_um")),
+    ("psdm overhang", plan("implant_overhang_um")),
+    ("VGND rail edge", plan("rail_width_um")),
+    ("VPWR rail shift", plan("rail_width_um")),
+    ("VGND li1 rail edge", plan("li1_rail_width_um")),
+    ("VPWR li1 rail shift", plan("li1_rail_width_um")),
+    ("npc band bottom", "npc band (plan: ndiff window + npc_space_gate)"),
+    ("npc band top", "npc band (plan: pdiff window - npc_space_gate)"),
+)]
 KIND = rulecheck.library_kinds()
 LOGIC = sorted(n for n, k in KIND.items() if k == "logic")
 # each line on a logic cell (a different one each, none the first by name),
@@ -338,8 +333,7 @@ def every_master(run_dir):
 
 
 def _save(ly: kdb.Layout, out: Path) -> Path:
-    faults = D.conductor_faults(ly)
-    assert not faults, f"{out.name}: conductor Magic reads that the fab would not make: {faults[:3]}"
+    D.require_fab_metal(ly, out)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return out
